@@ -281,11 +281,11 @@ def rsil(w, l):
 
 def _tap(kind, w, l):
     least = PCELL["tap.min"]
-    _require(w >= least - 1e-9 and l >= least - 1e-9, "Cnt.c",
-             f"{kind} needs w and l of at least {least} um for one contact row inside Activ, got {w} x {l}")
+    _require(w >= least - 1e-9 and l >= least - 1e-9, "tap.min",
+             f"{kind} w and l must be at least {least} um (the kit's smallest tap), got {w} x {l}")
     _require(abs(snap(w) - w) < 1e-9 and abs(snap(l) - l) < 1e-9, "grid", f"{kind} w and l must lie on the 5 nm grid")
     if kind == "ntap1":
-        _require(w + 2 * RULES["NW.e"] >= RULES["NBL.a"] + 1e-9 and w >= RULES["NBL.a"] - 1e-9, "NBL.a",
+        _require(w >= RULES["NBL.a"] - 1e-9, "NBL.a",
                  f"ntap1 width {w} um is under {RULES['NBL.a']} um")
     key = (kind, w, l)
     if key in _cache:
