@@ -19,16 +19,18 @@ CORNER_LIBS = {
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# ngspice reports most faults on a line of their own but keeps the return code at 0
+# ngspice reports most faults on a line of their own but keeps the return code at 0.
+# The transient op fallback is fatal too, because it reports success on a node with no
+# DC solution and leaves a value like -1e15 behind.
 FATAL = re.compile(
-    r"error|failed|aborted|no such vector|not available|timestep too small|no convergence",
+    r"error|failed|aborted|no such vector|not available|timestep too small|no convergence"
+    r"|singular matrix|transient op",
     re.IGNORECASE,
 )
 
 # The VBIC self-heating limiter prints the NaN notice from an early Newton iteration at
-# 125 C, and gmin or source stepping may fail before a later method converges. Neither
-# is fatal on its own, because a point that never converges still ends in an error line.
-HARMLESS = re.compile(r"temperature limiting function received NaN|stepping failed", re.IGNORECASE)
+# 125 C, and gmin stepping may fail before source stepping converges. Neither is fatal.
+HARMLESS = re.compile(r"temperature limiting function received NaN|gmin stepping failed", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -99,7 +101,7 @@ def header(corner=Corner(), pdk_root=None, kit=KIT, iterations=None):
     # iteration counts bound a run that will not converge, independent of machine speed
     if iterations is not None:
         count = int(iterations)
-        lines.append(f".options itl1={count} itl2={count} itl4={count} gminsteps={count} srcsteps={count}")
+        lines.append(f".options itl1={count} itl2={count} itl4={count}")
     return "\n".join(lines) + "\n"
 
 

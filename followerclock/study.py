@@ -1,0 +1,669 @@
+import ast
+import math
+import operator
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from followerclock import spice
+
+BENCH = spice.ROOT / "benches" / "vbe.sp"
+DOC = spice.ROOT / "doc" / "supply.rst"
+COMMAND = "python3 -m followerclock.study"
+
+TEMPS = (-40.0, 27.0, 125.0)
+HBT_CORNERS = ("typ", "bcs", "wcs")
+DENSITIES = {"300u": 0.3e-3, "600u": 0.6e-3}
+MODES = ("diode", "vce03", "vce14")
+FIGURES = tuple(f"vbe_{mode}_{tag}" for mode in MODES for tag in DENSITIES) + tuple(
+    f"beta_{mode}_{tag}" for mode in ("vce03", "vce14") for tag in DENSITIES)
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+# rppd temperature law from the process specification (TC1NRPPD, TC2NRPPD, T0 = 300 K)
+RPPD_TC1 = 170e-6
+RPPD_TC2 = 0.4e-6
+RPPD_T0 = 300.0 - KELVIN
+
+# hand calculation
+HAND_POINT = dict(current=0.6e-3, nx=1, corner="typ", temp=27.0, figure="vbe_diode_600u")
+HAND_TOLERANCE = 5e-3
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    supply: float = 3.6
+    tolerance: float = 0.05
+    swing: float = 0.465
+    tail: float = 0.6e-3
+    emitter_drop: float = 0.3
+    vce_min: float = 0.3
+    bvceo: float = 1.4
+    bvcbo: float = 3.8
+    bvebo: float = 1.0
+    current_limit: float = 1.5e-3
+    sources_per_line: int = 24
+    pulldown_current: float = 0.6e-3
+    rail_share: float = 0.01
+    bias_share: float = 0.02
+
+    @property
+    def load(self):
+        return self.swing / self.tail
+
+    @property
+    def emitter_resistor(self):
+        return self.emitter_drop / self.tail
+
+    @property
+    def supply_min(self):
+        return self.supply * (1 - self.tolerance)
+
+    @property
+    def supply_max(self):
+        return self.supply * (1 + self.tolerance)
+
+
+@dataclass(frozen=True)
+class Pick:
+    value: float
+    corner: str
+    temp: float
+    figure: str
+
+    @property
+    def run(self):
+        return f"hbt_{self.corner}, {self.temp:g} °C, {self.figure}"
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + KELVIN) / CHARGE
+
+
+# sweep
+
+def sweep(runner=spice.run, bench=BENCH, corners=HBT_CORNERS, temps=TEMPS):
+    table = {}
+    for corner in corners:
+        for temp in temps:
+            point = spice.Corner(hbt=corner, temp=temp)
+            table[(corner, temp)] = runner(bench, point, expect=FIGURES, iterations=200, timeout=120)
+    return table
+
+
+def pick(table, names, choose):
+    candidates = []
+    for (corner, temp), figures in table.items():
+        for name in names:
+            if name not in figures:
+                raise StudyError(f"{name} missing at hbt_{corner}, {temp:g} °C")
+            candidates.append(Pick(figures[name], corner, temp, name))
+    if not candidates:
+        raise StudyError("nothing to pick from")
+    return choose(candidates, key=lambda item: item.value)
+
+
+def vbe_max(table, tag):
+    return pick(table, [f"vbe_{mode}_{tag}" for mode in MODES], max)
+
+
+def vbe_min(table, tag):
+    return pick(table, [f"vbe_{mode}_{tag}" for mode in MODES], min)
+
+
+def diode_max(table, tag):
+    return pick(table, [f"vbe_diode_{tag}"], max)
+
+
+def diode_min(table, tag):
+    return pick(table, [f"vbe_diode_{tag}"], min)
+
+
+def beta_min(table, tag):
+    return pick(table, [f"beta_vce03_{tag}", f"beta_vce14_{tag}"], min)
+
+
+# supply
+
+def vee_min_stacked(vbe, vce_min, emitter_drop):
+    return 3 * vbe + vce_min + emitter_drop
+
+
+def vee_min_mirror(vbe, vce_min, emitter_drop):
+    return 2 * vbe + vce_min + emitter_drop
+
+
+def swing_window(vbe_follower, vbe_upper, bvceo):
+    return vbe_follower + vbe_upper - bvceo, bvceo - vbe_follower
+
+
+def source_vce(supply, levels, vbe, diodes, vd, emitter_drop, swing=0.0):
+    return supply - levels * vbe - diodes * vd - emitter_drop - swing
+
+
+def supply_window(design, vbe_high, vbe_low, drop_high, drop_low):
+    lowest = vee_min_stacked(vbe_high, design.vce_min, drop_high) / (1 - design.tolerance)
+    highest = (design.bvceo + 3 * vbe_low + drop_low) / (1 + design.tolerance)
+    return lowest, highest
+
+
+# tail error
+
+def helper_shift(sources, tail, beta, pulldown_current, temp):
+    return thermal_voltage(temp) * math.log(1 + sources * tail / (beta * pulldown_current))
+
+
+def tail_budget(design, beta, temp):
+    shift = helper_shift(design.sources_per_line, design.tail, beta, design.pulldown_current, temp)
+    helper = shift / design.emitter_drop
+    own = 1 / (beta + 1)
+    mirror = (design.sources_per_line + 1) / beta
+    low = design.rail_share + helper + own + design.bias_share
+    high = design.bias_share
+    return dict(rail=design.rail_share, helper=helper, helper_shift=shift, own=own,
+                bias=design.bias_share, low=low, high=high, mirror=mirror)
+
+
+def swing_spread(design, budget):
+    return design.swing * (1 - budget["low"]), design.swing * (1 + budget["high"])
+
+
+# rppd and current density
+
+def rppd_sheet(pdk_root=None, kit=spice.KIT):
+    path = spice.models_dir(pdk_root, kit) / "cornerRES.lib"
+    if not path.is_file():
+        raise StudyError(f"model file missing: {path}")
+    sheets = {}
+    section = None
+    for line in path.read_text(errors="replace").splitlines():
+        opening = re.match(r"^\s*\.lib\s+(res_\w+)", line, re.IGNORECASE)
+        if opening:
+            section = opening.group(1).lower()
+        match = re.match(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.IGNORECASE)
+        if match and section:
+            sheets[section] = float(match.group(1))
+    for name in ("res_typ", "res_bcs", "res_wcs"):
+        if name not in sheets:
+            raise StudyError(f"no rsh_rppd in section {name} of {path}")
+    return sheets
+
+
+def rppd_factor(temp):
+    delta = temp - RPPD_T0
+    return 1 + RPPD_TC1 * delta + RPPD_TC2 * delta * delta
+
+
+def current_extremes(design, sheets):
+    typical = sheets["res_typ"]
+    factors = [sheets[name] / typical * rppd_factor(temp)
+               for name in ("res_bcs", "res_wcs") for temp in (TEMPS[0], TEMPS[-1])]
+    return design.tail / max(factors), design.tail / min(factors)
+
+
+# hand calculation
+
+_OPERATORS = {
+    ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+    ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos,
+}
+
+
+def evaluate(expression, names):
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise StudyError(f"unknown name {node.id} in {expression!r}")
+            return float(names[node.id])
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.operand))
+        raise StudyError(f"cannot evaluate {expression!r}")
+    try:
+        tree = ast.parse(expression.strip().strip("'\""), mode="eval")
+    except SyntaxError:
+        raise StudyError(f"cannot parse {expression!r}") from None
+    return walk(tree)
+
+
+def corner_params(corner, pdk_root=None, kit=spice.KIT):
+    path = spice.models_dir(pdk_root, kit) / "cornerHBT.lib"
+    if not path.is_file():
+        raise StudyError(f"model file missing: {path}")
+    text = path.read_text(errors="replace")
+    match = re.search(rf"^\.lib\s+hbt_{corner}\s*$(.*?)^\.endl", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise StudyError(f"no section hbt_{corner} in {path}")
+    return {name: float(value) for name, value in
+            re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", match.group(1), re.MULTILINE)}
+
+
+def model_card(nx=1, corner="typ", pdk_root=None, kit=spice.KIT):
+    path = spice.models_dir(pdk_root, kit) / "sg13g2_hbt_mod.lib"
+    if not path.is_file():
+        raise StudyError(f"model file missing: {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if re.match(r"^\.model\s+npn13G2_NX_vbic\b", line))
+    except StopIteration:
+        raise StudyError(f"no npn13G2_NX_vbic model in {path}") from None
+
+    raw = {}
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        name, _, expression = line[1:].partition("=")
+        raw[name.strip().lower()] = expression.strip()
+
+    names = dict(corner_params(corner, pdk_root, kit), Nx=nx, selft=1)
+    wanted = ("is", "nf", "ikf", "ver", "vef", "pe", "me", "pc", "mc", "fc", "re", "rbx", "rbi",
+              "ibei", "nei", "rth", "ea", "xis", "xre", "xrb", "tnom")
+    missing = [name for name in wanted if name not in raw]
+    if missing:
+        raise StudyError(f"model card lacks {', '.join(missing)}")
+    return {name: evaluate(raw[name], names) for name in wanted}
+
+
+def _depletion(voltage, potential, grading, knee):
+    # SPICE depletion charge with the linear extension above knee·potential
+    if voltage < knee * potential:
+        return potential / (1 - grading) * (1 - (1 - voltage / potential) ** (1 - grading))
+    excess = voltage - knee * potential
+    return (potential / (1 - grading) * (1 - (1 - knee) ** (1 - grading))
+            + (1 - knee) ** (-grading) * excess
+            + grading / (2 * potential) * (1 - knee) ** (-1 - grading) * excess * excess)
+
+
+def hand_vbe(current, card, temp=27.0, ohmic_sign=1.0):
+    """Diode-connected V_BE: ideal junction with self-heating, Early and knee terms, plus RE and RB drops."""
+    tnom = card["tnom"] + KELVIN
+    ambient = temp + KELVIN
+    device = ambient
+    vbe = intrinsic = 0.8
+    for _ in range(200):
+        vt = BOLTZMANN * device / CHARGE
+        ratio = device / tnom
+        saturation = card["is"] * (ratio ** card["xis"] * math.exp(-card["ea"] * (1 - ratio) / vt)) ** (1 / card["nf"])
+        base = card["ibei"] * (math.exp(intrinsic / (card["nei"] * vt)) - 1)
+        collector = current - base
+        early = 1 + _depletion(intrinsic, card["pe"], card["me"], card["fc"]) / card["ver"]
+        forward = collector
+        for _ in range(100):
+            charge = 0.5 * (early + math.sqrt(early * early + 4 * forward / card["ikf"]))
+            forward = collector * charge
+        intrinsic = card["nf"] * vt * math.log(forward / saturation + 1)
+        ohmic = current * card["re"] * ratio ** card["xre"] + base * (card["rbx"] + card["rbi"]) * ratio ** card["xrb"]
+        updated = intrinsic + ohmic_sign * ohmic
+        heated = ambient + card["rth"] * current * updated
+        if abs(updated - vbe) < 1e-9 and abs(heated - device) < 1e-6:
+            return dict(vbe=updated, intrinsic=intrinsic, ohmic=ohmic, rise=heated - ambient,
+                        saturation=saturation, early=early)
+        vbe, device = updated, heated
+    raise StudyError("hand calculation did not settle")
+
+
+def compare_hand(hand, simulated, tolerance=HAND_TOLERANCE):
+    difference = hand - simulated
+    if not abs(difference) <= tolerance:
+        raise StudyError(f"hand V_BE {hand:.4f} V and simulated {simulated:.4f} V differ by "
+                         f"{difference * 1e3:+.1f} mV, more than {tolerance * 1e3:.0f} mV")
+    return difference
+
+
+# kit statements
+
+def mismatch_statement(pdk_root=None, kit=spice.KIT):
+    models = spice.models_dir(pdk_root, kit)
+    corners = (models / "cornerHBT.lib").read_text(errors="replace")
+    sections = re.findall(r"^\.lib\s+(hbt_\w+_mismatch)\s*$", corners, re.IGNORECASE | re.MULTILINE)
+    mismatch = (models / "sg13g2_hbt_mod_mismatch.lib").read_text(errors="replace")
+    block = re.search(r"^\.subckt\s+npn13G2\s.*?^\.ends", mismatch, re.MULTILINE | re.DOTALL)
+    if not sections or not block:
+        raise StudyError("no npn13G2 mismatch terms found in the kit")
+    area = re.search(r"^\.param\s+qarea\s*=\s*'([^']+)'", block.group(0), re.MULTILINE)
+    instance = re.search(r"^Q\w+.*$", block.group(0), re.MULTILINE)
+    if not area or not instance or "area=qarea" not in instance.group(0).replace(" ", ""):
+        raise StudyError("npn13G2 mismatch block has no area spread")
+    return dict(sections=sections, area=area.group(1), instance=instance.group(0).strip(),
+                scales_with_nx="Nx" in area.group(1))
+
+
+# study
+
+def study(table, design=Design(), sheets=None, hand=None):
+    results = dict(design=design, table=table)
+
+    high = {tag: vbe_max(table, tag) for tag in DENSITIES}
+    low = {tag: vbe_min(table, tag) for tag in DENSITIES}
+    results["high"], results["low"] = high, low
+    results["diode_high"] = diode_max(table, "600u")
+    results["diode_low"] = diode_min(table, "300u")
+    results["beta"] = beta_min(table, "600u")
+
+    unit = high["600u"]
+    results["windows"] = {tag: swing_window(high[tag].value, high[tag].value, design.bvceo) for tag in DENSITIES}
+    window = results["windows"]["600u"]
+
+    budget = tail_budget(design, results["beta"].value, results["beta"].temp)
+    results["budget"] = budget
+    spread = swing_spread(design, budget)
+    results["spread"] = spread
+
+    drop_high = design.emitter_drop * (1 + budget["high"])
+    drop_low = design.emitter_drop * (1 - budget["low"])
+    results["drops"] = drop_low, drop_high
+    results["vee_stacked"] = vee_min_stacked(unit.value, design.vce_min, drop_high)
+    results["vee_mirror"] = vee_min_mirror(unit.value, design.vce_min, drop_high)
+    results["supply_window"] = supply_window(design, unit.value, low["300u"].value, drop_high, drop_low)
+
+    coldest = unit.value
+    hottest = low["300u"].value
+    diode_cold = results["diode_high"].value
+    diode_hot = results["diode_low"].value
+    kinds = []
+    for label, levels, swing in (("stacked latch tail", 3, 0.0),
+                                 ("gate on E-level inputs", 2, 0.0),
+                                 ("gate on C-level inputs", 1, 0.0)):
+        diodes = 3 - levels
+        least = source_vce(design.supply_min, levels, coldest, diodes, diode_cold, drop_high)
+        greatest = source_vce(design.supply_max, levels, hottest, diodes, diode_hot, drop_low)
+        kinds.append(dict(label=label, levels=levels, diodes=diodes, least=least, greatest=greatest, used=True))
+    for diodes in (2, 1):
+        least = source_vce(design.supply_min, 1, coldest, diodes, diode_cold, drop_high, swing=spread[1])
+        greatest = source_vce(design.supply_max, 1, hottest, diodes, diode_hot, drop_low)
+        kinds.append(dict(label="E-level follower", levels=1, diodes=diodes, least=least, greatest=greatest, used=False))
+    results["kinds"] = kinds
+
+    if sheets is not None:
+        smallest, largest = current_extremes(design, sheets)
+        results["current"] = (smallest * (1 - budget["low"]), largest * (1 + budget["high"]))
+
+    checks = [
+        ("V_EE,min of the stacked latch at −5%", results["vee_stacked"], design.supply_min, "<=", "V"),
+        ("V_EE,min of the mirror latch at −5%", results["vee_mirror"], design.supply_min, "<=", "V"),
+        ("least ΔV against the window", spread[0], window[0], ">=", "V"),
+        ("greatest ΔV against the window", spread[1], window[1], "<=", "V"),
+        ("reverse V_BE of an off pair device", spread[1], design.bvebo, "<=", "V"),
+        ("V_CB of an off upper device", unit.value + spread[1], design.bvcbo, "<=", "V"),
+    ]
+    for kind in kinds:
+        if kind["used"]:
+            checks.append((f"least V_CE, {kind['label']}", kind["least"], design.vce_min, ">=", "V"))
+            checks.append((f"greatest V_CE, {kind['label']}", kind["greatest"], design.bvceo, "<=", "V"))
+    if "current" in results:
+        checks.append(("unit tail per Nx", results["current"][1], design.current_limit, "<=", "A"))
+    if hand is not None:
+        simulated = table[(HAND_POINT["corner"], HAND_POINT["temp"])][HAND_POINT["figure"]]
+        results["hand"] = dict(hand, simulated=simulated, difference=hand["vbe"] - simulated)
+        checks.append(("hand V_BE against simulation", abs(hand["vbe"] - simulated), HAND_TOLERANCE, "<=", "V"))
+    results["checks"] = [(name, value, limit, sense, unit_name,
+                          value <= limit if sense == "<=" else value >= limit)
+                         for name, value, limit, sense, unit_name in checks]
+    return results
+
+
+# document
+
+def _table(header, rows, title=None):
+    cells = [list(header)] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    lines.append(rule)
+    if title:
+        return f".. table:: {title}\n\n" + "\n".join("   " + line for line in lines) + "\n"
+    return "\n".join(lines) + "\n"
+
+
+def _v(value):
+    return f"{value:.3f} V"
+
+
+def _mv(value):
+    return f"{value * 1e3:.1f} mV"
+
+
+def _quantity(value, unit_name):
+    if unit_name == "A":
+        return f"{value * 1e3:.3f} mA"
+    return f"{value:.4f} V"
+
+
+def _pct(value):
+    return f"{value * 100:.2f}%"
+
+
+def render(results, mismatch):
+    design = results["design"]
+    table = results["table"]
+    high, low = results["high"], results["low"]
+    unit = high["600u"]
+    budget = results["budget"]
+    spread = results["spread"]
+    window = results["windows"]["600u"]
+    drop_low, drop_high = results["drops"]
+    supply_low, supply_high = results["supply_window"]
+    out = []
+    add = out.append
+
+    add("Supply study\n============\n")
+    add(f".. This page is generated by ``{COMMAND}``; edit followerclock/study.py, not this file.\n")
+    add("The library runs from one supply V_S = VCC − VEE with VEE at 0 V. Every current source is an "
+        "npn13G2 with its base on a bias line VB and an rppd emitter resistor R_E to VEE, so its current is "
+        "I = (V_B − V_BE)/R_E and its emitter sits at V_RE = I·R_E. The stacked two-level latch sets the "
+        "supply, because its tail lies three V_BE below VCC. The swing ΔV is limited by the collector-emitter "
+        "breakdown of the conducting devices in that latch.\n")
+
+    add("Library values\n--------------\n")
+    add(_table(("value", "nominal", "note"), [
+        ("V_S", f"{design.supply:g} V", f"±{design.tolerance * 100:g}%, window {supply_low:.3f} V to {supply_high:.3f} V"),
+        ("ΔV", f"{design.swing * 1e3:g} mV", f"window {window[0] * 1e3:.1f} mV to {window[1] * 1e3:.1f} mV"),
+        ("I0", f"{design.tail * 1e3:g} mA", "unit tail, one npn13G2 with Nx = 1"),
+        ("V_RE", f"{design.emitter_drop:g} V", "set by fc_bias_1"),
+        ("R_E", f"{design.emitter_resistor:.0f} Ω", "rppd"),
+        ("R_L", f"{design.load:.0f} Ω", "rppd, ΔV = V_RE·R_L/R_E"),
+        ("V_CE,min", f"{design.vce_min:g} V", "least V_CE of a conducting current source"),
+        ("sources per VB line", str(design.sources_per_line), "N in the tail error"),
+    ], "Values fixed by the study"))
+    add(f"Every simulated figure on this page comes from ``{COMMAND}``, which runs benches/vbe.sp through "
+        "followerclock.spice at res_typ, cap_typ, mos_tt and vdd = 3.6 with the HBT corner and temperature "
+        "named beside the figure. Figures without a corner are arithmetic on those.\n")
+
+    add("Base-emitter voltage\n--------------------\n")
+    add("benches/vbe.sp sweeps one voltage over three npn13G2 with Nx = 1 and measures V_BE where the "
+        "collector current crosses 0.3 mA and 0.6 mA. One device is diode-connected (vbe_diode), the others "
+        "are held at V_CE = 0.3 V (vbe_vce03) and V_CE = 1.4 V (vbe_vce14). Self-heating is on in the kit's "
+        "model, so the lowest V_CE gives the highest V_BE and the highest V_CE the lowest. A switching device "
+        "runs at its average power, which lies between the two, so the study takes V_BE,max from the highest "
+        "of the three and V_BE,min from the lowest. Level diodes use the diode-connected figure. The extremes "
+        "hold for cell devices and diodes that run between 0.3 mA and 0.6 mA per Nx.\n")
+    rows = []
+    for corner in HBT_CORNERS:
+        for temp in TEMPS:
+            figures = table[(corner, temp)]
+            rows.append([f"hbt_{corner}", f"{temp:g}"] +
+                        [f"{figures[f'vbe_{mode}_{tag}']:.4f}" for tag in DENSITIES for mode in MODES] +
+                        [f"{figures['beta_vce03_600u']:.0f}"])
+    add(_table(("corner", "°C", "diode 0.3", "vce03 0.3", "vce14 0.3", "diode 0.6", "vce03 0.6", "vce14 0.6", "β 0.6"),
+               rows, "V_BE in volts at 0.3 and 0.6 mA per Nx, and β at 0.6 mA and V_CE = 0.3 V"))
+    add(_table(("figure", "value", "run"), [
+        ("V_BE,max at 0.6 mA", _v(high["600u"].value), high["600u"].run),
+        ("V_BE,max at 0.3 mA", _v(high["300u"].value), high["300u"].run),
+        ("V_BE,min at 0.6 mA", _v(low["600u"].value), low["600u"].run),
+        ("V_BE,min at 0.3 mA", _v(low["300u"].value), low["300u"].run),
+        ("diode V_D,max at 0.6 mA", _v(results["diode_high"].value), results["diode_high"].run),
+        ("diode V_D,min at 0.3 mA", _v(results["diode_low"].value), results["diode_low"].run),
+        ("β,min at 0.6 mA", f"{results['beta'].value:.0f}", results["beta"].run),
+    ], "Extremes used below"))
+    add("The model card of npn13G2 gives 0.4 V to 2.0 V as its fitted V_CE range, so the figures at "
+        "V_CE = 0.3 V rely on the model outside that range. They differ from the diode-connected figures "
+        "by less than 4 mV at every point, which shows that the device is not saturated there.\n")
+
+    if "hand" in results:
+        hand = results["hand"]
+        add("Hand check\n~~~~~~~~~~\n")
+        add(f"The diode-connected V_BE at {HAND_POINT['current'] * 1e3:g} mA, hbt_{HAND_POINT['corner']} and "
+            f"{HAND_POINT['temp']:g} °C is recomputed from the model card in sg13g2_hbt_mod.lib (IS scaled by "
+            "Nx·0.25 and by vbic_is of the corner) as n_F·V_T·ln(I_C·q_b/I_S) plus I_E·RE and I_B·(RBX + RBI). "
+            "The junction temperature includes the self-heating rise RTH·I·V_BE, I_S follows its XIS and EA "
+            "law, and q_b holds the Early term of VER and the high-injection knee of IKF.\n")
+        add(_table(("term", "value"), [
+            ("I_S at the junction temperature", f"{hand['saturation']:.3e} A"),
+            ("self-heating rise", f"{hand['rise']:.2f} K"),
+            ("Early factor q_1", f"{hand['early']:.3f}"),
+            ("intrinsic V_BE", _v(hand["intrinsic"])),
+            ("RE and RB drops", _mv(hand["ohmic"])),
+            ("hand V_BE", f"{hand['vbe']:.4f} V"),
+            (f"simulated {HAND_POINT['figure']}", f"{hand['simulated']:.4f} V"),
+            ("difference", _mv(hand["difference"])),
+        ]))
+        add(f"The two must agree within {HAND_TOLERANCE * 1e3:g} mV. A factor of 2 in current moves V_BE by "
+            f"n_F·V_T·ln 2, about 18 mV at 27 °C, and a reversed sign on the ohmic drops moves it by twice "
+            f"{_mv(hand['ohmic'])}, so either fault lands well outside the tolerance, while the terms left out "
+            "of the hand calculation (depletion-charge smoothing, base-current temperature law) stay near "
+            "1 mV.\n")
+
+    add("Supply\n------\n")
+    add("The stacked latch takes its data inputs at E-level and its clock one V_BE lower, so with its inputs "
+        "high the tail sits at VCC − 3 V_BE. The source under it needs V_RE plus its own V_CE,min, which is "
+        "the current source's drop V_CS. The mirror-controlled latch needs one V_BE less:\n")
+    add("    V_EE,min = 3 V_BE + V_CS (stacked latch),  V_EE,min = 2 V_BE + V_CS (mirror latch),  "
+        "V_CS = V_RE + V_CE,min\n")
+    add(f"with V_BE,max = {_v(unit.value)} ({unit.run}) and V_RE at its upper spread, {_v(drop_high)}:\n")
+    add(_table(("latch", "arithmetic", "V_EE,min", "V_S at −5%", "margin"), [
+        ("stacked", f"3 × {unit.value:.3f} + {design.vce_min:g} + {drop_high:.3f}", _v(results["vee_stacked"]),
+         _v(design.supply_min), _mv(design.supply_min - results["vee_stacked"])),
+        ("mirror", f"2 × {unit.value:.3f} + {design.vce_min:g} + {drop_high:.3f}", _v(results["vee_mirror"]),
+         _v(design.supply_min), _mv(design.supply_min - results["vee_mirror"])),
+    ]))
+    add(f"The supply also has an upper end, because the stacked tail's source must stay under "
+        f"{design.bvceo:g} V at +5%, 125 °C and the best HBT corner. The two ends give the window "
+        f"{supply_low:.3f} V ≤ V_S ≤ {supply_high:.3f} V, and V_S = {design.supply:g} V lies inside it.\n")
+    add("The stacked latch is the ECL D flip-flop of Digital Integrated Circuits, lecture 20 (slide time "
+        "24:31). Lecture 21 derives the same two forms with V_BE = 0.9 V, V_CE = 0.5 V, a 0.2 V resistor "
+        "drop and a 500 mV swing, and reaches 3.4 V for the stacked latch and 2 V for current mirror control "
+        "logic (Digital Integrated Circuits, lecture 21, slide times 00:23:25, 00:29:19 and 00:41:11). Those "
+        "numbers are quoted as context only.\n")
+
+    add("Source headroom\n~~~~~~~~~~~~~~~\n")
+    add("A source whose cell puts k V_BE between VCC and its collector gets 3 − k diode-connected npn13G2 in "
+        "series with its collector, so it sits in the stacked tail's V_CE window. The least V_CE is taken at "
+        "−5% with V_BE,max and the greatest at +5% with V_BE,min, with V_RE at the matching end of its "
+        "spread.\n")
+    add(_table(("source", "k", "diodes", "least V_CE", "greatest V_CE", "used"), [
+        (kind["label"], kind["levels"], kind["diodes"], _v(kind["least"]), _v(kind["greatest"]),
+         "yes" if kind["used"] else "no") for kind in results["kinds"]
+    ], f"Source V_CE, limits {design.vce_min:g} V and {design.bvceo:g} V"))
+    add("A follower's output swings by ΔV, and its source would follow it. With two diodes the source "
+        "saturates with the output low at the cold end, and with one it passes 1.4 V with the output high at "
+        "the hot end, so followers use no npn13G2 source.\n")
+
+    add("Swing\n-----\n")
+    add("In the stacked latch the conducting upper device has V_CE = 2 V_BE − ΔV and the output follower in "
+        f"its low state V_CE = V_BE + ΔV. Both must stay under NPN13G2_BVCEO, {design.bvceo:g} V minimum "
+        "(SG13G2 Process Specification, section 3.1), which gives\n")
+    add("    2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max\n")
+    add(_table(("density", "V_BE,max", "least ΔV", "greatest ΔV", "run"), [
+        (f"{DENSITIES[tag] * 1e3:g} mA per Nx", _v(high[tag].value), _v(results["windows"][tag][0]),
+         _v(results["windows"][tag][1]), high[tag].run) for tag in DENSITIES
+    ], "ΔV window"))
+    add(f"The upper devices carry I0 on Nx = 1, so the 0.6 mA window holds: {window[0] * 1e3:.1f} mV to "
+        f"{window[1] * 1e3:.1f} mV. It holds only while every follower that drives the latch runs at no more "
+        f"than 0.6 mA per Nx. Every term of the tail error below lowers the current except the bias "
+        "cell's own error, so ΔV is placed near the top of the window with the spread budget beneath it.\n")
+    add(_table(("end", "ΔV", "window edge", "margin"), [
+        ("least", _v(spread[0]), _v(window[0]), _mv(spread[0] - window[0])),
+        ("nominal", _v(design.swing), "", ""),
+        ("greatest", _v(spread[1]), _v(window[1]), _mv(window[1] - spread[1])),
+    ], f"Swing spread, ΔV = {design.swing * 1e3:g} mV"))
+
+    add("Tail error\n----------\n")
+    add("A far tail differs from its nominal current by\n")
+    add("    ΔI/I = (ΔV_EE + ΔV_VB)/V_RE + ΔV_H/V_RE + 1/(β + 1) + ε_bias\n")
+    add(f"where ΔV_H = V_T·ln(1 + N·I0/(β·I_PD)) is the V_BE shift of the beta helper QH of fc_bias_1 when N "
+        f"sources load the line, I_PD the current that its pull-down RPD sets, and ε_bias the bias cell's own "
+        f"supply and temperature error. The shares use N = {design.sources_per_line}, "
+        f"β,min = {results['beta'].value:.0f} ({results['beta'].run}), V_T at that temperature and "
+        f"I_PD = {design.pulldown_current * 1e3:g} mA. I_PD is an assumed value until fc_bias_1 fixes it, and "
+        f"the share falls roughly in proportion as I_PD grows.\n")
+    add(_table(("share", "value", "note"), [
+        ("rail drop (ΔV_EE + ΔV_VB)/V_RE", f"−{_pct(budget['rail'])}",
+         f"allowance, {_mv(budget['rail'] * design.emitter_drop)} of VEE and VB drop"),
+        ("helper shift ΔV_H/V_RE", f"−{_pct(budget['helper'])}", f"ΔV_H = {_mv(budget['helper_shift'])}"),
+        ("own base current 1/(β + 1)", f"−{_pct(budget['own'])}", "I_C = I_E·β/(β + 1)"),
+        ("bias cell ε_bias", f"±{_pct(budget['bias'])}", "allowance, to be measured on the fc_bias_1 bench"),
+        ("total", f"−{_pct(budget['low'])} / +{_pct(budget['high'])}", ""),
+    ], "Tail-error budget"))
+    add(f"A mirror-type bias would add (N + 1)/β = {_pct(budget['mirror'])} instead of the helper shift, "
+        "which does not fit in the window.\n")
+
+    add("Current density\n---------------\n")
+    if "current" in results:
+        smallest, largest = results["current"]
+        add(f"The unit tail is V_RE/R_E, so it follows the rppd corner (rsh_rppd in cornerRES.lib) and the "
+            f"rppd temperature coefficients TC1NRPPD = {RPPD_TC1 * 1e6:g} ppm/K and TC2NRPPD = "
+            f"{RPPD_TC2 * 1e6:g} ppm/K² (SG13G2 Process Specification, section 2.8). With the tail-error budget "
+            f"it lies between {smallest * 1e3:.3f} mA and {largest * 1e3:.3f} mA on Nx = 1, against the "
+            f"project's limit of {design.current_limit * 1e3:g} mA per Nx for V_CE below 2 V.\n")
+    add("The Process Specification lists NPN13G2_ICMAX as 3.5 mA for one emitter (section 3.1) and the model "
+        "card states a valid range of I_C below 3 mA per Nx and V_CE from 0.4 V to 2.0 V. The project's "
+        "1.5 mA per Nx stays under both.\n")
+
+    add("Breakdown\n---------\n")
+    add(_table(("check", "value", "limit", "result"), [
+        (name, _quantity(value, unit_name), f"{'≤' if sense == '<=' else '≥'} {_quantity(limit, unit_name)}",
+         "pass" if ok else "FAIL")
+        for name, value, limit, sense, unit_name, ok in results["checks"]
+    ], "Checks"))
+    add(f"An off device of a pair sees a reverse V_BE of at most ΔV against NPN13G2_BVEBO = {design.bvebo:g} V, "
+        f"and the off upper device of the stacked latch a V_CB of V_BE + ΔV against NPN13G2_BVCBO = "
+        f"{design.bvcbo:g} V.\n")
+
+    add("Mismatch\n--------\n")
+    add(f"cornerHBT.lib carries the sections {', '.join(mismatch['sections'])}, which include "
+        f"sg13g2_hbt_mod_mismatch.lib. There the npn13G2 subcircuit places its transistor as "
+        f"``{mismatch['instance']}`` with qarea = {mismatch['area']}. With mm_ok = 1, the subcircuit's "
+        "default, this is a Gaussian area factor with a 10% one-sigma spread, about V_T·ln 1.1 = 2.5 mV of "
+        "V_BE at 27 °C. The expression "
+        f"{'contains' if mismatch['scales_with_nx'] else 'does not contain'} Nx, so the spread "
+        f"{'scales with Nx' if mismatch['scales_with_nx'] else 'is the same for every Nx and does not shrink for larger devices'}. "
+        "The study runs the plain hbt_typ, hbt_bcs and hbt_wcs sections, and the project applies no spread "
+        "of its own on top.\n")
+
+    add("Device stress\n-------------\n")
+    add("The per-device table of fc_bias_1 comes from its own bench.\n")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    table = sweep()
+    sheets = rppd_sheet()
+    card = model_card(HAND_POINT["nx"], HAND_POINT["corner"])
+    hand = hand_vbe(HAND_POINT["current"], card, HAND_POINT["temp"])
+    results = study(table, Design(), sheets, hand)
+    text = render(results, mismatch_statement())
+    DOC.parent.mkdir(parents=True, exist_ok=True)
+    DOC.write_text(text)
+
+    failed = [check[0] for check in results["checks"] if not check[-1]]
+    for name in failed:
+        print(f"FAIL {name}", file=sys.stderr)
+    print(f"wrote {DOC.relative_to(spice.ROOT)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.lib nothing here
+.end

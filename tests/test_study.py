@@ -1,0 +1,180 @@
+import math
+
+import pytest
+
+from followerclock import study
+
+DESIGN = study.Design()
+SHEETS = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
+MODE_OFFSET = {"diode": 0.0, "vce03": 0.0035, "vce14": -0.0025}
+CORNER_OFFSET = {"typ": 0.0, "bcs": -0.010, "wcs": 0.012}
+
+
+def synthetic(cold=0.9045, slope=-0.00085, density_step=0.026, beta=700.0):
+    table = {}
+    for corner in study.HBT_CORNERS:
+        for temp in study.TEMPS:
+            figures = {}
+            for mode in study.MODES:
+                base = cold + slope * (temp + 40) + CORNER_OFFSET[corner] + MODE_OFFSET[mode]
+                figures[f"vbe_{mode}_300u"] = base - density_step
+                figures[f"vbe_{mode}_600u"] = base
+            for mode in ("vce03", "vce14"):
+                for tag in study.DENSITIES:
+                    figures[f"beta_{mode}_{tag}"] = beta * (1 + 0.001 * (temp + 40))
+            table[(corner, temp)] = figures
+    return table
+
+
+def check(results, name):
+    for entry in results["checks"]:
+        if entry[0] == name:
+            return entry
+    raise AssertionError(f"no check {name}")
+
+
+# formulas
+
+def test_latch_supply_formulas():
+    assert study.vee_min_stacked(0.9, 0.3, 0.3) == pytest.approx(3.3)
+    assert study.vee_min_mirror(0.9, 0.3, 0.3) == pytest.approx(2.4)
+
+
+def test_swing_window_formula():
+    low, high = study.swing_window(0.92, 0.91, 1.4)
+    assert low == pytest.approx(0.43)
+    assert high == pytest.approx(0.48)
+
+
+def test_source_vce_with_diodes_and_swing():
+    assert study.source_vce(3.6, 1, 0.8, 2, 0.8, 0.3) == pytest.approx(0.9)
+    assert study.source_vce(3.6, 1, 0.8, 2, 0.8, 0.3, swing=0.45) == pytest.approx(0.45)
+
+
+def test_helper_shift_and_budget():
+    shift = study.helper_shift(24, 0.6e-3, 240.0, 0.6e-3, 125.0)
+    assert shift == pytest.approx(study.thermal_voltage(125.0) * math.log(1.1))
+    budget = study.tail_budget(DESIGN, 240.0, 125.0)
+    assert budget["low"] == pytest.approx(DESIGN.rail_share + shift / DESIGN.emitter_drop + 1 / 241 + DESIGN.bias_share)
+    assert budget["high"] == DESIGN.bias_share
+    assert budget["mirror"] == pytest.approx(25 / 240)
+
+
+# picks, both orders
+
+def test_pick_finds_extremes_in_either_order():
+    table = synthetic()
+    forward = study.vbe_max(table, "600u")
+    assert (forward.corner, forward.temp, forward.figure) == ("wcs", -40.0, "vbe_vce03_600u")
+    backward = study.vbe_max(dict(reversed(list(table.items()))), "600u")
+    assert backward == forward
+    lowest = study.vbe_min(table, "300u")
+    assert (lowest.corner, lowest.temp, lowest.figure) == ("bcs", 125.0, "vbe_vce14_300u")
+    assert study.vbe_min(dict(reversed(list(table.items()))), "300u") == lowest
+
+
+def test_pick_with_two_unequal_values_in_both_orders():
+    first = {("typ", 27.0): {"vbe_diode_600u": 0.85}, ("wcs", -40.0): {"vbe_diode_600u": 0.92}}
+    second = dict(reversed(list(first.items())))
+    for table in (first, second):
+        assert study.diode_max(table, "600u").value == 0.92
+        assert study.diode_min(table, "600u").value == 0.85
+
+
+def test_beta_min_in_both_orders():
+    table = synthetic()
+    table[("wcs", 125.0)]["beta_vce14_600u"] = 200.0
+    assert study.beta_min(table, "600u").value == 200.0
+    table[("wcs", 125.0)]["beta_vce14_600u"] = 900.0
+    table[("typ", -40.0)]["beta_vce03_600u"] = 199.0
+    assert study.beta_min(table, "600u").value == 199.0
+
+
+def test_current_extremes_do_not_depend_on_sheet_order():
+    swapped = dict(SHEETS, res_bcs=SHEETS["res_wcs"], res_wcs=SHEETS["res_bcs"])
+    assert study.current_extremes(DESIGN, SHEETS) == pytest.approx(study.current_extremes(DESIGN, swapped))
+    smallest, largest = study.current_extremes(DESIGN, SHEETS)
+    assert smallest < DESIGN.tail < largest
+
+
+def test_missing_figure_fails():
+    table = synthetic()
+    del table[("bcs", 27.0)]["vbe_vce14_600u"]
+    with pytest.raises(study.StudyError, match="vbe_vce14_600u missing at hbt_bcs, 27"):
+        study.study(table, DESIGN, SHEETS)
+
+
+# limits, each just past
+
+def test_project_values_pass_on_a_synthetic_table():
+    results = study.study(synthetic(), DESIGN, SHEETS)
+    assert all(entry[-1] for entry in results["checks"])
+
+
+def test_supply_just_below_stacked_latch_fails():
+    table = synthetic()
+    results = study.study(table, DESIGN, SHEETS)
+    needed = results["vee_stacked"] / (1 - DESIGN.tolerance)
+    for supply, expected in ((needed * 1.0005, True), (needed * 0.9995, False)):
+        design = study.Design(supply=supply)
+        assert check(study.study(table, design, SHEETS), "V_EE,min of the stacked latch at −5%")[-1] is expected
+
+
+def test_swing_just_past_each_window_edge_fails():
+    table = synthetic()
+    results = study.study(table, DESIGN, SHEETS)
+    low, high = results["windows"]["600u"]
+    budget = results["budget"]
+    lowest_swing = low / (1 - budget["low"])
+    highest_swing = high / (1 + budget["high"])
+    assert check(study.study(table, study.Design(swing=lowest_swing * 1.001), SHEETS), "least ΔV against the window")[-1]
+    assert not check(study.study(table, study.Design(swing=lowest_swing * 0.999), SHEETS), "least ΔV against the window")[-1]
+    assert check(study.study(table, study.Design(swing=highest_swing * 0.999), SHEETS), "greatest ΔV against the window")[-1]
+    assert not check(study.study(table, study.Design(swing=highest_swing * 1.001), SHEETS), "greatest ΔV against the window")[-1]
+
+
+def test_source_vce_just_past_each_limit_fails():
+    table = synthetic()
+    results = study.study(table, DESIGN, SHEETS)
+    tail = results["kinds"][0]
+    assert tail["label"] == "stacked latch tail"
+    low = study.Design(vce_min=tail["least"] + 1e-4)
+    assert not check(study.study(table, low, SHEETS), "least V_CE, stacked latch tail")[-1]
+    high = study.Design(bvceo=tail["greatest"] - 1e-4)
+    assert not check(study.study(table, high, SHEETS), "greatest V_CE, stacked latch tail")[-1]
+
+
+def test_current_just_past_limit_fails():
+    table = synthetic()
+    largest = study.study(table, DESIGN, SHEETS)["current"][1]
+    assert check(study.study(table, study.Design(current_limit=largest * 1.001), SHEETS), "unit tail per Nx")[-1]
+    assert not check(study.study(table, study.Design(current_limit=largest * 0.999), SHEETS), "unit tail per Nx")[-1]
+
+
+def test_followers_cannot_take_a_source():
+    kinds = study.study(synthetic(), DESIGN, SHEETS)["kinds"]
+    followers = [kind for kind in kinds if kind["label"] == "E-level follower"]
+    assert any(kind["least"] < DESIGN.vce_min for kind in followers if kind["diodes"] == 2)
+    assert any(kind["greatest"] > DESIGN.bvceo for kind in followers if kind["diodes"] == 1)
+
+
+# kit statements and document
+
+def test_rppd_sheets_from_kit():
+    sheets = study.rppd_sheet()
+    assert {name: sheets[name] for name in SHEETS} == SHEETS
+
+
+def test_mismatch_area_spread_does_not_scale_with_nx():
+    statement = study.mismatch_statement()
+    assert statement["sections"] == ["hbt_typ_mismatch", "hbt_bcs_mismatch", "hbt_wcs_mismatch"]
+    assert statement["area"].replace(" ", "").startswith("agauss(1,0.1,")
+    assert not statement["scales_with_nx"]
+
+
+def test_document_is_marked_generated_and_keeps_device_stress():
+    results = study.study(synthetic(), DESIGN, SHEETS)
+    text = study.render(results, study.mismatch_statement())
+    assert study.COMMAND in text.splitlines()[3]
+    assert "\nDevice stress\n-------------\n" in text
+    assert "FAIL" not in text

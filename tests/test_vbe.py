@@ -1,0 +1,101 @@
+import shutil
+
+import pytest
+
+from followerclock import spice, study
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    build = tmp_path_factory.mktemp("vbe")
+    return {temp: spice.run(study.BENCH, spice.Corner(hbt="typ", temp=temp), expect=study.FIGURES, build=build)
+            for temp in (-40.0, 27.0, 125.0)}
+
+
+@pytest.fixture(scope="module")
+def card():
+    return study.model_card(nx=1, corner="typ")
+
+
+# extraction
+
+def test_bias_modes_order_by_self_heating(typical):
+    for figures in typical.values():
+        for tag in study.DENSITIES:
+            assert figures[f"vbe_vce03_{tag}"] > figures[f"vbe_diode_{tag}"] > figures[f"vbe_vce14_{tag}"]
+
+
+def test_density_and_temperature_order(typical):
+    for figures in typical.values():
+        for mode in study.MODES:
+            assert figures[f"vbe_{mode}_600u"] - figures[f"vbe_{mode}_300u"] > 0.015
+    assert typical[-40.0]["vbe_diode_600u"] > typical[27.0]["vbe_diode_600u"] > typical[125.0]["vbe_diode_600u"]
+
+
+def test_quoted_diode_figures_reproduce(typical):
+    assert typical[-40.0]["vbe_diode_600u"] == pytest.approx(0.905, abs=1e-3)
+    assert typical[27.0]["vbe_diode_600u"] == pytest.approx(0.852, abs=1e-3)
+    assert typical[125.0]["vbe_diode_600u"] == pytest.approx(0.769, abs=1e-3)
+    assert typical[27.0]["vbe_diode_300u"] == pytest.approx(0.825, abs=1e-3)
+
+
+def test_beta_lies_in_the_kit_range_at_27c(typical):
+    assert 300 < typical[27.0]["beta_vce03_600u"] < 1200
+
+
+# hand calculation
+
+def test_hand_calculation_matches_simulation(typical, card):
+    hand = study.hand_vbe(study.HAND_POINT["current"], card, study.HAND_POINT["temp"])
+    simulated = typical[27.0][study.HAND_POINT["figure"]]
+    assert abs(study.compare_hand(hand["vbe"], simulated)) <= study.HAND_TOLERANCE
+
+
+def test_hand_check_catches_doubled_current(typical, card):
+    hand = study.hand_vbe(2 * study.HAND_POINT["current"], card, study.HAND_POINT["temp"])
+    with pytest.raises(study.StudyError, match="differ by"):
+        study.compare_hand(hand["vbe"], typical[27.0][study.HAND_POINT["figure"]])
+
+
+def test_hand_check_catches_swapped_ohmic_sign(typical, card):
+    hand = study.hand_vbe(study.HAND_POINT["current"], card, study.HAND_POINT["temp"], ohmic_sign=-1.0)
+    with pytest.raises(study.StudyError, match="differ by"):
+        study.compare_hand(hand["vbe"], typical[27.0][study.HAND_POINT["figure"]])
+
+
+def test_compare_hand_limit_both_sides():
+    tolerance = study.HAND_TOLERANCE
+    assert study.compare_hand(0.85 + 0.999 * tolerance, 0.85) > 0
+    assert study.compare_hand(0.85 - 0.999 * tolerance, 0.85) < 0
+    for sign in (1, -1):
+        with pytest.raises(study.StudyError):
+            study.compare_hand(0.85 + sign * 1.001 * tolerance, 0.85)
+
+
+def test_model_card_scales_with_nx_and_corner(card):
+    assert card["is"] == pytest.approx(4.81e-17 * 0.25)
+    assert study.model_card(nx=2, corner="typ")["is"] == pytest.approx(2 * card["is"])
+    assert study.model_card(nx=1, corner="wcs")["is"] == pytest.approx(0.74 * card["is"])
+    assert study.model_card(nx=1, corner="bcs")["re"] == pytest.approx(0.73 * card["re"])
+
+
+def _copy_models(tmp_path):
+    models = tmp_path / spice.KIT / "libs.tech" / "ngspice" / "models"
+    shutil.copytree(spice.models_dir(), models)
+    return models
+
+
+def test_missing_model_card_fails(tmp_path):
+    models = _copy_models(tmp_path)
+    (models / "sg13g2_hbt_mod.lib").unlink()
+    with pytest.raises(study.StudyError, match="model file missing"):
+        study.model_card(pdk_root=tmp_path)
+
+
+def test_garbled_model_card_fails(tmp_path):
+    models = _copy_models(tmp_path)
+    path = models / "sg13g2_hbt_mod.lib"
+    text = path.read_text(errors="replace")
+    path.write_text(text.replace("+ is = '4.81E-17*(Nx*0.25)*vbic_is'", "+ is = '4.81E-17*(Nx*0.25)*vbic_iss'", 1))
+    with pytest.raises(study.StudyError, match="unknown name vbic_iss"):
+        study.model_card(pdk_root=tmp_path)
