@@ -295,6 +295,8 @@ def _tap(kind, w, l):
     size = RULES["Cnt.a"]
     space = RULES["Cnt.b"]
     count_x, count_y, _ = _cut_array(cell, "Cont", 0, 0, w, l, size, space, RULES["Cnt.c"])
+
+    # the kit's taps take the wider space from 4 by 4 on, one step before Cnt.b1 needs it
     if count_x >= ARRAY_LIMITS["Cnt.b1"] and count_y >= ARRAY_LIMITS["Cnt.b1"]:
         cell.remove(*[p for p in cell.polygons if (p.layer, p.datatype) == LAYERS["Cont"]])
         space = RULES["Cnt.b1"]
@@ -379,7 +381,7 @@ def via_stack(bottom="Metal1", top="Metal2", columns=2, rows=2):
         nx, ny = (1, 1) if cut == "TopVia1" else (columns, rows)
         space = RULES[f"{family}.b"]
         limit = ARRAY_LIMITS.get(f"{family}.b1")
-        if limit and nx >= limit and ny >= limit:
+        if limit and nx > limit and ny > limit:
             space = RULES[f"{family}.b1"]
         xs, span_x = _array(nx, size, space)
         ys, span_y = _array(ny, size, space)

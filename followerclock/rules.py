@@ -106,7 +106,7 @@ RULES = {
     "npn13G2.a": 0.90,
 }
 
-# Array sizes above which Cnt.b1, V1.b1 and Vn.b1 apply (rows and columns both).
+# Cnt.b1, V1.b1 and Vn.b1 apply once rows and columns both exceed these counts.
 ARRAY_LIMITS = {"Cnt.b1": 4, "V1.b1": 3, "Vn.b1": 3}
 
 # Section 6.1 withholds the HBT's inner rules, so these dimensions are read off the

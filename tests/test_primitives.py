@@ -228,6 +228,18 @@ def test_via_stack_terminals_cover_every_level():
     assert set(stack.terminals) == {"Activ", "Metal1", "Metal2", "Metal3"}
 
 
+def test_large_via_arrays_take_the_wider_space():
+    # the kit's stack widens only the column space of a 4 by 4 array; V1.b1 asks for both
+    stack = primitives.via_stack("Metal1", "Metal2", 4, 4)
+    cuts = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[0][1], 3))
+                   for p in stack.cell.polygons if (p.layer, p.datatype) == LAYERS["Via1"]})
+    xs = sorted({x for x, _ in cuts})
+    ys = sorted({y for _, y in cuts})
+    assert len(cuts) == 16
+    assert {round(b - a, 3) for a, b in zip(xs, xs[1:])} == {0.19 + 0.29}
+    assert {round(b - a, 3) for a, b in zip(ys, ys[1:])} == {0.19 + 0.29}
+
+
 # names
 
 def test_names_are_unique_per_parameter_set():
