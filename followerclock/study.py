@@ -508,9 +508,11 @@ def render(results, mismatch):
         ("diode V_D,min at 0.3 mA", _v(results["diode_low"].value), results["diode_low"].run),
         ("β,min at 0.6 mA", f"{results['beta'].value:.0f}", results["beta"].run),
     ], "Extremes used below"))
+    offset = max(figures[f"vbe_vce03_{tag}"] - figures[f"vbe_diode_{tag}"]
+                 for figures in table.values() for tag in DENSITIES)
     add("The model card of npn13G2 gives 0.4 V to 2.0 V as its fitted V_CE range, so the figures at "
-        "V_CE = 0.3 V rely on the model outside that range. They differ from the diode-connected figures "
-        "by less than 4 mV at every point, which shows that the device is not saturated there.\n")
+        "V_CE = 0.3 V rely on the model outside that range. They lie at most "
+        f"{_mv(offset)} above the diode-connected figures, so the device is not saturated there.\n")
 
     if "hand" in results:
         hand = results["hand"]
@@ -648,13 +650,17 @@ def render(results, mismatch):
     return "\n".join(out)
 
 
-def main(argv=None):
-    table = sweep()
+def generate(runner=spice.run):
+    table = sweep(runner)
     sheets = rppd_sheet()
     card = model_card(HAND_POINT["nx"], HAND_POINT["corner"])
     hand = hand_vbe(HAND_POINT["current"], card, HAND_POINT["temp"])
     results = study(table, Design(), sheets, hand)
-    text = render(results, mismatch_statement())
+    return render(results, mismatch_statement()), results
+
+
+def main():
+    text, results = generate()
     DOC.parent.mkdir(parents=True, exist_ok=True)
     DOC.write_text(text)
 

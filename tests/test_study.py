@@ -178,3 +178,12 @@ def test_document_is_marked_generated_and_keeps_device_stress():
     assert study.COMMAND in text.splitlines()[3]
     assert "\nDevice stress\n-------------\n" in text
     assert "FAIL" not in text
+
+
+def test_committed_document_matches_a_fresh_run(tmp_path):
+    def runner(bench, corner, **options):
+        return study.spice.run(bench, corner, build=tmp_path, **options)
+
+    text, results = study.generate(runner)
+    assert all(entry[-1] for entry in results["checks"])
+    assert study.DOC.read_text() == text
