@@ -199,6 +199,32 @@ def npn13G2(nx=1, ring=True):
     return result
 
 
+def npn_row(nxs):
+    # TRANS boxes abut and one substrate ring goes round the row
+    _require(len(nxs) >= 1, "npnG2.b", "a row needs at least one npn13G2")
+    devices = [npn13G2(nx, ring=False) for nx in nxs]
+    key = ("npn_row", tuple(nxs))
+    if key in _cache:
+        return _cache[key]
+    cell = gdstk.Cell("fc_npn_row_" + "_".join(f"nx{nx}" for nx in nxs))
+    terminals = {}
+    origin = 0.0
+    for index, device in enumerate(devices):
+        if index:
+            origin = snap(origin + devices[index - 1].trans[2] - device.trans[0])
+        cell.add(gdstk.Reference(device.cell, (origin, 0)))
+        for name, terminal in device.terminals.items():
+            x0, y0, x1, y1 = terminal.rect
+            terminals[f"{name}{index}"] = Terminal(f"{name}{index}", terminal.layer,
+                                                   (snap(x0 + origin), y0, snap(x1 + origin), y1))
+    first, last = devices[0].trans, devices[-1].trans
+    trans = (first[0], first[1], snap(origin + last[2]), first[3])
+    cell.add(gdstk.Reference(npn_ring(*trans).cell))
+    result = Primitive(cell, terminals, trans)
+    _cache[key] = result
+    return result
+
+
 # resistors
 
 def _resistor_ends(cell, w, l, reach, over):

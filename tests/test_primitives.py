@@ -248,6 +248,7 @@ def test_names_are_unique_per_parameter_set():
         primitives.rppd(0.5, 1.0), primitives.rppd(1.0, 0.5), primitives.rsil(0.5, 1.0),
         primitives.ptap1(0.78, 1.0), primitives.ntap1(1.0, 0.78), primitives.via_stack("Metal1", "Metal2", 1, 2),
         primitives.via_stack("Metal1", "Metal2", 2, 1), primitives.npn_ring(0, 0, 4.9, 5.31),
+        primitives.npn_row([1, 2]), primitives.npn_row([2, 1]),
     ]
     names = [item.name for item in made]
     assert len(set(names)) == len(names)
@@ -277,12 +278,31 @@ def test_ring_encloses_trans_like_the_kit():
     assert not any((p.layer, p.datatype) == LAYERS["pSD"] for p in device.cell.polygons)
 
 
+def test_row_shares_one_ring(tmp_path):
+    row = primitives.npn_row([1, 2, 4])
+    assert set(row.terminals) == {f"{name}{index}" for name in "CBE" for index in range(3)}
+    assert row.trans == (-2.45, -2.43, round(4.9 + 6.75 + 10.45 - 2.45, 3), 2.88)
+    ours, our_cell = load(row, tmp_path)
+    trans = region(ours, our_cell, LAYERS["TRANS"])
+    assert trans.count() == 1 and trans.bbox() == db.Box(-2450, -2430, 19650, 2880)
+    ring = region(ours, our_cell, LAYERS["pSD"])
+    assert ring.count() == 1 and ring.holes().count() == 1 and ring.holes().bbox() == trans.bbox()
+    assert (ring & trans).is_empty()
+    emitters = region(ours, our_cell, LAYERS["EmWind"])
+    assert emitters.count() == 7
+    for index in range(3):
+        assert emitters.interacting(db.Region(db.Box(*(round(v * 1000) for v in row.terminal(f"E{index}").rect)))).count() >= 1
+    assert region(ours, our_cell, LAYERS["Metal2"]).count() == 3
+
+
 # parameter ranges
 
 @pytest.mark.parametrize("make, rule", [
     (lambda: primitives.npn13G2(0), "npn13G2.a"),
     (lambda: primitives.npn13G2(11), "npn13G2.a"),
     (lambda: primitives.npn13G2(2.5), "npn13G2.a"),
+    (lambda: primitives.npn_row([]), "npnG2.b"),
+    (lambda: primitives.npn_row([1, 12]), "npn13G2.a"),
     (lambda: primitives.rppd(0.45, 2.0), "Rppd.a"),
     (lambda: primitives.rppd(1.0, 0.4), "Rppd.e"),
     (lambda: primitives.rppd(0.503, 2.0), "grid"),
@@ -295,7 +315,7 @@ def test_ring_encloses_trans_like_the_kit():
     (lambda: primitives.via_stack("nokit", "Metal2"), "layers"),
     (lambda: primitives.via_stack("Metal1", "TopMetal2"), "layers"),
     (lambda: primitives.via_stack("Metal1", "Metal2", 0, 2), "size"),
-], ids=["nx0", "nx11", "nx_fraction", "rppd_w", "rppd_l", "rppd_grid", "rsil_w", "rsil_l",
+], ids=["nx0", "nx11", "nx_fraction", "row_empty", "row_nx12", "rppd_w", "rppd_l", "rppd_grid", "rsil_w", "rsil_l",
         "ptap_w", "ntap_w", "ntap_l", "via_order", "via_name", "via_top", "via_size"])
 def test_out_of_range_is_refused(make, rule):
     with pytest.raises(ValueError, match=rf"^{rule.replace('.', '[.]')}:"):
