@@ -191,7 +191,7 @@ def npn13G2(nx=1, ring=True):
     cell = gdstk.Cell(name)
     terminals, trans = _npn_body(cell, nx)
     _label(cell, "TEXT", f"Ae={nx}*1*{NPN13G2['emitter.width']:.2f}*{NPN13G2['emitter.length']:.2f}",
-           trans[0] + 0.473, trans[1] - 0.116, rotation=math.pi / 2)
+           trans[0] + NPN13G2["label.area"][0], trans[1] + NPN13G2["label.area"][1], rotation=math.pi / 2)
     if ring:
         cell.add(*npn_ring(*trans).cell.get_polygons())
     result = Primitive(cell, terminals, trans)
@@ -326,7 +326,7 @@ def _tap(kind, w, l):
     if count_x >= ARRAY_LIMITS["Cnt.b1"] and count_y >= ARRAY_LIMITS["Cnt.b1"]:
         cell.remove(*[p for p in cell.polygons if (p.layer, p.datatype) == LAYERS["Cont"]])
         space = RULES["Cnt.b1"]
-        _, _, _ = _cut_array(cell, "Cont", 0, 0, w, l, size, space, RULES["Cnt.c"])
+        _cut_array(cell, "Cont", 0, 0, w, l, size, space, RULES["Cnt.c"])
     cuts = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["Cont"]]
     x0 = min(b[0][0] for b in cuts)
     y0 = min(b[0][1] for b in cuts)

@@ -147,9 +147,7 @@ NPN13G2 = {
     "trans.top": 2.88,
     "ring.activ.width": 0.50,
     "label.name": (0.015, 2.31),
-    "label.c": 1.13,
-    "label.b": -1.14,
-    "label.e": -0.005,
+    "label.area": (0.475, -0.115),
 }
 
 # Values that the kit's PCells choose beyond the minimum rules; the comparison
