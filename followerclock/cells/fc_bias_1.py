@@ -1,0 +1,159 @@
+from followerclock.primitives import npn_row, rppd
+from followerclock.row import HEIGHT, RAIL_HALF, SITE_WIDTH, VB_Y, row_cell
+from followerclock.rules import snap
+
+NAME = "fc_bias_1"
+
+PORTS = {
+    "VCC": ("INOUT", "POWER", "positive supply"),
+    "VEE": ("INOUT", "GROUND", "negative supply and substrate"),
+    "VB": ("OUTPUT", "SIGNAL", "tail bias, V_BE plus V_RE above VEE"),
+}
+
+# order along the shared substrate ring: name, Nx, collector, base, emitter
+TRANSISTORS = [
+    ("QP2", 1, "B", "P1", "E2"),
+    ("QP1", 1, "P1", "P1", "VEE"),
+    ("QM", 2, "CM", "B", "VEE"),
+    ("DC", 1, "CP", "CP", "CM"),
+    ("QH", 4, "HC", "CP", "VB"),
+    ("DL2", 1, "L1", "L1", "HC"),
+    ("DL1", 1, "VCC", "VCC", "L1"),
+]
+
+# name, width, length, then the nets of each segment from bottom to top
+LONG = 9.3
+RESISTORS = [
+    ("RPD", 1.0, 3.4, [("VEE", "VB")]),
+    ("RP", 1.0, 6.5, [("VEE", "E2")]),
+    ("RB", 1.195, LONG, [("B", "RB.1"), ("VEE", "RB.1")]),
+    ("RA", 0.825, LONG, [("T", "RA.1"), ("B", "RA.1")]),
+    ("RIN", 0.905, LONG, [("T", "RIN.1"), ("P1", "RIN.1")]),
+    ("RC", 2.0, 1.06, [("T", "CP")]),
+    ("RN", 1.63, LONG, [("T", "VCC")]),
+]
+
+Y_NPN = 6.4
+Y_RES = 1.75
+Y_RES_HIGH = 4.3
+LOW_TRACKS = {"T": 2.1, "P1": 2.52, "B": 2.94, "CP": 3.36}
+HIGH_TRACKS = {"L1": 9.24, "HC": 9.66, "CM": 10.08, "E2": 10.5}
+TRACK_WIDTH = 0.21
+STUB = 0.3
+MARGIN = 1.2
+
+
+def _exits(canvas, net, rect, side, x, jog=None):
+    """Carry a Metal1 terminal to its track, rail or the VB line on a Metal2 stub at x."""
+    x0, y0, x1, y1 = rect
+    y = (y0 + y1) / 2
+    if jog is not None:
+        canvas.wire("Metal1", [(x1 - 0.1, y), (jog, y)], y1 - y0)
+        x = jog
+    canvas.via("Metal1", "Metal2", x, y)
+    _stub(canvas, net, x, y, side)
+
+
+def _stub(canvas, net, x, y, side):
+    if net == "VEE":
+        target = RAIL_HALF / 2
+    elif net == "VCC":
+        target = HEIGHT - RAIL_HALF / 2
+    elif net == "VB":
+        target = VB_Y
+    else:
+        target = (LOW_TRACKS if side == "down" else HIGH_TRACKS)[net]
+    canvas.box("Metal2", x - STUB / 2, y, x + STUB / 2, target)
+    if net == "VB":
+        canvas.via("Metal2", "Metal3", x, target)
+    else:
+        canvas.via("Metal1", "Metal2", x, target)
+    return target
+
+
+def draw():
+    reach = {}
+
+    def touch(net, x):
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+
+    # resistor strips, with Metal1 jumpers between series segments
+    strips = []
+    x = MARGIN
+    for name, width, length, segments in RESISTORS:
+        for nets in segments:
+            strips.append((name, width, length, nets, x))
+            x = snap(x + width + 1.2)
+    resistor_end = x
+
+    row = npn_row([nx for _, nx, *_ in TRANSISTORS])
+    row_left = snap(resistor_end - row.bbox()[0] + 0.6)
+    width = row_left + row.bbox()[2] + MARGIN
+    sites = int(-(-width // SITE_WIDTH))
+    canvas = row_cell(NAME, sites)
+
+    ends = {}
+    for name, width, length, (bottom, top), x in strips:
+        y = Y_RES_HIGH if name == "RC" else Y_RES
+        device = rppd(width, length)
+        placed = canvas.place(device, x, y)
+        for terminal, net in (("1", bottom), ("2", top)):
+            rect = placed[terminal]
+            if "." in net:
+                ends.setdefault(net, []).append(rect)
+                continue
+            middle = (rect[0] + rect[2]) / 2
+            if net == "VEE" and terminal == "1":
+                canvas.box("Metal1", rect[0], RAIL_HALF - 0.1, rect[2], rect[1] + 0.05)
+            elif net == "VCC" and terminal == "2":
+                canvas.box("Metal1", rect[0], rect[3] - 0.05, rect[2], HEIGHT - RAIL_HALF + 0.1)
+            else:
+                side = "down" if net in LOW_TRACKS or net in ("VB", "VEE") else "up"
+                offset = 0.5 if name == "RC" and terminal == "2" else (-0.5 if name == "RC" else 0)
+                canvas.via("Metal1", "Metal2", middle + offset, (rect[1] + rect[3]) / 2)
+                _stub(canvas, net, middle + offset, (rect[1] + rect[3]) / 2, side)
+                touch(net, middle + offset)
+    for rects in ends.values():
+        (a, b) = sorted(rects)
+        canvas.box("Metal1", a[0], a[1], b[2], a[3])
+
+    # transistors in one substrate ring, diodes strapped base to collector on the right of the emitter
+    terminals = canvas.place(row, row_left, Y_NPN)
+    for index, (name, nx, collector, base, emitter) in enumerate(TRANSISTORS):
+        c, b, e = terminals[f"C{index}"], terminals[f"B{index}"], terminals[f"E{index}"]
+        left = e[0] + 0.925
+        if collector == base:
+            canvas.box("Metal1", left + 0.6, b[3] - 0.05, left + 0.9, c[1] + 0.05)
+
+        # emitter leaves on Metal2 left of centre
+        side = "up" if emitter in HIGH_TRACKS or emitter == "VCC" else "down"
+        start = (e[1] + e[3]) / 2
+        _stub(canvas, emitter, left - 0.6, start, side)
+        touch(emitter, left - 0.6)
+
+        # collector up, or down past the emitter on a jog to the right
+        if collector == base:
+            net = collector
+            if net in LOW_TRACKS:
+                _exits(canvas, net, b, "down", left + 0.6)
+                touch(net, left + 0.6)
+            else:
+                _exits(canvas, net, c, "up", left + 0.6)
+                touch(net, left + 0.6)
+            continue
+        if collector in HIGH_TRACKS or collector == "VCC":
+            _exits(canvas, collector, c, "up", left + 0.6)
+            touch(collector, left + 0.6)
+        else:
+            jog = snap(c[2] + 0.45)
+            _exits(canvas, collector, c, "down", jog, jog=jog)
+            touch(collector, jog)
+        _exits(canvas, base, b, "down", left + 0.6)
+        touch(base, left + 0.6)
+
+    # tracks
+    for net, y in {**LOW_TRACKS, **HIGH_TRACKS}.items():
+        low, high = reach[net]
+        canvas.wire("Metal1", [(low, y), (high, y)], TRACK_WIDTH)
+    return canvas
