@@ -6,7 +6,7 @@ MACRO fc_bias_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fc_bias_1 0 0 ;
-  SIZE 70.080 BY 12.600 ;
+  SIZE 72.480 BY 12.600 ;
   SYMMETRY X Y ;
   SITE fc_site ;
   PIN VCC
@@ -16,7 +16,7 @@ MACRO fc_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 11.760 70.080 13.440 ;
+        RECT 0.000 11.760 72.480 13.440 ;
     END
   END VCC
   PIN VEE
@@ -26,7 +26,7 @@ MACRO fc_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.840 70.080 0.840 ;
+        RECT 0.000 -0.840 72.480 0.840 ;
     END
   END VEE
   PIN VB
@@ -36,85 +36,86 @@ MACRO fc_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 1.430 70.080 1.930 ;
+        RECT 0.000 1.430 72.480 1.930 ;
     END
   END VB
   OBS
     LAYER Metal1 ;
       RECT 1.220 0.840 2.180 1.620 ;
-      RECT 1.220 5.280 2.180 5.580 ;
-      RECT 3.420 0.840 4.380 1.620 ;
-      RECT 3.420 8.380 4.380 8.680 ;
-      RECT 5.620 1.320 6.775 1.620 ;
-      RECT 8.015 0.840 9.170 1.620 ;
-      RECT 5.620 11.180 9.170 11.480 ;
-      RECT 10.410 1.320 11.195 1.620 ;
-      RECT 12.435 1.320 13.220 1.620 ;
-      RECT 10.410 11.180 13.220 11.480 ;
-      RECT 14.460 1.320 15.325 1.620 ;
-      RECT 16.565 1.320 17.430 1.620 ;
-      RECT 14.460 11.180 17.430 11.480 ;
-      RECT 18.670 3.870 20.630 4.170 ;
-      RECT 18.670 5.490 20.630 5.790 ;
-      RECT 10.655 1.995 22.810 2.205 ;
-      RECT 21.870 1.320 23.460 1.620 ;
-      RECT 21.870 11.180 23.460 11.760 ;
-      RECT 3.755 10.395 28.175 10.605 ;
-      RECT 28.280 5.615 28.980 7.170 ;
-      RECT 27.655 5.140 29.605 5.380 ;
-      POLYGON 30.125 7.425 30.150 7.425 30.150 7.635 30.125 7.635 30.125 7.650 27.705 7.650 27.705 7.410 30.125 7.410 ;
-      RECT 33.180 5.615 33.880 7.170 ;
-      RECT 16.855 2.415 34.275 2.625 ;
-      POLYGON 34.505 5.380 34.430 5.380 34.430 7.410 34.455 7.410 34.455 7.650 32.605 7.650 32.605 7.410 34.130 7.410 34.130 5.380 32.555 5.380 32.555 5.140 34.505 5.140 ;
-      RECT 38.080 5.615 38.780 7.170 ;
-      RECT 6.055 2.835 39.175 3.045 ;
-      RECT 39.930 5.615 40.630 7.170 ;
-      RECT 37.505 7.420 41.205 7.860 ;
-      RECT 37.455 5.140 41.255 5.380 ;
-      RECT 38.885 9.975 44.725 10.185 ;
-      RECT 44.830 5.615 45.530 7.170 ;
-      POLYGON 46.155 5.380 46.080 5.380 46.080 7.410 46.105 7.410 46.105 7.650 44.255 7.650 44.255 7.410 45.780 7.410 45.780 5.380 44.205 5.380 44.205 5.140 46.155 5.140 ;
-      RECT 49.730 5.615 50.430 7.170 ;
-      RECT 20.005 3.255 50.825 3.465 ;
-      RECT 51.580 5.615 52.280 7.170 ;
-      RECT 53.430 5.615 54.130 7.170 ;
-      RECT 55.280 5.615 55.980 7.170 ;
-      RECT 49.155 7.420 56.555 7.860 ;
-      RECT 49.105 5.140 56.605 5.380 ;
-      RECT 50.535 9.555 60.075 9.765 ;
-      RECT 60.180 5.615 60.880 7.170 ;
-      POLYGON 61.505 5.380 61.430 5.380 61.430 7.410 61.455 7.410 61.455 7.650 59.605 7.650 59.605 7.410 61.130 7.410 61.130 5.380 59.555 5.380 59.555 5.140 61.505 5.140 ;
-      RECT 60.985 9.135 64.975 9.345 ;
-      RECT 65.080 5.615 65.780 7.170 ;
-      POLYGON 66.405 5.380 66.330 5.380 66.330 7.410 66.355 7.410 66.355 7.650 64.505 7.650 64.505 7.410 66.030 7.410 66.030 5.380 64.455 5.380 64.455 5.140 66.405 5.140 ;
+      RECT 3.420 1.320 4.380 1.620 ;
+      RECT 1.220 5.580 4.380 5.880 ;
+      RECT 5.620 0.840 6.580 1.620 ;
+      RECT 5.620 8.380 6.580 8.680 ;
+      RECT 7.820 1.320 8.975 1.620 ;
+      RECT 10.215 0.840 11.370 1.620 ;
+      RECT 7.820 11.180 11.370 11.480 ;
+      RECT 12.610 1.320 13.395 1.620 ;
+      RECT 14.635 1.320 15.420 1.620 ;
+      RECT 12.610 11.180 15.420 11.480 ;
+      RECT 16.660 1.320 17.525 1.620 ;
+      RECT 18.765 1.320 19.630 1.620 ;
+      RECT 16.660 11.180 19.630 11.480 ;
+      RECT 20.870 3.870 22.830 4.170 ;
+      RECT 20.870 5.490 22.830 5.790 ;
+      RECT 12.855 1.995 25.010 2.205 ;
+      RECT 24.070 1.320 25.660 1.620 ;
+      RECT 24.070 11.180 25.660 11.760 ;
+      RECT 5.955 10.395 30.375 10.605 ;
+      RECT 30.480 5.615 31.180 7.170 ;
+      RECT 29.855 5.140 31.805 5.380 ;
+      POLYGON 32.325 7.425 32.350 7.425 32.350 7.635 32.325 7.635 32.325 7.650 29.905 7.650 29.905 7.410 32.325 7.410 ;
+      RECT 35.380 5.615 36.080 7.170 ;
+      RECT 19.050 2.415 36.475 2.625 ;
+      POLYGON 36.705 5.380 36.630 5.380 36.630 7.410 36.655 7.410 36.655 7.650 34.805 7.650 34.805 7.410 36.330 7.410 36.330 5.380 34.755 5.380 34.755 5.140 36.705 5.140 ;
+      RECT 40.280 5.615 40.980 7.170 ;
+      RECT 8.255 2.835 41.375 3.045 ;
+      RECT 42.130 5.615 42.830 7.170 ;
+      RECT 39.705 7.420 43.405 7.860 ;
+      RECT 39.655 5.140 43.455 5.380 ;
+      RECT 41.085 9.975 46.925 10.185 ;
+      RECT 47.030 5.615 47.730 7.170 ;
+      POLYGON 48.355 5.380 48.280 5.380 48.280 7.410 48.305 7.410 48.305 7.650 46.455 7.650 46.455 7.410 47.980 7.410 47.980 5.380 46.405 5.380 46.405 5.140 48.355 5.140 ;
+      RECT 51.930 5.615 52.630 7.170 ;
+      RECT 22.205 3.255 53.025 3.465 ;
+      RECT 53.780 5.615 54.480 7.170 ;
+      RECT 55.630 5.615 56.330 7.170 ;
+      RECT 57.480 5.615 58.180 7.170 ;
+      RECT 51.355 7.420 58.755 7.860 ;
+      RECT 51.305 5.140 58.805 5.380 ;
+      RECT 52.735 9.555 62.275 9.765 ;
+      RECT 62.380 5.615 63.080 7.170 ;
+      POLYGON 63.705 5.380 63.630 5.380 63.630 7.410 63.655 7.410 63.655 7.650 61.805 7.650 61.805 7.410 63.330 7.410 63.330 5.380 61.755 5.380 61.755 5.140 63.705 5.140 ;
+      RECT 63.185 9.135 67.175 9.345 ;
+      RECT 67.280 5.615 67.980 7.170 ;
+      POLYGON 68.605 5.380 68.530 5.380 68.530 7.410 68.555 7.410 68.555 7.650 66.705 7.650 66.705 7.410 68.230 7.410 68.230 5.380 66.655 5.380 66.655 5.140 68.605 5.140 ;
     LAYER Metal2 ;
-      POLYGON 1.845 1.680 1.850 1.680 1.850 5.430 1.845 5.430 1.845 5.530 1.555 5.530 1.555 5.430 1.550 5.430 1.550 1.680 1.555 1.680 1.555 1.580 1.845 1.580 ;
-      POLYGON 4.045 8.530 4.050 8.530 4.050 10.500 4.045 10.500 4.045 10.600 3.755 10.600 3.755 10.500 3.750 10.500 3.750 8.530 3.755 8.530 3.755 8.430 4.045 8.430 ;
-      POLYGON 6.345 1.470 6.350 1.470 6.350 2.940 6.345 2.940 6.345 3.040 6.055 3.040 6.055 2.940 6.045 2.940 6.045 1.470 6.055 1.470 6.055 1.370 6.345 1.370 ;
-      POLYGON 10.945 1.470 10.950 1.470 10.950 2.100 10.945 2.100 10.945 2.200 10.655 2.200 10.655 2.100 10.650 2.100 10.650 1.470 10.655 1.470 10.655 1.370 10.945 1.370 ;
-      POLYGON 12.975 1.470 12.980 1.470 12.980 2.940 12.975 2.940 12.975 3.040 12.685 3.040 12.685 2.940 12.680 2.940 12.680 1.470 12.685 1.470 12.685 1.370 12.975 1.370 ;
-      POLYGON 15.035 1.470 15.040 1.470 15.040 2.100 15.035 2.100 15.035 2.200 14.745 2.200 14.745 2.100 14.740 2.100 14.740 1.470 14.745 1.470 14.745 1.370 15.035 1.370 ;
-      POLYGON 17.145 1.470 17.150 1.470 17.150 2.520 17.145 2.520 17.145 2.620 16.855 2.620 16.855 2.520 16.850 2.520 16.850 1.470 16.855 1.470 16.855 1.370 17.145 1.370 ;
-      POLYGON 19.295 2.100 19.300 2.100 19.300 4.020 19.295 4.020 19.295 4.120 19.005 4.120 19.005 4.020 19.000 4.020 19.000 2.100 19.005 2.100 19.005 2.000 19.295 2.000 ;
-      POLYGON 20.295 3.360 20.300 3.360 20.300 5.640 20.295 5.640 20.295 5.740 20.005 5.740 20.005 5.640 20.000 5.640 20.000 3.360 20.005 3.360 20.005 3.260 20.295 3.260 ;
-      POLYGON 22.810 1.470 22.815 1.470 22.815 2.100 22.810 2.100 22.810 2.200 22.520 2.200 22.520 2.100 22.515 2.100 22.515 1.470 22.520 1.470 22.520 1.370 22.810 1.370 ;
-      POLYGON 29.375 2.520 29.380 2.520 29.380 5.260 29.375 5.260 29.375 5.360 29.085 5.360 29.085 5.260 29.080 5.260 29.080 2.520 29.085 2.520 29.085 2.420 29.375 2.420 ;
-      POLYGON 29.555 7.170 28.180 7.170 28.180 10.500 28.175 10.500 28.175 10.600 27.885 10.600 27.885 10.500 27.880 10.500 27.880 7.170 27.705 7.170 27.705 5.615 29.555 5.615 ;
-      POLYGON 30.150 2.940 30.155 2.940 30.155 7.530 30.150 7.530 30.150 7.630 29.860 7.630 29.860 7.530 29.855 7.530 29.855 2.940 29.860 2.940 29.860 2.840 30.150 2.840 ;
-      POLYGON 33.075 0.420 33.080 0.420 33.080 5.615 34.455 5.615 34.455 7.170 32.605 7.170 32.605 5.615 32.780 5.615 32.780 0.420 32.785 0.420 32.785 0.320 33.075 0.320 ;
-      POLYGON 34.275 2.520 34.280 2.520 34.280 5.260 34.275 5.260 34.275 5.360 33.985 5.360 33.985 5.260 33.980 5.260 33.980 2.520 33.985 2.520 33.985 2.420 34.275 2.420 ;
-      POLYGON 37.975 0.420 37.980 0.420 37.980 5.615 41.205 5.615 41.205 7.170 37.505 7.170 37.505 5.615 37.680 5.615 37.680 0.420 37.685 0.420 37.685 0.320 37.975 0.320 ;
-      POLYGON 39.175 2.940 39.180 2.940 39.180 5.260 39.175 5.260 39.175 5.360 38.885 5.360 38.885 5.260 38.880 5.260 38.880 2.940 38.885 2.940 38.885 2.840 39.175 2.840 ;
-      POLYGON 39.175 7.640 39.180 7.640 39.180 10.080 39.175 10.080 39.175 10.180 38.885 10.180 38.885 10.080 38.880 10.080 38.880 7.640 38.885 7.640 38.885 7.540 39.175 7.540 ;
-      POLYGON 45.925 3.360 45.930 3.360 45.930 5.260 45.925 5.260 45.925 5.360 45.635 5.360 45.635 5.260 45.630 5.260 45.630 3.360 45.635 3.360 45.635 3.260 45.925 3.260 ;
-      POLYGON 46.105 7.170 44.730 7.170 44.730 10.080 44.725 10.080 44.725 10.180 44.435 10.180 44.435 10.080 44.430 10.080 44.430 7.170 44.255 7.170 44.255 5.615 46.105 5.615 ;
-      POLYGON 49.625 1.680 49.630 1.680 49.630 5.615 56.555 5.615 56.555 7.170 49.155 7.170 49.155 5.615 49.330 5.615 49.330 1.680 49.335 1.680 49.335 1.580 49.625 1.580 ;
-      POLYGON 50.825 3.360 50.830 3.360 50.830 5.260 50.825 5.260 50.825 5.360 50.535 5.360 50.535 5.260 50.530 5.260 50.530 3.360 50.535 3.360 50.535 3.260 50.825 3.260 ;
-      POLYGON 50.825 7.640 50.830 7.640 50.830 9.660 50.825 9.660 50.825 9.760 50.535 9.760 50.535 9.660 50.530 9.660 50.530 7.640 50.535 7.640 50.535 7.540 50.825 7.540 ;
-      POLYGON 61.275 7.530 61.280 7.530 61.280 9.240 61.275 9.240 61.275 9.340 60.985 9.340 60.985 9.240 60.980 9.240 60.980 7.530 60.985 7.530 60.985 7.430 61.275 7.430 ;
-      POLYGON 61.455 7.170 60.080 7.170 60.080 9.660 60.075 9.660 60.075 9.760 59.785 9.760 59.785 9.660 59.780 9.660 59.780 7.170 59.605 7.170 59.605 5.615 61.455 5.615 ;
-      POLYGON 66.175 7.530 66.180 7.530 66.180 12.180 66.175 12.180 66.175 12.280 65.885 12.280 65.885 12.180 65.880 12.180 65.880 7.530 65.885 7.530 65.885 7.430 66.175 7.430 ;
-      POLYGON 66.355 7.170 64.980 7.170 64.980 9.240 64.975 9.240 64.975 9.340 64.685 9.340 64.685 9.240 64.680 9.240 64.680 7.170 64.505 7.170 64.505 5.615 66.355 5.615 ;
+      POLYGON 4.045 1.470 4.050 1.470 4.050 1.680 4.045 1.680 4.045 1.780 3.755 1.780 3.755 1.680 3.750 1.680 3.750 1.470 3.755 1.470 3.755 1.370 4.045 1.370 ;
+      POLYGON 6.245 8.530 6.250 8.530 6.250 10.500 6.245 10.500 6.245 10.600 5.955 10.600 5.955 10.500 5.950 10.500 5.950 8.530 5.955 8.530 5.955 8.430 6.245 8.430 ;
+      POLYGON 8.545 1.470 8.550 1.470 8.550 2.940 8.545 2.940 8.545 3.040 8.255 3.040 8.255 2.940 8.250 2.940 8.250 1.470 8.255 1.470 8.255 1.370 8.545 1.370 ;
+      POLYGON 13.145 1.470 13.150 1.470 13.150 2.100 13.145 2.100 13.145 2.200 12.855 2.200 12.855 2.100 12.850 2.100 12.850 1.470 12.855 1.470 12.855 1.370 13.145 1.370 ;
+      POLYGON 15.175 1.470 15.180 1.470 15.180 2.940 15.175 2.940 15.175 3.040 14.885 3.040 14.885 2.940 14.880 2.940 14.880 1.470 14.885 1.470 14.885 1.370 15.175 1.370 ;
+      POLYGON 17.235 1.470 17.240 1.470 17.240 2.100 17.235 2.100 17.235 2.200 16.945 2.200 16.945 1.370 17.235 1.370 ;
+      POLYGON 19.340 1.470 19.345 1.470 19.345 2.520 19.340 2.520 19.340 2.620 19.050 2.620 19.050 1.370 19.340 1.370 ;
+      POLYGON 21.495 2.100 21.500 2.100 21.500 4.020 21.495 4.020 21.495 4.120 21.205 4.120 21.205 4.020 21.200 4.020 21.200 2.100 21.205 2.100 21.205 2.000 21.495 2.000 ;
+      POLYGON 22.495 3.360 22.500 3.360 22.500 5.640 22.495 5.640 22.495 5.740 22.205 5.740 22.205 5.640 22.200 5.640 22.200 3.360 22.205 3.360 22.205 3.260 22.495 3.260 ;
+      POLYGON 25.010 1.470 25.015 1.470 25.015 2.100 25.010 2.100 25.010 2.200 24.720 2.200 24.720 2.100 24.715 2.100 24.715 1.470 24.720 1.470 24.720 1.370 25.010 1.370 ;
+      POLYGON 31.575 2.520 31.580 2.520 31.580 5.260 31.575 5.260 31.575 5.360 31.285 5.360 31.285 5.260 31.280 5.260 31.280 2.520 31.285 2.520 31.285 2.420 31.575 2.420 ;
+      POLYGON 31.755 7.170 30.380 7.170 30.380 10.500 30.375 10.500 30.375 10.600 30.085 10.600 30.085 10.500 30.080 10.500 30.080 7.170 29.905 7.170 29.905 5.615 31.755 5.615 ;
+      POLYGON 32.350 2.940 32.355 2.940 32.355 7.530 32.350 7.530 32.350 7.630 32.060 7.630 32.060 7.530 32.055 7.530 32.055 2.940 32.060 2.940 32.060 2.840 32.350 2.840 ;
+      POLYGON 35.275 0.420 35.280 0.420 35.280 5.615 36.655 5.615 36.655 7.170 34.805 7.170 34.805 5.615 34.980 5.615 34.980 0.420 34.985 0.420 34.985 0.320 35.275 0.320 ;
+      POLYGON 36.475 2.520 36.480 2.520 36.480 5.260 36.475 5.260 36.475 5.360 36.185 5.360 36.185 5.260 36.180 5.260 36.180 2.520 36.185 2.520 36.185 2.420 36.475 2.420 ;
+      POLYGON 40.175 0.420 40.180 0.420 40.180 5.615 43.405 5.615 43.405 7.170 39.705 7.170 39.705 5.615 39.880 5.615 39.880 0.420 39.885 0.420 39.885 0.320 40.175 0.320 ;
+      POLYGON 41.375 2.940 41.380 2.940 41.380 5.260 41.375 5.260 41.375 5.360 41.085 5.360 41.085 5.260 41.080 5.260 41.080 2.940 41.085 2.940 41.085 2.840 41.375 2.840 ;
+      POLYGON 41.375 7.640 41.380 7.640 41.380 10.080 41.375 10.080 41.375 10.180 41.085 10.180 41.085 10.080 41.080 10.080 41.080 7.640 41.085 7.640 41.085 7.540 41.375 7.540 ;
+      POLYGON 48.125 3.360 48.130 3.360 48.130 5.260 48.125 5.260 48.125 5.360 47.835 5.360 47.835 5.260 47.830 5.260 47.830 3.360 47.835 3.360 47.835 3.260 48.125 3.260 ;
+      POLYGON 48.305 7.170 46.930 7.170 46.930 10.080 46.925 10.080 46.925 10.180 46.635 10.180 46.635 10.080 46.630 10.080 46.630 7.170 46.455 7.170 46.455 5.615 48.305 5.615 ;
+      POLYGON 51.825 1.680 51.830 1.680 51.830 5.615 58.755 5.615 58.755 7.170 51.355 7.170 51.355 5.615 51.530 5.615 51.530 1.680 51.535 1.680 51.535 1.580 51.825 1.580 ;
+      POLYGON 53.025 3.360 53.030 3.360 53.030 5.260 53.025 5.260 53.025 5.360 52.735 5.360 52.735 5.260 52.730 5.260 52.730 3.360 52.735 3.360 52.735 3.260 53.025 3.260 ;
+      POLYGON 53.025 7.640 53.030 7.640 53.030 9.660 53.025 9.660 53.025 9.760 52.735 9.760 52.735 9.660 52.730 9.660 52.730 7.640 52.735 7.640 52.735 7.540 53.025 7.540 ;
+      POLYGON 63.475 7.530 63.480 7.530 63.480 9.240 63.475 9.240 63.475 9.340 63.185 9.340 63.185 9.240 63.180 9.240 63.180 7.530 63.185 7.530 63.185 7.430 63.475 7.430 ;
+      POLYGON 63.655 7.170 62.280 7.170 62.280 9.660 62.275 9.660 62.275 9.760 61.985 9.760 61.985 9.660 61.980 9.660 61.980 7.170 61.805 7.170 61.805 5.615 63.655 5.615 ;
+      POLYGON 68.375 7.530 68.380 7.530 68.380 12.180 68.375 12.180 68.375 12.280 68.085 12.280 68.085 12.180 68.080 12.180 68.080 7.530 68.085 7.530 68.085 7.430 68.375 7.430 ;
+      POLYGON 68.555 7.170 67.180 7.170 67.180 9.240 67.175 9.240 67.175 9.340 66.885 9.340 66.885 9.240 66.880 9.240 66.880 7.170 66.705 7.170 66.705 5.615 68.555 5.615 ;
   END
 END fc_bias_1
 

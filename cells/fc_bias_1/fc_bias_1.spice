@@ -26,5 +26,6 @@ XRP E2 VEE VEE rppd w=1u l=6.5u
 XDL1 VCC VCC L1 VEE npn13G2 Nx=1
 XDL2 L1 L1 HC VEE npn13G2 Nx=1
 XQH HC CP VB VEE npn13G2 Nx=4
-XRPD VB VEE VEE rppd w=1u l=3.4u
+XRPD1 VB RPD1 VEE rppd w=1u l=3.7u
+XRPD2 RPD1 VEE VEE rppd w=1u l=3.7u
 .ends fc_bias_1

@@ -24,7 +24,7 @@ TRANSISTORS = [
 # name, width, length, then the nets of each segment from bottom to top
 LONG = 9.3
 RESISTORS = [
-    ("RPD", 1.0, 3.4, [("VEE", "VB")]),
+    ("RPD", 1.0, 3.7, [("VEE", "RPD.1"), ("VB", "RPD.1")]),
     ("RP", 1.0, 6.5, [("VEE", "E2")]),
     ("RB", 1.195, LONG, [("B", "RB.1"), ("VEE", "RB.1")]),
     ("RA", 0.825, LONG, [("T", "RA.1"), ("B", "RA.1")]),

@@ -1,0 +1,103 @@
+fc_bias_1 with a full VB section of unit sources
+
+vcc VCC 0 {vdd}
+vee VEE 0 0
+x1 VCC VEE VB fc_bias_1
+
+* unit sources, collectors held at a mid-window V_CE
+.subckt unit_source vb vee vc
+xq c vb e vee npn13G2 Nx=1
+xre e vee vee rppd w=1u l=2.3u
+vsense vc c 0
+.ends unit_source
+vcol vcol VEE 1.1
+xs1 VB VEE vcol unit_source
+xs2 VB VEE vcol unit_source
+xs3 VB VEE vcol unit_source
+xs4 VB VEE vcol unit_source
+xs5 VB VEE vcol unit_source
+xs6 VB VEE vcol unit_source
+xs7 VB VEE vcol unit_source
+xs8 VB VEE vcol unit_source
+xs9 VB VEE vcol unit_source
+xs10 VB VEE vcol unit_source
+xs11 VB VEE vcol unit_source
+xs12 VB VEE vcol unit_source
+xs13 VB VEE vcol unit_source
+xs14 VB VEE vcol unit_source
+xs15 VB VEE vcol unit_source
+xs16 VB VEE vcol unit_source
+xs17 VB VEE vcol unit_source
+xs18 VB VEE vcol unit_source
+xs19 VB VEE vcol unit_source
+xs20 VB VEE vcol unit_source
+xs21 VB VEE vcol unit_source
+xs22 VB VEE vcol unit_source
+xs23 VB VEE vcol unit_source
+xs24 VB VEE vcol unit_source
+
+.control
+op
+let vb = v(VB)
+let vre = v(xs1.e)
+let iunit_ma = 1000 * i(v.xs1.vsense)
+let icc_ma = -1000 * i(vcc)
+
+* collector-emitter voltage of every device in the cell
+let vce_qm = v(x1.cm)
+let vce_dc = v(x1.cp) - v(x1.cm)
+let vce_qp1 = v(x1.p1)
+let vce_qp2 = v(x1.b) - v(x1.e2)
+let vce_qh = v(x1.hc) - v(VB)
+let vce_dl2 = v(x1.l1) - v(x1.hc)
+let vce_dl1 = v(VCC) - v(x1.l1)
+let hi1 = (vce_qm + vce_dc + abs(vce_qm - vce_dc)) / 2
+let hi2 = (vce_qp1 + vce_qp2 + abs(vce_qp1 - vce_qp2)) / 2
+let hi3 = (vce_qh + vce_dl2 + abs(vce_qh - vce_dl2)) / 2
+let hi4 = (hi1 + hi2 + abs(hi1 - hi2)) / 2
+let hi5 = (hi3 + vce_dl1 + abs(hi3 - vce_dl1)) / 2
+let vce_max = (hi4 + hi5 + abs(hi4 - hi5)) / 2
+let lo1 = (vce_qm + vce_dc - abs(vce_qm - vce_dc)) / 2
+let lo2 = (vce_qp1 + vce_qp2 - abs(vce_qp1 - vce_qp2)) / 2
+let lo3 = (vce_qh + vce_dl2 - abs(vce_qh - vce_dl2)) / 2
+let lo4 = (lo1 + lo2 - abs(lo1 - lo2)) / 2
+let lo5 = (lo3 + vce_dl1 - abs(lo3 - vce_dl1)) / 2
+let vce_min = (lo4 + lo5 - abs(lo4 - lo5)) / 2
+
+* collector current per Nx
+let j_qm = @q.x1.xqm.qnpn13g2[ic] / 2
+let j_dc = @q.x1.xdc.qnpn13g2[ic]
+let j_qp1 = @q.x1.xqp1.qnpn13g2[ic]
+let j_qp2 = @q.x1.xqp2.qnpn13g2[ic]
+let j_qh = @q.x1.xqh.qnpn13g2[ic] / 4
+let j_dl2 = @q.x1.xdl2.qnpn13g2[ic]
+let j_dl1 = @q.x1.xdl1.qnpn13g2[ic]
+let k1 = (j_qm + j_dc + abs(j_qm - j_dc)) / 2
+let k2 = (j_qp1 + j_qp2 + abs(j_qp1 - j_qp2)) / 2
+let k3 = (j_qh + j_dl2 + abs(j_qh - j_dl2)) / 2
+let k4 = (k1 + k2 + abs(k1 - k2)) / 2
+let k5 = (k3 + j_dl1 + abs(k3 - j_dl1)) / 2
+let ic_nx_max_ma = 1000 * (k4 + k5 + abs(k4 - k5)) / 2
+let unit_vce = v(vcol) - vre
+
+echo "vb = $&vb"
+echo "vre = $&vre"
+echo "iunit_ma = $&iunit_ma"
+echo "icc_ma = $&icc_ma"
+echo "vce_qm = $&vce_qm"
+echo "vce_dc = $&vce_dc"
+echo "vce_qp1 = $&vce_qp1"
+echo "vce_qp2 = $&vce_qp2"
+echo "vce_qh = $&vce_qh"
+echo "vce_dl2 = $&vce_dl2"
+echo "vce_dl1 = $&vce_dl1"
+echo "vce_max = $&vce_max"
+echo "vce_min = $&vce_min"
+echo "unit_vce = $&unit_vce"
+echo "ic_nx_max_ma = $&ic_nx_max_ma"
+echo "j_qm = $&j_qm"
+echo "j_qh = $&j_qh"
+echo "j_dl1 = $&j_dl1"
+echo "j_dc = $&j_dc"
+.endc
+.end
