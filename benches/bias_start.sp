@@ -56,14 +56,16 @@ meas tran vbf_low min v(VBF) from=150u to=160u
 meas tran vbf_after find v(VBF) at=199u
 meas tran vbs_end find v(VBS) at=199u
 meas tran vbf_start find v(VBF) at=20u
-let start_fast_mv = 1000 * abs(vbf_start - vb_dc)
-let start_slow_mv = 1000 * abs(vbs_end - vb_dc)
+meas tran vbs_early find v(VBS) at=1u
+let start_fast_mv = 1000 * abs(vbf_start - op1.vb_dc)
+let start_slow_mv = 1000 * abs(vbs_end - op1.vb_dc)
 let step_mv = 1000 * (vbf_before - vbf_after)
 let overshoot_pct = 100 * (vbf_after - vbf_low) / (vbf_before - vbf_after)
-echo "vb_dc = $&vb_dc"
+echo "vb_dc = $&op1.vb_dc"
 echo "start_fast_mv = $&start_fast_mv"
 echo "start_slow_mv = $&start_slow_mv"
 echo "step_mv = $&step_mv"
 echo "overshoot_pct = $&overshoot_pct"
+echo "vbs_early = $&vbs_early"
 .endc
 .end

@@ -29,8 +29,11 @@ FATAL = re.compile(
 )
 
 # The VBIC self-heating limiter prints the NaN notice from an early Newton iteration at
-# 125 C, and gmin stepping may fail before source stepping converges. Neither is fatal.
-HARMLESS = re.compile(r"temperature limiting function received NaN|gmin stepping failed", re.IGNORECASE)
+# 125 C, gmin stepping may fail before source stepping converges, and a singular matrix
+# warned of during stepping is solved by the later steps. None of them is fatal: a run
+# that never converges says so, and its figures are missing.
+HARMLESS = re.compile(r"temperature limiting function received NaN|gmin stepping failed"
+                      r"|^\s*warning: singular matrix", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):

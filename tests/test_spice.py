@@ -110,7 +110,7 @@ def test_failed_measure_run_fails(tmp_path):
 
 
 def test_circuit_without_dc_solution_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="singular matrix|transient op"):
+    with pytest.raises(spice.SpiceError, match="singular matrix|transient op|source stepping failed"):
         run_case("no_solution", tmp_path, iterations=20)
 
 
@@ -131,3 +131,12 @@ def test_run_writes_its_own_folder(tmp_path):
     assert (folder / ".spiceinit").read_text().startswith("set num_threads=1")
     assert (folder / "run.sp").read_text().splitlines()[0].startswith("npn13G2 base-emitter voltage")
     assert 0.8 < figures["vbe_diode_600u"] < 0.9
+
+
+def test_singular_matrix_warned_during_stepping_passes():
+    spice.check_log("Warning: singular matrix:  check node x1.net_1\nicc = 0.0016\n")
+
+
+def test_no_convergence_still_fails():
+    with pytest.raises(spice.SpiceError, match="no convergence"):
+        spice.check_log("Warning: singular matrix:  check node x1.net_1\nError: no convergence in operating point\n")

@@ -12,15 +12,15 @@ XRB2 RB1 VEE VEE rppd w=1.195u l=9.3u
 XQM CM B VEE VEE npn13G2 Nx=2
 
 * supply compensation and headroom diode
-XRC T CP VEE rppd w=2u l=1.06u
+XRC T CP VEE rppd w=2u l=1.205u
 XDC CP CP CM VEE npn13G2 Nx=1
 
 * ptat current out of the multiplier's base
-XRIN1 T RIN1 VEE rppd w=0.905u l=9.3u
-XRIN2 RIN1 P1 VEE rppd w=0.905u l=9.3u
+XRIN1 T RIN1 VEE rppd w=0.705u l=9.3u
+XRIN2 RIN1 P1 VEE rppd w=0.705u l=9.3u
 XQP1 P1 P1 VEE VEE npn13G2 Nx=1
 XQP2 B P1 E2 VEE npn13G2 Nx=1
-XRP E2 VEE VEE rppd w=1u l=6.5u
+XRP E2 VEE VEE rppd w=0.815u l=6.5u
 
 * beta helper under two level diodes
 XDL1 VCC VCC L1 VEE npn13G2 Nx=1

@@ -25,11 +25,11 @@ TRANSISTORS = [
 LONG = 9.3
 RESISTORS = [
     ("RPD", 1.0, 3.7, [("VEE", "RPD.1"), ("VB", "RPD.1")]),
-    ("RP", 1.0, 6.5, [("VEE", "E2")]),
+    ("RP", 0.815, 6.5, [("VEE", "E2")]),
     ("RB", 1.195, LONG, [("B", "RB.1"), ("VEE", "RB.1")]),
     ("RA", 0.825, LONG, [("T", "RA.1"), ("B", "RA.1")]),
-    ("RIN", 0.905, LONG, [("T", "RIN.1"), ("P1", "RIN.1")]),
-    ("RC", 2.0, 1.06, [("T", "CP")]),
+    ("RIN", 0.705, LONG, [("T", "RIN.1"), ("P1", "RIN.1")]),
+    ("RC", 2.0, 1.205, [("T", "CP")]),
     ("RN", 1.63, LONG, [("T", "VCC")]),
 ]
 
@@ -63,7 +63,12 @@ def _stub(canvas, net, x, y, side):
         target = VB_Y
     else:
         target = (LOW_TRACKS if side == "down" else HIGH_TRACKS)[net]
-    canvas.box("Metal2", x - STUB / 2, y, x + STUB / 2, target)
+    low, high = sorted((y, target))
+    if high - low < 0.5:
+        # short stubs keep the Metal2 area rule (M2.d)
+        middle = (low + high) / 2
+        low, high = middle - 0.25, middle + 0.25
+    canvas.box("Metal2", x - STUB / 2, low, x + STUB / 2, high)
     if net == "VB":
         canvas.via("Metal2", "Metal3", x, target)
     else:

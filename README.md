@@ -1,0 +1,29 @@
+# followerclock
+
+followerclock is a library of SiGe current-mode logic cells for the IHP SG13G2 kit, and the clock path of a radar LO chain built from them (reference mux, clock gate, divide-by-2 and divide-by-4). Every cell is drawn in Python with gdstk from the project's own npn13G2, rppd, rsil, ptap1 and ntap1 primitives on one row template, characterised in ngspice on its extracted netlist, and signed off with `signoff`.
+
+The first cell is fc_bias_1, the tail-bias driver that every other cell hangs its current sources on. The plan of the library and the changes made to it are in doc/architecture.rst, the supply, swing and bias values in doc/supply.rst, and the review findings in doc/design_review.rst.
+
+## Setting up and running
+
+A machine of the project's kind has the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, KLayout, Magic, Netgen and the `signoff` command on its path. Two commands set up a fresh machine and run everything:
+
+    apt-get install -y poppler-utils && python3 -m pip install -e ".[test]"
+    make check && make test
+
+`make check` builds every cell, its LEF and Liberty views and the extracted netlists, then runs `signoff run signoff/cml.toml`. `make test` runs the project's own tests with pytest. CI runs the same steps through `.ci/run`, which also prints the open items in signoff/pending and the time of each stage.
+
+| target | result |
+|---|---|
+| `make cells` | build/gds/CELL.gds for every cell |
+| `make lef` | build/lef/CELL.lef and fc_site.lef |
+| `make extract` | build/extracted/CELL.spice from `signoff extract` |
+| `make lib` | build/lib/followerclock_CORNER.lib |
+| `make views` | copies the built LEF and Liberty over the committed ones |
+| `make study` | regenerates doc/supply.rst from benches/vbe.sp |
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not ship. It is installed on the machine, and the project never edits it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is the state of work in progress and never of a release.
+
+Every Python package that the plan names (gdstk, KLayout's Python module, numpy, pytest) is served by PyPI, and pyproject.toml pins each one.
