@@ -70,8 +70,8 @@ let j_dc = @q.x1.xdc.qnpn13g2[ic]
 let j_qp1 = @q.x1.xqp1.qnpn13g2[ic]
 let j_qp2 = @q.x1.xqp2.qnpn13g2[ic]
 let j_qh = @q.x1.xqh.qnpn13g2[ic] / 4
-let j_dl2 = @q.x1.xdl2.qnpn13g2[ic]
-let j_dl1 = @q.x1.xdl1.qnpn13g2[ic]
+let j_dl2 = @q.x1.xdl2.qnpn13g2[ic] / 2
+let j_dl1 = @q.x1.xdl1.qnpn13g2[ic] / 2
 let k1 = (j_qm + j_dc + abs(j_qm - j_dc)) / 2
 let k2 = (j_qp1 + j_qp2 + abs(j_qp1 - j_qp2)) / 2
 let k3 = (j_qh + j_dl2 + abs(j_qh - j_dl2)) / 2

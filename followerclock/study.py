@@ -9,6 +9,10 @@ from pathlib import Path
 from followerclock import spice
 
 BENCH = spice.ROOT / "benches" / "vbe.sp"
+BIAS_BENCH = spice.ROOT / "benches" / "bias.sp"
+LOAD_BENCH = spice.ROOT / "benches" / "bias_load.sp"
+EXTRACTED = spice.BUILD / "extracted" / "fc_bias_1.spice"
+COMPOSED = spice.BUILD / "study"
 DOC = spice.ROOT / "doc" / "supply.rst"
 COMMAND = "python3 -m followerclock.study"
 
@@ -22,6 +26,16 @@ FIGURES = tuple(f"vbe_{mode}_{tag}" for mode in MODES for tag in DENSITIES) + tu
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
+
+# fc_bias_1 runs, hbt and res at the same corner
+BIAS_CORNERS = ("typ", "wcs", "bcs")
+DEVICES = ("qm", "dc", "qp1", "qp2", "qh", "dl2", "dl1")
+
+BIAS_FIGURES = ("vb", "vre", "iunit_ma", "icc_ma", "unit_vce", "vce_max", "vce_min", "ic_nx_max_ma") + tuple(
+    f"vce_{device}" for device in DEVICES) + tuple(f"j_{device}" for device in DEVICES)
+LOAD_FIGURES = ("vre_n1", "vre_n24", "load_shift_pct", "ib_ua", "ipd_ma")
+LOAD_POINT = dict(corner="typ", temp=27.0)
+LOAD_TOLERANCE = 0.1
 
 # rppd temperature law from the process specification (TC1NRPPD, TC2NRPPD, T0 = 300 K)
 RPPD_TC1 = 170e-6
@@ -39,20 +53,21 @@ class StudyError(RuntimeError):
 
 @dataclass(frozen=True)
 class Design:
-    supply: float = 3.6
+    supply: float = 3.7
     tolerance: float = 0.05
-    swing: float = 0.465
+    swing: float = 0.45
     tail: float = 0.6e-3
-    emitter_drop: float = 0.3
+    emitter_drop: float = 0.4
     vce_min: float = 0.3
     bvceo: float = 1.4
     bvcbo: float = 3.8
     bvebo: float = 1.0
     current_limit: float = 1.5e-3
     sources_per_line: int = 24
-    pulldown_current: float = 0.6e-3
+    window_density: str = "300u"
+    # RPD at res_typ and 27 °C, the value benches/bias_load.sp divides by
+    pulldown_resistor: float = 2052.0
     rail_share: float = 0.01
-    bias_share: float = 0.02
 
     @property
     def load(self):
@@ -83,17 +98,30 @@ class Pick:
         return f"hbt_{self.corner}, {self.temp:g} °C, {self.figure}"
 
 
+@dataclass(frozen=True)
+class BiasPick:
+    value: float
+    corner: str
+    temp: float
+    supply: float
+    figure: str
+
+    @property
+    def run(self):
+        return f"bias, hbt/res_{self.corner}, {self.temp:g} °C, {self.supply:g} V"
+
+
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + KELVIN) / CHARGE
 
 
 # sweep
 
-def sweep(runner=spice.run, bench=BENCH, corners=HBT_CORNERS, temps=TEMPS):
+def sweep(runner=spice.run, bench=BENCH, corners=HBT_CORNERS, temps=TEMPS, supply=Design.supply):
     table = {}
     for corner in corners:
         for temp in temps:
-            point = spice.Corner(hbt=corner, temp=temp)
+            point = spice.Corner(hbt=corner, temp=temp, vdd=supply)
             table[(corner, temp)] = runner(bench, point, expect=FIGURES, iterations=200, timeout=120)
     return table
 
@@ -154,21 +182,156 @@ def supply_window(design, vbe_high, vbe_low, drop_high, drop_low):
     return lowest, highest
 
 
+# fc_bias_1 runs
+
+def compose_bias(bench, netlist=EXTRACTED, prints=(), folder=COMPOSED):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise StudyError(f"extracted netlist of fc_bias_1 missing: {netlist} (run make extract)")
+    title, _, body = Path(bench).read_text().partition("\n")
+    if prints:
+        lines = "".join(f'echo "{name} = $&{name}"\n' for name in prints)
+        if "\n.endc" not in body:
+            raise StudyError(f"no .endc in {bench}")
+        body = body.replace("\n.endc", "\n" + lines.rstrip("\n") + "\n.endc", 1)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / Path(bench).name
+    path.write_text(f"{title}\n.include {netlist.resolve()}\n{body}")
+    return path
+
+
+def unprinted(bench=BIAS_BENCH):
+    text = Path(bench).read_text()
+    names = []
+    for device in DEVICES:
+        name = f"j_{device}"
+        if re.search(rf"^let\s+{name}\s*=", text, re.MULTILINE) and not re.search(
+                rf'^echo\s+"{name}\s*=', text, re.MULTILINE):
+            names.append(name)
+    return tuple(names)
+
+
+def device_sizes(netlist=EXTRACTED):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise StudyError(f"extracted netlist of fc_bias_1 missing: {netlist} (run make extract)")
+    sizes = {}
+    for line in netlist.read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*x(\w+)\s.*\bnpn13g2\b.*\bnx\s*=\s*(\d+)", line, re.IGNORECASE)
+        if match:
+            sizes[match.group(1).lower()] = int(match.group(2))
+    missing = [device.upper() for device in DEVICES if device not in sizes]
+    if missing:
+        raise StudyError(f"{', '.join(missing)} not found in {netlist}")
+    return sizes
+
+
+def bias_sweep(runner=spice.run, design=Design(), netlist=EXTRACTED, corners=BIAS_CORNERS, temps=TEMPS):
+    deck = compose_bias(BIAS_BENCH, netlist, prints=unprinted())
+    runs = {}
+    for corner in corners:
+        for temp in temps:
+            for supply in (design.supply_min, design.supply_max):
+                point = spice.Corner(hbt=corner, res=corner, temp=temp, vdd=round(supply, 4))
+                runs[(corner, temp, point.vdd)] = runner(deck, point, expect=BIAS_FIGURES, iterations=200,
+                                                         timeout=120)
+    return runs
+
+
+def load_run(runner=spice.run, design=Design(), netlist=EXTRACTED):
+    deck = compose_bias(LOAD_BENCH, netlist)
+    point = spice.Corner(hbt=LOAD_POINT["corner"], res=LOAD_POINT["corner"], temp=LOAD_POINT["temp"],
+                         vdd=design.supply)
+    return runner(deck, point, expect=LOAD_FIGURES, iterations=200, timeout=120)
+
+
+def load_check(figures, design=Design()):
+    for name in LOAD_FIGURES:
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{name} missing or garbled in the bias_load run: {value!r}")
+    if figures["ipd_ma"] <= 0 or figures["ib_ua"] <= 0 or figures["load_shift_pct"] <= 0:
+        raise StudyError("bias_load run gives no load shift")
+    shift = helper_shift(design.sources_per_line, figures["ib_ua"] * 1e-6, figures["ipd_ma"] * 1e-3,
+                         LOAD_POINT["temp"])
+    hand = shift / figures["vre_n1"]
+    run = f"bias_load, hbt/res_{LOAD_POINT['corner']}, {LOAD_POINT['temp']:g} °C, {design.supply:g} V"
+    return dict(figures=figures, hand=hand, shift=shift, ratio=hand / (figures["load_shift_pct"] / 100), run=run)
+
+
+def bias_points(runs, name):
+    points = []
+    for (corner, temp, supply), figures in runs.items():
+        if name not in figures:
+            raise StudyError(f"{name} missing at hbt/res_{corner}, {temp:g} °C, {supply:g} V")
+        value = figures[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{name} garbled at hbt/res_{corner}, {temp:g} °C, {supply:g} V: {value!r}")
+        points.append(BiasPick(float(value), corner, temp, supply, name))
+    if not points:
+        raise StudyError("no fc_bias_1 runs")
+    return points
+
+
+def bias_share(runs, nominal):
+    points = bias_points(runs, "vre")
+    lowest = min(points, key=lambda point: point.value)
+    highest = max(points, key=lambda point: point.value)
+    return dict(low=max(0.0, (nominal - lowest.value) / nominal), high=max(0.0, (highest.value - nominal) / nominal),
+                lowest=lowest, highest=highest)
+
+
+def device_stress(runs):
+    rows = []
+    for device in DEVICES:
+        voltages = bias_points(runs, f"vce_{device}")
+        currents = bias_points(runs, f"j_{device}")
+        rows.append(dict(device=device,
+                         least=min(voltages, key=lambda point: point.value),
+                         greatest=max(voltages, key=lambda point: point.value),
+                         current=max(currents, key=lambda point: point.value)))
+    return rows
+
+
 # tail error
 
-def helper_shift(sources, tail, beta, pulldown_current, temp):
-    return thermal_voltage(temp) * math.log(1 + sources * tail / (beta * pulldown_current))
+def helper_shift(sources, base_current, pulldown_current, temp):
+    # against one source on the line, the lightest load a section can have
+    return thermal_voltage(temp) * math.log((pulldown_current + sources * base_current)
+                                            / (pulldown_current + base_current))
 
 
-def tail_budget(design, beta, temp):
-    shift = helper_shift(design.sources_per_line, design.tail, beta, design.pulldown_current, temp)
-    helper = shift / design.emitter_drop
+def pulldown_current(design, vb, corner, temp, sheets=None):
+    resistor = design.pulldown_resistor * rppd_factor(temp) / rppd_factor(27.0)
+    if sheets is not None:
+        resistor *= sheets[f"res_{corner}"] / sheets["res_typ"]
+    return vb / resistor
+
+
+def helper_worst(design, runs, table, sheets=None):
+    worst = None
+    for point in bias_points(runs, "vb"):
+        figures = table.get((point.corner, point.temp))
+        if figures is None:
+            raise StudyError(f"no V_BE run at hbt_{point.corner}, {point.temp:g} °C")
+        beta = min(figures["beta_vce03_600u"], figures["beta_vce14_600u"])
+        base = runs[(point.corner, point.temp, point.supply)]["iunit_ma"] * 1e-3 / beta
+        pulldown = pulldown_current(design, point.value, point.corner, point.temp, sheets)
+        shift = helper_shift(design.sources_per_line, base, pulldown, point.temp)
+        if worst is None or shift > worst["shift"]:
+            worst = dict(shift=shift, base=base, pulldown=pulldown, beta=beta,
+                         point=BiasPick(shift, point.corner, point.temp, point.supply, "vb, iunit_ma"))
+    return worst
+
+
+def tail_budget(design, beta, bias, helper):
+    rail = design.rail_share
     own = 1 / (beta + 1)
-    mirror = (design.sources_per_line + 1) / beta
-    low = design.rail_share + helper + own + design.bias_share
-    high = design.bias_share
-    return dict(rail=design.rail_share, helper=helper, helper_shift=shift, own=own,
-                bias=design.bias_share, low=low, high=high, mirror=mirror)
+    share = helper["shift"] / design.emitter_drop
+    return dict(rail=rail, own=own, helper=share, helper_shift=helper["shift"],
+                bias_low=bias["low"], bias_high=bias["high"],
+                low=rail + own + bias["low"], high=bias["high"] + share)
 
 
 def swing_spread(design, budget):
@@ -342,8 +505,8 @@ def mismatch_statement(pdk_root=None, kit=spice.KIT):
 
 # study
 
-def study(table, design=Design(), sheets=None, hand=None):
-    results = dict(design=design, table=table)
+def study(table, runs, design=Design(), sheets=None, hand=None, load=None):
+    results = dict(design=design, table=table, runs=runs, sheets=sheets)
 
     high = {tag: vbe_max(table, tag) for tag in DENSITIES}
     low = {tag: vbe_min(table, tag) for tag in DENSITIES}
@@ -354,9 +517,15 @@ def study(table, design=Design(), sheets=None, hand=None):
 
     unit = high["600u"]
     results["windows"] = {tag: swing_window(high[tag].value, high[tag].value, design.bvceo) for tag in DENSITIES}
-    window = results["windows"]["600u"]
+    window = results["windows"][design.window_density]
 
-    budget = tail_budget(design, results["beta"].value, results["beta"].temp)
+    results["bias"] = bias_share(runs, design.emitter_drop)
+    results["helper"] = helper_worst(design, runs, table, sheets)
+    results["stress"] = device_stress(runs)
+    currents = [BiasPick(pulldown_current(design, point.value, point.corner, point.temp, sheets), point.corner,
+                         point.temp, point.supply, "vb") for point in bias_points(runs, "vb")]
+    results["pulldown"] = (min(currents, key=lambda point: point.value), max(currents, key=lambda point: point.value))
+    budget = tail_budget(design, results["beta"].value, results["bias"], results["helper"])
     results["budget"] = budget
     spread = swing_spread(design, budget)
     results["spread"] = spread
@@ -404,10 +573,19 @@ def study(table, design=Design(), sheets=None, hand=None):
             checks.append((f"greatest V_CE, {kind['label']}", kind["greatest"], design.bvceo, "<=", "V"))
     if "current" in results:
         checks.append(("unit tail per Nx", results["current"][1], design.current_limit, "<=", "A"))
+    stress = results["stress"]
+    checks.append(("greatest V_CE in fc_bias_1", max(row["greatest"].value for row in stress), design.bvceo, "<=", "V"))
+    checks.append(("least V_CE in fc_bias_1", min(row["least"].value for row in stress), design.vce_min, ">=", "V"))
+    checks.append(("collector current per Nx in fc_bias_1", max(row["current"].value for row in stress),
+                   design.current_limit, "<=", "A"))
     if hand is not None:
         simulated = table[(HAND_POINT["corner"], HAND_POINT["temp"])][HAND_POINT["figure"]]
         results["hand"] = dict(hand, simulated=simulated, difference=hand["vbe"] - simulated)
         checks.append(("hand V_BE against simulation", abs(hand["vbe"] - simulated), HAND_TOLERANCE, "<=", "V"))
+    if load is not None:
+        results["load"] = load_check(load, design)
+        checks.append(("hand helper shift against bias_load, |ratio − 1|", abs(results["load"]["ratio"] - 1),
+                       LOAD_TOLERANCE, "<=", ""))
     results["checks"] = [(name, value, limit, sense, unit_name,
                           value <= limit if sense == "<=" else value >= limit)
                          for name, value, limit, sense, unit_name in checks]
@@ -439,6 +617,8 @@ def _mv(value):
 def _quantity(value, unit_name):
     if unit_name == "A":
         return f"{value * 1e3:.3f} mA"
+    if not unit_name:
+        return f"{value:.3f}"
     return f"{value:.4f} V"
 
 
@@ -452,8 +632,10 @@ def render(results, mismatch):
     high, low = results["high"], results["low"]
     unit = high["600u"]
     budget = results["budget"]
+    bias = results["bias"]
+    helper = results["helper"]
     spread = results["spread"]
-    window = results["windows"]["600u"]
+    window = results["windows"][design.window_density]
     drop_low, drop_high = results["drops"]
     supply_low, supply_high = results["supply_window"]
     out = []
@@ -473,14 +655,18 @@ def render(results, mismatch):
         ("ΔV", f"{design.swing * 1e3:g} mV", f"window {window[0] * 1e3:.1f} mV to {window[1] * 1e3:.1f} mV"),
         ("I0", f"{design.tail * 1e3:g} mA", "unit tail, one npn13G2 with Nx = 1"),
         ("V_RE", f"{design.emitter_drop:g} V", "set by fc_bias_1"),
+        ("I_PD", f"{results['pulldown'][0].value * 1e3:.3f} mA to {results['pulldown'][1].value * 1e3:.3f} mA",
+         "current of RPD in fc_bias_1, V_B/RPD over the bias runs"),
         ("R_E", f"{design.emitter_resistor:.0f} Ω", "rppd"),
         ("R_L", f"{design.load:.0f} Ω", "rppd, ΔV = V_RE·R_L/R_E"),
         ("V_CE,min", f"{design.vce_min:g} V", "least V_CE of a conducting current source"),
         ("sources per VB line", str(design.sources_per_line), "N in the tail error"),
     ], "Values fixed by the study"))
-    add(f"Every simulated figure on this page comes from ``{COMMAND}``, which runs benches/vbe.sp through "
-        "followerclock.spice at res_typ, cap_typ, mos_tt and vdd = 3.6 with the HBT corner and temperature "
-        "named beside the figure. Figures without a corner are arithmetic on those.\n")
+    add(f"Every simulated figure on this page comes from ``{COMMAND}``, which runs two testbenches through "
+        "followerclock.spice. benches/vbe.sp runs at res_typ, cap_typ and mos_tt with the HBT corner and "
+        "temperature named beside the figure. The bias runs (named bias) take benches/bias.sp with the "
+        "extracted netlist of fc_bias_1 included, at cap_typ and mos_tt with hbt and res at the same corner, "
+        "and name the corner, temperature and supply. Figures without a run are arithmetic on those.\n")
 
     add("Base-emitter voltage\n--------------------\n")
     add("benches/vbe.sp sweeps one voltage over three npn13G2 with Nx = 1 and measures V_BE where the "
@@ -582,44 +768,93 @@ def render(results, mismatch):
         (f"{DENSITIES[tag] * 1e3:g} mA per Nx", _v(high[tag].value), _v(results["windows"][tag][0]),
          _v(results["windows"][tag][1]), high[tag].run) for tag in DENSITIES
     ], "ΔV window"))
-    add(f"The upper devices carry I0 on Nx = 1, so the 0.6 mA window holds: {window[0] * 1e3:.1f} mV to "
-        f"{window[1] * 1e3:.1f} mV. It holds only while every follower that drives the latch runs at no more "
-        f"than 0.6 mA per Nx. Every term of the tail error below lowers the current except the bias "
-        "cell's own error, so ΔV is placed near the top of the window with the spread budget beneath it.\n")
+    reference = results["windows"]["600u"]
+    fits = reference[0] <= spread[0] and spread[1] <= reference[1]
+    add(f"The upper pairs and the output followers of the stacked latch run at "
+        f"{DENSITIES[design.window_density] * 1e3:g} mA per Nx (Nx = 2 at I0), so the window at that density "
+        f"applies, {window[0] * 1e3:.1f} mV to {window[1] * 1e3:.1f} mV. It holds only while every device in "
+        "that path runs at no more than 0.3 mA per Nx. ΔV sits near the centre of the window. The 0.6 mA row "
+        f"is kept for reference, and the spread below {'would' if fits else 'would not'} fit in it.\n")
     add(_table(("end", "ΔV", "window edge", "margin"), [
         ("least", _v(spread[0]), _v(window[0]), _mv(spread[0] - window[0])),
         ("nominal", _v(design.swing), "", ""),
         ("greatest", _v(spread[1]), _v(window[1]), _mv(window[1] - spread[1])),
     ], f"Swing spread, ΔV = {design.swing * 1e3:g} mV"))
 
+    add("Bias\n----\n")
+    add("fc_bias_1 sets V_B as a voltage, so V_RE of a unit source holds only as well as the cell holds it. "
+        "Its own spread over supply, temperature and corner is measured with a full section of "
+        f"{design.sources_per_line} unit sources on its VB line, whose collectors are held at 1.1 V. The "
+        "bias runs cover hbt and res at typ, wcs and bcs, −40 °C, 27 °C and 125 °C, and "
+        f"V_S = {design.supply_min:.4g} V and {design.supply_max:.4g} V. I_PD is V_B over RPD "
+        f"({design.pulldown_resistor:.0f} Ω at res_typ and 27 °C), scaled by rsh_rppd of the corner and by "
+        "the rppd temperature law.\n")
+    rows = []
+    for (corner, temp, supply), figures in results["runs"].items():
+        rows.append((f"hbt/res_{corner}", f"{temp:g}", f"{supply:g}", f"{figures['vb']:.4f}",
+                     f"{figures['vre']:.4f}", f"{figures['iunit_ma']:.4f}", f"{figures['icc_ma']:.3f}",
+                     f"{pulldown_current(design, figures['vb'], corner, temp, results.get('sheets')) * 1e3:.3f}"))
+    add(_table(("corner", "°C", "V_S", "V_B", "V_RE", "unit mA", "I_CC mA", "I_PD mA"), rows,
+               "Bias runs, volts unless marked"))
+    add(_table(("figure", "value", "share of V_RE", "run"), [
+        ("least V_RE", f"{bias['lowest'].value:.4f} V", f"−{_pct(bias['low'])}", bias["lowest"].run),
+        ("greatest V_RE", f"{bias['highest'].value:.4f} V", f"+{_pct(bias['high'])}", bias["highest"].run),
+    ], f"Bias share ε_bias against V_RE = {design.emitter_drop:g} V"))
+
     add("Tail error\n----------\n")
     add("A far tail differs from its nominal current by\n")
     add("    ΔI/I = (ΔV_EE + ΔV_VB)/V_RE + ΔV_H/V_RE + 1/(β + 1) + ε_bias\n")
-    add(f"where ΔV_H = V_T·ln(1 + N·I0/(β·I_PD)) is the V_BE shift of the beta helper QH of fc_bias_1 when N "
-        f"sources load the line, I_PD the current that its pull-down RPD sets, and ε_bias the bias cell's own "
-        f"supply and temperature error. The shares use N = {design.sources_per_line}, "
-        f"β,min = {results['beta'].value:.0f} ({results['beta'].run}), V_T at that temperature and "
-        f"I_PD = {design.pulldown_current * 1e3:g} mA. I_PD is an assumed value until fc_bias_1 fixes it, and "
-        f"the share falls roughly in proportion as I_PD grows.\n")
+    add("where ΔV_H is the V_BE shift of the beta helper QH of fc_bias_1 with the load on the line and "
+        "ε_bias the measured bias share. Because ε_bias is measured with the full section on the line, it "
+        "already holds the helper's shift at full load. A section with a single source therefore sits higher "
+        "by\n")
+    add("    ΔV_H = V_T·ln((I_PD + N·I_B)/(I_PD + I_B)),  I_B = I_unit/β\n")
+    add(f"and ΔV_H enters on the high side only. The helper figure is the largest over the bias runs, with "
+        f"β the lower of beta_vce03_600u and beta_vce14_600u at the same HBT corner and temperature and "
+        f"N = {design.sources_per_line}. The worst point is {helper['point'].run}, with "
+        f"I_B = {helper['base'] * 1e6:.2f} µA (β = {helper['beta']:.0f}) and "
+        f"I_PD = {helper['pulldown'] * 1e3:.3f} mA. The own base current uses β,min = "
+        f"{results['beta'].value:.0f} ({results['beta'].run}).\n")
     add(_table(("share", "value", "note"), [
         ("rail drop (ΔV_EE + ΔV_VB)/V_RE", f"−{_pct(budget['rail'])}",
          f"allowance, {_mv(budget['rail'] * design.emitter_drop)} of VEE and VB drop"),
-        ("helper shift ΔV_H/V_RE", f"−{_pct(budget['helper'])}", f"ΔV_H = {_mv(budget['helper_shift'])}"),
         ("own base current 1/(β + 1)", f"−{_pct(budget['own'])}", "I_C = I_E·β/(β + 1)"),
-        ("bias cell ε_bias", f"±{_pct(budget['bias'])}", "allowance, to be measured on the fc_bias_1 bench"),
+        ("bias cell ε_bias, low", f"−{_pct(budget['bias_low'])}", bias["lowest"].run),
+        ("bias cell ε_bias, high", f"+{_pct(budget['bias_high'])}", bias["highest"].run),
+        ("helper shift ΔV_H/V_RE", f"+{_pct(budget['helper'])}",
+         f"ΔV_H = {_mv(budget['helper_shift'])}, one source against {design.sources_per_line}"),
         ("total", f"−{_pct(budget['low'])} / +{_pct(budget['high'])}", ""),
     ], "Tail-error budget"))
-    add(f"A mirror-type bias would add (N + 1)/β = {_pct(budget['mirror'])} instead of the helper shift, "
-        "which does not fit in the window.\n")
+    if "load" in results:
+        load = results["load"]
+        add("The helper formula is checked against benches/bias_load.sp, which loads one fc_bias_1 with one "
+            f"unit source and another with {design.sources_per_line} and reports the fall of V_RE together with "
+            "the base current of one unit source (ib_ua) and V_B of the loaded cell over RPD (ipd_ma). The hand "
+            "figure uses those two and V_T at the run's temperature. It leaves out the ohmic drop and the "
+            "self-heating of QH, which act in opposite directions.\n")
+        add(_table(("figure", "value", "run"), [
+            ("I_B", f"{load['figures']['ib_ua']:.3f} µA", load["run"]),
+            ("I_PD", f"{load['figures']['ipd_ma']:.4f} mA", load["run"]),
+            ("hand ΔV_H/V_RE", f"{load['hand'] * 100:.3f}%", "arithmetic on the two above"),
+            ("load_shift_pct", f"{load['figures']['load_shift_pct']:.3f}%", load["run"]),
+            ("hand against bench", f"{load['ratio']:.3f}", f"limit {1 - LOAD_TOLERANCE:g} to {1 + LOAD_TOLERANCE:g}"),
+        ], "Helper shift, one source against a full section"))
+    add("The (N + 1)/β term of a mirror-type reference does not appear, because fc_bias_1 sets V_B as a "
+        "voltage.\n")
 
     add("Current density\n---------------\n")
     if "current" in results:
         smallest, largest = results["current"]
+        units = bias_points(results["runs"], "iunit_ma")
+        unit_low = min(units, key=lambda point: point.value)
+        unit_high = max(units, key=lambda point: point.value)
         add(f"The unit tail is V_RE/R_E, so it follows the rppd corner (rsh_rppd in cornerRES.lib) and the "
             f"rppd temperature coefficients TC1NRPPD = {RPPD_TC1 * 1e6:g} ppm/K and TC2NRPPD = "
             f"{RPPD_TC2 * 1e6:g} ppm/K² (SG13G2 Process Specification, section 2.8). With the tail-error budget "
             f"it lies between {smallest * 1e3:.3f} mA and {largest * 1e3:.3f} mA on Nx = 1, against the "
-            f"project's limit of {design.current_limit * 1e3:g} mA per Nx for V_CE below 2 V.\n")
+            f"project's limit of {design.current_limit * 1e3:g} mA per Nx for V_CE below 2 V. The bias runs "
+            f"measure it directly between {unit_low.value:.3f} mA ({unit_low.run}) and {unit_high.value:.3f} mA "
+            f"({unit_high.run}).\n")
     add("The Process Specification lists NPN13G2_ICMAX as 3.5 mA for one emitter (section 3.1) and the model "
         "card states a valid range of I_C below 3 mA per Nx and V_CE from 0.4 V to 2.0 V. The project's "
         "1.5 mA per Nx stays under both.\n")
@@ -646,16 +881,41 @@ def render(results, mismatch):
         "of its own on top.\n")
 
     add("Device stress\n-------------\n")
-    add("The per-device table of fc_bias_1 comes from its own bench.\n")
+    added = ""
+    if results.get("unprinted"):
+        names = list(results["unprinted"])
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        added = (f" benches/bias.sp computes {listed} without printing {'it' if len(names) == 1 else 'them'}, "
+                 "so the study's copy of the deck adds an echo line for each.")
+    add(f"The bias runs also give V_CE and the collector current per Nx of every device of fc_bias_1, and "
+        f"each is judged over all {len(results['runs'])} runs. A conducting device must keep V_CE between "
+        f"{design.vce_min:g} V and {design.bvceo:g} V and carry at most {design.current_limit * 1e3:g} mA per "
+        "Nx." + added + "\n")
+    rows = []
+    for row in results["stress"]:
+        passed = (row["least"].value >= design.vce_min and row["greatest"].value <= design.bvceo
+                  and row["current"].value <= design.current_limit)
+        rows.append((row["device"].upper(), results.get("sizes", {}).get(row["device"], ""),
+                     _v(row["least"].value), row["least"].run,
+                     _v(row["greatest"].value), row["greatest"].run,
+                     f"{row['current'].value * 1e3:.3f} mA", row["current"].run,
+                     "pass" if passed else "FAIL"))
+    add(_table(("device", "Nx", "least V_CE", "run", "greatest V_CE", "run", "I_C per Nx", "run", "result"),
+               rows, "fc_bias_1 device stress"))
+    add("Every device of fc_bias_1 conducts at its operating point, so the cell has no off-state V_CB row.\n")
     return "\n".join(out)
 
 
 def generate(runner=spice.run):
+    design = Design()
     table = sweep(runner)
+    runs = bias_sweep(runner, design)
     sheets = rppd_sheet()
     card = model_card(HAND_POINT["nx"], HAND_POINT["corner"])
     hand = hand_vbe(HAND_POINT["current"], card, HAND_POINT["temp"])
-    results = study(table, Design(), sheets, hand)
+    results = study(table, runs, design, sheets, hand, load_run(runner, design))
+    results["sizes"] = device_sizes()
+    results["unprinted"] = unprinted()
     return render(results, mismatch_statement()), results
 
 

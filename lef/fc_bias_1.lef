@@ -6,7 +6,7 @@ MACRO fc_bias_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fc_bias_1 0 0 ;
-  SIZE 72.000 BY 12.600 ;
+  SIZE 75.360 BY 12.600 ;
   SYMMETRY X Y ;
   SITE fc_site ;
   PIN VCC
@@ -16,7 +16,7 @@ MACRO fc_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 11.760 72.000 13.440 ;
+        RECT 0.000 11.760 75.360 13.440 ;
     END
   END VCC
   PIN VEE
@@ -26,7 +26,7 @@ MACRO fc_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.840 72.000 0.840 ;
+        RECT 0.000 -0.840 75.360 0.840 ;
     END
   END VEE
   PIN VB
@@ -36,7 +36,7 @@ MACRO fc_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 1.430 72.000 1.930 ;
+        RECT 0.000 1.430 75.360 1.930 ;
     END
   END VB
   OBS
@@ -84,10 +84,12 @@ MACRO fc_bias_1
       RECT 50.720 5.140 58.220 5.380 ;
       RECT 52.150 9.555 61.690 9.765 ;
       RECT 61.795 5.615 62.495 7.170 ;
-      POLYGON 63.120 5.380 63.045 5.380 63.045 7.410 63.070 7.410 63.070 7.650 61.220 7.650 61.220 7.410 62.745 7.410 62.745 5.380 61.170 5.380 61.170 5.140 63.120 5.140 ;
-      RECT 62.600 9.135 66.590 9.345 ;
-      RECT 66.695 5.615 67.395 7.170 ;
-      POLYGON 68.020 5.380 67.945 5.380 67.945 7.410 67.970 7.410 67.970 7.650 66.120 7.650 66.120 7.410 67.645 7.410 67.645 5.380 66.070 5.380 66.070 5.140 68.020 5.140 ;
+      RECT 63.645 5.615 64.345 7.170 ;
+      POLYGON 64.970 5.380 63.045 5.380 63.045 7.420 64.920 7.420 64.920 7.860 61.220 7.860 61.220 7.420 62.745 7.420 62.745 5.380 61.170 5.380 61.170 5.140 64.970 5.140 ;
+      RECT 62.600 9.135 68.440 9.345 ;
+      RECT 68.545 5.615 69.245 7.170 ;
+      RECT 70.395 5.615 71.095 7.170 ;
+      POLYGON 71.720 5.380 69.795 5.380 69.795 7.420 71.670 7.420 71.670 7.860 67.970 7.860 67.970 7.420 69.495 7.420 69.495 5.380 67.920 5.380 67.920 5.140 71.720 5.140 ;
     LAYER Metal2 ;
       RECT 3.750 1.325 4.050 1.825 ;
       POLYGON 6.155 8.530 6.160 8.530 6.160 10.500 6.155 10.500 6.155 10.600 5.865 10.600 5.865 10.500 5.860 10.500 5.860 8.530 5.865 8.530 5.865 8.430 6.155 8.430 ;
@@ -112,10 +114,10 @@ MACRO fc_bias_1
       POLYGON 51.240 1.680 51.245 1.680 51.245 5.615 58.170 5.615 58.170 7.170 50.770 7.170 50.770 5.615 50.945 5.615 50.945 1.680 50.950 1.680 50.950 1.580 51.240 1.580 ;
       POLYGON 52.440 3.360 52.445 3.360 52.445 5.260 52.440 5.260 52.440 5.360 52.150 5.360 52.150 5.260 52.145 5.260 52.145 3.360 52.150 3.360 52.150 3.260 52.440 3.260 ;
       POLYGON 52.440 7.640 52.445 7.640 52.445 9.660 52.440 9.660 52.440 9.760 52.150 9.760 52.150 9.660 52.145 9.660 52.145 7.640 52.150 7.640 52.150 7.540 52.440 7.540 ;
-      POLYGON 62.890 7.530 62.895 7.530 62.895 9.240 62.890 9.240 62.890 9.340 62.600 9.340 62.600 9.240 62.595 9.240 62.595 7.530 62.600 7.530 62.600 7.430 62.890 7.430 ;
-      POLYGON 63.070 7.170 61.695 7.170 61.695 9.660 61.690 9.660 61.690 9.760 61.400 9.760 61.400 9.660 61.395 9.660 61.395 7.170 61.220 7.170 61.220 5.615 63.070 5.615 ;
-      POLYGON 67.790 7.530 67.795 7.530 67.795 12.180 67.790 12.180 67.790 12.280 67.500 12.280 67.500 12.180 67.495 12.180 67.495 7.530 67.500 7.530 67.500 7.430 67.790 7.430 ;
-      POLYGON 67.970 7.170 66.595 7.170 66.595 9.240 66.590 9.240 66.590 9.340 66.300 9.340 66.300 9.240 66.295 9.240 66.295 7.170 66.120 7.170 66.120 5.615 67.970 5.615 ;
+      POLYGON 62.890 7.640 62.895 7.640 62.895 9.240 62.890 9.240 62.890 9.340 62.600 9.340 62.600 9.240 62.595 9.240 62.595 7.640 62.600 7.640 62.600 7.540 62.890 7.540 ;
+      POLYGON 64.920 7.170 61.695 7.170 61.695 9.660 61.690 9.660 61.690 9.760 61.400 9.760 61.400 9.660 61.395 9.660 61.395 7.170 61.220 7.170 61.220 5.615 64.920 5.615 ;
+      POLYGON 69.640 7.640 69.645 7.640 69.645 12.180 69.640 12.180 69.640 12.280 69.350 12.280 69.350 12.180 69.345 12.180 69.345 7.640 69.350 7.640 69.350 7.540 69.640 7.540 ;
+      POLYGON 71.670 7.170 68.445 7.170 68.445 9.240 68.440 9.240 68.440 9.340 68.150 9.340 68.150 9.240 68.145 9.240 68.145 7.170 67.970 7.170 67.970 5.615 71.670 5.615 ;
   END
 END fc_bias_1
 

@@ -26,6 +26,24 @@ def synthetic(cold=0.9045, slope=-0.00085, density_step=0.026, beta=700.0):
     return table
 
 
+def synthetic_runs(vre=0.4, spread=0.01, vce=0.8, current=0.5e-3):
+    runs = {}
+    for corner in study.BIAS_CORNERS:
+        for temp in study.TEMPS:
+            for supply in (DESIGN.supply_min, DESIGN.supply_max):
+                tilt = (temp - 27) / 165 + (supply - DESIGN.supply) / DESIGN.supply
+                figures = dict(vb=1.26 - 0.0008 * (temp - 27), vre=vre * (1 + spread * tilt), iunit_ma=0.6,
+                               icc_ma=1.6, unit_vce=0.7, vce_max=1.2, vce_min=0.7, ic_nx_max_ma=0.6)
+                for device in study.DEVICES:
+                    figures[f"vce_{device}"] = vce + 0.01 * tilt
+                    figures[f"j_{device}"] = current * (1 + 0.1 * tilt)
+                runs[(corner, temp, round(supply, 4))] = figures
+    return runs
+
+
+RUNS = synthetic_runs()
+
+
 def check(results, name):
     for entry in results["checks"]:
         if entry[0] == name:
@@ -52,12 +70,14 @@ def test_source_vce_with_diodes_and_swing():
 
 
 def test_helper_shift_and_budget():
-    shift = study.helper_shift(24, 0.6e-3, 240.0, 0.6e-3, 125.0)
-    assert shift == pytest.approx(study.thermal_voltage(125.0) * math.log(1.1))
-    budget = study.tail_budget(DESIGN, 240.0, 125.0)
-    assert budget["low"] == pytest.approx(DESIGN.rail_share + shift / DESIGN.emitter_drop + 1 / 241 + DESIGN.bias_share)
-    assert budget["high"] == DESIGN.bias_share
-    assert budget["mirror"] == pytest.approx(25 / 240)
+    shift = study.helper_shift(24, 2.5e-6, 0.6e-3, 125.0)
+    assert shift == pytest.approx(study.thermal_voltage(125.0) * math.log(0.66e-3 / 0.6025e-3))
+    assert study.helper_shift(1, 2.5e-6, 0.6e-3, 125.0) == 0.0
+    bias = dict(low=0.03, high=0.04)
+    helper = dict(shift=0.004)
+    budget = study.tail_budget(DESIGN, 240.0, bias, helper)
+    assert budget["low"] == pytest.approx(DESIGN.rail_share + 1 / 241 + 0.03)
+    assert budget["high"] == pytest.approx(0.04 + 0.004 / DESIGN.emitter_drop)
 
 
 # picks, both orders
@@ -101,58 +121,58 @@ def test_missing_figure_fails():
     table = synthetic()
     del table[("bcs", 27.0)]["vbe_vce14_600u"]
     with pytest.raises(study.StudyError, match="vbe_vce14_600u missing at hbt_bcs, 27"):
-        study.study(table, DESIGN, SHEETS)
+        study.study(table, RUNS, DESIGN, SHEETS)
 
 
 # limits, each just past
 
 def test_project_values_pass_on_a_synthetic_table():
-    results = study.study(synthetic(), DESIGN, SHEETS)
+    results = study.study(synthetic(), RUNS, DESIGN, SHEETS)
     assert all(entry[-1] for entry in results["checks"])
 
 
 def test_supply_just_below_stacked_latch_fails():
     table = synthetic()
-    results = study.study(table, DESIGN, SHEETS)
+    results = study.study(table, RUNS, DESIGN, SHEETS)
     needed = results["vee_stacked"] / (1 - DESIGN.tolerance)
     for supply, expected in ((needed * 1.0005, True), (needed * 0.9995, False)):
         design = study.Design(supply=supply)
-        assert check(study.study(table, design, SHEETS), "V_EE,min of the stacked latch at −5%")[-1] is expected
+        assert check(study.study(table, RUNS, design, SHEETS), "V_EE,min of the stacked latch at −5%")[-1] is expected
 
 
 def test_swing_just_past_each_window_edge_fails():
     table = synthetic()
-    results = study.study(table, DESIGN, SHEETS)
-    low, high = results["windows"]["600u"]
+    results = study.study(table, RUNS, DESIGN, SHEETS)
+    low, high = results["windows"][DESIGN.window_density]
     budget = results["budget"]
     lowest_swing = low / (1 - budget["low"])
     highest_swing = high / (1 + budget["high"])
-    assert check(study.study(table, study.Design(swing=lowest_swing * 1.001), SHEETS), "least ΔV against the window")[-1]
-    assert not check(study.study(table, study.Design(swing=lowest_swing * 0.999), SHEETS), "least ΔV against the window")[-1]
-    assert check(study.study(table, study.Design(swing=highest_swing * 0.999), SHEETS), "greatest ΔV against the window")[-1]
-    assert not check(study.study(table, study.Design(swing=highest_swing * 1.001), SHEETS), "greatest ΔV against the window")[-1]
+    assert check(study.study(table, RUNS, study.Design(swing=lowest_swing * 1.001), SHEETS), "least ΔV against the window")[-1]
+    assert not check(study.study(table, RUNS, study.Design(swing=lowest_swing * 0.999), SHEETS), "least ΔV against the window")[-1]
+    assert check(study.study(table, RUNS, study.Design(swing=highest_swing * 0.999), SHEETS), "greatest ΔV against the window")[-1]
+    assert not check(study.study(table, RUNS, study.Design(swing=highest_swing * 1.001), SHEETS), "greatest ΔV against the window")[-1]
 
 
 def test_source_vce_just_past_each_limit_fails():
     table = synthetic()
-    results = study.study(table, DESIGN, SHEETS)
+    results = study.study(table, RUNS, DESIGN, SHEETS)
     tail = results["kinds"][0]
     assert tail["label"] == "stacked latch tail"
     low = study.Design(vce_min=tail["least"] + 1e-4)
-    assert not check(study.study(table, low, SHEETS), "least V_CE, stacked latch tail")[-1]
+    assert not check(study.study(table, RUNS, low, SHEETS), "least V_CE, stacked latch tail")[-1]
     high = study.Design(bvceo=tail["greatest"] - 1e-4)
-    assert not check(study.study(table, high, SHEETS), "greatest V_CE, stacked latch tail")[-1]
+    assert not check(study.study(table, RUNS, high, SHEETS), "greatest V_CE, stacked latch tail")[-1]
 
 
 def test_current_just_past_limit_fails():
     table = synthetic()
-    largest = study.study(table, DESIGN, SHEETS)["current"][1]
-    assert check(study.study(table, study.Design(current_limit=largest * 1.001), SHEETS), "unit tail per Nx")[-1]
-    assert not check(study.study(table, study.Design(current_limit=largest * 0.999), SHEETS), "unit tail per Nx")[-1]
+    largest = study.study(table, RUNS, DESIGN, SHEETS)["current"][1]
+    assert check(study.study(table, RUNS, study.Design(current_limit=largest * 1.001), SHEETS), "unit tail per Nx")[-1]
+    assert not check(study.study(table, RUNS, study.Design(current_limit=largest * 0.999), SHEETS), "unit tail per Nx")[-1]
 
 
 def test_followers_cannot_take_a_source():
-    kinds = study.study(synthetic(), DESIGN, SHEETS)["kinds"]
+    kinds = study.study(synthetic(), RUNS, DESIGN, SHEETS)["kinds"]
     followers = [kind for kind in kinds if kind["label"] == "E-level follower"]
     assert any(kind["least"] < DESIGN.vce_min for kind in followers if kind["diodes"] == 2)
     assert any(kind["greatest"] > DESIGN.bvceo for kind in followers if kind["diodes"] == 1)
@@ -173,7 +193,7 @@ def test_mismatch_area_spread_does_not_scale_with_nx():
 
 
 def test_document_is_marked_generated_and_keeps_device_stress():
-    results = study.study(synthetic(), DESIGN, SHEETS)
+    results = study.study(synthetic(), RUNS, DESIGN, SHEETS)
     text = study.render(results, study.mismatch_statement())
     assert study.COMMAND in text.splitlines()[3]
     assert "\nDevice stress\n-------------\n" in text

@@ -23,8 +23,8 @@ XQP2 B P1 E2 VEE npn13G2 Nx=1
 XRP E2 VEE VEE rppd w=0.815u l=6.5u
 
 * beta helper under two level diodes
-XDL1 VCC VCC L1 VEE npn13G2 Nx=1
-XDL2 L1 L1 HC VEE npn13G2 Nx=1
+XDL1 VCC VCC L1 VEE npn13G2 Nx=2
+XDL2 L1 L1 HC VEE npn13G2 Nx=2
 XQH HC CP VB VEE npn13G2 Nx=4
 XRPD1 VB RPD1 VEE rppd w=1u l=3.7u
 XRPD2 RPD1 VEE VEE rppd w=1u l=3.7u

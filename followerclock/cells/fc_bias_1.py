@@ -17,8 +17,8 @@ TRANSISTORS = [
     ("QM", 2, "CM", "B", "VEE"),
     ("DC", 1, "CP", "CP", "CM"),
     ("QH", 4, "HC", "CP", "VB"),
-    ("DL2", 1, "L1", "L1", "HC"),
-    ("DL1", 1, "VCC", "VCC", "L1"),
+    ("DL2", 2, "L1", "L1", "HC"),
+    ("DL1", 2, "VCC", "VCC", "L1"),
 ]
 
 # name, width, length, then the nets of each segment from bottom to top

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed three times before design work: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4), and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 onwards). Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - One supply set by the stacked latch leaves every shallower current source conducting at 1.5 V to 2.6 V, above the 1.4 V of NPN13G2_BVCEO.
+     - critical
+     - Each source with k V_BE above it gets 3 − k level diodes, so every source sits in the stacked tail's V_CE window.
+     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The V_CE rows of the other cells are pending.
+   * - R2
+     - The stacked latch's clock shifter and conducting upper device exceed 1.4 V, and its swing window is about 60 mV wide at 0.6 mA per Nx.
+     - critical
+     - The clock shifter hangs under one diode. The window 2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max is stated, and the upper pairs and output followers run at 0.3 mA per Nx, where it is 0.385 V to 0.508 V.
+     - The swing window table of the supply study. The rows stack_swing and stack_vce_max are pending.
+   * - R3
+     - The analog kind needs a typical corner and two process extremes, so lo_chain could not be signed off on tt and ss alone.
+     - critical
+     - lo_chain gets an ff corner with bcs models, +5% and −40 °C.
+     - ``signoff run signoff/lo_chain.toml``, pending.
+   * - R4
+     - Raising mirror T1 from Nx = 1 to Nx = 2 raised the transparent-state current by 33% and no row caught it.
+     - critical
+     - Swing rows have a maximum, a swing balance row compares the transparent and hold states, and the fault is planted in schematic and layout together.
+     - The rows mirror_swing and mirror_swing_balance and the fault tail_nx_unbalanced, pending. See V-findings for the smaller effect once the mirror has emitter resistors.
+   * - R5
+     - A row with one supply and one temperature missed either the cold, low-supply headroom or the hot, high-supply V_CE maximum.
+     - major
+     - Every headroom, swing and V_CE row runs at −40, 27 and 125 °C and at 3.515 V and 3.885 V, at each of its corners.
+     - The ``at`` grid of every such row in signoff/cml.limits.toml. The bias rows run it now.
+   * - R6
+     - A 10 mV VEE rise moved a far tail by 5% at V_RE = 0.2 V, and the base currents of 24 sources loaded a mirror-type reference by about 8%.
+     - major
+     - The tail error is budgeted in the supply study. V_B is now set as a voltage (S1), so the base-current term is a shift of the helper's V_BE, and V_RE is 0.4 V.
+     - The tail-error table of the supply study, the row bias_load_shift, and the lo_chain swing rows (pending).
+   * - R7
+     - The kit's 1.2 V cells could not run on the CML benches.
+     - major
+     - CMOS variants of each bench run the kit cells at 1.2 V with the same edge and load.
+     - The datasheet run, pending.
+   * - R8
+     - Kit-size grids and 1 ps sampled decks took about 98 minutes on two workers.
+     - major
+     - 5 by 5 and 3 by 3 grids, at most 10 search steps, 5 ps sampled decks, division sampled on fc_div2_1 only, and stage times printed.
+     - The stage times that .ci/run prints.
+   * - R9
+     - 3 mA per Nx overstated the collector current limit for sources near 0.3 V to 1.1 V.
+     - minor
+     - The limit is 1.5 mA per Nx below V_CE = 2 V.
+     - The row bias_current_density and the current-density check of the supply study.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A bias branch fed from VCC through a resistor makes V_RE follow V_S − 2 V_BE. At −40 °C the supply tolerance alone moves a 0.46 V swing from 0.41 V to 0.51 V, outside its window, and the tail-error budget did not count it.
+     - critical
+     - fc_bias_1 sets V_B from a fractional band-gap voltage (V_BE multiplier with a PTAT current), with a supply-compensation resistor, and has no self-biased branch. Its own spread is measured and added to the tail-error budget, and a power-up bench checks start-up.
+     - The rows bias_vre, bias_start_fast, bias_start_slow and bias_step_overshoot, and the bias share of the supply study's tail-error table.
+   * - S2
+     - With CK high, D1 and T1 share the tail without emitter resistors, so a 10% area spread moves T1's half by about 7% for one sigma, which alone leaves the swing window.
+     - critical
+     - D1, D2, T1 and T2 get matched rppd emitter resistors of about 0.15 V, and the tail's level diode becomes a resistor.
+     - The rows mirror_swing_sampled and mirror_offset_sampled, pending with fc_latch_mirror_1.
+   * - S3
+     - The V_CE of a follower's source moves with the output, so with two level diodes an E-level follower's source has −0.15 V at −40 °C, −5% and output low, and with one diode 1.86 V at 125 °C, +5% and output high.
+     - major
+     - Every follower with a swinging output uses an rppd pull-down, sized at both ends of the range, and the headroom formula includes ΔV.
+     - The follower rows of the source V_CE table of the supply study, and the V_CE rows of the stacked latch and the level shifter, pending.
+   * - S4
+     - Two bias cells on one VB track fight: the one with the highest V_B sets the line and the other turns off, so a VEE difference of 8 mV still moves the far tails by 4%.
+     - major
+     - The VB track is cut into sections by fc_vbcut_1, with one fc_bias_1 and at most 24 sources in each, and lo_chain measures the swing of every cell.
+     - fc_vbcut_1 and the lo_chain swing rows, pending.

@@ -1,0 +1,201 @@
+import math
+
+import pytest
+
+from followerclock import spice, study
+from test_study import DESIGN, RUNS, SHEETS, check, synthetic, synthetic_runs
+
+POINT = ("typ", 27.0, 3.515)
+
+
+@pytest.fixture(scope="module")
+def load(tmp_path_factory):
+    build = tmp_path_factory.mktemp("bias_load")
+
+    def runner(bench, corner, **options):
+        return spice.run(bench, corner, build=build, **options)
+
+    return study.load_run(runner)
+
+
+def two_runs(first, second, name="vre"):
+    runs = {key: dict(RUNS[key]) for key in (POINT, ("wcs", -40.0, 3.885))}
+    runs[POINT][name] = first
+    runs[("wcs", -40.0, 3.885)][name] = second
+    return runs
+
+
+# hand against bench
+
+def test_hand_helper_shift_matches_bias_load(load):
+    result = study.load_check(load)
+    assert load["vre_n1"] > load["vre_n24"]
+    assert abs(result["ratio"] - 1) <= study.LOAD_TOLERANCE
+
+
+def test_hand_helper_shift_catches_doubled_base_current(load):
+    doubled = dict(load, ib_ua=2 * load["ib_ua"])
+    assert abs(study.load_check(doubled)["ratio"] - 1) > study.LOAD_TOLERANCE
+    halved = dict(load, ipd_ma=load["ipd_ma"] / 2)
+    assert abs(study.load_check(halved)["ratio"] - 1) > study.LOAD_TOLERANCE
+
+
+def test_helper_shift_formula():
+    vt = study.thermal_voltage(27.0)
+    assert study.helper_shift(24, 1e-6, 0.6e-3, 27.0) == pytest.approx(vt * math.log(0.624e-3 / 0.601e-3))
+    assert study.helper_shift(24, 2e-6, 0.6e-3, 27.0) > 1.9 * study.helper_shift(24, 1e-6, 0.6e-3, 27.0)
+
+
+def test_load_check_missing_or_garbled_fails():
+    figures = dict(vre_n1=0.4057, vre_n24=0.4048, load_shift_pct=0.2136, ib_ua=0.864, ipd_ma=0.6136)
+    assert study.load_check(figures)["ratio"] == pytest.approx(0.95, abs=0.01)
+    for name in study.LOAD_FIGURES:
+        broken = dict(figures)
+        del broken[name]
+        with pytest.raises(study.StudyError, match=name):
+            study.load_check(broken)
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.load_check(dict(figures, ib_ua=float("nan")))
+    with pytest.raises(study.StudyError, match="no load shift"):
+        study.load_check(dict(figures, load_shift_pct=0.0))
+
+
+# bias share
+
+def test_bias_share_in_both_orders():
+    for runs in (two_runs(0.390, 0.412), two_runs(0.412, 0.390)):
+        share = study.bias_share(runs, 0.4)
+        assert share["low"] == pytest.approx(0.025)
+        assert share["high"] == pytest.approx(0.03)
+        assert share["lowest"].value == 0.390
+        assert share["highest"].value == 0.412
+
+
+def test_bias_share_on_one_side_only():
+    share = study.bias_share(two_runs(0.401, 0.404), 0.4)
+    assert share["low"] == 0.0
+    assert share["high"] == pytest.approx(0.01)
+
+
+def test_bias_share_names_its_run():
+    share = study.bias_share(two_runs(0.390, 0.412), 0.4)
+    assert share["highest"].run == "bias, hbt/res_wcs, -40 °C, 3.885 V"
+
+
+def test_bias_share_feeds_the_swing_spread():
+    results = study.study(synthetic(), synthetic_runs(spread=0.02), DESIGN, SHEETS)
+    budget = results["budget"]
+    assert budget["bias_low"] == pytest.approx(results["bias"]["low"])
+    assert budget["high"] == pytest.approx(results["bias"]["high"] + budget["helper"])
+    assert results["spread"][0] == pytest.approx(DESIGN.swing * (1 - budget["low"]))
+
+
+def test_missing_or_garbled_vre_fails():
+    runs = two_runs(0.39, 0.41)
+    del runs[POINT]["vre"]
+    with pytest.raises(study.StudyError, match="vre missing at hbt/res_typ, 27 °C, 3.515 V"):
+        study.bias_share(runs, 0.4)
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.bias_share(two_runs("0.39x", 0.41), 0.4)
+    with pytest.raises(study.StudyError, match="no fc_bias_1 runs"):
+        study.bias_share({}, 0.4)
+
+
+# device stress
+
+def test_device_stress_picks_in_both_orders():
+    for first, second in ((0.5, 1.2), (1.2, 0.5)):
+        rows = study.device_stress(two_runs(first, second, "vce_qh"))
+        qh = next(row for row in rows if row["device"] == "qh")
+        assert (qh["least"].value, qh["greatest"].value) == (0.5, 1.2)
+    for first, second in ((0.4e-3, 0.9e-3), (0.9e-3, 0.4e-3)):
+        rows = study.device_stress(two_runs(first, second, "j_dc"))
+        assert next(row for row in rows if row["device"] == "dc")["current"].value == 0.9e-3
+
+
+def test_device_stress_just_past_each_limit_fails():
+    table = synthetic()
+    rows = study.study(table, RUNS, DESIGN, SHEETS)["stress"]
+    greatest = max(row["greatest"].value for row in rows)
+    least = min(row["least"].value for row in rows)
+    current = max(row["current"].value for row in rows)
+    name = "greatest V_CE in fc_bias_1"
+    assert check(study.study(table, RUNS, study.Design(bvceo=greatest + 1e-4), SHEETS), name)[-1]
+    assert not check(study.study(table, RUNS, study.Design(bvceo=greatest - 1e-4), SHEETS), name)[-1]
+    name = "least V_CE in fc_bias_1"
+    assert check(study.study(table, RUNS, study.Design(vce_min=least - 1e-4), SHEETS), name)[-1]
+    assert not check(study.study(table, RUNS, study.Design(vce_min=least + 1e-4), SHEETS), name)[-1]
+    name = "collector current per Nx in fc_bias_1"
+    assert check(study.study(table, RUNS, study.Design(current_limit=current * 1.001), SHEETS), name)[-1]
+    assert not check(study.study(table, RUNS, study.Design(current_limit=current * 0.999), SHEETS), name)[-1]
+
+
+def test_device_stress_missing_current_fails():
+    runs = two_runs(0.39, 0.41)
+    del runs[POINT]["j_qp2"]
+    with pytest.raises(study.StudyError, match="j_qp2 missing"):
+        study.device_stress(runs)
+
+
+# pull-down and helper
+
+def test_pulldown_current_follows_corner_and_temperature():
+    assert study.pulldown_current(DESIGN, 1.26, "typ", 27.0, SHEETS) == pytest.approx(1.26 / 2052)
+    assert study.pulldown_current(DESIGN, 1.26, "wcs", 27.0, SHEETS) == pytest.approx(1.26 / 2052 * 260 / 286)
+    assert study.pulldown_current(DESIGN, 1.26, "typ", 125.0) < study.pulldown_current(DESIGN, 1.26, "typ", -40.0)
+
+
+def test_helper_worst_takes_the_largest_shift():
+    runs = two_runs(1.30, 1.10, "vb")
+    worst = study.helper_worst(DESIGN, runs, synthetic(), SHEETS)
+    assert (worst["point"].corner, worst["point"].temp) == ("wcs", -40.0)
+    runs = two_runs(1.10, 1.30, "vb")
+    worst = study.helper_worst(DESIGN, runs, synthetic(), SHEETS)
+    assert (worst["point"].corner, worst["point"].temp) == POINT[:2]
+
+
+def test_helper_worst_without_vbe_run_fails():
+    table = synthetic()
+    del table[("wcs", -40.0)]
+    with pytest.raises(study.StudyError, match="no V_BE run at hbt_wcs, -40 °C"):
+        study.helper_worst(DESIGN, two_runs(1.3, 1.1, "vb"), table, SHEETS)
+
+
+# composed deck
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="extracted netlist of fc_bias_1 missing.*make extract"):
+        study.compose_bias(study.BIAS_BENCH, tmp_path / "fc_bias_1.spice", folder=tmp_path)
+
+
+def test_composed_deck_keeps_the_bench(tmp_path):
+    netlist = tmp_path / "fc_bias_1.spice"
+    netlist.write_text(".subckt fc_bias_1 VCC VEE VB\n.ends fc_bias_1\n")
+    names = study.unprinted()
+    path = study.compose_bias(study.BIAS_BENCH, netlist, prints=names, folder=tmp_path / "deck")
+    bench = study.BIAS_BENCH.read_text().splitlines()
+    composed = path.read_text().splitlines()
+    assert composed[0] == bench[0]
+    assert composed[1] == f".include {netlist.resolve()}"
+    added = [line for line in composed[2:] if line not in bench]
+    assert added == [f'echo "{name} = $&{name}"' for name in names]
+
+
+def test_unprinted_currents_are_found(tmp_path):
+    bench = tmp_path / "bias.sp"
+    bench.write_text("title\n.control\nlet j_qm = 1\nlet j_qh = 2\necho \"j_qm = $&j_qm\"\n.endc\n.end\n")
+    assert study.unprinted(bench) == ("j_qh",)
+
+
+def test_extracted_netlist_is_there():
+    assert study.EXTRACTED.is_file(), f"{study.EXTRACTED} missing, run make extract"
+
+
+def test_device_sizes_from_the_netlist(tmp_path):
+    sizes = study.device_sizes()
+    assert set(study.DEVICES) <= set(sizes)
+    assert sizes["qh"] == 4
+    netlist = tmp_path / "fc_bias_1.spice"
+    netlist.write_text(study.EXTRACTED.read_text().replace("XQH ", "XQX "))
+    with pytest.raises(study.StudyError, match="QH not found"):
+        study.device_sizes(netlist)
