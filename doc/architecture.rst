@@ -33,18 +33,19 @@ The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source ho
    device      role
    ==========  ============================================================================
    RN          rppd from VCC to the top node T, the only path that depends on V_S
-   QM, RA, RB  V_BE multiplier between T and VEE with RA/RB ≈ 1.25, so T ≈ 2.25 V_BE
+   QM, RA, RB  V_BE multiplier between T and VEE with RA/RB ≈ 1.44, so T ≈ 2.44 V_BE
    QP1, QP2    Widlar source fed from T through RIN, whose PTAT current out of the base
                node of QM adds IP·RA to T
    RC, DC      RC from T to the helper's base node CP carries the collector current of QM,
                so CP = T − IC·RC cancels the rise of V_BE(QM) with supply; DC keeps V_CE of
                QM under 1.4 V
    QH          beta helper, Nx = 4, base on CP, emitter on VB
-   DL1, DL2    level diodes over the collector of QH (k = 1 under the stacked tail's window)
-   RPD         rppd pull-down from VB to VEE, which sets the current of QH
+   DL1, DL2    level diodes over the collector of QH, Nx = 2 each, so that QH keeps V_CE
+               above 0.3 V at −40 °C and −5%
+   RPD         rppd pull-down from VB to VEE, about 2 kΩ, which sets the current of QH
    ==========  ============================================================================
 
-V_B = CP − V_BE(QH), so V_RE of a unit source is 0.25 V_BE plus the PTAT term IP·RA plus the differences between the V_BE of QM, DC, QH and the source. RA/RB and RP are chosen so that V_RE has no first-order temperature term. Every branch is fed from VCC through a resistor and no branch biases itself, so the cell has no zero-current state. A power-up bench ramps VCC from 0 V and shows that V_B settles at every corner.
+V_B = CP − V_BE(QH), so V_RE of a unit source is (RA/RB − 1)·V_BE plus the PTAT term IP·RA, less IC·RC, plus the differences between the V_BE of QM, QH and the source. With the first-order temperature term nulled by RP, V_RE is about (RA/RB − 1)·V_G0′ − IC·RC, where V_G0′ ≈ 1.10 V is the V_BE of the kit's npn13G2 extrapolated to 0 K. A ratio of 1.25 would therefore give only about 0.17 V, and V_RE = 0.4 V needs RA/RB ≈ 1.44. Every branch is fed from VCC through a resistor and no branch biases itself, so the cell has no zero-current state. A power-up bench ramps VCC from 0 V and shows that V_B settles at every corner.
 
 The tail error of a far source gains two terms:
 
@@ -69,7 +70,12 @@ where s is 1 with the output high and 0 with it low. At −40 °C, −5% and the
 Mirror latch
 ------------
 
-With CK high, D1 and T1 share the tail current, and only T1's half makes the swing. Without emitter resistors that split follows the area ratio of D1 and T1, so a 10% area spread moves the swing by about 7% for one sigma. D1, D2, T1 and T2 each get an rppd emitter resistor RM that drops about 0.15 V at I0/2, which divides the effect of a V_BE mismatch by (V_T + 0.15 V)/V_T, about 6. The tail's level diode is replaced by an rppd RLV that drops about 0.7 V at I0, so that the source keeps V_CE between 0.45 V at −40 °C, −5% and 1.1 V at 125 °C, +5%. The fault that raises T1 to Nx = 2 now moves the swing by less than the +33% that the first review computed, and the swing balance row must still catch it.
+With CK high, D1 and T1 share the tail current, and only T1's half makes the swing, so the swing of a mirror-latch cell is (I0/2)·R_L and its load resistors are 1.5 kΩ, twice the library R_L. Without emitter resistors the split between D1 and T1 follows their area ratio, so a 10% area spread moves the swing by about 7% for one sigma. D1, D2, T1 and T2 therefore get rppd emitter resistors RM that drop about 0.15 V at I0/2, which divides the effect of a V_BE mismatch by (V_T + 0.15 V)/V_T, about 6. RM is drawn once per emitter finger, so a device of Nx = n has n resistors in parallel and the split still follows the drawn Nx. The residual split spread (about 1.15% for one sigma with the HBT and rppd terms together) goes into the mirror cells' swing budget. The tail's level diode is replaced by an rppd RLV that drops about 0.7 V at I0, so that the source keeps V_CE between about 0.45 V at −40 °C, −5% and 1.2 V at 125 °C, +5%. The fault that raises T1 to Nx = 2 then also halves T1's emitter resistance and moves the transparent-state current by far more than the 4% that the swing balance row allows.
+
+Mismatch
+--------
+
+signoff's sampled rows load the kit's mismatch section of every model file, so each sample carries the rppd local spread as well as the npn13G2 area spread. For rppd 1 µm wide the ratio R_L/R_E has a sigma of about 1.5%, which is larger than the HBT term of a unit source (2.6 mV on 0.4 V). The load and emitter resistors of the latch cells are therefore drawn at least 2 µm wide, and the supply study names both terms in the swing budget.
 
 Row cells added
 ---------------

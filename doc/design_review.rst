@@ -77,7 +77,7 @@ Second review of the plan
      - A bias branch fed from VCC through a resistor makes V_RE follow V_S − 2 V_BE. At −40 °C the supply tolerance alone moves a 0.46 V swing from 0.41 V to 0.51 V, outside its window, and the tail-error budget did not count it.
      - critical
      - fc_bias_1 sets V_B from a fractional band-gap voltage (V_BE multiplier with a PTAT current), with a supply-compensation resistor, and has no self-biased branch. Its own spread is measured and added to the tail-error budget, and a power-up bench checks start-up.
-     - The rows bias_vre, bias_start_fast, bias_start_slow and bias_step_overshoot, and the bias share of the supply study's tail-error table.
+     - tests/test_review_cases.py runs the resistor-fed bias of the first plan with 24 sources at tt: V_RE moves from 0.348 V at −40 °C and 3.515 V to 0.473 V at 125 °C and 3.885 V. The fix is covered by the rows bias_vre, bias_start_fast, bias_start_slow and bias_step_overshoot, and by the bias share of the supply study's tail-error table.
    * - S2
      - With CK high, D1 and T1 share the tail without emitter resistors, so a 10% area spread moves T1's half by about 7% for one sigma, which alone leaves the swing window.
      - critical
@@ -93,3 +93,43 @@ Second review of the plan
      - major
      - The VB track is cut into sections by fc_vbcut_1, with one fc_bias_1 and at most 24 sources in each, and lo_chain measures the swing of every cell.
      - fc_vbcut_1 and the lo_chain swing rows, pending.
+
+Review of the plan changes
+--------------------------
+
+A reviewer who had no part in the changes worked cases against them with hand calculations and ngspice runs on a draft of fc_bias_1 with 24 unit sources on its line. It found the five faults below, and found sound the ΔV windows at both densities, the stacked tail's V_CE of 0.35 V to 1.33 V, the follower headroom with pull-downs, the helper-shift term against simulation (1.95 mV computed, 1.91 mV simulated at wcs and 125 °C), the absence of a second state at power-up for ramps from 20 ps to 1 µs, and the stability of the helper and the multiplier loop with up to 5 pF on VB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - With RA/RB ≈ 1.25, as the changes first stated, nulling the temperature term leaves V_RE near (RA/RB − 1)·V_G0′ − IC·RC, about 0.17 V, not 0.4 V. The draft's own 1.365 gave 0.36 V.
+     - major
+     - The plan states the zero-TC condition and RA/RB ≈ 1.44, which the tuned fc_bias_1 uses.
+     - The row bias_vre over the R5 grid at tt and ss, and the bias share of the supply study over typ, wcs and bcs.
+   * - V2
+     - The plan said that sampled rows see only the npn13G2 area spread. rppd 1 µm wide gives R_L/R_E a sigma of 1.5% (±4.5% of swing at 3σ), more than twice the HBT term, and 500 Ω emitter resistors add 0.73% to the mirror split.
+     - major
+     - signoff's sampled runs load the mismatch section of every model file, so the rppd term is sampled. The plan and the supply study name it, and latch load and emitter resistors are drawn at least 2 µm wide.
+     - The sampled swing and offset rows, pending with the latches.
+   * - V3
+     - With Nx = 1 level diodes carrying 1.24 mA, the helper QH fell to V_CE = 0.264 V at wcs, −40 °C and 3.515 V, and the diodes ran within 3% of 1.5 mA per Nx at bcs.
+     - minor
+     - DL1 and DL2 are Nx = 2 and RPD draws about 0.6 mA, so the diodes run below 0.35 mA per Nx.
+     - The rows bias_vce_min (0.40 V at its worst point) and bias_current_density.
+   * - V4
+     - T1 carries only half the tail, so the mirror latch's swing with the library R_L of 750 Ω would be 0.225 V, below the window, and the D1/T1 split was missing from its budget.
+     - minor
+     - Mirror-latch cells use R_L = 1.5 kΩ, and the split term (about 1.15% for one sigma) is in their swing budget.
+     - The rows mirror_swing and mirror_swing_sampled, pending.
+   * - V5
+     - With emitter resistors on D1 and T1, raising T1 to Nx = 2 moves the transparent-state current by only 4.5% to 6.7%, close to the mismatch spread, and the plan gave the balance row no limit.
+     - minor
+     - RM is drawn per emitter finger, so the fault halves T1's emitter resistance as well, and the swing balance row has a 4% limit.
+     - The row mirror_swing_balance and the fault tail_nx_unbalanced, pending.
