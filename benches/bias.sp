@@ -96,8 +96,11 @@ echo "vce_min = $&vce_min"
 echo "unit_vce = $&unit_vce"
 echo "ic_nx_max_ma = $&ic_nx_max_ma"
 echo "j_qm = $&j_qm"
-echo "j_qh = $&j_qh"
-echo "j_dl1 = $&j_dl1"
 echo "j_dc = $&j_dc"
+echo "j_qp1 = $&j_qp1"
+echo "j_qp2 = $&j_qp2"
+echo "j_qh = $&j_qh"
+echo "j_dl2 = $&j_dl2"
+echo "j_dl1 = $&j_dl1"
 .endc
 .end

@@ -879,6 +879,12 @@ def render(results, mismatch):
         f"{'scales with Nx' if mismatch['scales_with_nx'] else 'is the same for every Nx and does not shrink for larger devices'}. "
         "The study runs the plain hbt_typ, hbt_bcs and hbt_wcs sections, and the project applies no spread "
         "of its own on top.\n")
+    add("The sampled rows of the specification load the mismatch section of every model file, so each sample "
+        "also carries the local spread of rppd (cornerRES.lib, sections res_*_mismatch). For rppd 1 µm wide "
+        "that spread gives the ratio R_L/R_E a sigma of about 1.5%, more than the HBT term of a unit source "
+        "(2.5 mV on V_RE). The load and emitter resistors of the latch cells are therefore drawn at least "
+        "2 µm wide, and both terms are counted in the sampled swing rows of each latch. This study does not "
+        "yet carry a mismatch term in its swing spread, because no latch is built.\n")
 
     add("Device stress\n-------------\n")
     added = ""
