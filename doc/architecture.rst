@@ -51,7 +51,7 @@ The tail error of a far source gains two terms:
 
     ΔI/I = (ΔV_EE + ΔV_VB)/V_RE + ΔV_H/V_RE + ε_bias
 
-ΔV_H = V_T ln(1 + N·I0/(β·I_PD)) is the shift of V_BE(QH) when N sources load the line, and ε_bias is the bias driver's own spread over supply, temperature and HBT and resistor corner, measured on its bench. The (N + 1)/β term of a mirror-type reference does not apply, because V_B is set as a voltage.
+ΔV_H = V_T ln((I_PD + N·I_B)/(I_PD + I_B)), with I_B = I0/β, is the rise of V_BE(QH) from one to N sources on the line, and ε_bias is the bias driver's own spread over supply, temperature and HBT and resistor corner, measured on its bench with the line fully loaded. Because ε_bias already holds the full-load shift, ΔV_H counts on the high side only, for a lightly loaded section. The (N + 1)/β term of a mirror-type reference does not apply, because V_B is set as a voltage.
 
 VB sections
 -----------
