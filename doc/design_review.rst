@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before design work: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4), and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 onwards). Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
+The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
 
 First review
 ------------

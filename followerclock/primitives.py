@@ -243,19 +243,23 @@ def _resistor_ends(cell, w, l, reach, over):
     return terminals
 
 
-def rppd(w, l):
-    _require(w >= RULES["Rppd.a"] - 1e-9, "Rppd.a", f"rppd width {w} um is under {RULES['Rppd.a']} um")
-    _require(l >= RULES["Rppd.e"] - 1e-9, "Rppd.e", f"rppd length {l} um is under {RULES['Rppd.e']} um")
-    _require(abs(snap(w) - w) < 1e-9 and abs(snap(l) - l) < 1e-9, "grid", "rppd w and l must lie on the 5 nm grid")
-    key = ("rppd", w, l)
-    if key in _cache:
-        return _cache[key]
-    cell = gdstk.Cell(f"fc_rppd_w{_tag(w)}_l{_tag(l)}")
-
-    reach = RULES["Rppd.c"]
+def _resistor(kind, w, l, width_rule, length_rule, reach):
+    _require(w >= RULES[width_rule] - 1e-9, width_rule, f"{kind} width {w} um is under {RULES[width_rule]} um")
+    _require(l >= RULES[length_rule] - 1e-9, length_rule, f"{kind} length {l} um is under {RULES[length_rule]} um")
+    _require(abs(snap(w) - w) < 1e-9 and abs(snap(l) - l) < 1e-9, "grid", f"{kind} w and l must lie on the 5 nm grid")
+    cell = gdstk.Cell(f"fc_{kind}_w{_tag(w)}_l{_tag(l)}")
     head = reach + RULES["Cnt.a"] + RULES["Cnt.d"]
     _box(cell, "GatPoly", 0, -head, w, 0)
     _box(cell, "GatPoly", 0, l, w, l + head)
+    return cell, head
+
+
+def rppd(w, l):
+    key = ("rppd", w, l)
+    if key in _cache:
+        return _cache[key]
+    reach = RULES["Rppd.c"]
+    cell, head = _resistor("rppd", w, l, "Rppd.a", "Rppd.e", reach)
     _box(cell, "PolyRes", 0, 0, w, l)
     _box(cell, "HeatRes", 0, 0, w, l)
 
@@ -280,18 +284,11 @@ def rppd(w, l):
 
 
 def rsil(w, l):
-    _require(w >= RULES["Rsil.a"] - 1e-9, "Rsil.a", f"rsil width {w} um is under {RULES['Rsil.a']} um")
-    _require(l >= RULES["Rsil.f"] - 1e-9, "Rsil.f", f"rsil length {l} um is under {RULES['Rsil.f']} um")
-    _require(abs(snap(w) - w) < 1e-9 and abs(snap(l) - l) < 1e-9, "grid", "rsil w and l must lie on the 5 nm grid")
     key = ("rsil", w, l)
     if key in _cache:
         return _cache[key]
-    cell = gdstk.Cell(f"fc_rsil_w{_tag(w)}_l{_tag(l)}")
-
     reach = RULES["Rsil.b"]
-    head = reach + RULES["Cnt.a"] + RULES["Cnt.d"]
-    _box(cell, "GatPoly", 0, -head, w, 0)
-    _box(cell, "GatPoly", 0, l, w, l + head)
+    cell, head = _resistor("rsil", w, l, "Rsil.a", "Rsil.f", reach)
     for name in ("RES", "PolyRes", "HeatRes"):
         _box(cell, name, 0, 0, w, l)
     extb = RULES["Rsil.e"]

@@ -14,7 +14,7 @@ from followerclock.rules import LAYERS
 HERE = Path(__file__).parent
 CASES_FILE = HERE / "cases" / "primitives.json"
 CASES = json.loads(CASES_FILE.read_text())
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 KIT_GDS = KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
 
 GENERATORS = {

@@ -9,7 +9,7 @@ import pytest
 
 from followerclock import rules
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 DECKS = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
 MANUAL = KIT / "libs.doc" / "doc" / "SG13G2_os_layout_rules.pdf"
 

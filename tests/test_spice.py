@@ -40,19 +40,12 @@ def test_wrong_kit_name_fails():
         spice.header(spice.Corner(), kit="nokit")
 
 
-def test_missing_model_file_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["cornerHBT.lib", "sg13g2_hbt_mod.lib"])
+def test_missing_model_file_fails(tmp_path, missing):
     models = tmp_path / spice.KIT / "libs.tech" / "ngspice" / "models"
     shutil.copytree(spice.models_dir(), models)
-    (models / "cornerHBT.lib").unlink()
-    with pytest.raises(spice.SpiceError, match="model file missing: .*cornerHBT.lib"):
-        spice.header(spice.Corner(), pdk_root=tmp_path)
-
-
-def test_missing_included_model_file_fails(tmp_path):
-    models = tmp_path / spice.KIT / "libs.tech" / "ngspice" / "models"
-    shutil.copytree(spice.models_dir(), models)
-    (models / "sg13g2_hbt_mod.lib").unlink()
-    with pytest.raises(spice.SpiceError, match="model file missing: .*sg13g2_hbt_mod.lib"):
+    (models / missing).unlink()
+    with pytest.raises(spice.SpiceError, match=f"model file missing: .*{missing}"):
         spice.header(spice.Corner(), pdk_root=tmp_path)
 
 
