@@ -63,10 +63,10 @@ MACRO fc_bias_1
       RECT 5.865 10.395 29.790 10.605 ;
       RECT 29.895 5.615 30.595 7.170 ;
       RECT 29.270 5.140 31.220 5.380 ;
-      POLYGON 31.740 7.425 31.765 7.425 31.765 7.635 31.740 7.635 31.740 7.650 29.320 7.650 29.320 7.410 31.740 7.410 ;
+      POLYGON 31.830 7.425 31.855 7.425 31.855 7.635 31.830 7.635 31.830 7.650 29.320 7.650 29.320 7.410 31.830 7.410 ;
       RECT 34.795 5.615 35.495 7.170 ;
       RECT 18.565 2.415 35.890 2.625 ;
-      POLYGON 36.120 5.380 36.045 5.380 36.045 7.410 36.070 7.410 36.070 7.650 34.220 7.650 34.220 7.410 35.745 7.410 35.745 5.380 34.170 5.380 34.170 5.140 36.120 5.140 ;
+      POLYGON 36.120 5.380 36.015 5.380 36.015 7.410 36.070 7.410 36.070 7.650 34.220 7.650 34.220 7.410 35.715 7.410 35.715 5.380 34.170 5.380 34.170 5.140 36.120 5.140 ;
       RECT 39.695 5.615 40.395 7.170 ;
       RECT 8.065 2.835 40.790 3.045 ;
       RECT 41.545 5.615 42.245 7.170 ;
@@ -74,7 +74,7 @@ MACRO fc_bias_1
       RECT 39.070 5.140 42.870 5.380 ;
       RECT 40.500 9.975 46.340 10.185 ;
       RECT 46.445 5.615 47.145 7.170 ;
-      POLYGON 47.770 5.380 47.695 5.380 47.695 7.410 47.720 7.410 47.720 7.650 45.870 7.650 45.870 7.410 47.395 7.410 47.395 5.380 45.820 5.380 45.820 5.140 47.770 5.140 ;
+      POLYGON 47.770 5.380 47.665 5.380 47.665 7.410 47.720 7.410 47.720 7.650 45.870 7.650 45.870 7.410 47.365 7.410 47.365 5.380 45.820 5.380 45.820 5.140 47.770 5.140 ;
       RECT 51.345 5.615 52.045 7.170 ;
       RECT 21.620 3.255 52.440 3.465 ;
       RECT 53.195 5.615 53.895 7.170 ;
@@ -85,11 +85,11 @@ MACRO fc_bias_1
       RECT 52.150 9.555 61.690 9.765 ;
       RECT 61.795 5.615 62.495 7.170 ;
       RECT 63.645 5.615 64.345 7.170 ;
-      POLYGON 64.970 5.380 63.045 5.380 63.045 7.420 64.920 7.420 64.920 7.860 61.220 7.860 61.220 7.420 62.745 7.420 62.745 5.380 61.170 5.380 61.170 5.140 64.970 5.140 ;
+      POLYGON 64.970 5.380 63.015 5.380 63.015 7.420 64.920 7.420 64.920 7.860 61.220 7.860 61.220 7.420 62.715 7.420 62.715 5.380 61.170 5.380 61.170 5.140 64.970 5.140 ;
       RECT 62.600 9.135 68.440 9.345 ;
       RECT 68.545 5.615 69.245 7.170 ;
       RECT 70.395 5.615 71.095 7.170 ;
-      POLYGON 71.720 5.380 69.795 5.380 69.795 7.420 71.670 7.420 71.670 7.860 67.970 7.860 67.970 7.420 69.495 7.420 69.495 5.380 67.920 5.380 67.920 5.140 71.720 5.140 ;
+      POLYGON 71.720 5.380 69.765 5.380 69.765 7.420 71.670 7.420 71.670 7.860 67.970 7.860 67.970 7.420 69.465 7.420 69.465 5.380 67.920 5.380 67.920 5.140 71.720 5.140 ;
     LAYER Metal2 ;
       RECT 3.750 1.325 4.050 1.825 ;
       POLYGON 6.155 8.530 6.160 8.530 6.160 10.500 6.155 10.500 6.155 10.600 5.865 10.600 5.865 10.500 5.860 10.500 5.860 8.530 5.865 8.530 5.865 8.430 6.155 8.430 ;
@@ -103,7 +103,7 @@ MACRO fc_bias_1
       POLYGON 24.425 1.470 24.430 1.470 24.430 2.100 24.425 2.100 24.425 2.200 24.135 2.200 24.135 2.100 24.130 2.100 24.130 1.470 24.135 1.470 24.135 1.370 24.425 1.370 ;
       POLYGON 30.990 2.520 30.995 2.520 30.995 5.260 30.990 5.260 30.990 5.360 30.700 5.360 30.700 5.260 30.695 5.260 30.695 2.520 30.700 2.520 30.700 2.420 30.990 2.420 ;
       POLYGON 31.170 7.170 29.795 7.170 29.795 10.500 29.790 10.500 29.790 10.600 29.500 10.600 29.500 10.500 29.495 10.500 29.495 7.170 29.320 7.170 29.320 5.615 31.170 5.615 ;
-      POLYGON 31.765 2.940 31.770 2.940 31.770 7.530 31.765 7.530 31.765 7.630 31.475 7.630 31.475 7.530 31.470 7.530 31.470 2.940 31.475 2.940 31.475 2.840 31.765 2.840 ;
+      POLYGON 31.855 2.940 31.860 2.940 31.860 7.530 31.855 7.530 31.855 7.630 31.565 7.630 31.565 7.530 31.560 7.530 31.560 2.940 31.565 2.940 31.565 2.840 31.855 2.840 ;
       POLYGON 34.690 0.420 34.695 0.420 34.695 5.615 36.070 5.615 36.070 7.170 34.220 7.170 34.220 5.615 34.395 5.615 34.395 0.420 34.400 0.420 34.400 0.320 34.690 0.320 ;
       POLYGON 35.890 2.520 35.895 2.520 35.895 5.260 35.890 5.260 35.890 5.360 35.600 5.360 35.600 5.260 35.595 5.260 35.595 2.520 35.600 2.520 35.600 2.420 35.890 2.420 ;
       POLYGON 39.590 0.420 39.595 0.420 39.595 5.615 42.820 5.615 42.820 7.170 39.120 7.170 39.120 5.615 39.295 5.615 39.295 0.420 39.300 0.420 39.300 0.320 39.590 0.320 ;

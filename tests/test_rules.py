@@ -91,8 +91,12 @@ def test_grid_matches_the_deck(deck_values):
     assert deck_values["grid"] == rules.GRID
 
 
+# areas in um2, which no grid applies to
+AREAS = {"Mn.d"}
+
+
 def test_values_lie_on_the_grid():
-    values = list(rules.RULES.values()) + list(rules.PCELL.values())
+    values = [value for name, value in rules.RULES.items() if name not in AREAS] + list(rules.PCELL.values())
     for key, value in rules.NPN13G2.items():
         if isinstance(value, tuple):
             values += [v for item in value for v in (item if isinstance(item, tuple) else (item,))]

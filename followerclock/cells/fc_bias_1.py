@@ -1,6 +1,8 @@
-from followerclock.primitives import npn_row, rppd
-from followerclock.row import HEIGHT, RAIL_HALF, SITE_WIDTH, VB_Y, row_cell
-from followerclock.rules import snap
+import math
+
+from followerclock.primitives import npn_row, rppd, via_stack
+from followerclock.row import HEIGHT, RAIL_HALF, SITE_WIDTH, TAP_HEIGHT, VB_Y, row_cell
+from followerclock.rules import NPN13G2, RULES, snap
 
 NAME = "fc_bias_1"
 
@@ -34,12 +36,17 @@ RESISTORS = [
 ]
 
 Y_NPN = 6.4
-Y_RES = 1.75
+# resistor pSD clears the tap's pSD by pSD.b
+Y_RES = math.ceil((TAP_HEIGHT + RULES["pSD.c1"] + RULES["pSD.b"] + RULES["Rppd.c"] + RULES["Cnt.a"]
+                   + RULES["Cnt.d"] + RULES["Rppd.b"]) / 0.05) * 0.05
 Y_RES_HIGH = 4.3
 LOW_TRACKS = {"T": 2.1, "P1": 2.52, "B": 2.94, "CP": 3.36}
 HIGH_TRACKS = {"L1": 9.24, "HC": 9.66, "CM": 10.08, "E2": 10.5}
-TRACK_WIDTH = 0.21
+TRACK_WIDTH = via_stack("Metal1", "Metal2", 1, 1).bbox()[3] * 2
 STUB = 0.3
+STUB_MIN = math.ceil(RULES["Mn.d"] / STUB / 0.05) * 0.05
+# diode strap beside the emitter metal, clear of it by M1.e
+STRAP = (snap(NPN13G2["emitter.metal.half_width"] + RULES["M1.e"]), snap(NPN13G2["emitter.metal.half_width"] + RULES["M1.e"] + STUB))
 MARGIN = 1.2
 
 
@@ -64,10 +71,9 @@ def _stub(canvas, net, x, y, side):
     else:
         target = (LOW_TRACKS if side == "down" else HIGH_TRACKS)[net]
     low, high = sorted((y, target))
-    if high - low < 0.5:
-        # short stubs keep the Metal2 area rule (M2.d)
+    if high - low < STUB_MIN:
         middle = (low + high) / 2
-        low, high = middle - 0.25, middle + 0.25
+        low, high = middle - STUB_MIN / 2, middle + STUB_MIN / 2
     canvas.box("Metal2", x - STUB / 2, low, x + STUB / 2, high)
     if net == "VB":
         canvas.via("Metal2", "Metal3", x, target)
@@ -129,7 +135,7 @@ def draw():
         c, b, e = terminals[f"C{index}"], terminals[f"B{index}"], terminals[f"E{index}"]
         left = e[0] + 0.925
         if collector == base:
-            canvas.box("Metal1", left + 0.6, b[3] - 0.05, left + 0.9, c[1] + 0.05)
+            canvas.box("Metal1", left + STRAP[0], b[3] - 0.05, left + STRAP[1], c[1] + 0.05)
 
         # emitter leaves on Metal2 left of centre
         side = "up" if emitter in HIGH_TRACKS or emitter == "VCC" else "down"
@@ -151,7 +157,7 @@ def draw():
             _exits(canvas, collector, c, "up", left + 0.6)
             touch(collector, left + 0.6)
         else:
-            jog = snap(c[2] + 0.45)
+            jog = snap(c[2] + RULES["Mn.e"] + STUB)
             _exits(canvas, collector, c, "down", jog, jog=jog)
             touch(collector, jog)
         _exits(canvas, base, b, "down", left + 0.6)
