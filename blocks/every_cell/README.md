@@ -1,0 +1,41 @@
+# every_cell
+
+every_cell is a small placed and routed block that holds every row cell of the library as it is drawn today. It exists for the `routed` sign-off check, which merges the cells' GDS into the routed block and runs the kit's KLayout DRC and a Magic LVS against the cells' schematics. The netlist is every_cell.v, and today it contains two fc_bias_1 instances.
+
+## Ports
+
+| port | layer | use |
+|---|---|---|
+| VB0 | Metal3, side edge | tail bias of the row that holds bias0 |
+| VB1 | Metal3, side edge | tail bias of the row that holds bias1 |
+| VCC | TopMetal1 straps | positive supply |
+| VEE | TopMetal1 straps | negative supply and substrate |
+
+The supplies are not in the Verilog. Every VCC and VEE cell pin is joined to its net by global connection in the flow.
+
+## Building
+
+    make cells
+    flow/openroad/route every_cell
+
+The script reads the committed LEF views in lef/ and the cell layouts in build/gds/, and writes every_cell.def, every_cell.odb and every_cell.gds with the OpenROAD and KLayout logs under build/every_cell/. It takes about 5 s. OpenROAD runs on 2 threads and the detailed router with seed 42, so two runs give the same DEF.
+
+## Floorplan
+
+The rows are built from fc_site (0.48 um by 12.6 um) and alternate between R0 and MX, so neighbouring rows share a VCC or VEE rail. Every VB net gets a row of its own, and the instances on that net are abutted from left to right in netlist order. A VB track is shared by every cell in its row, so the flow stops when two instances drive the same VB net. Every row begins and ends with 9.6 um of empty sites. The core lies 4.8 um inside the die at the sides and one row height at the top and bottom, because the core snaps to whole rows from the die origin.
+
+## Power grid
+
+The Metal1 followpins are 1.68 um wide and lie exactly on the cells' rails. One VEE and one VCC strap on TopMetal1, 2.4 um wide and 1.8 um apart, run from the bottom to the top edge of the die in each of the two empty end zones, and they drop stacked vias onto the followpins there. Keeping the via stacks off the cells avoids the cells' own Metal2 near the rails. The straps are the block's VCC and VEE pins.
+
+## Routing
+
+The signal pins are placed on the east and west edges on Metal3, next to the rows whose VB tracks they feed. The global and detailed routers use Metal2 to Metal5. The script stops if a net is left without wire or the detailed router reports a violation.
+
+## Adding a cell
+
+A new row cell is added as an instance in every_cell.v, on the VB net of the bias cell whose section it belongs to, with its signal pins on new nets or ports. The scripts need no change. The LEF must be in lef/ as fc_NAME.lef and the layout in build/gds/.
+
+## Sign-off
+
+The `[routed]` table of signoff/cml.toml names build/every_cell/every_cell.def and build/every_cell/every_cell.gds. The check does not cover timing, antennas or metal density.
