@@ -1,7 +1,6 @@
 PYTHON ?= python3
-CELLS := $(shell $(PYTHON) -c "from followerclock.cells import CELLS; print(' '.join(CELLS))")
 
-.PHONY: all cells lef extract lib views study check test clean
+.PHONY: all cells lef extract lib routed views study check test clean
 
 all: cells lef lib
 
@@ -17,6 +16,9 @@ extract: cells
 lib: extract
 	$(PYTHON) -m followerclock.liberty build/lib
 
+routed: cells
+	flow/openroad/route every_cell
+
 # the committed views are copies of the built ones
 views: lef lib
 	cp build/lef/*.lef lef/
@@ -28,7 +30,7 @@ study:
 test:
 	$(PYTHON) -m pytest -q
 
-check: all
+check: all routed
 	signoff run signoff/cml.toml
 
 clean:

@@ -56,7 +56,7 @@ MACRO fc_bias_1
       RECT 18.380 1.320 19.045 1.620 ;
       RECT 16.475 11.180 19.045 11.480 ;
       RECT 20.285 3.870 22.245 4.170 ;
-      RECT 20.285 5.635 22.245 5.935 ;
+      RECT 20.285 5.660 22.245 5.960 ;
       RECT 12.675 1.995 24.425 2.205 ;
       RECT 23.485 1.320 25.075 1.620 ;
       RECT 23.485 11.180 25.075 11.760 ;
@@ -99,7 +99,7 @@ MACRO fc_bias_1
       POLYGON 16.955 1.470 16.960 1.470 16.960 2.100 16.955 2.100 16.955 2.200 16.665 2.200 16.665 2.100 16.660 2.100 16.660 1.470 16.665 1.470 16.665 1.370 16.955 1.370 ;
       POLYGON 18.855 1.470 18.860 1.470 18.860 2.520 18.855 2.520 18.855 2.620 18.565 2.620 18.565 2.520 18.560 2.520 18.560 1.470 18.565 1.470 18.565 1.370 18.855 1.370 ;
       POLYGON 20.910 2.100 20.915 2.100 20.915 4.020 20.910 4.020 20.910 4.120 20.620 4.120 20.620 4.020 20.615 4.020 20.615 2.100 20.620 2.100 20.620 2.000 20.910 2.000 ;
-      POLYGON 21.910 3.360 21.915 3.360 21.915 5.785 21.910 5.785 21.910 5.885 21.620 5.885 21.620 5.785 21.615 5.785 21.615 3.360 21.620 3.360 21.620 3.260 21.910 3.260 ;
+      POLYGON 21.910 3.360 21.915 3.360 21.915 5.810 21.910 5.810 21.910 5.910 21.620 5.910 21.620 5.810 21.615 5.810 21.615 3.360 21.620 3.360 21.620 3.260 21.910 3.260 ;
       POLYGON 24.425 1.470 24.430 1.470 24.430 2.100 24.425 2.100 24.425 2.200 24.135 2.200 24.135 2.100 24.130 2.100 24.130 1.470 24.135 1.470 24.135 1.370 24.425 1.370 ;
       POLYGON 30.990 2.520 30.995 2.520 30.995 5.260 30.990 5.260 30.990 5.360 30.700 5.360 30.700 5.260 30.695 5.260 30.695 2.520 30.700 2.520 30.700 2.420 30.990 2.420 ;
       POLYGON 31.170 7.170 29.795 7.170 29.795 10.500 29.790 10.500 29.790 10.600 29.500 10.600 29.500 10.500 29.495 10.500 29.495 7.170 29.320 7.170 29.320 5.615 31.170 5.615 ;

@@ -12,7 +12,7 @@ XRB2 RB1 VEE VEE rppd w=1.195u l=9.3u
 XQM CM B VEE VEE npn13G2 Nx=2
 
 * supply compensation and headroom diode
-XRC T CP VEE rppd w=2u l=1.205u
+XRC T CP VEE rppd w=2u l=1.23u
 XDC CP CP CM VEE npn13G2 Nx=1
 
 * ptat current out of the multiplier's base
