@@ -11,7 +11,7 @@ A machine of the project's kind has the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, 
     apt-get install -y poppler-utils && python3 -m pip install -e ".[test]"
     make check && make test
 
-`make check` builds every cell, its LEF and Liberty views and the extracted netlists, then runs `signoff run signoff/cml.toml`. `make test` runs the project's own tests with pytest. CI runs the same steps through `.ci/run`, which also prints the open items in signoff/pending and the time of each stage.
+`make check` builds every cell, its LEF and Liberty views, the extracted netlists and the every-cell block, then runs `signoff run signoff/cml.toml`. `make test` runs the project's own tests with pytest. CI runs the same steps through `.ci/run`, which also prints the open items in signoff/pending and the time of each stage.
 
 | target | result |
 |---|---|
@@ -19,6 +19,7 @@ A machine of the project's kind has the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, 
 | `make lef` | build/lef/CELL.lef and fc_site.lef |
 | `make extract` | build/extracted/CELL.spice from `signoff extract` |
 | `make lib` | build/lib/followerclock_CORNER.lib |
+| `make routed` | build/every_cell/every_cell.def and .gds, the OpenROAD block of every row cell |
 | `make views` | copies the built LEF and Liberty over the committed ones |
 | `make study` | regenerates doc/supply.rst from benches/vbe.sp |
 
