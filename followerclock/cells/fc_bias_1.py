@@ -50,9 +50,9 @@ STRAP = (snap(NPN13G2["emitter.metal.half_width"] + RULES["M1.e"]), snap(NPN13G2
 MARGIN = 1.2
 
 
+# a Metal1 terminal reaches its track, rail or the VB line on a Metal2 stub at x
 def _exits(canvas, net, rect, side, x, jog=None):
-    """Carry a Metal1 terminal to its track, rail or the VB line on a Metal2 stub at x."""
-    x0, y0, x1, y1 = rect
+    _, y0, x1, y1 = rect
     y = (y0 + y1) / 2
     if jog is not None:
         canvas.wire("Metal1", [(x1 - 0.1, y), (jog, y)], y1 - y0)
@@ -133,7 +133,7 @@ def draw():
     terminals = canvas.place(row, row_left, Y_NPN)
     for index, (name, nx, collector, base, emitter) in enumerate(TRANSISTORS):
         c, b, e = terminals[f"C{index}"], terminals[f"B{index}"], terminals[f"E{index}"]
-        left = e[0] + 0.925
+        left = e[0] + NPN13G2["emitter.metal2.half_width"]
         if collector == base:
             canvas.box("Metal1", left + STRAP[0], b[3] - 0.05, left + STRAP[1], c[1] + 0.05)
 
@@ -145,13 +145,9 @@ def draw():
 
         # collector up, or down past the emitter on a jog to the right
         if collector == base:
-            net = collector
-            if net in LOW_TRACKS:
-                _exits(canvas, net, b, "down", left + 0.6)
-                touch(net, left + 0.6)
-            else:
-                _exits(canvas, net, c, "up", left + 0.6)
-                touch(net, left + 0.6)
+            side = "down" if collector in LOW_TRACKS else "up"
+            _exits(canvas, collector, b if side == "down" else c, side, left + 0.6)
+            touch(collector, left + 0.6)
             continue
         if collector in HIGH_TRACKS or collector == "VCC":
             _exits(canvas, collector, c, "up", left + 0.6)
