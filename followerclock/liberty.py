@@ -3,7 +3,7 @@ from pathlib import Path
 
 from followerclock import spice
 from followerclock.cells import CELLS
-from followerclock.lef import LefError, read_cell
+from followerclock.lef import LefError, abstract, read_cell
 
 CORNERS = {
     "tt": spice.Corner(hbt="typ", res="typ", cap="typ", mos="tt", temp=27.0, vdd=3.7),
@@ -29,12 +29,8 @@ class CharacteriseError(Exception):
 
 
 def area(name, gds="build/gds"):
-    cell = read_cell(Path(gds, f"{name}.gds"), name)
-    boundary = [polygon for polygon in cell.get_polygons() if (polygon.layer, polygon.datatype) == (189, 4)]
-    if not boundary:
-        raise CharacteriseError(f"{name}: no boundary")
-    (x0, y0), (x1, y1) = boundary[0].bounding_box()
-    return round((x1 - x0) * (y1 - y0), 4)
+    (width, height), _, _ = abstract(read_cell(Path(gds, f"{name}.gds"), name), CELLS[name].PORTS)
+    return round(width * height, 4)
 
 
 def static_current(name, corner_name, netlist_folder="build/extracted", runner=spice.run):
