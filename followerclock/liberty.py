@@ -8,6 +8,7 @@ from followerclock.lef import LefError, abstract, read_cell
 CORNERS = {
     "tt": spice.Corner(hbt="typ", res="typ", cap="typ", mos="tt", temp=27.0, vdd=3.7),
     "ss": spice.Corner(hbt="wcs", res="wcs", cap="wcs", mos="ss", temp=125.0, vdd=3.515),
+    "ff": spice.Corner(hbt="bcs", res="bcs", cap="bcs", mos="ff", temp=-40.0, vdd=3.885),
 }
 
 STATIC = """{name} static supply current

@@ -50,7 +50,9 @@ def test_corners_match_the_specification():
     import tomllib
     with open("signoff/cml.limits.toml", "rb") as handle:
         corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    assert set(liberty.CORNERS) == set(corners)
     for name, corner in liberty.CORNERS.items():
         assert corners[name]["vdd"] == corner.vdd
+        assert corners[name]["process"] == corner.mos and corners[name]["cap"] == corner.cap
         assert corners[name]["temp"] == corner.temp
         assert corners[name]["hbt"] == corner.hbt and corners[name]["res"] == corner.res
