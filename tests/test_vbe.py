@@ -1,5 +1,6 @@
 import shutil
 
+import numpy
 import pytest
 
 from followerclock import spice, study
@@ -58,9 +59,54 @@ def test_hand_check_catches_doubled_current(typical, card):
 
 
 def test_hand_check_catches_swapped_ohmic_sign(typical, card):
-    hand = study.hand_vbe(study.HAND_POINT["current"], card, study.HAND_POINT["temp"], ohmic_sign=-1.0)
+    hand = study.hand_vbe(study.HAND_POINT["current"], card, study.HAND_POINT["temp"])
+    swapped = hand["intrinsic"] - hand["ohmic"]
     with pytest.raises(study.StudyError, match="differ by"):
-        study.compare_hand(hand["vbe"], typical[27.0][study.HAND_POINT["figure"]])
+        study.compare_hand(swapped, typical[27.0][study.HAND_POINT["figure"]])
+
+
+def test_hand_result_is_settled(card):
+    current, temp = study.HAND_POINT["current"], study.HAND_POINT["temp"]
+    hand = study.hand_vbe(current, card, temp)
+    again = study.hand_step(current, card, temp, hand["intrinsic"], hand["device"])
+    assert abs(again["vbe"] - hand["vbe"]) < study.HAND_SETTLED_V
+    assert abs(again["device"] - hand["device"]) < study.HAND_SETTLED_K
+
+
+def test_hand_step_from_a_cold_start_is_not_settled(card):
+    current, temp = study.HAND_POINT["current"], study.HAND_POINT["temp"]
+    first = study.hand_step(current, card, temp, 0.8, temp + study.KELVIN)
+    second = study.hand_step(current, card, temp, first["intrinsic"], first["device"])
+    assert abs(second["vbe"] - first["vbe"]) > 1e3 * study.HAND_SETTLED_V
+
+
+def _charge_by_integration(voltage, potential, grading, knee, steps=200001):
+    # depletion capacitance over its zero-bias value, with the linear extension above the knee
+    volts = numpy.linspace(0.0, voltage, steps)
+    below = (1 - numpy.minimum(volts, knee * potential) / potential) ** (-grading)
+    above = (1 - knee) ** (-grading) * (1 + grading * (volts - knee * potential) / (potential * (1 - knee)))
+    capacitance = numpy.where(volts < knee * potential, below, above)
+    return float(numpy.trapezoid(capacitance, volts))
+
+
+@pytest.mark.parametrize("voltage", [0.3, 0.6, 0.80, 0.8347])
+def test_depletion_charge_on_both_sides_of_the_knee(card, voltage):
+    potential, grading, knee = card["pe"], card["me"], card["fc"]
+    expected = _charge_by_integration(voltage, potential, grading, knee)
+    assert study._depletion(voltage, potential, grading, knee) == pytest.approx(expected, rel=1e-6)
+
+
+def test_depletion_charge_is_smooth_at_the_knee(card):
+    potential, grading, knee = card["pe"], card["me"], card["fc"]
+    point, step = knee * potential, 1e-7
+    below = study._depletion(point - step, potential, grading, knee)
+    above = study._depletion(point + step, potential, grading, knee)
+    assert above - below == pytest.approx(2 * step * (1 - knee) ** (-grading), rel=1e-4)
+
+
+def test_depletion_charge_known_value():
+    # 0.5 V on a 1 V junction with grading 0.5: 2 * (1 - sqrt(0.5))
+    assert study._depletion(0.5, 1.0, 0.5, 0.9) == pytest.approx(0.585786, abs=1e-6)
 
 
 def test_compare_hand_limit_both_sides():
