@@ -36,6 +36,16 @@ xs22 VB VEE vcol unit_source
 xs23 VB VEE vcol unit_source
 xs24 VB VEE vcol unit_source
 
+* collector current per Nx. Parallel instances lose their names in extraction, so QM and QH are
+* taken from the diode above them, and QP1 and QP2 from replicas of RIN and RP across the same nodes
+erin rin_a 0 x1.t x1.p1 1
+xrin1 rin_a rin_m 0 rppd w=0.705u l=9.3u
+xrin2 rin_m rin_b 0 rppd w=0.705u l=9.3u
+vrin rin_b 0 0
+erp rp_a 0 x1.e2 0 1
+xrp rp_a rp_b 0 rppd w=0.815u l=5u
+vrp rp_b 0 0
+
 .control
 op
 let vb = v(VB)
@@ -64,12 +74,11 @@ let lo4 = (lo1 + lo2 - abs(lo1 - lo2)) / 2
 let lo5 = (lo3 + vce_dl1 - abs(lo3 - vce_dl1)) / 2
 let vce_min = (lo4 + lo5 - abs(lo4 - lo5)) / 2
 
-* collector current per Nx
-let j_qm = @q.x1.xqm.qnpn13g2[ic] / 2
+let j_qm = (@q.x1.xdc.qnpn13g2[ic] + @q.x1.xdc.qnpn13g2[ib]) / 8
 let j_dc = @q.x1.xdc.qnpn13g2[ic]
-let j_qp1 = @q.x1.xqp1.qnpn13g2[ic]
-let j_qp2 = @q.x1.xqp2.qnpn13g2[ic]
-let j_qh = @q.x1.xqh.qnpn13g2[ic] / 4
+let j_qp1 = i(vrin) / 4
+let j_qp2 = i(vrp) / 16
+let j_qh = (@q.x1.xdl2.qnpn13g2[ic] + @q.x1.xdl2.qnpn13g2[ib]) / 4
 let j_dl2 = @q.x1.xdl2.qnpn13g2[ic] / 2
 let j_dl1 = @q.x1.xdl1.qnpn13g2[ic] / 2
 let k1 = (j_qm + j_dc + abs(j_qm - j_dc)) / 2

@@ -33,19 +33,23 @@ The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source ho
    device      role
    ==========  ============================================================================
    RN          rppd from VCC to the top node T, the only path that depends on V_S
-   QM, RA, RB  V_BE multiplier between T and VEE with RA/RB ≈ 1.44, so T ≈ 2.44 V_BE
+   QM, RA, RB  V_BE multiplier between T and VEE with RA/RB ≈ 1.42, so T ≈ 2.42 V_BE. QM is
+               eight parallel npn13G2 of Nx = 1, and RA and RB are rppd 2.6 µm wide
    QP1, QP2    Widlar source fed from T through RIN, whose PTAT current out of the base
-               node of QM adds IP·RA to T
+               node of QM adds IP·RA to T. QP1 is four parallel npn13G2 and QP2 sixteen,
+               interleaved, so the emitter-area ratio is 4
    RC, DC      RC from T to the helper's base node CP carries the collector current of QM,
                so CP = T − IC·RC cancels the rise of V_BE(QM) with supply; DC keeps V_CE of
                QM under 1.4 V
-   QH          beta helper, Nx = 4, base on CP, emitter on VB
+   QH          beta helper, four parallel npn13G2 of Nx = 1, base on CP, emitter on VB
    DL1, DL2    level diodes over the collector of QH, Nx = 2 each, so that QH keeps V_CE
                above 0.3 V at −40 °C and −5%
    RPD         rppd pull-down from VB to VEE, about 2 kΩ, which sets the current of QH
    ==========  ============================================================================
 
-V_B = CP − V_BE(QH), so V_RE of a unit source is (RA/RB − 1)·V_BE plus the PTAT term IP·RA, less IC·RC, plus the differences between the V_BE of QM, QH and the source. With the first-order temperature term nulled by RP, V_RE is about (RA/RB − 1)·V_G0′ − IC·RC, where V_G0′ ≈ 1.10 V is the V_BE of the kit's npn13G2 extrapolated to 0 K. A ratio of 1.25 would therefore give only about 0.17 V, and V_RE = 0.4 V needs RA/RB ≈ 1.44. Every branch is fed from VCC through a resistor and no branch biases itself, so the cell has no zero-current state. A power-up bench ramps VCC from 0 V and shows that V_B settles at every corner.
+V_B = CP − V_BE(QH), so V_RE of a unit source is (RA/RB − 1)·V_BE plus the PTAT term IP·RA, less IC·RC, plus the differences between the V_BE of QM, QH and the source. With the first-order temperature term nulled by RP, V_RE is about (RA/RB − 1)·V_G0′ − IC·RC, where V_G0′ ≈ 1.10 V is the V_BE of the kit's npn13G2 extrapolated to 0 K. A ratio of 1.25 would therefore give only about 0.17 V, and V_RE = 0.4 V needs RA/RB ≈ 1.42 with QM at eight instances. Every branch is fed from VCC through a resistor and no branch biases itself, so the cell has no zero-current state. A power-up bench ramps VCC from 0 V and shows that V_B settles at every corner.
+
+The kit draws one Gaussian area factor (10% for one sigma) for every npn13G2 instance, whatever its Nx, and the factor scales the ohmic and high-injection terms of the device as well as I_S. One instance therefore moves its V_BE by about 2.7 mV for one sigma at 10 µA and by 4.5 mV at 0.6 mA, and only parallel instances average the spread. V_B carries the V_BE of QM with the gain 1 + RA/RB, the ΔV_BE of the Widlar pair with the gain RA/RP, the ratio RA/RB with the gain V_BE, and the V_BE of QH with unit gain. The first drawing of fc_bias_1 had one instance of each and 1 µm wide ratio resistors, and its V_B had a sigma of 15.2 mV over 200 seeds at tt. The ratio devices are therefore parallel instances, the Widlar pair has the area ratio 4, so that its ΔV_BE gains V_T·ln 4 and the gain RA/RP falls, and RA and RB are 2.6 µm wide, which quarters their rppd spread against 1.3 µm at the same resistance. The unit source under the line adds its own 4.1 mV, which no change to the bias cell removes.
 
 The tail error of a far source gains two terms:
 
@@ -76,6 +80,11 @@ Mismatch
 --------
 
 signoff's sampled rows load the kit's mismatch section of every model file, so each sample carries the rppd local spread as well as the npn13G2 area spread. For rppd 1 µm wide the ratio R_L/R_E has a sigma of about 1.5%, which is larger than the HBT term of a unit source (2.6 mV on 0.4 V). The load and emitter resistors of the latch cells are therefore drawn at least 2 µm wide, and the supply study names both terms in the swing budget.
+
+Corners
+-------
+
+The cell library is judged at the three corners of the locked specification: tt (typical models, 3.7 V, 27 °C), ss (wcs HBT, resistor and capacitor models with the ss MOS section, 3.515 V, 125 °C) and ff (bcs models with the ff MOS section, 3.885 V, −40 °C). Every headroom, swing and V_CE row runs at −40 °C, 27 °C and 125 °C and at both supply ends at each of them. Liberty is written for all three.
 
 Row cells added
 ---------------

@@ -133,3 +133,33 @@ A reviewer who had no part in the changes worked cases against them with hand ca
      - minor
      - RM is drawn per emitter finger, so the fault halves T1's emitter resistance as well, and the swing balance row has a 4% limit.
      - The row mirror_swing_balance and the fault tail_nx_unbalanced, pending.
+
+Review of the specification
+---------------------------
+
+Before the specification was locked, a reviewer who had no part in it read the draft limits, the supply study and the plan changes, and ran a stand-in stacked latch (upper pairs at 0.3 mA per Nx, 2 µm rppd, followers with pull-downs) on the extracted fc_bias_1 over 200 mismatch seeds per temperature and over the three corners. The stand-in is not a library cell, so its figures size the rows and prove nothing about the cells. Each fix is a row of the locked specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The swing was sampled at tt only, and without the bias cell's own mismatch. fc_bias_1 alone gave V_B a sigma of 15.2 mV over 200 seeds, 3.8% of V_RE and more than its whole corner spread. At wcs, −40 °C and 3.515 V the greatest swing of the study, 0.470 V, plus 3 sigma came to 0.517 V, past the 0.508 V window edge, while the tt row passed.
+     - critical
+     - A sampled row on V_RE of fc_bias_1 (0.372 V to 0.428 V at 3 sigma), and sampled swing rows of every latch at tt, at ss with −40 °C and 3.515 V, and at ff with 125 °C and 3.885 V, each with VB from fc_bias_1. fc_bias_1 is redrawn with parallel instances of its ratio devices and wider, longer ratio resistors (see the plan changes).
+     - The row bias_vre_sampled. The rows mirror_swing_sampled_high and _low and stack_swing_sampled_high and _low are pending with their latches.
+   * - L2
+     - The offset was sampled at 27 °C only. V_BE mismatch grows with V_T, and the stand-in's offset, mean ± 3 sigma, went from ±13 mV at 27 °C to ±17.3 mV at 125 °C, past the ±15 mV limit. A larger Nx does not help, because the kit draws one area factor per instance.
+     - major
+     - The sampled offset rows run at 27 °C and 125 °C. The offset is signed, with symmetric limits.
+     - The rows mirror_offset_sampled and stack_offset_sampled, pending with their latches.
+   * - L3
+     - The off device of a conducting pair is forward-biased by V_BE − ΔV, so the largest reverse V_BE is negative (−22 mV to −42 mV in the stand-in at −40 °C), and a negative figure under a lone maximum fails signoff's unit check. The supply study printed that figure as +ΔV, the wrong sign.
+     - minor
+     - The rows keep their lone maximum of 1.0 V, and the latch and mux benches list vbe_rev_max in as_printed. The study now prints ΔV − V_BE.
+     - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The rows mirror_vbe_reverse, stack_vbe_reverse and mux_vbe_reverse are pending with their cells.

@@ -48,11 +48,13 @@ class Corner:
     mos: str = "tt"
     temp: float = 27.0
     vdd: float = 3.6
+    seed: int | None = None
 
     @property
     def label(self):
-        return (f"hbt_{self.hbt}-res_{self.res}-cap_{self.cap}-mos_{self.mos}"
-                f"-t{self.temp:g}-vdd{self.vdd:g}")
+        label = (f"hbt_{self.hbt}-res_{self.res}-cap_{self.cap}-mos_{self.mos}"
+                 f"-t{self.temp:g}-vdd{self.vdd:g}")
+        return label if self.seed is None else f"{label}-seed{self.seed}"
 
 
 def find_kit(pdk_root=None, kit=KIT):
@@ -98,6 +100,8 @@ def header(corner=Corner(), pdk_root=None, kit=KIT, iterations=None):
         section = pattern.format(getattr(corner, key))
         _check_section(path, section)
         lines.append(f".lib {path} {section}")
+    if corner.seed is not None:
+        lines.append(f".option seed={int(corner.seed)}")
     lines.append(f".temp {corner.temp:g}")
     lines.append(f".param vdd={corner.vdd:g}")
 

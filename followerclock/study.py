@@ -2,7 +2,9 @@ import ast
 import math
 import operator
 import re
+import statistics
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +13,9 @@ from followerclock import spice
 BENCH = spice.ROOT / "benches" / "vbe.sp"
 BIAS_BENCH = spice.ROOT / "benches" / "bias.sp"
 LOAD_BENCH = spice.ROOT / "benches" / "bias_load.sp"
+MISMATCH_BENCH = spice.ROOT / "benches" / "mismatch.sp"
 EXTRACTED = spice.BUILD / "extracted" / "fc_bias_1.spice"
+SCHEMATIC = spice.ROOT / "cells" / "fc_bias_1" / "fc_bias_1.spice"
 COMPOSED = spice.BUILD / "study"
 DOC = spice.ROOT / "doc" / "supply.rst"
 COMMAND = "python3 -m followerclock.study"
@@ -37,6 +41,15 @@ LOAD_FIGURES = ("vre_n1", "vre_n24", "load_shift_pct", "ib_ua", "ipd_ma")
 LOAD_POINT = dict(corner="typ", temp=27.0)
 LOAD_TOLERANCE = 0.1
 
+# sampled runs, seeds 1 to SAMPLES on the kit's mismatch sections
+SAMPLES = 200
+WORKERS = 2
+SAMPLED_POINT = dict(hbt="typ_mismatch", res="typ_mismatch", temp=27.0)
+MISMATCH_FIGURES = ("vbe_600u", "ratio_w1", "ratio_w2")
+# (w, l) in um of R_L and R_E in benches/mismatch.sp
+RATIO_PAIRS = {"ratio_w1": ((1.0, 2.63), (1.0, 2.3)), "ratio_w2": ((2.0, 5.52), (2.0, 4.88))}
+SPREAD_TOLERANCE = 0.25
+
 # rppd temperature law from the process specification (TC1NRPPD, TC2NRPPD, T0 = 300 K)
 RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
@@ -45,6 +58,8 @@ RPPD_T0 = 300.0 - KELVIN
 # hand calculation
 HAND_POINT = dict(current=0.6e-3, nx=1, corner="typ", temp=27.0, figure="vbe_diode_600u")
 HAND_TOLERANCE = 5e-3
+HAND_SETTLED_V = 1e-9
+HAND_SETTLED_K = 1e-6
 
 
 class StudyError(RuntimeError):
@@ -68,6 +83,8 @@ class Design:
     # RPD at res_typ and 27 °C, the value benches/bias_load.sp divides by
     pulldown_resistor: float = 2052.0
     rail_share: float = 0.01
+    vre_sampled_min: float = 0.372
+    vre_sampled_max: float = 0.428
 
     @property
     def load(self):
@@ -176,6 +193,11 @@ def source_vce(supply, levels, vbe, diodes, vd, emitter_drop, swing=0.0):
     return supply - levels * vbe - diodes * vd - emitter_drop - swing
 
 
+def reverse_vbe(swing, vbe_on):
+    # the pair's emitters sit V_BE below the high input and the off base ΔV lower still
+    return swing - vbe_on
+
+
 def supply_window(design, vbe_high, vbe_low, drop_high, drop_low):
     lowest = vee_min_stacked(vbe_high, design.vce_min, drop_high) / (1 - design.tolerance)
     highest = (design.bvceo + 3 * vbe_low + drop_low) / (1 + design.tolerance)
@@ -212,18 +234,27 @@ def unprinted(bench=BIAS_BENCH):
     return tuple(names)
 
 
-def device_sizes(netlist=EXTRACTED):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise StudyError(f"extracted netlist of fc_bias_1 missing: {netlist} (run make extract)")
+def device_sizes(schematic=SCHEMATIC):
+    # parallel instances carry a letter after the device name (QMA to QMH)
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise StudyError(f"schematic of fc_bias_1 missing: {schematic}")
     sizes = {}
-    for line in netlist.read_text(errors="replace").splitlines():
+    for line in schematic.read_text(errors="replace").splitlines():
         match = re.match(r"^\s*x(\w+)\s.*\bnpn13g2\b.*\bnx\s*=\s*(\d+)", line, re.IGNORECASE)
-        if match:
-            sizes[match.group(1).lower()] = int(match.group(2))
+        if not match:
+            continue
+        name, nx = match.group(1).lower(), int(match.group(2))
+        group = name if name in DEVICES else name[:-1]
+        if group not in DEVICES or (group != name and not name[-1].isalpha()):
+            raise StudyError(f"npn13G2 X{name.upper()} in {schematic} belongs to no device of the study")
+        count, size = sizes.get(group, (0, nx))
+        if size != nx:
+            raise StudyError(f"parallel instances of {group.upper()} in {schematic} differ in Nx")
+        sizes[group] = (count + 1, nx)
     missing = [device.upper() for device in DEVICES if device not in sizes]
     if missing:
-        raise StudyError(f"{', '.join(missing)} not found in {netlist}")
+        raise StudyError(f"{', '.join(missing)} not found in {schematic}")
     return sizes
 
 
@@ -449,31 +480,35 @@ def _depletion(voltage, potential, grading, knee):
             + grading / (2 * potential) * (1 - knee) ** (-1 - grading) * excess * excess)
 
 
-def hand_vbe(current, card, temp=27.0, ohmic_sign=1.0):
-    """Diode-connected V_BE: ideal junction with self-heating, Early and knee terms, plus RE and RB drops."""
+def hand_step(current, card, temp, intrinsic, device):
+    """One pass of the hand V_BE from the last intrinsic V_BE and junction temperature."""
     tnom = card["tnom"] + KELVIN
-    ambient = temp + KELVIN
-    device = ambient
-    vbe = intrinsic = 0.8
+    vt = BOLTZMANN * device / CHARGE
+    ratio = device / tnom
+    saturation = card["is"] * (ratio ** card["xis"] * math.exp(-card["ea"] * (1 - ratio) / vt)) ** (1 / card["nf"])
+    base = card["ibei"] * (math.exp(intrinsic / (card["nei"] * vt)) - 1)
+    collector = current - base
+    early = 1 + _depletion(intrinsic, card["pe"], card["me"], card["fc"]) / card["ver"]
+    forward = collector
+    for _ in range(100):
+        charge = 0.5 * (early + math.sqrt(early * early + 4 * forward / card["ikf"]))
+        forward = collector * charge
+    intrinsic = card["nf"] * vt * math.log(forward / saturation + 1)
+    ohmic = current * card["re"] * ratio ** card["xre"] + base * (card["rbx"] + card["rbi"]) * ratio ** card["xrb"]
+    vbe = intrinsic + ohmic
+    heated = temp + KELVIN + card["rth"] * current * vbe
+    return dict(vbe=vbe, intrinsic=intrinsic, ohmic=ohmic, device=heated, rise=heated - temp - KELVIN,
+                saturation=saturation, early=early)
+
+
+def hand_vbe(current, card, temp=27.0):
+    """Diode-connected V_BE: ideal junction with self-heating, Early and knee terms, plus RE and RB drops."""
+    state = dict(vbe=0.8, intrinsic=0.8, device=temp + KELVIN)
     for _ in range(200):
-        vt = BOLTZMANN * device / CHARGE
-        ratio = device / tnom
-        saturation = card["is"] * (ratio ** card["xis"] * math.exp(-card["ea"] * (1 - ratio) / vt)) ** (1 / card["nf"])
-        base = card["ibei"] * (math.exp(intrinsic / (card["nei"] * vt)) - 1)
-        collector = current - base
-        early = 1 + _depletion(intrinsic, card["pe"], card["me"], card["fc"]) / card["ver"]
-        forward = collector
-        for _ in range(100):
-            charge = 0.5 * (early + math.sqrt(early * early + 4 * forward / card["ikf"]))
-            forward = collector * charge
-        intrinsic = card["nf"] * vt * math.log(forward / saturation + 1)
-        ohmic = current * card["re"] * ratio ** card["xre"] + base * (card["rbx"] + card["rbi"]) * ratio ** card["xrb"]
-        updated = intrinsic + ohmic_sign * ohmic
-        heated = ambient + card["rth"] * current * updated
-        if abs(updated - vbe) < 1e-9 and abs(heated - device) < 1e-6:
-            return dict(vbe=updated, intrinsic=intrinsic, ohmic=ohmic, rise=heated - ambient,
-                        saturation=saturation, early=early)
-        vbe, device = updated, heated
+        step = hand_step(current, card, temp, state["intrinsic"], state["device"])
+        if abs(step["vbe"] - state["vbe"]) < HAND_SETTLED_V and abs(step["device"] - state["device"]) < HAND_SETTLED_K:
+            return step
+        state = step
     raise StudyError("hand calculation did not settle")
 
 
@@ -499,13 +534,90 @@ def mismatch_statement(pdk_root=None, kit=spice.KIT):
     instance = re.search(r"^Q\w+.*$", block.group(0), re.MULTILINE)
     if not area or not instance or "area=qarea" not in instance.group(0).replace(" ", ""):
         raise StudyError("npn13G2 mismatch block has no area spread")
+    sigma = re.match(r"\s*agauss\(\s*1\s*,\s*([0-9.]+)\s*,", area.group(1))
+    if not sigma:
+        raise StudyError(f"npn13G2 area spread is not agauss(1, sigma, ...): {area.group(1)}")
     return dict(sections=sections, area=area.group(1), instance=instance.group(0).strip(),
-                scales_with_nx="Nx" in area.group(1))
+                scales_with_nx="Nx" in area.group(1), area_sigma=float(sigma.group(1)))
+
+
+# sampled runs
+
+def sampled(runner, deck, expect, point=SAMPLED_POINT, vdd=Design.supply, count=SAMPLES, workers=WORKERS):
+    corners = [spice.Corner(hbt=point["hbt"], res=point["res"], temp=point["temp"], vdd=vdd, seed=seed)
+               for seed in range(1, count + 1)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda corner: runner(deck, corner, expect=expect, iterations=200, timeout=120),
+                             corners))
+
+
+def sample_spread(samples, name):
+    values = []
+    for index, figures in enumerate(samples, 1):
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{name} missing or garbled in sample {index}: {value!r}")
+        values.append(float(value))
+    if len(values) < 2:
+        raise StudyError(f"{name}: {len(values)} samples cannot give a spread")
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return dict(mean=mean, sigma=sigma, low=mean - 3 * sigma, high=mean + 3 * sigma, count=len(values))
+
+
+def rppd_mismatch(pdk_root=None, kit=spice.KIT):
+    path = spice.models_dir(pdk_root, kit) / "resistors_mod_mismatch.lib"
+    if not path.is_file():
+        raise StudyError(f"model file missing: {path}")
+    block = re.search(r"^\.subckt\s+rppd\s.*?^\.ends", path.read_text(errors="replace"),
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not block:
+        raise StudyError(f"no rppd subcircuit in {path}")
+    terms = {}
+    for name in ("smm_rsh", "smm_w", "smm_l", "rzspec", "weff"):
+        match = re.search(rf"^\+\s*{name}\s*=\s*([^\s;]+)", block.group(0), re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise StudyError(f"rppd mismatch block in {path} has no {name}")
+        terms[name] = match.group(1)
+    widen = re.fullmatch(r"w\+([0-9.eE+-]+)", terms.pop("weff"))
+    if not widen:
+        raise StudyError(f"rppd weff in {path} is not w plus a constant")
+    try:
+        return dict({name: float(value) for name, value in terms.items()}, xw=float(widen.group(1)))
+    except ValueError:
+        raise StudyError(f"garbled rppd mismatch terms in {path}: {terms}") from None
+
+
+def hand_resistor_sigma(width, length, terms, sheet):
+    # relative sigma of one rppd, w and l in um; the contact resistance carries no spread
+    effective = width + terms["xw"] * 1e6
+    body = sheet * length / effective
+    contacts = 2 * terms["rzspec"] / (width * 1e-6)
+    spread = math.sqrt((terms["smm_rsh"] / 100) ** 2 / (width * length)
+                       + (terms["smm_w"] / width) ** 2 / length + (terms["smm_l"] / length) ** 2 / width)
+    return spread * body / (body + contacts)
+
+
+def hand_ratio_sigma(pair, terms, sheet):
+    load, emitter = pair
+    return math.hypot(hand_resistor_sigma(*load, terms, sheet), hand_resistor_sigma(*emitter, terms, sheet))
+
+
+def hand_vbe_sigma(hand, card, area_sigma):
+    # a larger area lowers the junction term by n_F·V_T and the ohmic drops in proportion
+    junction = card["nf"] * BOLTZMANN * hand["device"] / CHARGE
+    return area_sigma * (junction + hand["ohmic"])
+
+
+def compare_spread(hand, sampled, tolerance=SPREAD_TOLERANCE):
+    if not sampled > 0:
+        raise StudyError(f"sampled spread {sampled!r} is not positive")
+    return hand / sampled - 1
 
 
 # study
 
-def study(table, runs, design=Design(), sheets=None, hand=None, load=None):
+def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampled_runs=None):
     results = dict(design=design, table=table, runs=runs, sheets=sheets)
 
     high = {tag: vbe_max(table, tag) for tag in DENSITIES}
@@ -564,7 +676,7 @@ def study(table, runs, design=Design(), sheets=None, hand=None, load=None):
         ("V_EE,min of the mirror latch at −5%", results["vee_mirror"], design.supply_min, "<=", "V"),
         ("least ΔV against the window", spread[0], window[0], ">=", "V"),
         ("greatest ΔV against the window", spread[1], window[1], "<=", "V"),
-        ("reverse V_BE of an off pair device", spread[1], design.bvebo, "<=", "V"),
+        ("reverse V_BE of an off pair device", reverse_vbe(spread[1], low["300u"].value), design.bvebo, "<=", "V"),
         ("V_CB of an off upper device", unit.value + spread[1], design.bvcbo, "<=", "V"),
     ]
     for kind in kinds:
@@ -586,6 +698,28 @@ def study(table, runs, design=Design(), sheets=None, hand=None, load=None):
         results["load"] = load_check(load, design)
         checks.append(("hand helper shift against bias_load, |ratio − 1|", abs(results["load"]["ratio"] - 1),
                        LOAD_TOLERANCE, "<=", ""))
+    if sampled_runs is not None:
+        figures = sampled_runs["mismatch"]
+        results["sampled"] = dict(vbe=sample_spread(figures, "vbe_600u"),
+                                  ratios={name: sample_spread(figures, name) for name in RATIO_PAIRS},
+                                  bias=sample_spread(sampled_runs["bias"], "vre"))
+        sampled_bias = results["sampled"]["bias"]
+        checks.append(("sampled V_RE of fc_bias_1, mean − 3σ", sampled_bias["low"], design.vre_sampled_min, ">=", "V"))
+        checks.append(("sampled V_RE of fc_bias_1, mean + 3σ", sampled_bias["high"], design.vre_sampled_max, "<=", "V"))
+        if hand is not None and "area_sigma" in sampled_runs:
+            expected = hand_vbe_sigma(hand, sampled_runs["card"], sampled_runs["area_sigma"])
+            results["sampled"]["vbe_hand"] = expected
+            checks.append(("hand V_BE spread against sampled, |ratio − 1|",
+                           abs(compare_spread(expected, results["sampled"]["vbe"]["sigma"])), SPREAD_TOLERANCE, "<=", ""))
+        if "rppd" in sampled_runs:
+            results["sampled"]["ratio_hand"] = {}
+            for name, pair in RATIO_PAIRS.items():
+                expected = hand_ratio_sigma(pair, sampled_runs["rppd"], sampled_runs["sheet"])
+                results["sampled"]["ratio_hand"][name] = expected
+                measured = results["sampled"]["ratios"][name]
+                checks.append((f"hand rppd ratio spread at {pair[0][0]:g} µm against sampled, |ratio − 1|",
+                               abs(compare_spread(expected, measured["sigma"] / measured["mean"])),
+                               SPREAD_TOLERANCE, "<=", ""))
     results["checks"] = [(name, value, limit, sense, unit_name,
                           value <= limit if sense == "<=" else value >= limit)
                          for name, value, limit, sense, unit_name in checks]
@@ -865,26 +999,75 @@ def render(results, mismatch):
          "pass" if ok else "FAIL")
         for name, value, limit, sense, unit_name, ok in results["checks"]
     ], "Checks"))
-    add(f"An off device of a pair sees a reverse V_BE of at most ΔV against NPN13G2_BVEBO = {design.bvebo:g} V, "
-        f"and the off upper device of the stacked latch a V_CB of V_BE + ΔV against NPN13G2_BVCBO = "
+    add("The emitters of a pair sit one V_BE of the conducting device below its high input, and the base of "
+        "the off device lies ΔV lower, so the off device is forward-biased by V_BE − ΔV and its reverse V_BE "
+        "is ΔV − V_BE, a negative figure. It is largest with the greatest ΔV and the least V_BE "
+        f"({_v(low['300u'].value)}, {low['300u'].run}) and stays far from NPN13G2_BVEBO = {design.bvebo:g} V. "
+        f"The off upper device of the stacked latch sees a V_CB of V_BE + ΔV against NPN13G2_BVCBO = "
         f"{design.bvcbo:g} V.\n")
 
     add("Mismatch\n--------\n")
     add(f"cornerHBT.lib carries the sections {', '.join(mismatch['sections'])}, which include "
         f"sg13g2_hbt_mod_mismatch.lib. There the npn13G2 subcircuit places its transistor as "
         f"``{mismatch['instance']}`` with qarea = {mismatch['area']}. With mm_ok = 1, the subcircuit's "
-        "default, this is a Gaussian area factor with a 10% one-sigma spread, about V_T·ln 1.1 = 2.5 mV of "
-        "V_BE at 27 °C. The expression "
-        f"{'contains' if mismatch['scales_with_nx'] else 'does not contain'} Nx, so the spread "
-        f"{'scales with Nx' if mismatch['scales_with_nx'] else 'is the same for every Nx and does not shrink for larger devices'}. "
-        "The study runs the plain hbt_typ, hbt_bcs and hbt_wcs sections, and the project applies no spread "
-        "of its own on top.\n")
-    add("The sampled rows of the specification load the mismatch section of every model file, so each sample "
-        "also carries the local spread of rppd (cornerRES.lib, sections res_*_mismatch). For rppd 1 µm wide "
-        "that spread gives the ratio R_L/R_E a sigma of about 1.5%, more than the HBT term of a unit source "
-        "(2.5 mV on V_RE). The load and emitter resistors of the latch cells are therefore drawn at least "
-        "2 µm wide, and both terms are counted in the sampled swing rows of each latch. This study does not "
-        "yet carry a mismatch term in its swing spread, because no latch is built.\n")
+        f"default, every npn13G2 instance draws one Gaussian area factor with a "
+        f"{mismatch['area_sigma'] * 100:g}% one-sigma spread. The expression "
+        f"{'contains' if mismatch['scales_with_nx'] else 'does not contain'} Nx, so "
+        f"{'the spread scales with Nx' if mismatch['scales_with_nx'] else 'the spread is the same for every Nx and only parallel instances average it'}. "
+        "The area factor scales the ohmic and high-injection terms of the device as well as I_S, so one "
+        "instance moves its V_BE by the area spread times n_F·V_T plus the RE and RB drops, which at 0.6 mA "
+        "is well above V_T·ln 1.1.\n")
+    add("cornerRES.lib's sections res_typ_mismatch, res_bcs_mismatch and res_wcs_mismatch include "
+        "resistors_mod_mismatch.lib, whose rppd subcircuit draws Gaussian deviations of the sheet resistance, "
+        "the width and the length. For one rppd of width w and length l in µm the study takes\n")
+    add("    σ_R/R = (R_body/R)·√(smm_rsh²/(w·l) + (smm_w/w)²/l + (smm_l/l)²/w)\n")
+    if "sampled" in results and "ratio_hand" in results["sampled"]:
+        terms = results["rppd"]
+        add(f"with smm_rsh = {terms['smm_rsh']:g}%, smm_w = smm_l = {terms['smm_w']:g} µm from the kit, where "
+            "R_body/R leaves out the contact resistance rzspec/w at each end, which carries no spread.\n")
+    sampled_figures = results.get("sampled")
+    if sampled_figures:
+        run = (f"mismatch, hbt/res_typ_mismatch, {SAMPLED_POINT['temp']:g} °C, seeds 1 to "
+               f"{sampled_figures['vbe']['count']}")
+        add("benches/mismatch.sp runs one diode-connected npn13G2 at 0.6 mA and the ratio R_L/R_E of two rppd "
+            "pairs, 750 Ω over 667 Ω at 1 µm and 2 µm width, over the seeds named below. The hand figures are "
+            "the formula above and the area spread times n_F·V_T plus the ohmic drops of the hand V_BE.\n")
+        rows = [("V_BE at 0.6 mA, Nx = 1", _mv(sampled_figures.get("vbe_hand", float("nan"))),
+                 _mv(sampled_figures["vbe"]["sigma"]), run)]
+        for name, pair in RATIO_PAIRS.items():
+            measured = sampled_figures["ratios"][name]
+            rows.append((f"R_L/R_E at {pair[0][0]:g} µm", _pct(sampled_figures.get("ratio_hand", {}).get(name, float("nan"))),
+                         _pct(measured["sigma"] / measured["mean"]), run))
+        add(_table(("figure", "hand σ", "sampled σ", "run"), rows, "One-sigma spread of a device and a ratio"))
+        add("The project applies no spread of its own on top of the kit's sections. The latch cells draw R_L "
+            "and R_E at least 2 µm wide, so the ratio term of their swing is the 2 µm row.\n")
+
+        bias_run = (f"bias, hbt/res_typ_mismatch, {SAMPLED_POINT['temp']:g} °C, {design.supply:g} V, seeds 1 to "
+                    f"{sampled_figures['bias']['count']}")
+        bias_spread = sampled_figures["bias"]
+        add("Bias under mismatch\n~~~~~~~~~~~~~~~~~~~\n")
+        add("The bias runs are repeated on the extracted netlist of fc_bias_1 with every model's mismatch section, "
+            f"so each sample carries the spread of every device of the cell and of the {design.sources_per_line} "
+            "unit sources. V_RE is that of one unit source, so it holds the V_BE spread of that source too. The "
+            "specification judges the mean plus and minus 3σ (bias_vre_sampled).\n")
+        add(_table(("figure", "value", "limit", "run"), [
+            ("mean V_RE", f"{bias_spread['mean']:.4f} V", "", bias_run),
+            ("σ of V_RE", _mv(bias_spread["sigma"]), "", bias_run),
+            ("mean − 3σ", f"{bias_spread['low']:.4f} V", f"≥ {design.vre_sampled_min:g} V", bias_run),
+            ("mean + 3σ", f"{bias_spread['high']:.4f} V", f"≤ {design.vre_sampled_max:g} V", bias_run),
+        ], "V_RE of a unit source under mismatch"))
+        bias_share = bias_spread["sigma"] / bias_spread["mean"]
+        ratio = sampled_figures["ratios"]["ratio_w2"]
+        ratio_share = ratio["sigma"] / ratio["mean"]
+        combined = math.hypot(bias_share, ratio_share)
+        add("A latch's swing is V_RE·R_L/R_E, so its spread under mismatch holds the bias share and the ratio "
+            f"term at 2 µm, {_pct(bias_share)} and {_pct(ratio_share)} for one sigma, together {_pct(combined)}. "
+            "At the corner ends of the swing spread above, 3σ more gives "
+            f"{_v(spread[1] * (1 + 3 * combined))} against the window edge {_v(window[1])} and "
+            f"{_v(spread[0] * (1 - 3 * combined))} against {_v(window[0])}. The latches add the spread of their "
+            "own pairs and, in the mirror latch, of the D1 and T1 split, which their sampled rows carry.\n")
+    else:
+        add("No sampled run was made for this page.\n")
 
     add("Device stress\n-------------\n")
     added = ""
@@ -901,12 +1084,13 @@ def render(results, mismatch):
     for row in results["stress"]:
         passed = (row["least"].value >= design.vce_min and row["greatest"].value <= design.bvceo
                   and row["current"].value <= design.current_limit)
-        rows.append((row["device"].upper(), results.get("sizes", {}).get(row["device"], ""),
+        count, nx = results.get("sizes", {}).get(row["device"], ("", ""))
+        rows.append((row["device"].upper(), f"{count} × {nx}" if count else "",
                      _v(row["least"].value), row["least"].run,
                      _v(row["greatest"].value), row["greatest"].run,
                      f"{row['current'].value * 1e3:.3f} mA", row["current"].run,
                      "pass" if passed else "FAIL"))
-    add(_table(("device", "Nx", "least V_CE", "run", "greatest V_CE", "run", "I_C per Nx", "run", "result"),
+    add(_table(("device", "instances × Nx", "least V_CE", "run", "greatest V_CE", "run", "I_C per Nx", "run", "result"),
                rows, "fc_bias_1 device stress"))
     add("Every device of fc_bias_1 conducts at its operating point, so the cell has no off-state V_CB row.\n")
     return "\n".join(out)
@@ -919,10 +1103,17 @@ def generate(runner=spice.run):
     sheets = rppd_sheet()
     card = model_card(HAND_POINT["nx"], HAND_POINT["corner"])
     hand = hand_vbe(HAND_POINT["current"], card, HAND_POINT["temp"])
-    results = study(table, runs, design, sheets, hand, load_run(runner, design))
+    mismatch = mismatch_statement()
+    terms = rppd_mismatch()
+    sampled_runs = dict(
+        mismatch=sampled(runner, MISMATCH_BENCH, MISMATCH_FIGURES),
+        bias=sampled(runner, compose_bias(BIAS_BENCH, prints=unprinted()), BIAS_FIGURES),
+        card=card, area_sigma=mismatch["area_sigma"], rppd=terms, sheet=sheets["res_typ"])
+    results = study(table, runs, design, sheets, hand, load_run(runner, design), sampled_runs)
+    results["rppd"] = terms
     results["sizes"] = device_sizes()
     results["unprinted"] = unprinted()
-    return render(results, mismatch_statement()), results
+    return render(results, mismatch), results
 
 
 def main():

@@ -191,11 +191,55 @@ def test_extracted_netlist_is_there():
     assert study.EXTRACTED.is_file(), f"{study.EXTRACTED} missing, run make extract"
 
 
-def test_device_sizes_from_the_netlist(tmp_path):
+def test_device_sizes_count_parallel_instances(tmp_path):
     sizes = study.device_sizes()
-    assert set(study.DEVICES) <= set(sizes)
-    assert sizes["qh"] == 4
-    netlist = tmp_path / "fc_bias_1.spice"
-    netlist.write_text(study.EXTRACTED.read_text().replace("XQH ", "XQX "))
+    assert set(sizes) == set(study.DEVICES)
+    assert sizes["qm"] == (8, 1) and sizes["qp1"] == (4, 1) and sizes["qp2"] == (16, 1)
+    assert sizes["qh"] == (4, 1) and sizes["dl1"] == (1, 2)
+    schematic = tmp_path / "fc_bias_1.spice"
+    text = study.SCHEMATIC.read_text()
+    for index in "ABCD":
+        text = text.replace(f"XQH{index} ", f"XQX{index} ")
+    schematic.write_text(text)
+    with pytest.raises(study.StudyError, match="QXA in .* belongs to no device"):
+        study.device_sizes(schematic)
+
+
+def test_device_sizes_missing_device_fails(tmp_path):
+    schematic = tmp_path / "fc_bias_1.spice"
+    schematic.write_text("\n".join(line for line in study.SCHEMATIC.read_text().splitlines()
+                                   if not line.startswith("XQH")))
     with pytest.raises(study.StudyError, match="QH not found"):
-        study.device_sizes(netlist)
+        study.device_sizes(schematic)
+
+
+def test_device_sizes_unequal_parallel_instances_fail(tmp_path):
+    schematic = tmp_path / "fc_bias_1.spice"
+    schematic.write_text(study.SCHEMATIC.read_text().replace("XQMB CM B VEE VEE npn13G2 Nx=1",
+                                                             "XQMB CM B VEE VEE npn13G2 Nx=2"))
+    with pytest.raises(study.StudyError, match="QM .* differ in Nx"):
+        study.device_sizes(schematic)
+
+
+def test_device_sizes_missing_schematic_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="schematic of fc_bias_1 missing"):
+        study.device_sizes(tmp_path / "none.spice")
+
+
+# group currents of the bench against the devices themselves
+
+INSTANCE_PROBES = {"qm": "xqma", "qp1": "xqp1a", "qp2": "xqp2a", "qh": "xqha"}
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [("typ", 27.0, 3.7), ("bcs", 125.0, 3.885)])
+def test_bench_group_currents_equal_one_instance_on_the_schematic(tmp_path, corner, temp, vdd):
+    title, _, body = study.BIAS_BENCH.read_text().partition("\n")
+    probes = "".join(f"let a_{group} = @q.x1.{name}.qnpn13g2[ic]\necho \"a_{group} = $&a_{group}\"\n"
+                     for group, name in INSTANCE_PROBES.items())
+    body = body.replace("\n.endc", "\n" + probes + ".endc", 1)
+    deck = tmp_path / "bias_instances.sp"
+    deck.write_text(f"{title}\n.include {study.SCHEMATIC}\n{body}")
+    figures = spice.run(deck, spice.Corner(hbt=corner, res=corner, temp=temp, vdd=vdd), build=tmp_path)
+    for group in INSTANCE_PROBES:
+        # QP1 carries the base current of QP2 too, and QP2 is taken at its emitter
+        assert figures[f"j_{group}"] == pytest.approx(figures[f"a_{group}"], rel=0.01), group

@@ -28,6 +28,15 @@ def test_header_names_each_corner_section():
     assert "itl1=50" in text
 
 
+def test_header_of_a_sampled_run_names_its_seed_and_mismatch_sections():
+    corner = spice.Corner(hbt="typ_mismatch", res="typ_mismatch", seed=17)
+    text = spice.header(corner)
+    assert "cornerHBT.lib hbt_typ_mismatch\n" in text and "cornerRES.lib res_typ_mismatch\n" in text
+    assert ".option seed=17\n" in text
+    assert "seed" not in spice.header(spice.Corner())
+    assert corner.label != spice.Corner(hbt="typ_mismatch", res="typ_mismatch", seed=18).label
+
+
 def test_spiceinit_loads_every_osdi_model_on_one_thread():
     text = spice.spiceinit()
     assert text.startswith("set num_threads=1\n")

@@ -171,6 +171,23 @@ def test_current_just_past_limit_fails():
     assert not check(study.study(table, RUNS, study.Design(current_limit=largest * 0.999), SHEETS), "unit tail per Nx")[-1]
 
 
+def test_reverse_vbe_of_an_off_device_is_negative_and_takes_the_worst_ends():
+    table = synthetic()
+    results = study.study(table, RUNS, DESIGN, SHEETS)
+    name, value, limit, sense, unit_name, ok = check(results, "reverse V_BE of an off pair device")
+    assert value == pytest.approx(results["spread"][1] - results["low"]["300u"].value)
+    assert value < 0 and ok
+    assert study.reverse_vbe(0.47, 0.72) == pytest.approx(-0.25)
+    assert study.reverse_vbe(0.47, 0.72) > study.reverse_vbe(0.45, 0.72) > study.reverse_vbe(0.45, 0.75)
+
+
+def test_reverse_vbe_just_past_its_limit_fails():
+    table = synthetic()
+    value = check(study.study(table, RUNS, DESIGN, SHEETS), "reverse V_BE of an off pair device")[1]
+    assert check(study.study(table, RUNS, study.Design(bvebo=value + 1e-4), SHEETS), "reverse V_BE of an off pair device")[-1]
+    assert not check(study.study(table, RUNS, study.Design(bvebo=value - 1e-4), SHEETS), "reverse V_BE of an off pair device")[-1]
+
+
 def test_followers_cannot_take_a_source():
     kinds = study.study(synthetic(), RUNS, DESIGN, SHEETS)["kinds"]
     followers = [kind for kind in kinds if kind["label"] == "E-level follower"]
@@ -207,3 +224,114 @@ def test_committed_document_matches_a_fresh_run(tmp_path):
     text, results = study.generate(runner)
     assert all(entry[-1] for entry in results["checks"])
     assert study.DOC.read_text() == text
+
+
+# sampled runs
+
+def _samples(name, values):
+    return [{name: value} for value in values]
+
+
+def test_spread_of_known_values_in_both_orders():
+    values = [0.39, 0.40, 0.41, 0.40]
+    forward = study.sample_spread(_samples("vre", values), "vre")
+    backward = study.sample_spread(_samples("vre", list(reversed(values))), "vre")
+    assert forward == backward
+    assert forward["mean"] == pytest.approx(0.40)
+    assert forward["sigma"] == pytest.approx(math.sqrt(0.0002 / 3))
+    assert forward["high"] - forward["mean"] == pytest.approx(3 * forward["sigma"])
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "0.4"])
+def test_spread_with_a_missing_or_garbled_sample_fails(bad):
+    samples = _samples("vre", [0.40, 0.41]) + [{"vre": bad} if bad is not None else {}]
+    with pytest.raises(study.StudyError, match="sample 3"):
+        study.sample_spread(samples, "vre")
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(study.StudyError, match="cannot give a spread"):
+        study.sample_spread(_samples("vre", [0.4]), "vre")
+
+
+def test_sampled_runs_take_seeds_one_to_count_once_each():
+    seen = []
+
+    def runner(deck, corner, **kwargs):
+        seen.append(corner.seed)
+        assert corner.hbt == "typ_mismatch" and corner.res == "typ_mismatch" and corner.temp == 27.0
+        return {"vre": 0.4}
+
+    assert len(study.sampled(runner, "deck.sp", ("vre",), count=7)) == 7
+    assert sorted(seen) == list(range(1, 8))
+
+
+def _sampled_inputs(mean, sigma):
+    # two values sigma/sqrt(2) either side of the mean have exactly this sample sigma
+    step = sigma / math.sqrt(2)
+    bias = _samples("vre", [mean - step, mean + step])
+    mismatch = [dict(vbe_600u=0.85 + delta, ratio_w1=1.13 + delta, ratio_w2=1.13 + delta / 2)
+                for delta in (-0.004, 0.004)]
+    return dict(bias=bias, mismatch=mismatch)
+
+
+def test_sampled_bias_just_inside_and_past_each_limit():
+    limit_low, limit_high = DESIGN.vre_sampled_min, DESIGN.vre_sampled_max
+    for mean, sigma, low_ok, high_ok in ((0.400, 0.0093, True, True),
+                                         (0.400, 0.0094, False, False),
+                                         (0.3998, 0.00930, False, True),
+                                         (0.4002, 0.00930, True, False)):
+        inputs = _sampled_inputs(mean, sigma)
+        results = study.study(synthetic(), RUNS, DESIGN, SHEETS, sampled_runs=inputs)
+        figures = results["sampled"]["bias"]
+        assert figures["sigma"] == pytest.approx(sigma)
+        assert check(results, "sampled V_RE of fc_bias_1, mean − 3σ")[-1] is (figures["low"] >= limit_low) is low_ok
+        assert check(results, "sampled V_RE of fc_bias_1, mean + 3σ")[-1] is (figures["high"] <= limit_high) is high_ok
+
+
+def test_rppd_mismatch_terms_from_the_kit():
+    terms = study.rppd_mismatch()
+    assert terms["smm_rsh"] == 1.5 and terms["smm_w"] == 0.01 and terms["smm_l"] == 0.01
+    assert terms["rzspec"] == pytest.approx(35e-6) and terms["xw"] == pytest.approx(6e-9)
+
+
+def test_hand_resistor_sigma_of_a_unit_emitter_resistor():
+    # 1 um by 2.3 um: sheet 0.99%, width 0.66% and length 0.43% give 1.26%, times the body's 89.5% share
+    value = study.hand_resistor_sigma(1.0, 2.3, study.rppd_mismatch(), 260.0)
+    assert value == pytest.approx(0.01132, rel=0.01)
+    assert study.hand_resistor_sigma(2.0, 4.6, study.rppd_mismatch(), 260.0) < value / 1.9
+
+
+def _copy_resistor_models(tmp_path):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    source = (study.spice.models_dir() / "resistors_mod_mismatch.lib").read_text()
+    return models / "resistors_mod_mismatch.lib", source
+
+
+def test_missing_rppd_mismatch_file_fails(tmp_path):
+    _copy_resistor_models(tmp_path)
+    with pytest.raises(study.StudyError, match="model file missing"):
+        study.rppd_mismatch(pdk_root=tmp_path)
+
+
+def test_garbled_rppd_mismatch_term_fails(tmp_path):
+    path, source = _copy_resistor_models(tmp_path)
+    path.write_text(source.replace("+smm_rsh=1.5", "+smm_rsh=one", 1))
+    with pytest.raises(study.StudyError, match="garbled rppd mismatch terms"):
+        study.rppd_mismatch(pdk_root=tmp_path)
+    path.write_text(source.replace("+smm_rsh=1.5", "+smm_rsx=1.5", 1))
+    with pytest.raises(study.StudyError, match="has no smm_rsh"):
+        study.rppd_mismatch(pdk_root=tmp_path)
+
+
+def test_hand_spread_check_catches_a_factor_of_two():
+    assert abs(study.compare_spread(0.0044, 0.0045)) < study.SPREAD_TOLERANCE
+    assert abs(study.compare_spread(2 * 0.0044, 0.0045)) > study.SPREAD_TOLERANCE
+    assert abs(study.compare_spread(0.0044 / 2, 0.0045)) > study.SPREAD_TOLERANCE
+    with pytest.raises(study.StudyError, match="not positive"):
+        study.compare_spread(0.0044, 0.0)
+
+
+def test_area_spread_is_read_from_the_kit():
+    assert study.mismatch_statement()["area_sigma"] == pytest.approx(0.1)

@@ -13,25 +13,37 @@ PORTS = {
 }
 
 # order along the shared substrate ring: name, Nx, collector, base, emitter
-TRANSISTORS = [
-    ("QP2", 1, "B", "P1", "E2"),
-    ("QP1", 1, "P1", "P1", "VEE"),
-    ("QM", 2, "CM", "B", "VEE"),
+WIDLAR = []
+for group in range(4):
+    WIDLAR += [(f"QP2{chr(65 + 4 * group + index)}", 1, "B", "P1", "E2") for index in range(2)]
+    WIDLAR += [(f"QP1{chr(65 + group)}", 1, "P1", "P1", "VEE")]
+    WIDLAR += [(f"QP2{chr(65 + 4 * group + index)}", 1, "B", "P1", "E2") for index in range(2, 4)]
+
+TRANSISTORS = WIDLAR + [(f"QM{chr(65 + index)}", 1, "CM", "B", "VEE") for index in range(8)] + [
     ("DC", 1, "CP", "CP", "CM"),
-    ("QH", 4, "HC", "CP", "VB"),
+] + [(f"QH{chr(65 + index)}", 1, "HC", "CP", "VB") for index in range(4)] + [
     ("DL2", 2, "L1", "L1", "HC"),
     ("DL1", 2, "VCC", "VCC", "L1"),
 ]
+
+
+def series(first, last, prefix, count):
+    # segments from bottom to top, joined alternately at the top and the bottom
+    joints = [f"{prefix}.{index}" for index in range(1, count)]
+    ends = [first] + joints + [last]
+    return [(ends[index], ends[index + 1]) if index % 2 == 0 else (ends[index + 1], ends[index])
+            for index in range(count)]
+
 
 # name, width, length, then the nets of each segment from bottom to top
 LONG = 9.3
 RESISTORS = [
     ("RPD", 1.0, 3.7, [("VEE", "RPD.1"), ("VB", "RPD.1")]),
-    ("RP", 0.815, 6.5, [("VEE", "E2")]),
-    ("RB", 1.195, LONG, [("B", "RB.1"), ("VEE", "RB.1")]),
-    ("RA", 0.825, LONG, [("T", "RA.1"), ("B", "RA.1")]),
+    ("RP", 0.815, 5.0, [("VEE", "E2")]),
+    ("RB", 2.6, 6.18, series("B", "VEE", "RB", 6)),
+    ("RA", 2.74, LONG, series("T", "B", "RA", 6)),
     ("RIN", 0.705, LONG, [("T", "RIN.1"), ("P1", "RIN.1")]),
-    ("RC", 2.0, 1.23, [("T", "CP")]),
+    ("RC", 2.0, 0.74, [("T", "CP")]),
     ("RN", 1.63, LONG, [("T", "VCC")]),
 ]
 
