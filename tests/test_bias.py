@@ -243,3 +243,15 @@ def test_bench_group_currents_equal_one_instance_on_the_schematic(tmp_path, corn
     for group in INSTANCE_PROBES:
         # QP1 carries the base current of QP2 too, and QP2 is taken at its emitter
         assert figures[f"j_{group}"] == pytest.approx(figures[f"a_{group}"], rel=0.01), group
+
+
+# listed miss: plan:case:bias_op_convergence in signoff/pending
+
+@pytest.mark.xfail(strict=True, raises=spice.SpiceError,
+                   reason="ngspice finds no operating point for this sample without a nodeset")
+def test_operating_point_under_mismatch_at_wcs_and_125c(tmp_path):
+    title, _, body = study.BIAS_BENCH.read_text().partition("\n")
+    deck = tmp_path / "bias_sample.sp"
+    deck.write_text(f"{title}\n.include {study.SCHEMATIC}\n{body}")
+    corner = spice.Corner(hbt="wcs_mismatch", res="wcs_mismatch", cap="wcs", mos="ss", temp=125.0, vdd=3.515, seed=10)
+    spice.run(deck, corner, build=tmp_path, timeout=20)
