@@ -609,7 +609,7 @@ def hand_vbe_sigma(hand, card, area_sigma):
     return area_sigma * (junction + hand["ohmic"])
 
 
-def compare_spread(hand, sampled, tolerance=SPREAD_TOLERANCE):
+def compare_spread(hand, sampled):
     if not sampled > 0:
         raise StudyError(f"sampled spread {sampled!r} is not positive")
     return hand / sampled - 1
