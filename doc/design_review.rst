@@ -163,3 +163,8 @@ Before the specification was locked, a reviewer who had no part in it read the d
      - minor
      - The rows keep their lone maximum of 1.0 V, and the latch and mux benches list vbe_rev_max in as_printed. The study now prints ΔV − V_BE.
      - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The rows mirror_vbe_reverse, stack_vbe_reverse and mux_vbe_reverse are pending with their cells.
+
+Review of the bias redesign
+---------------------------
+
+The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of 4 and wider ratio resistors) was given, with its plan text, schematic and benches, to a reviewer who had no part in it, to break it with worked cases at the corner ends. Its report had not arrived when this revision was committed, so no finding of it is recorded here, and the review stands open in signoff/pending as plan:review:bias_redesign.
