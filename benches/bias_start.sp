@@ -6,7 +6,7 @@ vfast VCCF 0 dc {vdd} pwl(0 0 1u {vdd})
 vslow VCCS 0 dc {vdd} pwl(0 0 100u {vdd})
 
 .subckt unit_source vb vee vc
-xq c vb e vee npn13G2 Nx=1
+xq vc vb e vee npn13G2 Nx=1
 xre e vee vee rppd w=1u l=2.3u
 .ends unit_source
 
