@@ -49,6 +49,8 @@ MISMATCH_FIGURES = ("vbe_600u", "ratio_w1", "ratio_w2")
 # (w, l) in um of R_L and R_E in benches/mismatch.sp
 RATIO_PAIRS = {"ratio_w1": ((1.0, 2.63), (1.0, 2.3)), "ratio_w2": ((2.0, 5.52), (2.0, 4.88))}
 SPREAD_TOLERANCE = 0.25
+# a solved sample takes about a second; the unsolved ones hang in ngspice's transient op
+ENDS_TIMEOUT = 30
 
 # rppd temperature law from the process specification (TC1NRPPD, TC2NRPPD, T0 = 300 K)
 RPPD_TC1 = 170e-6
@@ -543,12 +545,32 @@ def mismatch_statement(pdk_root=None, kit=spice.KIT):
 
 # sampled runs
 
-def sampled(runner, deck, expect, point=SAMPLED_POINT, vdd=Design.supply, count=SAMPLES, workers=WORKERS):
+def sampled(runner, deck, expect, point=SAMPLED_POINT, vdd=Design.supply, count=SAMPLES, workers=WORKERS,
+            unsolved=False, timeout=120):
+    # with unsolved, a sample that ngspice cannot solve stands as None, to be counted, instead of ending the study
     corners = [spice.Corner(hbt=point["hbt"], res=point["res"], temp=point["temp"], vdd=vdd, seed=seed)
                for seed in range(1, count + 1)]
+
+    def one(corner):
+        try:
+            return runner(deck, corner, expect=expect, iterations=200, timeout=timeout)
+        except spice.SpiceError:
+            if not unsolved:
+                raise
+            return None
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda corner: runner(deck, corner, expect=expect, iterations=200, timeout=120),
-                             corners))
+        return list(pool.map(one, corners))
+
+
+def corner_ends(runner, deck, bias, vdd_of=lambda pick: pick.supply, **options):
+    # the sampled sets at the grid points where V_RE is least and greatest
+    ends = {}
+    for name, pick in (("low", bias["lowest"]), ("high", bias["highest"])):
+        point = dict(hbt=f"{pick.corner}_mismatch", res=f"{pick.corner}_mismatch", temp=pick.temp)
+        ends[name] = dict(pick=pick, samples=sampled(runner, deck, BIAS_FIGURES, point, vdd_of(pick), unsolved=True,
+                                                     **options))
+    return ends
 
 
 def sample_spread(samples, name):
@@ -703,6 +725,23 @@ def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampl
         results["sampled"] = dict(vbe=sample_spread(figures, "vbe_600u"),
                                   ratios={name: sample_spread(figures, name) for name in RATIO_PAIRS},
                                   bias=sample_spread(sampled_runs["bias"], "vre"))
+        ratio = results["sampled"]["ratios"]["ratio_w2"]
+        ratio_share = ratio["sigma"] / ratio["mean"]
+        results["sampled"]["ends"] = {}
+        for end, entry in sampled_runs.get("ends", {}).items():
+            solved = [figures for figures in entry["samples"] if figures is not None]
+            figures_end = sample_spread(solved, "vre")
+            share = math.hypot(figures_end["sigma"] / figures_end["mean"], ratio_share)
+            swing = spread[1] * (1 + 3 * share) if end == "high" else spread[0] * (1 - 3 * share)
+            results["sampled"]["ends"][end] = dict(figures_end, pick=entry["pick"], share=share, swing=swing,
+                                                   unsolved=len(entry["samples"]) - len(solved), total=len(entry["samples"]))
+            if end == "high":
+                checks.append(("greatest ΔV plus 3σ at the V_RE corner end", swing, window[1], "<=", "V"))
+            else:
+                checks.append(("least ΔV less 3σ at the V_RE corner end", swing, window[0], ">=", "V"))
+        if results["sampled"]["ends"]:
+            checks.append(("unsolved samples at the V_RE corner ends",
+                            sum(entry["unsolved"] for entry in results["sampled"]["ends"].values()), 0, "<=", "count"))
         sampled_bias = results["sampled"]["bias"]
         checks.append(("sampled V_RE of fc_bias_1, mean − 3σ", sampled_bias["low"], design.vre_sampled_min, ">=", "V"))
         checks.append(("sampled V_RE of fc_bias_1, mean + 3σ", sampled_bias["high"], design.vre_sampled_max, "<=", "V"))
@@ -751,6 +790,8 @@ def _mv(value):
 def _quantity(value, unit_name):
     if unit_name == "A":
         return f"{value * 1e3:.3f} mA"
+    if unit_name == "count":
+        return f"{value:g}"
     if not unit_name:
         return f"{value:.3f}"
     return f"{value:.4f} V"
@@ -1056,16 +1097,27 @@ def render(results, mismatch):
             ("mean − 3σ", f"{bias_spread['low']:.4f} V", f"≥ {design.vre_sampled_min:g} V", bias_run),
             ("mean + 3σ", f"{bias_spread['high']:.4f} V", f"≤ {design.vre_sampled_max:g} V", bias_run),
         ], "V_RE of a unit source under mismatch"))
-        bias_share = bias_spread["sigma"] / bias_spread["mean"]
-        ratio = sampled_figures["ratios"]["ratio_w2"]
-        ratio_share = ratio["sigma"] / ratio["mean"]
-        combined = math.hypot(bias_share, ratio_share)
-        add("A latch's swing is V_RE·R_L/R_E, so its spread under mismatch holds the bias share and the ratio "
-            f"term at 2 µm, {_pct(bias_share)} and {_pct(ratio_share)} for one sigma, together {_pct(combined)}. "
-            "At the corner ends of the swing spread above, 3σ more gives "
-            f"{_v(spread[1] * (1 + 3 * combined))} against the window edge {_v(window[1])} and "
-            f"{_v(spread[0] * (1 - 3 * combined))} against {_v(window[0])}. The latches add the spread of their "
-            "own pairs and, in the mirror latch, of the D1 and T1 split, which their sampled rows carry.\n")
+        ends = sampled_figures.get("ends", {})
+        if ends:
+            add("The V_RE spread grows with temperature, so the corner ends of the swing take the sampled spread "
+                "at the grid points where the bias runs give the least and the greatest V_RE, with the same seeds. "
+                "The latch rows sampled at the corner ends in the locked specification lie at other points (wcs, "
+                "−40 °C, 3.515 V and bcs, 125 °C, 3.885 V), which is listed as an open item.\n")
+            rows = []
+            for end in ("low", "high"):
+                entry = ends[end]
+                pick = entry["pick"]
+                run = (f"bias, hbt/res_{pick.corner}_mismatch, {pick.temp:g} °C, {pick.supply:g} V, seeds 1 to "
+                       f"{entry['total']}")
+                rows.append(("least" if end == "low" else "greatest", f"{pick.value:.4f} V",
+                             f"{entry['mean']:.4f} V", _mv(entry["sigma"]), f"{entry['count']} of {entry['total']}", _pct(entry["share"]),
+                             _v(entry["swing"]), run))
+            add(_table(("end", "nominal V_RE", "mean V_RE", "σ", "solved", "swing σ", "ΔV ∓ 3σ", "run"), rows,
+                       "Corner ends of V_RE under mismatch"))
+            add("The swing σ holds the sampled V_RE share and the rppd ratio term at 2 µm. ΔV ∓ 3σ starts from the "
+                "swing spread of the corner runs above and is judged against the window in the checks. A sample that "
+                "ngspice cannot solve is counted there and left out of the spread. The latches add the spread of "
+                "their own pairs and, in the mirror latch, of the D1 and T1 split, which their sampled rows carry.\n")
     else:
         add("No sampled run was made for this page.\n")
 
@@ -1108,6 +1160,8 @@ def generate(runner=spice.run):
     sampled_runs = dict(
         mismatch=sampled(runner, MISMATCH_BENCH, MISMATCH_FIGURES),
         bias=sampled(runner, compose_bias(BIAS_BENCH, prints=unprinted()), BIAS_FIGURES),
+        ends=corner_ends(runner, compose_bias(BIAS_BENCH, prints=unprinted()), bias_share(runs, design.emitter_drop),
+                         timeout=ENDS_TIMEOUT),
         card=card, area_sigma=mismatch["area_sigma"], rppd=terms, sheet=sheets["res_typ"])
     results = study(table, runs, design, sheets, hand, load_run(runner, design), sampled_runs)
     results["rppd"] = terms

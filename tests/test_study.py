@@ -335,3 +335,60 @@ def test_hand_spread_check_catches_a_factor_of_two():
 
 def test_area_spread_is_read_from_the_kit():
     assert study.mismatch_statement()["area_sigma"] == pytest.approx(0.1)
+
+
+def test_unsolved_samples_stand_as_none_only_when_asked():
+    def runner(deck, corner, **kwargs):
+        if corner.seed == 2:
+            raise study.spice.SpiceError("ngspice did not finish")
+        return {"vre": 0.4}
+
+    assert study.sampled(runner, "deck.sp", ("vre",), count=3, unsolved=True) == [{"vre": 0.4}, None, {"vre": 0.4}]
+    with pytest.raises(study.spice.SpiceError):
+        study.sampled(runner, "deck.sp", ("vre",), count=3)
+
+
+def test_corner_ends_sample_the_least_and_greatest_vre_points():
+    runs = synthetic_runs()
+    bias = study.bias_share(runs, DESIGN.emitter_drop)
+    seen = {}
+
+    def runner(deck, corner, **kwargs):
+        seen.setdefault((corner.hbt, corner.temp, corner.vdd), 0)
+        seen[(corner.hbt, corner.temp, corner.vdd)] += 1
+        return {"vre": 0.4}
+
+    ends = study.corner_ends(runner, "deck.sp", bias, count=3)
+    low, high = bias["lowest"], bias["highest"]
+    assert low.value < high.value
+    assert ends["low"]["pick"] is low and ends["high"]["pick"] is high
+    assert seen == {(f"{low.corner}_mismatch", low.temp, low.supply): 3,
+                    (f"{high.corner}_mismatch", high.temp, high.supply): 3}
+
+
+def _ends(unsolved=0, sigma=0.0075):
+    step = sigma / math.sqrt(2)
+    picks = study.bias_share(synthetic_runs(), DESIGN.emitter_drop)
+    return {end: dict(pick=picks["lowest" if end == "low" else "highest"],
+                      samples=_samples("vre", [0.40 - step, 0.40 + step]) + [None] * unsolved)
+            for end in ("low", "high")}
+
+
+def test_corner_end_swing_and_unsolved_count_are_checked():
+    inputs = dict(_sampled_inputs(0.400, 0.0065), ends=_ends())
+    results = study.study(synthetic(), RUNS, DESIGN, SHEETS, sampled_runs=inputs)
+    assert check(results, "unsolved samples at the V_RE corner ends")[-1]
+    high = check(results, "greatest ΔV plus 3σ at the V_RE corner end")
+    low = check(results, "least ΔV less 3σ at the V_RE corner end")
+    assert high[1] > results["spread"][1] and low[1] < results["spread"][0]
+    assert high[-1] and low[-1]
+
+    inputs = dict(_sampled_inputs(0.400, 0.0065), ends=_ends(unsolved=1))
+    results = study.study(synthetic(), RUNS, DESIGN, SHEETS, sampled_runs=inputs)
+    entry = check(results, "unsolved samples at the V_RE corner ends")
+    assert entry[1] == 2 and not entry[-1]
+
+    inputs = dict(_sampled_inputs(0.400, 0.0065), ends=_ends(sigma=0.03))
+    results = study.study(synthetic(), RUNS, DESIGN, SHEETS, sampled_runs=inputs)
+    assert not check(results, "greatest ΔV plus 3σ at the V_RE corner end")[-1]
+    assert not check(results, "least ΔV less 3σ at the V_RE corner end")[-1]
