@@ -34,7 +34,7 @@ The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source ho
    ==========  ============================================================================
    RN          rppd from VCC to the top node T, the only path that depends on V_S
    QM, RA, RB  V_BE multiplier between T and VEE with RA/RB ≈ 1.42, so T ≈ 2.42 V_BE. QM is
-               eight parallel npn13G2 of Nx = 1, and RA and RB are rppd 2.6 µm wide
+               eight parallel npn13G2 of Nx = 1. RA is six rppd 2.74 µm by 9.3 µm, RB six 2.6 µm by 6.18 µm
    QP1, QP2    Widlar source fed from T through RIN, whose PTAT current out of the base
                node of QM adds IP·RA to T. QP1 is four parallel npn13G2 and QP2 sixteen,
                interleaved, so the emitter-area ratio is 4
@@ -49,7 +49,7 @@ The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source ho
 
 V_B = CP − V_BE(QH), so V_RE of a unit source is (RA/RB − 1)·V_BE plus the PTAT term IP·RA, less IC·RC, plus the differences between the V_BE of QM, QH and the source. With the first-order temperature term nulled by RP, V_RE is about (RA/RB − 1)·V_G0′ − IC·RC, where V_G0′ ≈ 1.10 V is the V_BE of the kit's npn13G2 extrapolated to 0 K. A ratio of 1.25 would therefore give only about 0.17 V, and V_RE = 0.4 V needs RA/RB ≈ 1.42 with QM at eight instances. Every branch is fed from VCC through a resistor and no branch biases itself, so the cell has no zero-current state. A power-up bench ramps VCC from 0 V and shows that V_B settles at every corner.
 
-The kit draws one Gaussian area factor (10% for one sigma) for every npn13G2 instance, whatever its Nx, and the factor scales the ohmic and high-injection terms of the device as well as I_S. One instance therefore moves its V_BE by about 2.7 mV for one sigma at 10 µA and by 4.5 mV at 0.6 mA, and only parallel instances average the spread. V_B carries the V_BE of QM with the gain 1 + RA/RB, the ΔV_BE of the Widlar pair with the gain RA/RP, the ratio RA/RB with the gain V_BE, and the V_BE of QH with unit gain. The first drawing of fc_bias_1 had one instance of each and 1 µm wide ratio resistors, and its V_B had a sigma of 15.2 mV over 200 seeds at tt. The ratio devices are therefore parallel instances, the Widlar pair has the area ratio 4, so that its ΔV_BE gains V_T·ln 4 and the gain RA/RP falls, and RA and RB are 2.6 µm wide, which quarters their rppd spread against 1.3 µm at the same resistance. The unit source under the line adds its own 4.1 mV, which no change to the bias cell removes.
+The kit draws one Gaussian area factor (10% for one sigma) for every npn13G2 instance, whatever its Nx, and the factor scales the ohmic and high-injection terms of the device as well as I_S. One instance therefore moves its V_BE by about 2.7 mV for one sigma at 10 µA and by 4.5 mV at 0.6 mA, and only parallel instances average the spread. V_B carries the V_BE of QM with the gain 1 + RA/RB, the ΔV_BE of the Widlar pair with the gain RA/RP, the ratio RA/RB with the gain V_BE, and the V_BE of QH with unit gain. The first drawing of fc_bias_1 had one instance of each and ratio resistors 0.8 µm and 1.2 µm wide, and its V_B had a sigma of 15.2 mV over 200 seeds at tt. The ratio devices are therefore parallel instances, the Widlar pair has the area ratio 4, so that its ΔV_BE gains V_T·ln 4 and the gain RA/RP falls, and RA and RB are 2.74 µm and 2.6 µm wide. At a given resistance the rppd spread goes as 1/w, so doubling the width halves it. The unit source under the line adds its own 4.1 mV, which no change to the bias cell removes. The spread grows with temperature, so the corner ends of the swing are judged with the sampled spread at the grid points where V_RE is least and greatest, both at 125 °C, as the supply study's section on bias under mismatch shows.
 
 The tail error of a far source gains two terms:
 

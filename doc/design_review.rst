@@ -167,4 +167,34 @@ Before the specification was locked, a reviewer who had no part in it read the d
 Review of the bias redesign
 ---------------------------
 
-The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of 4 and wider ratio resistors) was given, with its plan text, schematic and benches, to a reviewer who had no part in it, to break it with worked cases at the corner ends. Its report had not arrived when this revision was committed, so no finding of it is recorded here, and the review stands open in signoff/pending as plan:review:bias_redesign.
+The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of 4 and wider ratio resistors) was reviewed by a helper that had no part in it, with the plan text, the schematic and the benches. It ran the schematic at the corner ends, with 200 mismatch seeds at seven grid points, with 2 pF and 10 pF on VB, and with wrong nodesets. Its report arrived after the layout was drawn, and it found the four faults below. It found sound the nominal grid (V_RE 0.391 V to 0.409 V, V_CE 0.418 V to 1.291 V, at most 0.92 mA per Nx), the tt sampled figure with all 24 sources, the load shift, the absence of a second state, and the VB impedance up to 100 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The unit sources of benches/bias_start.sp had their collectors on a floating node, so the 24 loads were saturated base-emitter diodes. At tt, −40 °C and 3.515 V the helper carried 7.28 mA and V_RE was 0.155 V, so the start-up and load-step rows judged another circuit.
+     - major
+     - The collector is on the held collector node. With it, the reviewer measured a start error of at most 0.0005 mV and an overshoot of 2.1% to 6.0% at the 12 points.
+     - The rows bias_start_fast, bias_start_slow and bias_step_overshoot of ``signoff run signoff/cml.toml``.
+   * - B2
+     - The locked rows that sample the latch swing at the corner ends lie at wcs, −40 °C, 3.515 V and bcs, 125 °C, 3.885 V, but V_RE of fc_bias_1 is greatest at wcs, 125 °C, 3.885 V and least at bcs, 125 °C, 3.515 V, where its sampled spread is also larger (7.8 mV against 5.9 mV at the high row's point). At the greatest point the bias alone reaches 0.431 V at mean + 3σ.
+     - major
+     - The specification is locked, so its rows stay, and the item is listed. The supply study now samples V_RE at the two true extremes and judges the swing there with that spread.
+     - The corner-end table and checks of the supply study. The open item plan:case:B2_sampled_corner_points in signoff/pending.
+   * - B3
+     - ngspice finds no operating point for some mismatch samples at every 125 °C grid point tried (1 to 7 of 200), among them bcs, 125 °C, 3.885 V, where the locked low swing rows take VB from this cell, and signoff voids a sampled row if one sample gives no value.
+     - major
+     - A nodeset on every inner node, set per corner, cured the reviewer's eleven failing seeds. Here one bench must serve every corner, and a fixed nodeset on VB, a fixed nodeset on every node, ``noopiter``, ``rshunt`` and a supply sweep before the operating point each moved the failures to other seeds without removing them. The item stays open.
+     - The unsolved-sample count of the supply study's corner-end check, the listed miss in tests/test_bias.py and plan:case:bias_op_convergence in signoff/pending.
+   * - B4
+     - The plan said RA and RB were 2.6 µm wide (RA is 2.74 µm) and that the width quarters their spread against 1.3 µm (it halves it, since the spread at a given resistance goes as 1/w).
+     - minor
+     - Both sentences are corrected.
+     - The bias section of the plan changes.
