@@ -167,7 +167,7 @@ Before the specification was locked, a reviewer who had no part in it read the d
 Review of the bias redesign
 ---------------------------
 
-The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of 4 and wider ratio resistors) was reviewed by a helper that had no part in it, with the plan text, the schematic and the benches. It ran the schematic at the corner ends, with 200 mismatch seeds at seven grid points, with 2 pF and 10 pF on VB, and with wrong nodesets. Its report arrived after the layout was drawn, and it found the four faults below. It found sound the nominal grid (V_RE 0.391 V to 0.409 V, V_CE 0.418 V to 1.291 V, at most 0.92 mA per Nx), the tt sampled figure with all 24 sources, the load shift, the absence of a second state, and the VB impedance up to 100 GHz.
+The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of 4 and wider ratio resistors) was given, with the plan text, the schematic and the benches, to a helper that had no part in it, to break it with worked cases. It ran the schematic over the corner grid, with 200 mismatch seeds at several grid points, with 2 pF and 10 pF on VB, and with wrong nodesets. Its report arrived after the layout was drawn and named the four faults below. It reported as sound the nominal grid (V_RE 0.391 V to 0.409 V, V_CE 0.418 V to 1.291 V, at most 0.92 mA per Nx), the tt sampled figure with all 24 sources, the load shift, the absence of a second state, and the VB impedance up to 100 GHz.
 
 .. list-table::
    :header-rows: 1

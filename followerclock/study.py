@@ -563,12 +563,12 @@ def sampled(runner, deck, expect, point=SAMPLED_POINT, vdd=Design.supply, count=
         return list(pool.map(one, corners))
 
 
-def corner_ends(runner, deck, bias, vdd_of=lambda pick: pick.supply, **options):
+def corner_ends(runner, deck, bias, **options):
     # the sampled sets at the grid points where V_RE is least and greatest
     ends = {}
     for name, pick in (("low", bias["lowest"]), ("high", bias["highest"])):
         point = dict(hbt=f"{pick.corner}_mismatch", res=f"{pick.corner}_mismatch", temp=pick.temp)
-        ends[name] = dict(pick=pick, samples=sampled(runner, deck, BIAS_FIGURES, point, vdd_of(pick), unsolved=True,
+        ends[name] = dict(pick=pick, samples=sampled(runner, deck, BIAS_FIGURES, point, pick.supply, unsolved=True,
                                                      **options))
     return ends
 
@@ -1157,11 +1157,11 @@ def generate(runner=spice.run):
     hand = hand_vbe(HAND_POINT["current"], card, HAND_POINT["temp"])
     mismatch = mismatch_statement()
     terms = rppd_mismatch()
+    deck = compose_bias(BIAS_BENCH, prints=unprinted())
     sampled_runs = dict(
         mismatch=sampled(runner, MISMATCH_BENCH, MISMATCH_FIGURES),
-        bias=sampled(runner, compose_bias(BIAS_BENCH, prints=unprinted()), BIAS_FIGURES),
-        ends=corner_ends(runner, compose_bias(BIAS_BENCH, prints=unprinted()), bias_share(runs, design.emitter_drop),
-                         timeout=ENDS_TIMEOUT),
+        bias=sampled(runner, deck, BIAS_FIGURES),
+        ends=corner_ends(runner, deck, bias_share(runs, design.emitter_drop), timeout=ENDS_TIMEOUT),
         card=card, area_sigma=mismatch["area_sigma"], rppd=terms, sheet=sheets["res_typ"])
     results = study(table, runs, design, sheets, hand, load_run(runner, design), sampled_runs)
     results["rppd"] = terms
