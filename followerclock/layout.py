@@ -3,10 +3,6 @@ import gdstk
 from followerclock.primitives import via_stack
 from followerclock.rules import LAYERS, snap
 
-PIN = 2
-TEXT = 25
-BOUNDARY = (189, 4)
-
 
 def _rect(x0, y0, x1, y1):
     return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -17,11 +13,10 @@ class Canvas:
         self.cell = gdstk.Cell(name)
         self.ports = []
 
-    def box(self, layer, x0, y0, x1, y1, datatype=None):
-        number, default = LAYERS[layer]
+    def box(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYERS[layer]
         x0, y0, x1, y1 = _rect(x0, y0, x1, y1)
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number,
-                                      datatype=default if datatype is None else datatype))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
         return (x0, y0, x1, y1)
 
     def place(self, primitive, x, y):
@@ -46,15 +41,15 @@ class Canvas:
 
     def pin(self, layer, name, x0, y0, x1, y1, label_at=None):
         rect = self.box(layer, x0, y0, x1, y1)
-        self.box(layer, x0, y0, x1, y1, datatype=PIN)
-        number = LAYERS[layer][0]
+        self.box(f"{layer}.pin", x0, y0, x1, y1)
+        number, texttype = LAYERS[f"{layer}.text"]
         x, y = label_at or ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
-        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=number, texttype=TEXT))
+        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=number, texttype=texttype))
         self.ports.append((name, layer, rect))
         return rect
 
     def boundary(self, width, height):
-        self.cell.add(gdstk.rectangle((0, 0), (snap(width), snap(height)), layer=BOUNDARY[0], datatype=BOUNDARY[1]))
+        self.box("prBoundary.boundary", 0, 0, width, height)
 
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)

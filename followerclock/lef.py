@@ -3,8 +3,9 @@ from pathlib import Path
 
 import gdstk
 
-from followerclock.layout import BOUNDARY, PIN, TEXT
 from followerclock.rules import LAYERS
+
+BOUNDARY = LAYERS["prBoundary.boundary"]
 from followerclock.row import SITE
 
 ROUTING = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -60,7 +61,7 @@ def abstract(cell, ports):
     labels = {}
     for label in cell.get_labels():
         for name in ROUTING:
-            if (label.layer, label.texttype) == (LAYERS[name][0], TEXT):
+            if (label.layer, label.texttype) == LAYERS[f"{name}.text"]:
                 labels.setdefault(label.text, []).append((name, label.origin))
 
     missing = [port for port in ports if port not in labels]
@@ -73,7 +74,7 @@ def abstract(cell, ports):
     pins = {}
     for port, found in labels.items():
         for layer, (x, y) in found:
-            shapes = _merged(by_layer.get((LAYERS[layer][0], PIN), []))
+            shapes = _merged(by_layer.get(LAYERS[f"{layer}.pin"], []))
             hits = [shape for shape in shapes if shape.contain((x, y))]
             if not hits:
                 raise LefError(f"{cell.name}: the label {port} on {layer} lies on no pin shape")

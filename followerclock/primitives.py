@@ -362,17 +362,21 @@ def _array(count, size, space):
     return [-span / 2 + i * (size + space) for i in range(count)], span
 
 
-def via_stack(bottom="Metal1", top="Metal2", columns=2, rows=2):
+def via_stack(bottom="Metal1", top="Metal2", columns=2, rows=2, caps=None):
+    # caps names the axis ("x" or "y") of a plate's end caps where the array shape should not choose it
+    caps = dict(caps or {})
+    _require(set(caps.values()) <= {"x", "y"}, "caps", f"end caps go along x or y, got {caps!r}")
     _require(bottom in STACK_BOTTOMS, "layers", f"bottom layer {bottom!r} is not one of {STACK_BOTTOMS}")
     _require(top in METALS, "layers", f"top layer {top!r} is not one of {METALS}")
     start = 0 if bottom in ("Activ", "GatPoly") else METALS.index(bottom) + 1
     _require(METALS.index(top) >= start, "layers", f"top layer {top!r} is not above {bottom!r}")
     _require(isinstance(columns, int) and isinstance(rows, int) and columns >= 1 and rows >= 1,
              "size", f"columns and rows must be positive integers, got {columns!r} x {rows!r}")
-    key = ("via", bottom, top, columns, rows)
+    key = ("via", bottom, top, columns, rows, tuple(sorted(caps.items())))
     if key in _cache:
         return _cache[key]
-    cell = gdstk.Cell(f"fc_via_{bottom}_{top}_{columns}x{rows}")
+    turned = "".join(f"_{name}{axis}" for name, axis in sorted(caps.items()))
+    cell = gdstk.Cell(f"fc_via_{bottom}_{top}_{columns}x{rows}{turned}")
 
     # each level: (cut, its size, space, lower enclosure side/end, upper enclosure side/end, lower min, upper min)
     levels = []
@@ -412,12 +416,12 @@ def via_stack(bottom="Metal1", top="Metal2", columns=2, rows=2):
             for y in ys:
                 _box(cell, cut, x, y, x + size, y + size)
         # the end-cap enclosure goes on the long side of the array, as in the kit's stacks
-        if nx < ny:
-            grow(lower, span_x / 2 + side, span_y / 2 + end, lower_min)
-            grow(upper, span_x / 2 + top_side, span_y / 2 + top_end, upper_min)
-        else:
-            grow(lower, span_x / 2 + end, span_y / 2 + side, lower_min)
-            grow(upper, span_x / 2 + top_end, span_y / 2 + top_side, upper_min)
+        shape = "y" if nx < ny else "x"
+        for name, near, far, least in ((lower, side, end, lower_min), (upper, top_side, top_end, upper_min)):
+            if caps.get(name, shape) == "y":
+                grow(name, span_x / 2 + near, span_y / 2 + far, least)
+            else:
+                grow(name, span_x / 2 + far, span_y / 2 + near, least)
 
     terminals = {}
     for name, (half_x, half_y) in plates.items():

@@ -8,8 +8,10 @@ LAYERS = {
     "nSD.block": (7, 21),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
     "RES": (24, 0),
@@ -17,6 +19,8 @@ LAYERS = {
     "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "NWell": (31, 0),
     "NWell.pin": (31, 2),
     "nBuLay": (32, 0),
@@ -24,15 +28,20 @@ LAYERS = {
     "Substrate": (40, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "HeatTrans": (51, 0),
     "HeatRes": (52, 0),
     "TEXT": (63, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "EXTBlock": (111, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "PolyRes": (128, 0),
+    "prBoundary.boundary": (189, 4),
 }
 
 RULES = {
@@ -110,6 +119,9 @@ RULES = {
     "npn13G2.a": 0.90,
 }
 
+# M1.e and Mn.e apply where two lines run side by side for more than this, in um
+WIDE_RUN = 1.0
+
 # Cnt.b1, V1.b1 and Vn.b1 apply once rows and columns both exceed these counts.
 ARRAY_LIMITS = {"Cnt.b1": 4, "V1.b1": 3, "Vn.b1": 3}
 
@@ -169,6 +181,15 @@ def rule(name):
 
 def layer(name):
     return LAYERS[name]
+
+
+def metal(layer, letter):
+    # M1.<letter> for Metal1, Mn.<letter> for Metal2 to Metal5
+    if layer == "Metal1":
+        return RULES[f"M1.{letter}"]
+    if layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        return RULES[f"Mn.{letter}"]
+    raise ValueError(f"no metal rule {letter} for layer {layer!r}")
 
 
 def snap(value):

@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from followerclock.cells import fc_bias_1
-from followerclock.layout import BOUNDARY, PIN, TEXT, Canvas
+from followerclock.layout import Canvas
 from followerclock.lef import LefError, abstract, read_cell, write_lef
 from followerclock.row import HEIGHT, SITE_WIDTH, VB_WIDTH, VB_Y, TRACK, row_cell, site_lef
 from followerclock.rules import LAYERS
@@ -38,7 +38,7 @@ def test_row_cell_has_rails_vb_track_and_boundary():
     (x0, y0), (x1, y1) = boxes[0]
     assert (x0, x1) == (0, 4 * SITE_WIDTH)
     assert y0 == pytest.approx(VB_Y - VB_WIDTH / 2) and y1 == pytest.approx(VB_Y + VB_WIDTH / 2)
-    assert shapes(canvas.cell, *BOUNDARY) == [((0, 0), (4 * SITE_WIDTH, HEIGHT))]
+    assert shapes(canvas.cell, *LAYERS["prBoundary.boundary"]) == [((0, 0), (4 * SITE_WIDTH, HEIGHT))]
     assert {name for name, _, _ in canvas.ports} == {"VCC", "VEE", "VB"}
 
 
@@ -84,7 +84,7 @@ def test_label_that_is_no_port_fails(tmp_path):
 
 def test_label_off_its_pin_shape_fails(tmp_path):
     canvas = row_cell("probe", 4)
-    canvas.cell.add(gdstk.Label("VOUT", (1.0, 6.0), layer=LAYERS["Metal2"][0], texttype=TEXT))
+    canvas.cell.add(gdstk.Label("VOUT", (1.0, 6.0), layer=LAYERS["Metal2.text"][0], texttype=LAYERS["Metal2.text"][1]))
     with pytest.raises(LefError, match="VOUT on Metal2 lies on no pin shape"):
         abstract(written(canvas, tmp_path), {**PORTS, "VOUT": ("OUTPUT", "SIGNAL", "")})
 

@@ -80,8 +80,26 @@ def test_array_limits_match_the_deck(deck_values):
         assert deck_values[deck_name(name) + "_nr"] == count, name
 
 
-def test_layers_match_the_deck(deck_layers):
+@pytest.fixture(scope="module")
+def kit_layer_names():
+    path = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    assert path.exists(), f"{path} is missing"
+    found = {}
+    for name, layer, datatype in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)</source>", path.read_text()):
+        found[name] = (int(layer), int(datatype))
+    assert found, f"{path} names no layer"
+    return found
+
+
+# the deck reads no boundary purpose, so the kit's layer properties name it
+NOT_IN_DECK_LAYERS = {"prBoundary.boundary"}
+
+
+def test_layers_match_the_deck(deck_layers, kit_layer_names):
     for name, number in rules.LAYERS.items():
+        if name in NOT_IN_DECK_LAYERS:
+            assert kit_layer_names.get(name) == number, f"{name} is {kit_layer_names.get(name)} in sg13g2.lyp"
+            continue
         base, _, purpose = name.partition(".")
         key = f"{base.lower()}_{purpose.lower() or 'drw'}"
         assert deck_layers.get(key) == number, f"{name} is {deck_layers.get(key)} in layers_def.drc"

@@ -1,6 +1,7 @@
 * fc_bias_1: tail bias from a fractional band-gap voltage
 * ratio devices are parallel instances, because the kit draws one mismatch area factor per npn13G2 instance
 .subckt fc_bias_1 VCC VEE VB
+*.PININFO VCC:B VEE:B VB:O
 
 * supply feed
 XRN VCC T VEE rppd w=1.63u l=9.3u

@@ -1,0 +1,332 @@
+import math
+from dataclasses import dataclass
+
+from followerclock.primitives import npn_row, rppd, rsil
+from followerclock.route import Channel, Pin, assign, draw
+from followerclock.row import (CHANNEL_HIGH, CHANNEL_LOW, COLUMN, HEIGHT, NPN_Y, RAIL_HALF, RESISTOR_Y, SITE_WIDTH,
+                               VB_Y, VCC_Y, VEE_Y, row_cell)
+from followerclock.rules import NPN13G2, RULES, metal, snap
+
+TERMINALS = {"npn13G2": ("C", "B", "E"), "rppd": ("1", "2"), "rsil": ("1", "2")}
+RESISTORS = {"rppd": rppd, "rsil": rsil}
+
+# nets that end on the rails or the VB track rather than on a channel track
+FIXED = {"VEE": ("low", VEE_Y, "Metal1"), "VB": ("low", VB_Y, "Metal3"), "VCC": ("high", VCC_Y, "Metal1")}
+BANDS = {"low": CHANNEL_LOW, "high": CHANNEL_HIGH}
+
+MARGIN = 1.2
+STRIP_GAP = 1.2
+RING_GAP = 0.6
+STRAP = 0.3
+
+
+class PlaceError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One schematic instance: npn13G2 nets are collector, base, emitter; resistor nets are its lower and upper end."""
+    name: str
+    kind: str
+    size: object
+    nets: tuple
+
+    @property
+    def terminals(self):
+        return dict(zip(TERMINALS[self.kind], self.nets))
+
+
+def npn(name, nx, collector, base, emitter):
+    return Device(name, "npn13G2", nx, (collector, base, emitter))
+
+
+def resistor(name, kind, w, l, lower, upper):
+    return Device(name, kind, (w, l), (lower, upper))
+
+
+def parallel(prefix, count, make, *args):
+    return [make(f"{prefix}{chr(65 + index)}", *args) for index in range(count)]
+
+
+def series(prefix, kind, w, l, first, last, count):
+    # segments from left to right, joined alternately at the top and the bottom
+    ends = [first] + [f"{prefix}{index}" for index in range(1, count)] + [last]
+    return [resistor(f"{prefix}{index + 1}", kind, w, l, *((ends[index], ends[index + 1]) if index % 2 == 0
+                                                           else (ends[index + 1], ends[index])))
+            for index in range(count)]
+
+
+@dataclass
+class Placed:
+    device: Device
+    rects: dict
+    order: int
+
+
+def _check_table(devices, rings):
+    names = [device.name for device in devices]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise PlaceError(f"device {', '.join(doubled)} appears more than once")
+    for device in devices:
+        if device.kind not in TERMINALS:
+            raise PlaceError(f"device {device.name} is a {device.kind!r}, which is no primitive")
+        if len(device.nets) != len(TERMINALS[device.kind]):
+            raise PlaceError(f"device {device.name} has {len(device.nets)} nets, a {device.kind} has "
+                             f"{len(TERMINALS[device.kind])}")
+    transistors = [device.name for device in devices if device.kind == "npn13G2"]
+    ringed = [name for ring in rings for name in ring]
+    if sorted(ringed) != sorted(transistors):
+        raise PlaceError(f"the rings must hold every npn13G2 once: {sorted(set(transistors) ^ set(ringed))}")
+
+
+def _columns(x0, x1):
+    return [round(index * COLUMN, 6) for index in range(math.ceil(x0 / COLUMN - 1e-9), math.floor(x1 / COLUMN + 1e-9) + 1)]
+
+
+def _strip_lefts(strips, start):
+    # each strip centred on a column, so a via fits on the middle of its heads
+    lefts = []
+    x = start
+    for device in strips:
+        w, _ = device.size
+        centre = math.ceil((x + w / 2) / COLUMN - 1e-9) * COLUMN
+        lefts.append(snap(centre - w / 2))
+        x = snap(lefts[-1] + w + STRIP_GAP)
+    return lefts, x
+
+
+class Cell:
+    def __init__(self, name, devices, rings=None, channels=None, tracks=None):
+        self.name = name
+        self.devices = list(devices)
+        transistors = [device for device in self.devices if device.kind == "npn13G2"]
+        self.rings = [list(ring) for ring in rings] if rings else [[device.name for device in transistors]]
+        self.channels = self._reasoned(channels, "channel")
+        self.tracks = self._reasoned(tracks, "track")
+        _check_table(self.devices, self.rings)
+        self.members = self.nets()
+        for net, choice in self.channels.items():
+            if choice not in BANDS:
+                raise PlaceError(f"channel of net {net} is {choice!r}, not low or high")
+
+    @staticmethod
+    def _reasoned(choices, what):
+        # every hand choice carries its reason
+        chosen = {}
+        for net, value in (choices or {}).items():
+            if not isinstance(value, tuple) or len(value) != 2 or not str(value[1]).strip():
+                raise PlaceError(f"the hand {what} of net {net} needs a reason: (value, reason)")
+            chosen[net] = value[0]
+        return chosen
+
+    def nets(self):
+        found = {}
+        for device in self.devices:
+            for terminal, net in device.terminals.items():
+                found.setdefault(net, []).append((device.name, terminal))
+        return found
+
+    def draw(self):
+        by_name = {device.name: device for device in self.devices}
+        strips = [device for device in self.devices if device.kind in RESISTORS]
+        rows = [npn_row([by_name[name].size for name in ring]) for ring in self.rings]
+
+        strip_lefts, x = _strip_lefts(strips, MARGIN)
+        x += RING_GAP
+        lefts = []
+        for row in rows:
+            lefts.append(snap(x - row.bbox()[0]))
+            x = snap(lefts[-1] + row.bbox()[2] + RING_GAP)
+        sites = math.ceil((x - RING_GAP + MARGIN) / SITE_WIDTH - 1e-9)
+        canvas = row_cell(self.name, sites)
+
+        self.placed = {}
+        for device, left in zip(strips, strip_lefts):
+            terminals = canvas.place(RESISTORS[device.kind](*device.size), left, RESISTOR_Y)
+            self.placed[device.name] = Placed(device, terminals, len(self.placed))
+        for ring, row, left in zip(self.rings, rows, lefts):
+            terminals = canvas.place(row, left, NPN_Y)
+            for index, name in enumerate(ring):
+                rects = {terminal: terminals[f"{terminal}{index}"] for terminal in TERMINALS["npn13G2"]}
+                self.placed[name] = Placed(by_name[name], rects, len(self.placed))
+
+        joined = self._straps(canvas)
+        pins, fixed = self._exits(canvas, joined)
+        self._route(canvas, pins, fixed)
+        return canvas
+
+    # local wiring
+
+    def _straps(self, canvas):
+        joined = set()
+        strips = [item for item in self.placed.values() if item.device.kind in RESISTORS]
+        strips.sort(key=lambda item: item.order)
+        ends = {}
+        for index, item in enumerate(strips):
+            for terminal, net in item.device.terminals.items():
+                ends.setdefault(net, []).append((index, terminal, item))
+
+        for net, members in self.members.items():
+            # series joint: two neighbouring strips' heads at the same end
+            found = ends.get(net, [])
+            if len(members) == 2 and len(found) == 2:
+                (first, end_a, a), (second, end_b, b) = sorted(found, key=lambda entry: entry[0])
+                if second == first + 1 and end_a == end_b:
+                    left, right = a.rects[end_a], b.rects[end_b]
+                    canvas.box("Metal1", left[0], left[1], right[2], left[3])
+                    joined.update({(a.device.name, end_a), (b.device.name, end_b)})
+
+        for item in strips:
+            for terminal, net in item.device.terminals.items():
+                rect = item.rects[terminal]
+                if net == "VEE" and terminal == "1":
+                    canvas.box("Metal1", rect[0], RAIL_HALF - 0.1, rect[2], rect[1] + 0.05)
+                    joined.add((item.device.name, terminal))
+                elif net == "VCC" and terminal == "2" and rect[3] > CHANNEL_HIGH[-1]:
+                    canvas.box("Metal1", rect[0], rect[3] - 0.05, rect[2], HEIGHT - RAIL_HALF + 0.1)
+                    joined.add((item.device.name, terminal))
+
+        # diode strap right of the emitter metal, clear of it by M1.e
+        inner = NPN13G2["emitter.metal.half_width"] + RULES["M1.e"]
+        for item in self.placed.values():
+            device = item.device
+            if device.kind == "npn13G2" and device.nets[0] == device.nets[1]:
+                base, collector = item.rects["B"], item.rects["C"]
+                centre = base[0] + NPN13G2["base.metal.half_width"]
+                canvas.box("Metal1", centre + inner, base[3] - 0.05, centre + inner + STRAP, collector[1] + 0.05)
+        return joined
+
+    def _channel_of(self, net):
+        if net in FIXED:
+            return FIXED[net][0]
+        if net in self.channels:
+            return self.channels[net]
+        bound, votes = set(), {"low": 0, "high": 0}
+        for name, terminal in self.members[net]:
+            item = self.placed[name]
+            rect = item.rects[terminal]
+            y = (rect[1] + rect[3]) / 2
+            if y < CHANNEL_LOW[-1]:
+                bound.add("low")
+            elif y > CHANNEL_HIGH[0]:
+                bound.add("high")
+            elif item.device.kind == "npn13G2" and item.device.nets[0] != item.device.nets[1] and terminal != "E":
+                votes["high" if terminal == "C" else "low"] += 1
+        if len(bound) == 2:
+            raise PlaceError(f"net {net} has ends in both bands; no channel reaches them all")
+        if bound:
+            return bound.pop()
+        # the low band also carries the VEE and VB drops, so a net without a lean goes high
+        return "low" if votes["low"] > votes["high"] else "high"
+
+    def _exits(self, canvas, joined):
+        pins = {"low": {}, "high": {}}
+        fixed = {"low": {}, "high": {}}
+        for net in FIXED:
+            band, y, layer = FIXED[net]
+            fixed[band][net] = (y, layer)
+
+        half = Channel(tracks=CHANNEL_LOW, pitch=COLUMN).branch_width / 2
+        margin = max(half, Channel(tracks=CHANNEL_LOW, pitch=COLUMN).trunk_end)
+        for item in sorted(self.placed.values(), key=lambda item: item.order):
+            device = item.device
+            wanted = [(terminal, net) for terminal, net in device.terminals.items()
+                      if (device.name, terminal) not in joined and not (device.kind == "npn13G2" and terminal == "C"
+                                                                         and device.nets[0] == device.nets[1])]
+            if device.kind == "npn13G2":
+                exits = self._npn_exits(canvas, item, wanted, margin, half)
+            else:
+                exits = self._resistor_exits(item, wanted, margin)
+            for net, x, y, layer in exits:
+                band = self._channel_of(net)
+                pins[band].setdefault(net, []).append(self._pin(band, net, device.name, x, y, layer))
+        return pins, fixed
+
+    def _pin(self, band, net, name, x, y, layer):
+        tracks = BANDS[band]
+        other = "high" if band == "low" else "low"
+        if band == "low" and y > CHANNEL_HIGH[0] or band == "high" and y < CHANNEL_LOW[-1]:
+            raise PlaceError(f"net {net} of {name} at y = {y:g} um would cross the {other} channel to reach "
+                             f"the {band} one; set its channel by hand")
+        if y < tracks[0]:
+            side = "below"
+        elif y > tracks[-1]:
+            side = "above"
+        else:
+            side = "below" if y < (tracks[0] + tracks[-1]) / 2 else "above"
+        return Pin(x, y, layer, side)
+
+    def _npn_exits(self, canvas, item, wanted, margin, half):
+        rects = item.rects
+        device = item.device
+        inside = _columns(max(rects[name][0] for name in rects) + margin, min(rects[name][2] for name in rects) - margin)
+        if len(inside) < 2:
+            raise PlaceError(f"{device.name} leaves fewer than two columns for its exits")
+        beside = _columns(rects["E"][2] + metal("Metal2", "e") + half, rects["E"][2] + 3 * COLUMN)
+        exits = []
+        jogs = 0
+        for terminal, net in wanted:
+            rect = rects[terminal]
+            y = (rect[1] + rect[3]) / 2
+            band = self._channel_of(net)
+            if terminal == "E":
+                exits.append((net, inside[0], y, "Metal2"))
+                continue
+            if device.nets[0] == device.nets[1]:
+                # diode: leave from the bar that faces its channel
+                rect = rects["B"] if band == "low" else rects["C"]
+                exits.append((net, inside[-1], (rect[1] + rect[3]) / 2, "Metal1"))
+                continue
+            if (terminal == "B") == (band == "low"):
+                exits.append((net, inside[-1], y, "Metal1"))
+                continue
+            # collector down or base up: a Metal1 jog past the emitter's Metal2, then a branch beside it
+            column = beside[jogs]
+            jogs += 1
+            canvas.box("Metal1", rect[2] - 0.1, rect[1], column + margin, rect[3])
+            exits.append((net, column, y, "Metal1"))
+        return exits
+
+    def _resistor_exits(self, item, wanted, margin):
+        exits = []
+        for position, (terminal, net) in enumerate(wanted):
+            rect = item.rects[terminal]
+            columns = _columns(rect[0] + margin, rect[2] - margin)
+            if not columns:
+                raise PlaceError(f"{item.device.name} is too narrow for a via on its end {terminal}")
+            middle = (rect[0] + rect[2]) / 2
+            if len(wanted) == 2 and len(columns) > 1:
+                column = columns[0] if position == 0 else columns[-1]
+            else:
+                column = min(columns, key=lambda x: (abs(x - middle), x))
+            exits.append((net, column, (rect[1] + rect[3]) / 2, "Metal1"))
+        return exits
+
+    # channels
+
+    def _route(self, canvas, pins, fixed):
+        space = metal("Metal1", "e")
+        shapes = [polygon.bounding_box() for polygon in canvas.cell.get_polygons(depth=None, layer=8, datatype=0)]
+        obstacles = []
+        for item in self.placed.values():
+            if item.device.kind == "npn13G2":
+                x0, y0, x1, y1 = item.rects["E"]
+                obstacles.append((x0, y0, x1, y1, item.device.nets[2]))
+        drawn = []
+        for band in ("low", "high"):
+            tracks = BANDS[band]
+            probe = Channel(tracks=tracks, pitch=COLUMN)
+            half = probe.trunk_width / 2
+            blocked = {}
+            for track in tracks:
+                for (x0, y0), (x1, y1) in shapes:
+                    if y0 < track + half + space and track - half - space < y1:
+                        blocked.setdefault(track, []).append((x0 - space, x1 + space))
+            hand = {net: track for net, track in self.tracks.items() if net in pins[band]}
+            channel = Channel(tracks=tracks, pitch=COLUMN, blocked=blocked, obstacles=obstacles + drawn)
+            present = {net: value for net, value in fixed[band].items() if net in pins[band]}
+            tracks = assign(channel, pins[band], fixed=present, hand=hand)
+            branches = draw(canvas, channel, pins[band], tracks, fixed=present)
+            drawn += [(x0, y0, x1, y1, net) for net, (x0, y0, x1, y1) in branches]
