@@ -1,31 +1,73 @@
-Plan changes
+Architecture
 ============
 
-The library follows the followerclock architecture and its first design review. This page holds the changes that the project made to that plan after the second review of the plan, so that the cells, benches and specification can be checked against one text. Where this page and the architecture disagree, this page holds.
+followerclock is a library of SiGe current-mode logic (CML) cells for the clock path of a radar LO chain on IHP SG13G2, together with the block that this path is built from. Every cell is drawn in Python with gdstk from the project's own device primitives, placed on one row template, characterised in ngspice on the netlist that ``signoff extract`` writes, and signed off with ``signoff``. The LO-chain block is placed on a fixed pitch and wired by the project's channel router, the same code that wires the channels inside each cell. A second block, placed and routed by OpenROAD, holds every row cell and shows that the cells route in a standard flow.
+
+The circuits come from the lectures on low-power ECL (Digital Integrated Circuits, lectures 20 and 21). The core storage element is the mirror-controlled latch of lecture 21 (current mirror control logic). The standard two-level stacked ECL latch of lecture 20 is built beside it as its peer, so that the two can be compared on the same benches and supply.
+
+The specification of the cells is signoff/cml.limits.toml. It is a locked copy and is not edited in the repository. The design review record (doc/design_review.rst) lists what the reviews of this plan found and how the plan changed, and the supply study (doc/supply.rst) derives the library's values and names the run behind each figure. signoff/pending lists the cells, blocks, views, rows and faults of this design that are not built yet, each with its reason.
+
+Supplies, levels and bias
+-------------------------
+
+.. table:: Supply and bias nets
+
+   =====  ===========================================================================
+   net    role
+   =====  ===========================================================================
+   VCC    positive supply, top rail of every row cell
+   VEE    negative supply and substrate, bottom rail, 0 V in every simulation
+   VB     tail bias, referenced to VEE, driven by fc_bias_1 on its own Metal3 track
+   =====  ===========================================================================
+
+The supply V_S = VCC − VEE is one value for the whole library with a tolerance of ±5%. The stacked latch sets it, because its tail lies three V_BE below VCC, and V_S must give that tail at least V_CE,min at −40 °C, the worst HBT corner and −5%. signoff corners carry V_S as ``vdd``, with VEE at 0 V.
+
+Every logic signal is a differential pair (A, A_N). There are two level families, and every pin states its family in the datasheet and in the comments of its Liberty and LEF views.
+
+.. table:: Level families
+
+   ========  ==========  ===============  ===========================================================================
+   family    high        low              used by
+   ========  ==========  ===============  ===========================================================================
+   C-level   VCC         VCC − ΔV         mirror latch, divide-by-2, divide-by-4, mux, clock gate, clock buffer
+   E-level   VCC − V_BE  VCC − V_BE − ΔV  stacked latch, output of the emitter-follower level shifter
+   ========  ==========  ===============  ===========================================================================
+
+ΔV is the single-ended swing, one value for the library. It must lie in the window that the stacked latch leaves at −40 °C and the worst HBT corner. The conducting upper device has V_CE = 2 V_BE − ΔV and the output follower in its low state has V_CE = V_BE + ΔV, so
+
+    2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max
+
+with V_BE,max taken at each device's own current. For devices at 0.6 mA per Nx the window is 0.44 V to 0.48 V, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at 0.3 mA per Nx (Nx = 2 at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. On C-level cells a swing of 0.45 V leaves the conducting device at V_CE = V_BE − ΔV, about 0.31 V at 125 °C, with its base-collector junction forward biased by ΔV. The speed cost of that is not yet shown in the supply study.
+
+Every current source is an npn13G2 with its base on VB and an rppd emitter resistor R_E to VEE, so it carries I = (V_B − V_BE)/R_E and its emitter sits at V_RE = I·R_E. A source whose collector lies k V_BE below VCC sees V_CE = V_S − k·V_BE − V_RE. Only the stacked latch has k = 3. Every shallower source (the two-level tails of the mux and the clock gate, and every one-level tail) gets 3 − k diode-connected npn13G2 in series with its collector, so that each source sits in the same V_CE window as the stacked tail, about 0.35 V to 1.33 V. The mirror latch, and the dividers built from it, use a resistor in place of the tail's level diode (see Mirror latch). Followers with a swinging output have no current source (see Followers).
+
+Load resistors are rppd as well, so the swing I·R_L follows the ratio R_L/R_E and not the sheet resistance. V_RE is 0.4 V rather than 0.3 V. Every millivolt of bias and rail error is then divided by 0.4 V, and the supply rises by 0.1 V to keep the stacked tail's V_CE between about 0.35 V and 1.33 V.
 
 Library values
---------------
+~~~~~~~~~~~~~~
 
-The supply study fixes the values below. Its derivation, with the runs that made each figure, is in the supply study document.
+.. table:: Values fixed by the supply study
 
-======================  ===========  ====================================================
-value                   nominal      note
-======================  ===========  ====================================================
-supply V_S              3.7 V        ±5%, VEE at 0 V
-swing ΔV                0.45 V       single-ended, C-level and E-level alike
-unit tail I0            0.6 mA       one npn13G2 with Nx = 1
-emitter drop V_RE       0.4 V        held by fc_bias_1 over supply and temperature
-R_E                     667 Ω        rppd
-R_L                     750 Ω        rppd, so ΔV = V_RE·R_L/R_E
-sources on one VB line  at most 24   one VB section, see below
-======================  ===========  ====================================================
+   ======================  ===========  ====================================================
+   value                   nominal      note
+   ======================  ===========  ====================================================
+   supply V_S              3.7 V        ±5%, VEE at 0 V
+   swing ΔV                0.45 V       single-ended, C-level and E-level alike
+   unit tail I0            0.6 mA       one npn13G2 with Nx = 1
+   emitter drop V_RE       0.4 V        held by fc_bias_1 over supply and temperature
+   R_E                     667 Ω        rppd
+   R_L                     750 Ω        rppd, so ΔV = V_RE·R_L/R_E
+   sources on one VB line  at most 24   one VB section
+   ======================  ===========  ====================================================
 
-The ΔV window of the first review is 0.44 V to 0.48 V for devices at 0.6 mA per Nx, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at 0.3 mA per Nx (Nx = 2 at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. V_RE = 0.4 V rather than 0.3 V divides every millivolt of bias and rail error by 0.4 V, and the supply rises by 0.1 V to keep the stacked tail's V_CE between about 0.35 V and 1.33 V.
+The supply study takes V_BE of npn13G2 from benches/vbe.sp at 0.3 mA and 0.6 mA per Nx, at −40 °C, 27 °C and 125 °C and at the typical, best and worst HBT corners. From it the study computes V_EE,min = 2 V_BE + V_CS for the mirror latch and V_EE,min = 3 V_BE + V_CS for the stacked latch, where V_CS = V_RE + V_CE,min is the current source's drop, and fixes V_S, ΔV, I0 and V_RE. It then tabulates V_CE, V_CB and the collector current of every device of every cell in each logic state, at each corner, supply end and temperature, against the device limits. A hand calculation of V_BE (V_T ln(I_C/I_S) from the model card plus the ohmic drops) is compared with the simulated value at one point. The figures of the lecture notes are quoted there as context only.
+
+benches/vbe.sp and benches/mismatch.sp are the device benches of the study, and its bias figures come from the benches of fc_bias_1. doc/supply.rst is rendered from the Jinja2 template doc/templates/supply.rst with the figures that followerclock/study.py computes, so a change to the study is made in the template or in the code and not in the rendered page.
 
 Bias driver
------------
+~~~~~~~~~~~
 
-The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source holds. A bias branch fed from VCC through a resistor makes V_RE follow V_S − 2 V_BE, which moves the swing by about ±0.05 V over the supply tolerance alone at −40 °C. fc_bias_1 therefore sets V_B from a fractional band-gap voltage and uses no reference branch from VCC.
+The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source holds. A bias branch fed from VCC through a resistor makes V_RE follow V_S − 2 V_BE, which moves the swing by about ±0.05 V over the supply tolerance alone at −40 °C (design review record, finding S1). fc_bias_1 therefore sets V_B from a fractional band-gap voltage and has no reference branch from VCC.
 
 .. table:: fc_bias_1 devices
 
@@ -34,12 +76,15 @@ The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source ho
    ==========  ============================================================================
    RN          rppd from VCC to the top node T, the only path that depends on V_S
    QM, RA, RB  V_BE multiplier between T and VEE with RA/RB ≈ 1.42, so T ≈ 2.42 V_BE. QM is
-               eight parallel npn13G2 of Nx = 1. RA is six rppd 2.74 µm by 9.3 µm, RB six 2.6 µm by 6.18 µm
+               eight parallel npn13G2 of Nx = 1. RA is six rppd 2.74 µm by 9.3 µm, RB six
+               2.6 µm by 6.18 µm
    QP1, QP2    Widlar source fed from T through RIN, whose PTAT current out of the base
                node of QM adds IP·RA to T. QP1 is four parallel npn13G2 and QP2 sixteen,
                interleaved, so the emitter-area ratio is 4
+   RP          rppd from the emitters of QP2 to VEE, which sets IP and with it the
+               temperature term of V_RE
    RC, DC      RC from T to the helper's base node CP carries the collector current of QM,
-               so CP = T − IC·RC cancels the rise of V_BE(QM) with supply; DC keeps V_CE of
+               so CP = T − IC·RC cancels the rise of V_BE(QM) with supply. DC keeps V_CE of
                QM under 1.4 V
    QH          beta helper, four parallel npn13G2 of Nx = 1, base on CP, emitter on VB
    DL1, DL2    level diodes over the collector of QH, Nx = 2 each, so that QH keeps V_CE
@@ -47,50 +92,421 @@ The swing is V_RE·R_L/R_E, so it holds only if V_B − V_BE of a unit source ho
    RPD         rppd pull-down from VB to VEE, about 2 kΩ, which sets the current of QH
    ==========  ============================================================================
 
-V_B = CP − V_BE(QH), so V_RE of a unit source is (RA/RB − 1)·V_BE plus the PTAT term IP·RA, less IC·RC, plus the differences between the V_BE of QM, QH and the source. With the first-order temperature term nulled by RP, V_RE is about (RA/RB − 1)·V_G0′ − IC·RC, where V_G0′ ≈ 1.10 V is the V_BE of the kit's npn13G2 extrapolated to 0 K. A ratio of 1.25 would therefore give only about 0.17 V, and V_RE = 0.4 V needs RA/RB ≈ 1.42 with QM at eight instances. Every branch is fed from VCC through a resistor and no branch biases itself, so the cell has no zero-current state. A power-up bench ramps VCC from 0 V and shows that V_B settles at every corner.
+V_B = CP − V_BE(QH), so V_RE of a unit source is (RA/RB − 1)·V_BE plus the PTAT term IP·RA, less IC·RC, plus the differences between the V_BE of QM, QH and the source. With the first-order temperature term nulled by RP, V_RE is about (RA/RB − 1)·V_G0′ − IC·RC, where V_G0′ ≈ 1.10 V is the V_BE of the kit's npn13G2 extrapolated to 0 K. A ratio of 1.25 would give only about 0.17 V, and V_RE = 0.4 V needs RA/RB ≈ 1.42 with QM at eight instances. Every branch is fed from VCC through a resistor and no branch biases itself, so the cell has no zero-current state. A power-up testbench ramps VCC from 0 V, and the rows bias_start_fast and bias_start_slow judge whether V_B settles at every corner.
 
-The kit draws one Gaussian area factor (10% for one sigma) for every npn13G2 instance, whatever its Nx, and the factor scales the ohmic and high-injection terms of the device as well as I_S. One instance therefore moves its V_BE by about 2.7 mV for one sigma at 10 µA and by 4.5 mV at 0.6 mA, and only parallel instances average the spread. V_B carries the V_BE of QM with the gain 1 + RA/RB, the ΔV_BE of the Widlar pair with the gain RA/RP, the ratio RA/RB with the gain V_BE, and the V_BE of QH with unit gain. The first drawing of fc_bias_1 had one instance of each and ratio resistors 0.8 µm and 1.2 µm wide, and its V_B had a sigma of 15.2 mV over 200 seeds at tt. The ratio devices are therefore parallel instances, the Widlar pair has the area ratio 4, so that its ΔV_BE gains V_T·ln 4 and the gain RA/RP falls, and RA and RB are 2.74 µm and 2.6 µm wide. At a given resistance the rppd spread goes as 1/w, so doubling the width halves it. The unit source under the line adds its own 4.1 mV, which no change to the bias cell removes. The spread grows with temperature, so the corner ends of the swing are judged with the sampled spread at the grid points where V_RE is least and greatest, both at 125 °C, as the supply study's section on bias under mismatch shows.
+V_B carries the V_BE of QM with the gain 1 + RA/RB, the ΔV_BE of the Widlar pair with the gain RA/RP, the ratio RA/RB with the gain V_BE, and the V_BE of QH with unit gain. Because the kit draws one area factor per npn13G2 instance (see Device limits), only parallel instances average these terms. The first drawing of fc_bias_1 had one instance of each device and ratio resistors 0.8 µm and 1.2 µm wide, and its V_B had a sigma of 15.2 mV over 200 seeds at tt (design review record, finding L1). The ratio devices are therefore parallel instances, and the Widlar pair has the area ratio 4, so that its ΔV_BE gains V_T·ln 4 and the gain RA/RP falls. RA and RB are 2.74 µm and 2.6 µm wide. At a given resistance the rppd spread goes as 1/w, so doubling the width halves it. The unit source under the line adds its own 4.1 mV, which no change to the bias cell removes. The spread grows with temperature, so the corner ends of the swing are judged with the sampled spread at the grid points where V_RE is least and greatest, both at 125 °C (supply study, section Bias under mismatch).
 
-The tail error of a far source gains two terms:
+Tail error
+~~~~~~~~~~
 
-    ΔI/I = (ΔV_EE + ΔV_VB)/V_RE + ΔV_H/V_RE + ε_bias
+A far tail differs from its nominal current by
 
-ΔV_H = V_T ln((I_PD + N·I_B)/(I_PD + I_B)), with I_B = I0/β, is the rise of V_BE(QH) from one to N sources on the line, and ε_bias is the bias driver's own spread over supply, temperature and HBT and resistor corner, measured on its bench with the line fully loaded. Because ε_bias already holds the full-load shift, ΔV_H counts on the high side only, for a lightly loaded section. The (N + 1)/β term of a mirror-type reference does not apply, because V_B is set as a voltage.
+    ΔI/I = (ΔV_EE + ΔV_VB)/V_RE + ΔV_H/V_RE + 1/(β + 1) + ε_bias
+
+where ΔV_EE and ΔV_VB are the rail and VB drops between the bias cell and that tail, and 1/(β + 1) is the source's own base current. ΔV_H is the rise of V_BE(QH) from one to N sources on the line,
+
+    ΔV_H = V_T·ln((I_PD + N·I_B)/(I_PD + I_B)),  I_B = I0/β
+
+and ε_bias is the bias driver's own spread over supply, temperature and HBT and resistor corner, measured on its bench with the line fully loaded. Because ε_bias already holds the full-load shift, ΔV_H counts on the high side only, for a lightly loaded section. The (N + 1)/β term of a mirror-type reference does not apply, because V_B is set as a voltage.
+
+The supply study states the total, which must fit inside the ΔV window. It allows 1% for the rail share, which at V_RE = 0.4 V is 4 mV of VEE and VB drop together, and rail width, strap pitch and the length of a VB section follow from it.
 
 VB sections
------------
+~~~~~~~~~~~
 
-Bias cells on one VB track fight. The helpers can only source current, so the bias cell with the highest V_B sets the line and the others turn off. Every VB track is therefore cut into sections by a row cell fc_vbcut_1, which continues VCC, VEE and the signal grid but carries no Metal3 on the VB track. Each section holds exactly one fc_bias_1 and at most 24 unit sources, and its length follows from the VEE drop allowed for the rail share of the tail error. lo_chain measures the swing of every cell and judges the least and the greatest.
+Bias cells on one VB track fight. The helpers can only source current, so the bias cell with the highest V_B sets the line and the others turn off. Every VB track is therefore cut into sections by the row cell fc_vbcut_1, which continues VCC, VEE and the signal grid but carries no Metal3 on the VB track. Each section holds one fc_bias_1 and at most 24 unit sources, and its length follows from the VEE drop allowed for the rail share of the tail error. lo_chain measures the swing of every cell and judges the least and the greatest.
 
 Followers
----------
+~~~~~~~~~
 
-A follower's output swings by ΔV, so the V_CE of a current source under it moves by ΔV as well. With a source under a follower the headroom is
+A follower's output swings by ΔV, so a current source under it would see its V_CE move by ΔV as well. With a source under a follower the headroom is
 
     V_CE = V_S − k·V_BE − ΔV·(1 − s) − V_RE
 
-where s is 1 with the output high and 0 with it low. At −40 °C, −5% and the output low, no count of level diodes keeps an E-level follower's source above V_CE,min while keeping it under 1.4 V at 125 °C, +5% and the output high. Every follower with a swinging output therefore uses an rppd pull-down to VEE. The pull-down is sized so that the follower's current stays between a quarter and twice its nominal current at both ends of the supply and temperature range, and its V_CE is V_S − V_out, which is at most 2 V_BE + ΔV below VCC for the E-level followers and is checked against 1.4 V in the stress table.
+where s is 1 with the output high and 0 with it low. At −40 °C, −5% and the output low, no count of level diodes keeps an E-level follower's source above V_CE,min while keeping it under 1.4 V at 125 °C, +5% and the output high (supply study, section Source headroom). Every follower with a swinging output therefore uses an rppd pull-down to VEE. The pull-down is sized so that the follower's current stays between a quarter and twice its nominal current at both ends of the supply and temperature range. The follower's own V_CE is V_S − V_out. For the E-level followers the output lies at most 2 V_BE + ΔV below VCC, and that V_CE is checked against 1.4 V in the stress table of the supply study.
+
+Device limits
+-------------
+
+.. list-table:: npn13G2 limits
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - limit
+     - value
+     - source
+   * - V_CE of a conducting npn13G2 (collector current above 1% of its stage current)
+     - at most 1.4 V
+     - NPN13G2_BVCEO minimum, SG13G2 Process Specification, section 3.1
+   * - V_CB of an npn13G2 that is off
+     - at most 3.8 V
+     - NPN13G2_BVCBO minimum, same section
+   * - reverse V_BE of an npn13G2 that is off
+     - at most 1.0 V
+     - NPN13G2_BVEBO minimum, same section
+   * - collector current
+     - at most 1.5 mA per Nx where V_CE is below 2 V, 3 mA per Nx at 2 V
+     - the kit's npn13G2 device parameters (Ic,max at V_CE = 2 V, half of it at 0.5 V)
+
+An off device has its base held low by a driven node, so the limit that applies to it is the collector-base breakdown. Its V_CE is still reported in the study's table. The limits hold at every corner, at both ends of the supply tolerance and at −40 °C, 27 °C and 125 °C.
+
+The kit's HBT and resistor corner libraries carry mismatch sections (hbt_typ_mismatch, res_typ_mismatch and their wcs and bcs peers), and signoff's sampled rows load the mismatch section of every model file, so each sample carries the rppd local spread as well as the npn13G2 area spread. The kit draws one Gaussian area factor (10% for one sigma) for every npn13G2 instance, whatever its Nx, and the factor scales the ohmic and high-injection terms of the device as well as I_S. One instance therefore moves its V_BE by about 2.7 mV for one sigma at 10 µA and by 4.5 mV at 0.6 mA, and only parallel instances average the spread. For rppd 1 µm wide the ratio R_L/R_E has a sigma of about 1.5%, which is larger than the HBT term of a unit source (about 4.1 mV on 0.4 V). The load and emitter resistors of the latch cells are therefore drawn at least 2 µm wide. The supply study names both terms in the swing budget and applies no spread of its own on top of the kit's sections (supply study, section Mismatch).
+
+Cells
+-----
+
+Names follow ``fc_<function>_<drive>``, where drive 1 is the unit tail current I0. Every cell has the ports VCC and VEE, and every cell except fc_vbcut_1 has VB.
+
+.. list-table:: Cells
+   :header-rows: 1
+   :widths: 18 34 20 18 10
+
+   * - cell
+     - function
+     - inputs
+     - outputs
+     - order
+   * - fc_bias_1
+     - tail-bias reference, drives VB
+     - none
+     - VB
+     - central
+   * - fc_latch_mirror_1
+     - D-latch, transparent while CK is high, lower pair replaced by diode-connected mirrors at n1 and n2
+     - D, D_N, CK, CK_N (C-level)
+     - Q, Q_N (C-level)
+     - central
+   * - fc_latch_stack_1
+     - standard two-level stacked ECL D-latch
+     - D, D_N, CK, CK_N (E-level)
+     - Q, Q_N (E-level)
+     - central
+   * - fc_div2_1
+     - master-slave divide-by-2 from two mirror latches
+     - CK, CK_N
+     - Q, Q_N
+     - central
+   * - fc_mux2_1
+     - 2:1 clock mux, two-level stack, select on the lower level
+     - A, A_N, B, B_N, S, S_N
+     - Y, Y_N
+     - central
+   * - fc_efshift_1
+     - emitter-follower level shifter, C-level to E-level
+     - A, A_N
+     - Y, Y_N
+     - core
+   * - fc_clkbuf_1, fc_clkbuf_2
+     - CML clock buffer, two drives
+     - A, A_N
+     - Y, Y_N
+     - core
+   * - fc_clkgate_1
+     - latch plus stack clock gate (EN latched while CK is low)
+     - CK, CK_N, EN, EN_N
+     - GCK, GCK_N
+     - core
+   * - fc_div4_1
+     - divide-by-4 from two divide-by-2 stages
+     - CK, CK_N
+     - Q, Q_N
+     - core
+   * - fc_term_1
+     - differential line termination
+     - A, A_N
+     - none
+     - core
+   * - fc_vbcut_1
+     - end of a VB section, rails continue and VB is cut
+     - none
+     - none
+     - core
+   * - fc_xor_efl_1
+     - emitter-function-logic XOR phase detector
+     - A, A_N, B, B_N
+     - Y, Y_N
+     - later
+   * - fc_div3_1
+     - divide-by-3
+     - CK, CK_N
+     - Q, Q_N
+     - later
+   * - fc_cml2cmos_1
+     - CML to CMOS converter onto the kit's 1.2 V rails
+     - A, A_N
+     - Y
+     - later
+
+The divide-by-2 and divide-by-4 have no reset. Their power-up state is given to signoff with ``start``, and division is judged from either start.
 
 Mirror latch
+~~~~~~~~~~~~
+
+fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21. CK and CK_N drive level-shift followers into n1 and n2. Each of n1 and n2 carries a diode-connected npn13G2 (D1, D2) and the base of a mirror transistor (T1, T2). The emitters of the diodes and mirrors meet at one node fed by a single VB current source, so the clock steers a fixed current and the cell does not depend on the supply. The off side carries exp(−ΔV/2V_T) of the current, about 1/80 at 125 °C with 0.3 V and less with the library swing. The latch's minimum supply is 2 V_BE plus the current source's drop. The data and hold pairs take C-level inputs directly, without followers.
+
+With CK high, D1 and T1 share the tail current, and only T1's half makes the swing, so the swing of a mirror-latch cell is (I0/2)·R_L and its load resistors are 1.5 kΩ, twice the library R_L. Without emitter resistors the split between D1 and T1 follows their area ratio, and a 10% area spread moves the swing by about 7% for one sigma. D1, D2, T1 and T2 therefore get rppd emitter resistors RM that drop about 0.15 V at I0/2, which divides the effect of a V_BE mismatch by (V_T + 0.15 V)/V_T, about 6. RM is drawn once per emitter finger, so a device of Nx = n has n resistors in parallel and the split still follows the drawn Nx. The residual split spread, about 1.15% for one sigma with the HBT and rppd terms together, goes into the swing budget of the mirror cells.
+
+The tail's level diode is replaced by an rppd RLV that drops about 0.7 V at I0, so that the source keeps V_CE between about 0.45 V at −40 °C and −5% and 1.2 V at 125 °C and +5%.
+
+Stacked latch
+~~~~~~~~~~~~~
+
+fc_latch_stack_1 follows Digital Integrated Circuits, lecture 20. Data and feedback come in at E-level through followers, and the clock is shifted one more V_BE down onto the lower pair, so the latch's minimum supply is 3 V_BE plus the current source's drop. The upper pairs and the output followers run at 0.3 mA per Nx (Nx = 2 at I0), where the wider swing window applies. The level-shift follower that feeds the lower pair has its collector under one diode from VCC, so its V_CE is V_BE + ΔV rather than 2 V_BE + ΔV.
+
+Device primitives and rules
+---------------------------
+
+followerclock/rules.py holds every rule value that the generators use, each under its name in the SG13G2 Layout Rules (for example M1.a, Cnt.b, NW.e), and the layer map, which gives every layer and purpose (drawing, pin, text and boundary) that a cell is drawn on. The primitives read only this file. The inner dimensions of npn13G2, which section 6.1 of the SG13G2 Layout Rules does not give, are read off the kit's own device and kept in the same file.
+
+.. table:: Primitives
+
+   ============  ============  ====================================================================
+   primitive     parameters    notes
+   ============  ============  ====================================================================
+   npn13G2       Nx, 1 to 10   emitter 0.07 µm by 0.9 µm, in rows that can share one substrate ring.
+                               Never rotated, because extraction loses a base that starts on a
+                               slanted edge
+   rppd, rsil    w, l, bends   drawn with EXTBlock where the kit needs it
+   ptap1, ntap1  w, l          ptap1 ties VEE to the substrate, ntap1 is used only where a well
+                               exists
+   via stacks    layers, size  Cont to TopMetal1
+   ============  ============  ====================================================================
+
+Each primitive has a test that draws it at a few parameter values and compares it by XOR with the kit's device for the same parameters, so that a wrong rule value shows as a geometric difference. The resistors are drawn straight for now. The kit's rppd PCell fails for two bends, so there is no reference to compare a bent resistor with, and the item stays in signoff/pending. The primitives are the project's own code, and no kit cell or PCell output is written into a cell.
+
+Row template
 ------------
 
-With CK high, D1 and T1 share the tail current, and only T1's half makes the swing, so the swing of a mirror-latch cell is (I0/2)·R_L and its load resistors are 1.5 kΩ, twice the library R_L. Without emitter resistors the split between D1 and T1 follows their area ratio, so a 10% area spread moves the swing by about 7% for one sigma. D1, D2, T1 and T2 therefore get rppd emitter resistors RM that drop about 0.15 V at I0/2, which divides the effect of a V_BE mismatch by (V_T + 0.15 V)/V_T, about 6. RM is drawn once per emitter finger, so a device of Nx = n has n resistors in parallel and the split still follows the drawn Nx. The residual split spread (about 1.15% for one sigma with the HBT and rppd terms together) goes into the mirror cells' swing budget. The tail's level diode is replaced by an rppd RLV that drops about 0.7 V at I0, so that the source keeps V_CE between about 0.45 V at −40 °C, −5% and 1.2 V at 125 °C, +5%. The fault that raises T1 to Nx = 2 then also halves T1's emitter resistance and moves the transparent-state current by far more than the 4% that the swing balance row allows.
+.. list-table:: Row template
+   :header-rows: 1
+   :widths: 20 80
 
-Mismatch
---------
+   * - item
+     - value
+   * - site
+     - fc_site, 0.48 µm wide (the Metal2 pitch) and 12.6 µm high (30 tracks of 0.42 µm, the Metal1 and Metal3 pitch), class CORE, symmetry X and Y. A row cell is at least two sites wide
+   * - VCC rail
+     - Metal1 along the top edge, full width, 1.68 µm wide and centred on the edge
+   * - VEE rail
+     - Metal1 along the bottom edge, full width, 1.68 µm wide and centred on the edge, with a ptap1 0.78 µm high under it that stops 0.24 µm inside each side edge
+   * - VB track
+     - Metal3, 0.5 µm wide, centred 1.68 µm above the bottom edge, full width. No other Metal3 lies on that track in any cell
+   * - signal pins
+     - Metal2, on the 0.48 µm column grid, reachable from the top and bottom edges
+   * - channels
+     - the low band between the VB track and the device row, and the high band between the device row and the VCC rail
+   * - internal wiring
+     - Metal1 trunks on the 0.42 µm track grid and Metal2 branches on the 0.48 µm column grid, and Metal3 away from the VB track
 
-signoff's sampled rows load the kit's mismatch section of every model file, so each sample carries the rppd local spread as well as the npn13G2 area spread. For rppd 1 µm wide the ratio R_L/R_E has a sigma of about 1.5%, which is larger than the HBT term of a unit source (2.6 mV on 0.4 V). The load and emitter resistors of the latch cells are therefore drawn at least 2 µm wide, and the supply study names both terms in the swing budget.
+Rows flip about the rails, so neighbouring rows share VCC or VEE. Because the rails straddle the cell edge, a flipped row takes the other half of the rail. The VB track lies at the same height in every cell, so abutted cells join it like a rail. The limits of the two channels are constants of followerclock/row.py. Rail width, strap pitch and the length of a VB section follow the tail-error budget.
+
+How a cell is drawn
+-------------------
+
+A cell is described by its device table in followerclock/cells/CELL.py. Each entry gives a device's name, its primitive (npn13G2, rppd or rsil), its size (Nx, or w and l) and its nets by terminal, exactly as the hand-written schematic cells/CELL/CELL.spice has them. A test compares the table with the schematic, and neither is generated from the other. The module also states the cell's ports with their directions, and the schematic carries the same directions on a ``*.PININFO`` line under ``.subckt``.
+
+The placement choices are few: the order of the devices, which npn13G2 share one substrate ring, and, where a cell needs it, the channel or track of a net, set by hand with a one-line reason. followerclock/layout.py places the devices in that order on the row template, with the resistor strips on the left, each centred on the 0.48 µm column grid, and the npn13G2 rows in their rings to the right.
+
+Short connections are drawn with the devices. Series resistor segments are joined by Metal1 straps between neighbouring heads, a diode-connected npn13G2 gets a base-collector strap, and a resistor head next to a rail is joined to the rail on Metal1.
+
+Every other net is wired by the channel router in followerclock/route.py, in the two channels of the row template. Trunks are Metal1 on the 0.42 µm track grid and branches are Metal2 on the 0.48 µm column grid. The router gives each net a track by the left-edge method with a vertical-constraint graph, and keeps clear of resistor heads that reach into a band. VEE, VCC and VB are not channel nets. Their branches go straight to the rail or to the Metal3 VB track. The router stops, naming the nets concerned, on any of these:
+
+* a cyclic vertical constraint
+* a channel too narrow for its tracks
+* a pin off the column grid
+* an empty net
+
+The LO-chain block routes the channels between rows with the same code, on Metal3 trunks and Metal2 branches.
+
+Cell views
+----------
+
+.. list-table:: Cell views
+   :header-rows: 1
+   :widths: 18 37 45
+
+   * - view
+     - path
+     - made by
+   * - device table
+     - followerclock/cells/CELL.py
+     - by hand, with ports, placement choices and their reasons
+   * - schematic
+     - cells/CELL/CELL.spice
+     - by hand with a ``*.PININFO`` line, never derived from the layout or the device table
+   * - layout
+     - build/gds/CELL.gds
+     - ``make cells`` through followerclock/layout.py and followerclock/route.py with gdstk, never committed
+   * - extracted netlist
+     - build/extracted/CELL.spice
+     - ``signoff extract``
+   * - LEF abstract
+     - lef/CELL.lef, lef/fc_site.lef
+     - generated from the layout, committed, rebuilt in CI
+   * - Verilog model
+     - cells/CELL/CELL.v
+     - behaviour by hand, specify delays generated from Liberty
+   * - Liberty
+     - lib/followerclock_CORNER.lib
+     - project characteriser, committed, rebuilt in CI
+   * - testbenches
+     - benches/CELL.sp, benches/CELL_SUFFIX.sp
+     - by hand
+   * - datasheet
+     - doc/datasheet.rst
+     - generated from the characterisation run that it names
+
+Characterisation and datasheet
+------------------------------
+
+The characteriser runs ngspice on build/extracted/CELL.spice from ``signoff extract``, one thread per ngspice run and a fixed number of workers, each with its own run folder. It writes Liberty tables over a 5 by 5 grid of input transition and output load, setup and hold of the latches on a 3 by 3 grid with searches of at most 10 steps, pin capacitances, switching energy, and the static power that CML burns as leakage. Delays are taken at the differential crossing, which equals the single-ended 50% points of the stated swing because the tail fixes Q + Q_N.
+
+The datasheet lists swing, supply current, delay, maximum toggle rate, area and power per cell at each corner. The maximum toggle rate is the highest input frequency at which the divide-by-2 still divides with full swing, found by a bounded sweep. The nearest kit cells stand in the same table, measured by CMOS variants of the same benches. A kit cell runs on its own 1.2 V with rail-to-rail drive and 50% thresholds, with the same input edge, load and measurement definitions, from its own extracted netlist. The kit latch is sg13g2_dlhq_1, the kit mux is sg13g2_mux2_1, and the kit divide-by-2 is two sg13g2_dlhq_1 and an sg13g2_inv_1.
+
+Until the first cell with logic exists, the Liberty views carry only the area from the LEF abstract and the static power of fc_bias_1.
+
+Blocks
+------
+
+The LO-chain block (blocks/lo_chain) is the product. It chains the reference mux, the clock gate, the clock buffer, the divide-by-2 and the divide-by-4. The project's placer puts the cells on the fixed pitch in rows, and the channel router wires them in the channels between rows, with trunks on Metal3 and branches on Metal2, differential pairs on neighbouring tracks of equal length, and no channel on the VB track. It writes GDS and DEF. signoff/lo_chain.toml signs the block off as kind analog, with DRC, LVS against the hand-written blocks/lo_chain/lo_chain.spice, extraction with wire resistance, and spec rows that show correct division after extraction at tt, ss and ff. Those rows also measure the swing of every cell and judge the least and the greatest, so the rail and VB drops are judged on the real wiring.
+
+The every-cell block (blocks/every_cell) is a Verilog netlist that uses every row cell. flow/openroad holds the OpenROAD scripts that place it on fc_site rows, build the VCC and VEE grid and route it, and a KLayout script streams it to GDS. Its DEF and GDS feed the ``routed`` check of signoff/cml.toml.
+
+Verification
+------------
+
+signoff/cml.toml configures the cell library and includes signoff/cml.limits.toml, the specification, which holds the kind (cells), the kit (ihp-sg13g2), the corners, limits, goals and spec rows. signoff/lo_chain.toml configures the block and includes its own limits file. CI (.ci/run) rebuilds everything from source, runs the tests and ``signoff run`` whole on both, and fails when either fails. Only a run whose last line is ``SIGNOFF PASS`` is signed off. What is not met stands as a row in signoff/pending with its reason, and CI prints that list.
+
+The project's own benches (swing, swing balance between the transparent and hold states, offset, V_CE, toggle rate, division) are ``[[bench]]`` entries with spec rows. The project writes no check that signoff makes. Its own measurements are product code with tests at each limit.
+
+Bench decks are named after their cell, and the bench names in signoff stay as they are. Decks of later cells follow the same pattern (benches/fc_latch_mirror_1.sp, benches/fc_latch_mirror_1_offset.sp and so on).
+
+.. list-table:: Testbenches
+   :header-rows: 1
+   :widths: 32 14 54
+
+   * - deck
+     - bench
+     - runs
+   * - benches/fc_bias_1.sp
+     - bias
+     - fc_bias_1 with a full section of 24 unit sources, collectors held at 1.1 V
+   * - benches/fc_bias_1_load.sp
+     - bias_load
+     - one fc_bias_1 with one unit source and one with 24
+   * - benches/fc_bias_1_start.sp
+     - bias_start
+     - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step on VB
+   * - benches/vbe.sp
+     - none
+     - V_BE of npn13G2 at 0.3 mA and 0.6 mA per Nx, for the supply study
+   * - benches/mismatch.sp
+     - none
+     - one npn13G2 and two rppd ratios under the mismatch sections, for the supply study
 
 Corners
+~~~~~~~
+
+.. table:: Corners
+
+   ======  =======  =============  =======  ======  ================
+   corner  process  HBT, res, cap  V_S      temp    used by
+   ======  =======  =============  =======  ======  ================
+   tt      tt       typ            3.7 V    27 °C   cells, lo_chain
+   ss      ss       wcs            3.515 V  125 °C  cells, lo_chain
+   ff      ff       bcs            3.885 V  −40 °C  cells, lo_chain
+   ======  =======  =============  =======  ======  ================
+
+The process column names the MOS section that is loaded with the HBT, resistor and capacitor models. Every headroom, swing and V_CE row runs at ``at = {temp = [-40, 27, 125], vdd = [3.515, 3.885]}`` at each of its corners, so the coldest lowest-supply point and the hottest highest-supply point are both judged. Swing rows have a minimum and a maximum. Liberty is written for all three corners.
+
+Sampled rows
+~~~~~~~~~~~~
+
+Sampled rows run 200 fixed-seed samples, with decks on a 5 ps step. The specification fixed the yield before the first sampled run. Latch offset must have mean ± 3σ within its limit and swing must have mean ± 3σ inside its window, which is a 99.87% yield on each side for a normal spread. Latch offset is found by a DC sweep and is signed, with symmetric limits. The swing rows take VB from fc_bias_1 in the bench.
+
+.. list-table:: Sampled rows
+   :header-rows: 1
+   :widths: 38 10 22 30
+
+   * - rows
+     - corner
+     - point
+     - judged
+   * - bias_vre_sampled
+     - tt
+     - 27 °C, 3.7 V
+     - V_RE of a unit source under fc_bias_1
+   * - mirror_swing_sampled, stack_swing_sampled
+     - tt
+     - 27 °C, 3.7 V
+     - latch swing inside the window at 0.3 mA per Nx
+   * - mirror_swing_sampled_high, stack_swing_sampled_high
+     - ss
+     - −40 °C, 3.515 V
+     - latch swing inside the window
+   * - mirror_swing_sampled_low, stack_swing_sampled_low
+     - ff
+     - 125 °C, 3.885 V
+     - latch swing inside the window
+   * - mirror_offset_sampled, stack_offset_sampled
+     - tt
+     - 27 °C and 125 °C
+     - latch offset
+   * - div2_divides_sampled, div2_swing_sampled
+     - tt
+     - 27 °C, 3.7 V
+     - every sample divides, and the divider's swing
+
+Division under mismatch is sampled on fc_div2_1 only, and lo_chain is simulated unsampled at its three corners.
+
+The _high and _low rows were placed where the swing was taken to be greatest and least. The bias runs of the supply study put the greatest V_RE at wcs, 125 °C and 3.885 V and the least at bcs, 125 °C and 3.515 V, so the true corner ends of the swing lie at those two points. The supply study judges the swing there with the sampled spread of fc_bias_1. The locked specification has no latch rows at those points, which stands as an open item in signoff/pending.
+
+ngspice finds no operating point for a few mismatch samples of fc_bias_1 (1 to 7 of 200) at every 125 °C grid point tried, and signoff voids a sampled row when one sample gives no value. The _low rows at ff and 125 °C take VB from this cell. A fixed nodeset, ``noopiter``, ``rshunt`` and a supply sweep before the operating point each moved the failures to other seeds without removing them (design review record, finding B3). The supply study counts the unsolved samples, and the item stands in signoff/pending.
+
+Faults
+~~~~~~
+
+Each fault is a ``[[fault]]`` entry whose patch starts with a line saying that it is a deliberate test bug, and it is added with the part that it tests.
+
+.. list-table:: Faults
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - fault
+     - planted as
+     - caught by
+   * - a wrong rule value
+     - Rppd.c raised in followerclock/rules.py (rule_value)
+     - the XOR test of the primitives
+   * - clock and data swapped on the latch
+     - patch to the device table of fc_latch_mirror_1, and a second patch to its schematic
+     - lvs, and logic
+   * - mirror diode connection cut
+     - patch that drops the base-collector strap of D1
+     - lvs, and the latch benches
+   * - one tail device's Nx changed so that its pair is unbalanced
+     - mirror T1 of fc_latch_mirror_1 from Nx = 1 to Nx = 2, device table and schematic together. RM is drawn per finger, so T1's emitter resistance halves as well, and the transparent-state current moves by far more than 4%
+     - the swing maximum and the swing balance row
+   * - router short between the bias track and a clock line
+     - patch to the channel router
+     - lvs of lo_chain
+
+Budgets
 -------
 
-The cell library is judged at the three corners of the locked specification: tt (typical models, 3.7 V, 27 °C), ss (wcs HBT, resistor and capacitor models with the ss MOS section, 3.515 V, 125 °C) and ff (bcs models with the ff MOS section, 3.885 V, −40 °C). Every headroom, swing and V_CE row runs at −40 °C, 27 °C and 125 °C and at both supply ends at each of them. Liberty is written for all three.
+.. list-table:: Budgets
+   :header-rows: 1
+   :widths: 25 75
 
-Row cells added
----------------
-
-==============  ==============================================  =====
-cell            function                                         order
-==============  ==============================================  =====
-fc_vbcut_1      end of a VB section; rails continue, VB is cut   core
-==============  ==============================================  =====
+   * - budget
+     - value
+   * - CI wall time
+     - 60 minutes on a 2-core machine for build, characterisation, both blocks, both signoff runs with faults, and the tests. .ci/run prints each stage's time
+   * - characterisation
+     - 5 by 5 delay grid, 3 by 3 constraint grid, at most 10 steps a search, a fixed number of runs a stage
+   * - tail error
+     - (ΔV_EE + ΔV_VB)/V_RE + ΔV_H/V_RE + 1/(β + 1) + ε_bias, total stated by the supply study and inside the ΔV window
+   * - current density
+     - at most 1.5 mA per Nx below V_CE = 2 V
+   * - cell height
+     - one height, 12.6 µm, for every cell
