@@ -294,7 +294,7 @@ Row template
    * - signal pins
      - Metal2, on the 0.48 µm column grid, reachable from the top and bottom edges
    * - channels
-     - the low band between the VB track and the device row, and the high band between the device row and the VCC rail
+     - the low band from the resistors' lower heads to the npn13G2 bases (Metal1 tracks at 2.1 µm to 4.62 µm), and the high band from the collectors to the VCC rail (8.4 µm to 11.34 µm)
    * - internal wiring
      - Metal1 trunks on the 0.42 µm track grid and Metal2 branches on the 0.48 µm column grid, and Metal3 away from the VB track
 
@@ -305,11 +305,11 @@ How a cell is drawn
 
 A cell is described by its device table in followerclock/cells/CELL.py. Each entry gives a device's name, its primitive (npn13G2, rppd or rsil), its size (Nx, or w and l) and its nets by terminal, exactly as the hand-written schematic cells/CELL/CELL.spice has them. A test compares the table with the schematic, and neither is generated from the other. The module also states the cell's ports with their directions, and the schematic carries the same directions on a ``*.PININFO`` line under ``.subckt``.
 
-The placement choices are few: the order of the devices, which npn13G2 share one substrate ring, and, where a cell needs it, the channel or track of a net, set by hand with a one-line reason. followerclock/layout.py places the devices in that order on the row template, with the resistor strips on the left, each centred on the 0.48 µm column grid, and the npn13G2 rows in their rings to the right.
+The placement choices are few: the order of the devices, which npn13G2 share one substrate ring, and, where a cell needs it, the channel or track of a net, set by hand with a one-line reason. followerclock/place.py places the devices in that order on the row template, with the resistor strips on the left, each centred on the 0.48 µm column grid, and the npn13G2 rows in their rings to the right.
 
 Short connections are drawn with the devices. Series resistor segments are joined by Metal1 straps between neighbouring heads, a diode-connected npn13G2 gets a base-collector strap, and a resistor head next to a rail is joined to the rail on Metal1.
 
-Every other net is wired by the channel router in followerclock/route.py, in the two channels of the row template. Trunks are Metal1 on the 0.42 µm track grid and branches are Metal2 on the 0.48 µm column grid. The router gives each net a track by the left-edge method with a vertical-constraint graph, and keeps clear of resistor heads that reach into a band. VEE, VCC and VB are not channel nets. Their branches go straight to the rail or to the Metal3 VB track. The router stops, naming the nets concerned, on any of these:
+Every other net is wired by the channel router in followerclock/route.py, in the two channels of the row template. Trunks are Metal1 on the 0.42 µm track grid and branches are Metal2 on the 0.48 µm column grid. A net with an end inside or beyond a band (a resistor head) takes that band. Any other net takes the band that most of its collectors (high) or bases (low) face, and the high band on a tie, because the low band also carries the drops to VEE and VB. A collector that must go down, or a base that must go up, reaches its branch on a Metal1 jog beside the emitter's Metal2. The router gives each net a track by the left-edge method with a vertical-constraint graph, and keeps clear of resistor heads that reach into a band. VEE, VCC and VB are not channel nets. Their branches go straight to the rail or to the Metal3 VB track. The router stops, naming the nets concerned, on any of these:
 
 * a cyclic vertical constraint
 * a channel too narrow for its tracks
@@ -336,7 +336,7 @@ Cell views
      - by hand with a ``*.PININFO`` line, never derived from the layout or the device table
    * - layout
      - build/gds/CELL.gds
-     - ``make cells`` through followerclock/layout.py and followerclock/route.py with gdstk, never committed
+     - ``make cells`` through followerclock/place.py and followerclock/route.py with gdstk, never committed
    * - extracted netlist
      - build/extracted/CELL.spice
      - ``signoff extract``
