@@ -5,7 +5,7 @@ from followerclock.primitives import npn_row, rppd, rsil
 from followerclock.route import Channel, Pin, assign, draw
 from followerclock.row import (CHANNEL_HIGH, CHANNEL_LOW, COLUMN, HEIGHT, NPN_Y, RAIL_HALF, RESISTOR_Y, SITE_WIDTH,
                                VB_Y, VCC_Y, VEE_Y, row_cell)
-from followerclock.rules import NPN13G2, RULES, metal, snap
+from followerclock.rules import LAYERS, NPN13G2, RULES, metal, snap
 
 TERMINALS = {"npn13G2": ("C", "B", "E"), "rppd": ("1", "2"), "rsil": ("1", "2")}
 RESISTORS = {"rppd": rppd, "rsil": rsil}
@@ -18,6 +18,9 @@ MARGIN = 1.2
 STRIP_GAP = 1.2
 RING_GAP = 0.6
 STRAP = 0.3
+
+# branch and via sizes of the cell channels, the same in both bands
+WIRING = Channel(tracks=CHANNEL_LOW, pitch=COLUMN)
 
 
 class PlaceError(ValueError):
@@ -228,8 +231,8 @@ class Cell:
             band, y, layer = FIXED[net]
             fixed[band][net] = (y, layer)
 
-        half = Channel(tracks=CHANNEL_LOW, pitch=COLUMN).branch_width / 2
-        margin = max(half, Channel(tracks=CHANNEL_LOW, pitch=COLUMN).trunk_end)
+        half = WIRING.branch_width / 2
+        margin = max(half, WIRING.trunk_end)
         for item in sorted(self.placed.values(), key=lambda item: item.order):
             device = item.device
             wanted = [(terminal, net) for terminal, net in device.terminals.items()
@@ -308,7 +311,9 @@ class Cell:
 
     def _route(self, canvas, pins, fixed):
         space = metal("Metal1", "e")
-        shapes = [polygon.bounding_box() for polygon in canvas.cell.get_polygons(depth=None, layer=8, datatype=0)]
+        number, datatype = LAYERS["Metal1"]
+        shapes = [polygon.bounding_box() for polygon in canvas.cell.get_polygons(depth=None, layer=number,
+                                                                                  datatype=datatype)]
         obstacles = []
         for item in self.placed.values():
             if item.device.kind == "npn13G2":
@@ -317,8 +322,7 @@ class Cell:
         drawn = []
         for band in ("low", "high"):
             tracks = BANDS[band]
-            probe = Channel(tracks=tracks, pitch=COLUMN)
-            half = probe.trunk_width / 2
+            half = WIRING.trunk_width / 2
             blocked = {}
             for track in tracks:
                 for (x0, y0), (x1, y1) in shapes:
