@@ -29,7 +29,7 @@ class PlaceError(ValueError):
 
 @dataclass(frozen=True)
 class Device:
-    """One schematic instance: npn13G2 nets are collector, base, emitter; resistor nets are its lower and upper end."""
+    """One schematic instance, with npn13G2 nets as collector, base and emitter and resistor nets as lower and upper end."""
     name: str
     kind: str
     size: object

@@ -14,7 +14,7 @@ class RouteError(ValueError):
 
 @dataclass(frozen=True)
 class Pin:
-    """A terminal that a branch leaves; side says whether it lies above or below its net's track."""
+    """A terminal that a branch leaves, lying on the given side (above or below) of its net's track."""
     x: float
     y: float
     layer: str
