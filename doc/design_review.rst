@@ -179,7 +179,7 @@ The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of
      - fix
      - covered by
    * - B1
-     - The unit sources of benches/bias_start.sp had their collectors on a floating node, so the 24 loads were saturated base-emitter diodes. At tt, −40 °C and 3.515 V the helper carried 7.28 mA and V_RE was 0.155 V, so the start-up and load-step rows judged another circuit.
+     - The unit sources of benches/fc_bias_1_start.sp had their collectors on a floating node, so the 24 loads were saturated base-emitter diodes. At tt, −40 °C and 3.515 V the helper carried 7.28 mA and V_RE was 0.155 V, so the start-up and load-step rows judged another circuit.
      - major
      - The collector is on the held collector node. With it, the reviewer measured a start error of at most 0.0005 mV and an overshoot of 2.1% to 6.0% at the 12 points.
      - The rows bias_start_fast, bias_start_slow and bias_step_overshoot of ``signoff run signoff/cml.toml``.

@@ -11,8 +11,8 @@ from pathlib import Path
 from followerclock import spice
 
 BENCH = spice.ROOT / "benches" / "vbe.sp"
-BIAS_BENCH = spice.ROOT / "benches" / "bias.sp"
-LOAD_BENCH = spice.ROOT / "benches" / "bias_load.sp"
+BIAS_BENCH = spice.ROOT / "benches" / "fc_bias_1.sp"
+LOAD_BENCH = spice.ROOT / "benches" / "fc_bias_1_load.sp"
 MISMATCH_BENCH = spice.ROOT / "benches" / "mismatch.sp"
 EXTRACTED = spice.BUILD / "extracted" / "fc_bias_1.spice"
 SCHEMATIC = spice.ROOT / "cells" / "fc_bias_1" / "fc_bias_1.spice"
@@ -82,7 +82,7 @@ class Design:
     current_limit: float = 1.5e-3
     sources_per_line: int = 24
     window_density: str = "300u"
-    # RPD at res_typ and 27 °C, the value benches/bias_load.sp divides by
+    # RPD at res_typ and 27 °C, the value benches/fc_bias_1_load.sp divides by
     pulldown_resistor: float = 2052.0
     rail_share: float = 0.01
     vre_sampled_min: float = 0.372
@@ -839,7 +839,7 @@ def render(results, mismatch):
     ], "Values fixed by the study"))
     add(f"Every simulated figure on this page comes from ``{COMMAND}``, which runs two testbenches through "
         "followerclock.spice. benches/vbe.sp runs at res_typ, cap_typ and mos_tt with the HBT corner and "
-        "temperature named beside the figure. The bias runs (named bias) take benches/bias.sp with the "
+        "temperature named beside the figure. The bias runs (named bias) take benches/fc_bias_1.sp with the "
         "extracted netlist of fc_bias_1 included, at cap_typ and mos_tt with hbt and res at the same corner, "
         "and name the corner, temperature and supply. Figures without a run are arithmetic on those.\n")
 
@@ -1002,7 +1002,7 @@ def render(results, mismatch):
     ], "Tail-error budget"))
     if "load" in results:
         load = results["load"]
-        add("The helper formula is checked against benches/bias_load.sp, which loads one fc_bias_1 with one "
+        add("The helper formula is checked against benches/fc_bias_1_load.sp, which loads one fc_bias_1 with one "
             f"unit source and another with {design.sources_per_line} and reports the fall of V_RE together with "
             "the base current of one unit source (ib_ua) and V_B of the loaded cell over RPD (ipd_ma). The hand "
             "figure uses those two and V_T at the run's temperature. It leaves out the ohmic drop and the "
@@ -1126,7 +1126,7 @@ def render(results, mismatch):
     if results.get("unprinted"):
         names = list(results["unprinted"])
         listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-        added = (f" benches/bias.sp computes {listed} without printing {'it' if len(names) == 1 else 'them'}, "
+        added = (f" benches/fc_bias_1.sp computes {listed} without printing {'it' if len(names) == 1 else 'them'}, "
                  "so the study's copy of the deck adds an echo line for each.")
     add(f"The bias runs also give V_CE and the collector current per Nx of every device of fc_bias_1, and "
         f"each is judged over all {len(results['runs'])} runs. A conducting device must keep V_CE between "

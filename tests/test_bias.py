@@ -182,7 +182,7 @@ def test_composed_deck_keeps_the_bench(tmp_path):
 
 
 def test_unprinted_currents_are_found(tmp_path):
-    bench = tmp_path / "bias.sp"
+    bench = tmp_path / "fc_bias_1.sp"
     bench.write_text("title\n.control\nlet j_qm = 1\nlet j_qh = 2\necho \"j_qm = $&j_qm\"\n.endc\n.end\n")
     assert study.unprinted(bench) == ("j_qh",)
 
