@@ -1,5 +1,6 @@
 import math
 
+import jinja2
 import pytest
 
 from followerclock import study
@@ -216,6 +217,45 @@ def test_document_is_marked_generated_and_keeps_device_stress():
     assert "\nDevice stress\n-------------\n" in text
     assert "FAIL" not in text
 
+
+
+# page template
+
+def _page_values():
+    return study.page_context(study.study(synthetic(), RUNS, DESIGN, SHEETS), study.mismatch_statement())
+
+
+def test_page_with_a_missing_figure_fails():
+    values = _page_values()
+    del values["stacked_margin"]
+    with pytest.raises(jinja2.UndefinedError, match="stacked_margin"):
+        study.render_page(values)
+    values = _page_values()
+    del values["budget"]["helper_shift"]
+    with pytest.raises(jinja2.UndefinedError, match="helper_shift"):
+        study.render_page(values)
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(jinja2.TemplateNotFound, match="supply.rst"):
+        study.render_page(_page_values(), tmp_path / "supply.rst")
+
+
+def test_small_page_renders_as_expected(tmp_path):
+    template = tmp_path / "page.rst"
+    template.write_text("V_S = {{ supply|number }} V, ΔV = {{ swing|milli }} mV{% if note %}, {{ note }}{% endif %}.\n"
+                        "\n"
+                        '{{ grid(("end", "ΔV"), rows, "Swing") }}\n')
+    values = dict(supply=3.7, swing=0.45, note=None, rows=[("least", study.volts(0.4338))])
+    assert study.render_page(values, template) == ("V_S = 3.7 V, ΔV = 450 mV.\n"
+                                                   "\n"
+                                                   ".. table:: Swing\n"
+                                                   "\n"
+                                                   "   =====  =======\n"
+                                                   "   end    ΔV\n"
+                                                   "   =====  =======\n"
+                                                   "   least  0.434 V\n"
+                                                   "   =====  =======\n")
 
 # plan:case:bias_op_convergence in signoff/pending; an empty set once every corner-end sample solves
 LISTED_MISSES = {"unsolved samples at the V_RE corner ends"}
