@@ -2,7 +2,21 @@
 
 followerclock is a library of SiGe current-mode logic cells for the IHP SG13G2 kit, and the clock path of a radar LO chain built from them (reference mux, clock gate, divide-by-2 and divide-by-4). Every cell is drawn in Python with gdstk from the project's own npn13G2, rppd, rsil, ptap1 and ntap1 primitives on one row template, characterised in ngspice on its extracted netlist, and signed off with `signoff`.
 
-The first cell is fc_bias_1, the tail-bias driver that every other cell hangs its current sources on. The plan of the library and the changes made to it are in doc/architecture.rst, the supply, swing and bias values in doc/supply.rst, and the review findings in doc/design_review.rst.
+The first cell is fc_bias_1, the tail-bias driver that every other cell hangs its current sources on. The plan of the library and the changes made to it are in doc/architecture.rst, the supply, swing and bias values in doc/supply.rst, and the review findings in doc/design_review.rst. `make study` renders doc/supply.rst from the template doc/templates/supply.rst and the figures of the study's runs, so its text is edited in the template.
+
+## Cells
+
+The files of each built cell are listed below. Testbench decks are named after their cell (benches/CELL.sp, and benches/CELL_PURPOSE.sp for each further bench), while benches/vbe.sp and benches/mismatch.sp are device benches of the supply study.
+
+| view | fc_bias_1 |
+|---|---|
+| schematic | cells/fc_bias_1/fc_bias_1.spice |
+| layout generator | followerclock/cells/fc_bias_1.py |
+| layout | build/gds/fc_bias_1.gds, built by `make cells` and not committed |
+| LEF | lef/fc_bias_1.lef |
+| Liberty | lib/followerclock_tt.lib, lib/followerclock_ss.lib and lib/followerclock_ff.lib |
+| testbenches | benches/fc_bias_1.sp, benches/fc_bias_1_load.sp and benches/fc_bias_1_start.sp |
+| sign-off | the `[[cell]]` entry fc_bias_1 in signoff/cml.toml |
 
 ## Setting up and running
 
@@ -21,10 +35,10 @@ A machine of the project's kind has the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, 
 | `make lib` | build/lib/followerclock_CORNER.lib |
 | `make routed` | build/every_cell/every_cell.def and .gds, the OpenROAD block of every row cell |
 | `make views` | copies the built LEF and Liberty over the committed ones |
-| `make study` | regenerates doc/supply.rst from benches/vbe.sp |
+| `make study` | doc/supply.rst, rendered from doc/templates/supply.rst with the figures of the study's benches |
 
 ## Sign-off
 
 `signoff` is a tool that the project needs and does not ship. It is installed on the machine, and the project never edits it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is the state of work in progress and never of a release.
 
-Every Python package that the plan names (gdstk, KLayout's Python module, numpy, pytest) is served by PyPI, and pyproject.toml pins each one.
+Every Python package that the plan names (gdstk, KLayout's Python module, numpy, pytest) and Jinja2, which renders doc/supply.rst, are served by PyPI, and pyproject.toml pins each one.
