@@ -218,7 +218,6 @@ def test_document_is_marked_generated_and_keeps_device_stress():
     assert "FAIL" not in text
 
 
-
 # page template
 
 def _page_values():

@@ -2,7 +2,7 @@
 
 followerclock is a library of SiGe current-mode logic cells for the IHP SG13G2 kit, and the clock path of a radar LO chain built from them (reference mux, clock gate, divide-by-2 and divide-by-4). Every cell is drawn in Python with gdstk from the project's own npn13G2, rppd, rsil, ptap1 and ntap1 primitives on one row template, characterised in ngspice on its extracted netlist, and signed off with `signoff`.
 
-The first cell is fc_bias_1, the tail-bias driver that every other cell hangs its current sources on. The plan of the library and the changes made to it are in doc/architecture.rst, the supply, swing and bias values in doc/supply.rst, and the review findings in doc/design_review.rst. `make study` renders doc/supply.rst from the template doc/templates/supply.rst and the figures of the study's runs, so its text is edited in the template.
+The first cell is fc_bias_1, the tail-bias driver that every other cell hangs its current sources on. The library's architecture is in doc/architecture.rst, the supply, swing and bias values in doc/supply.rst, and the review findings in doc/design_review.rst. `make study` renders doc/supply.rst from the template doc/templates/supply.rst and the figures of the study's runs, so its text is edited in the template.
 
 ## Cells
 
@@ -11,7 +11,7 @@ The files of each built cell are listed below. Testbench decks are named after t
 | view | fc_bias_1 |
 |---|---|
 | schematic | cells/fc_bias_1/fc_bias_1.spice |
-| layout generator | followerclock/cells/fc_bias_1.py |
+| device table and layout generator | followerclock/cells/fc_bias_1.py, drawn by followerclock/place.py and followerclock/route.py |
 | layout | build/gds/fc_bias_1.gds, built by `make cells` and not committed |
 | LEF | lef/fc_bias_1.lef |
 | Liberty | lib/followerclock_tt.lib, lib/followerclock_ss.lib and lib/followerclock_ff.lib |
