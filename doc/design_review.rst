@@ -152,7 +152,7 @@ Before the specification was locked, a reviewer who had no part in it read the d
      - The swing was sampled at tt only, and without the bias cell's own mismatch. fc_bias_1 alone gave V_B a sigma of 15.2 mV over 200 seeds, 3.8% of V_RE and more than its whole corner spread. At wcs, −40 °C and 3.515 V the greatest swing of the study, 0.470 V, plus 3 sigma came to 0.517 V, past the 0.508 V window edge, while the tt row passed.
      - critical
      - A sampled row on V_RE of fc_bias_1 (0.372 V to 0.428 V at 3 sigma), and sampled swing rows of every latch at tt, at ss with −40 °C and 3.515 V, and at ff with 125 °C and 3.885 V, each with VB from fc_bias_1. fc_bias_1 is redrawn with parallel instances of its ratio devices and wider, longer ratio resistors (see the plan changes).
-     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4171 V (σ 6.4 mV), and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low and stack_swing_sampled_high and _low are pending with their latches.
+     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4164 V (σ 6.3 mV) on the cell as drawn from its device table, and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low and stack_swing_sampled_high and _low are pending with their latches.
    * - L2
      - The offset was sampled at 27 °C only. V_BE mismatch grows with V_T, and the stand-in's offset, mean ± 3 sigma, went from ±13 mV at 27 °C to ±17.3 mV at 125 °C, past the ±15 mV limit. A larger Nx does not help, because the kit draws one area factor per instance.
      - major
