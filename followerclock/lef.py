@@ -3,10 +3,10 @@ from pathlib import Path
 
 import gdstk
 
+from followerclock.row import SITE
 from followerclock.rules import LAYERS
 
 BOUNDARY = LAYERS["prBoundary.boundary"]
-from followerclock.row import SITE
 
 ROUTING = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 

@@ -319,18 +319,17 @@ class Cell:
             if item.device.kind == "npn13G2":
                 x0, y0, x1, y1 = item.rects["E"]
                 obstacles.append((x0, y0, x1, y1, item.device.nets[2]))
+        half = WIRING.trunk_width / 2
         drawn = []
         for band in ("low", "high"):
-            tracks = BANDS[band]
-            half = WIRING.trunk_width / 2
             blocked = {}
-            for track in tracks:
+            for track in BANDS[band]:
                 for (x0, y0), (x1, y1) in shapes:
                     if y0 < track + half + space and track - half - space < y1:
                         blocked.setdefault(track, []).append((x0 - space, x1 + space))
             hand = {net: track for net, track in self.tracks.items() if net in pins[band]}
-            channel = Channel(tracks=tracks, pitch=COLUMN, blocked=blocked, obstacles=obstacles + drawn)
+            channel = Channel(tracks=BANDS[band], pitch=COLUMN, blocked=blocked, obstacles=obstacles + drawn)
             present = {net: value for net, value in fixed[band].items() if net in pins[band]}
-            tracks = assign(channel, pins[band], fixed=present, hand=hand)
-            branches = draw(canvas, channel, pins[band], tracks, fixed=present)
+            assigned = assign(channel, pins[band], fixed=present, hand=hand)
+            branches = draw(canvas, channel, pins[band], assigned, fixed=present)
             drawn += [(x0, y0, x1, y1, net) for net, (x0, y0, x1, y1) in branches]

@@ -12,6 +12,12 @@ class RouteError(ValueError):
     pass
 
 
+def branch_via(layer, branch):
+    # one cut, end caps along the wire on each side: along x on the track or bar, along y on the branch
+    bottom, top = sorted((layer, branch), key=METALS.index)
+    return via_stack(bottom, top, 1, 1, caps={layer: "x", branch: "y"})
+
+
 @dataclass(frozen=True)
 class Pin:
     """A terminal that a branch leaves, lying on the given side (above or below) of its net's track."""
@@ -43,8 +49,7 @@ class Channel:
     obstacles: list = field(default_factory=list)
 
     def via(self):
-        bottom, top = sorted((self.trunk, self.branch), key=METALS.index)
-        return via_stack(bottom, top, 1, 1, caps={self.trunk: "x", self.branch: "y"})
+        return branch_via(self.trunk, self.branch)
 
     @property
     def trunk_width(self):
@@ -235,9 +240,10 @@ def assign(channel, nets, fixed=None, hand=None):
     for net, track in sorted(hand.items()):
         if net not in routed:
             raise RouteError(f"hand track for net {net}, which is no channel net here")
-        if not any(abs(track - candidate) < 1e-6 for candidate in tracks) or not fits(net, track):
+        matches = [candidate for candidate in tracks if abs(track - candidate) < 1e-6]
+        if not matches or not fits(net, matches[0]):
             raise RouteError(f"hand track y = {track:g} um of net {net} is not a free track of the channel")
-        placed[net] = track
+        placed[net] = matches[0]
 
     order = sorted((net for net in routed if net not in placed), key=lambda net: (spans[net][0], net))
     for track in tracks:
@@ -319,8 +325,7 @@ def draw(canvas, channel, nets, tracks, fixed=None):
         for y, other in ((target, layer), (pin.y, pin.layer)):
             if other != channel.branch and (pin.x, y, other) not in vias:
                 vias.add((pin.x, y, other))
-                bottom, top = sorted((other, channel.branch), key=METALS.index)
-                canvas.place(via_stack(bottom, top, 1, 1, caps={other: "x", channel.branch: "y"}), pin.x, y)
+                canvas.place(branch_via(other, channel.branch), pin.x, y)
     return [(pin.net, rect) for pin, rect in branches]
 
 

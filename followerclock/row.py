@@ -1,7 +1,8 @@
 import math
 
 from followerclock.layout import Canvas
-from followerclock.primitives import ptap1, rppd, rsil, via_stack
+from followerclock.primitives import ptap1, rppd, rsil
+from followerclock.route import branch_via
 from followerclock.rules import NPN13G2, RULES, snap
 
 SITE = "fc_site"
@@ -27,7 +28,7 @@ RESISTOR_Y = math.ceil((TAP_HEIGHT + RULES["pSD.c1"] + RULES["pSD.b"] + RULES["R
 
 def _tracks(low, high):
     # Metal1 tracks whose trunk keeps M1.b from the metal under and over the band
-    _, y0, _, y1 = via_stack("Metal1", "Metal2", 1, 1).terminals["Metal1"].rect
+    _, y0, _, y1 = branch_via("Metal1", "Metal2").terminals["Metal1"].rect
     clear = (y1 - y0) / 2 + RULES["M1.b"]
     first, last = math.ceil((low + clear) / TRACK - 1e-9), math.floor((high - clear) / TRACK + 1e-9)
     return tuple(round(index * TRACK, 6) for index in range(first, last + 1))
