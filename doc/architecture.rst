@@ -242,11 +242,35 @@ The divide-by-2 and divide-by-4 have no reset. Their power-up state is given to 
 Mirror latch
 ~~~~~~~~~~~~
 
-fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21. CK and CK_N drive level-shift followers into n1 and n2. Each of n1 and n2 carries a diode-connected npn13G2 (D1, D2) and the base of a mirror transistor (T1, T2). The emitters of the diodes and mirrors meet at one node fed by a single VB current source, so the clock steers a fixed current and the cell does not depend on the supply. The off side carries exp(−ΔV/2V_T) of the current, about 1/80 at 125 °C with 0.3 V and less with the library swing. The latch's minimum supply is 2 V_BE plus the current source's drop. The data and hold pairs take C-level inputs directly, without followers.
+fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21 (current mirror control logic, slide times 00:37:13 to 00:44:30). CK and CK_N drive the emitter followers F1 and F2 into the nodes n1 and n2. n1 carries the diode-connected D1 and the bases of the mirror T1, and n2 likewise D2 and T2. Every emitter of D1, D2, T1 and T2 goes through its own rppd RM to one node x, and x goes through the rppd RLV to the tail. T1 feeds the data pair, whose bases are D and D_N, and T2 feeds the hold pair, whose bases are Q and Q_N. The collectors meet at Q and Q_N, each with a load R_L to VCC. The clock steers a fixed tail current, so the cell does not depend on the supply, and its minimum supply is 2 V_BE plus the current source's drop. The data and hold pairs take C-level inputs directly, without followers.
 
-With CK high, D1 and T1 share the tail current, and only T1's half makes the swing, so the swing of a mirror-latch cell is (I0/2)·R_L and its load resistors are 1.5 kΩ, twice the library R_L. Without emitter resistors the split between D1 and T1 follows their area ratio, and a 10% area spread moves the swing by about 7% for one sigma. D1, D2, T1 and T2 therefore get rppd emitter resistors RM that drop about 0.15 V at I0/2, which divides the effect of a V_BE mismatch by (V_T + 0.15 V)/V_T, about 6. RM is drawn once per emitter finger, so a device of Nx = n has n resistors in parallel and the split still follows the drawn Nx. The residual split spread, about 1.15% for one sigma with the HBT and rppd terms together, goes into the swing budget of the mirror cells.
+.. table:: fc_latch_mirror_1 devices
 
-The tail's level diode is replaced by an rppd RLV that drops about 0.7 V at I0, so that the source keeps V_CE between about 0.45 V at −40 °C and −5% and 1.2 V at 125 °C and +5%.
+   ==========  ===================================================  ==========================================
+   device      size                                                 role
+   ==========  ===================================================  ==========================================
+   QTA, QTB    npn13G2 Nx = 1, each with R_E (rppd 2 µm × 4.88 µm)  tail, two unit sources, 2·I0 = 1.2 mA
+   RLV         rppd 2 µm × 4.88 µm, about 667 Ω                     0.8 V at 1.2 mA, in place of a level diode
+   F1, F2      npn13G2 Nx = 1                                       clock followers
+   RPD1, RPD2  rppd 0.5 µm × 9.3 µm, five in series, about 24 kΩ    follower pull-downs
+   D1, D2      npn13G2 Nx = 1, each with one RM                     mirror diodes
+   T1, T2      three npn13G2 Nx = 1 each, one RM per instance       mirrors, 3:1 to the diode
+   RM          rppd 2 µm × 2.3 µm, about 333 Ω                      0.1 V at 0.3 mA
+   QD1, QD2    three npn13G2 Nx = 1 each                            data pair
+   QH1, QH2    npn13G2 Nx = 1                                       hold pair
+   RL1, RL2    rppd 2 µm × 3.37 µm, about 472 Ω                     loads
+   ==========  ===================================================  ==========================================
+
+The values follow from the rows of the specification and from the kit's mismatch model.
+
+* **Pair headroom.** A C-level input is high at VCC, so the conducting device of a pair has V_CE = V_BE − ΔV, with ΔV the cell's own swing. At 125 °C and 0.3 mA per Nx, V_BE is 0.726 V at the best HBT corner, so the swing must stay under about 0.426 V there for V_CE of at least 0.3 V. The locked rows ask for at least 0.405 V at every grid point. The mirror latch is therefore designed for ΔV = 0.42 V, not the library's 0.45 V, and every data-pair device runs at 0.3 mA per Nx. A lower density lowers V_BE and closes this window.
+* **Offset.** The kit draws one area factor per npn13G2 instance, so only parallel instances average the V_BE spread. A data pair of single devices at 0.3 mA would have a sampled offset of ±20 mV (mean ± 3σ) at 125 °C, past the ±15 mV rows. Each side of the data pair is therefore three instances at 0.3 mA each, and T1 must carry 0.9 mA.
+* **Split.** T1 is three instances and D1 one, with matched emitter resistors, so T1 takes 3/4 of the tail and the swing is (3/4)·2·I0·R_L. RM divides a V_BE mismatch in the split by (V_T + 0.1 V)/V_T, about 4 at 27 °C. RM is drawn once per instance and per emitter finger, so a device of Nx = n has n resistors in parallel and the split follows the drawn Nx.
+* **Steering.** The pull-downs keep the off follower conducting, so the off node lies a follower V_BE below its clock input and the off mirror carries well under 0.1% of the tail. Without them the off node floats up under D2 and the off mirror carries up to 0.9% at 125 °C, which in the hold state runs through the data pair against the held output and lowers its swing by about 8 mV (design review record, finding M1). A pull-down also discharges its node when the clock falls, which the divide-by-2 needs at speed (finding M2). Each follower then carries at least a quarter of its on current at every corner, as the follower rule asks.
+* **Hold pair.** Its offset is judged by no row, so each side is a single npn13G2, which loads Q least and runs at 0.9 mA, under the limit of 1.5 mA per Nx.
+* **Tail.** RLV keeps the tail's V_CE between about 0.44 V (wcs, −40 °C, 3.515 V) and 1.2 V (bcs, 125 °C, 3.885 V).
+
+A device counts as conducting when its collector current is above 1% of the cell's tail current. The tail is 2·I0 = 1.2 mA, twice the unit tail, and the pull-downs add about 0.2 mA, so the cell draws about 1.4 mA. The cell keeps the name that the plan gives it.
 
 Stacked latch
 ~~~~~~~~~~~~~

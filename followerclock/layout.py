@@ -48,6 +48,11 @@ class Canvas:
         self.ports.append((name, layer, rect))
         return rect
 
+    def label(self, layer, name, x, y):
+        # names an inner net for extraction; no pin shape, so no LEF pin
+        number, texttype = LAYERS[f"{layer}.text"]
+        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=number, texttype=texttype))
+
     def boundary(self, width, height):
         self.box("prBoundary.boundary", 0, 0, width, height)
 

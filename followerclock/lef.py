@@ -67,15 +67,21 @@ def abstract(cell, ports):
     missing = [port for port in ports if port not in labels]
     if missing:
         raise LefError(f"{cell.name}: no label for port {', '.join(missing)}")
-    extra = [text for text in labels if text not in ports]
+
+    # a label off every pin shape names an inner net
+    def on_pin(layer, point):
+        return [shape for shape in _merged(by_layer.get(LAYERS[f"{layer}.pin"], [])) if shape.contain(point)]
+
+    extra = [text for text, found in labels.items() if text not in ports and any(on_pin(*where) for where in found)]
     if extra:
         raise LefError(f"{cell.name}: label {', '.join(extra)} is not a port")
 
     pins = {}
     for port, found in labels.items():
+        if port not in ports:
+            continue
         for layer, (x, y) in found:
-            shapes = _merged(by_layer.get(LAYERS[f"{layer}.pin"], []))
-            hits = [shape for shape in shapes if shape.contain((x, y))]
+            hits = on_pin(layer, (x, y))
             if not hits:
                 raise LefError(f"{cell.name}: the label {port} on {layer} lies on no pin shape")
             pins.setdefault(port, []).extend((layer, shape) for shape in hits)

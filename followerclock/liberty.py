@@ -12,10 +12,11 @@ CORNERS = {
 }
 
 STATIC = """{name} static supply current
-.include {netlist}
+{includes}
 vcc VCC 0 {{vdd}}
 vee VEE 0 0
-x1 VCC VEE {outputs} {name}
+x1 {nodes} {name}
+{around}
 .control
 op
 let icc = -i(vcc)
@@ -23,6 +24,9 @@ echo "icc = $&icc"
 .endc
 .end
 """
+
+# a cell on VB takes it from its own bias cell, on a supply source of its own
+BIAS = "fc_bias_1"
 
 
 class CharacteriseError(Exception):
@@ -34,15 +38,40 @@ def area(name, gds="build/gds"):
     return round(width * height, 4)
 
 
-def static_current(name, corner_name, netlist_folder="build/extracted", runner=spice.run):
-    netlist = Path(netlist_folder, f"{name}.spice").resolve()
+def _netlist(name, folder):
+    netlist = Path(folder, f"{name}.spice").resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: no extracted netlist; run signoff extract first")
-    ports = CELLS[name].PORTS
-    outputs = " ".join(port for port in ports if port not in ("VCC", "VEE"))
+    return netlist
+
+
+def static_bench(name, netlist_folder="build/extracted"):
+    module = CELLS[name]
+    includes = [_netlist(name, netlist_folder)]
+    state = getattr(module, "STATE", {})
+    nodes, around = [], []
+    for port, (direction, use, _) in module.PORTS.items():
+        if use in ("POWER", "GROUND") or direction == "OUTPUT":
+            nodes.append(port)
+        elif port == "VB":
+            nodes.append(port)
+            includes.append(_netlist(BIAS, netlist_folder))
+            around += ["vbias bias_vcc 0 {vdd}", f"xbias bias_vcc VEE VB {BIAS}"]
+        elif port in state:
+            nodes.append(port)
+            level = "{vdd}" if state[port] else f"{{vdd - {module.SWING:g}}}"
+            around.append(f"v{port.lower()} {port} 0 {level}")
+        else:
+            raise CharacteriseError(f"{name}: input {port} has no level in the cell's STATE")
+    return STATIC.format(name=name, includes="\n".join(f".include {path}" for path in includes),
+                         nodes=" ".join(nodes), around="\n".join(around))
+
+
+def static_current(name, corner_name, netlist_folder="build/extracted", runner=spice.run):
+    text = static_bench(name, netlist_folder)
     bench = Path("build/characterise", corner_name, f"{name}_static.sp")
     bench.parent.mkdir(parents=True, exist_ok=True)
-    bench.write_text(STATIC.format(name=name, netlist=netlist, outputs=outputs))
+    bench.write_text(text)
     corner = CORNERS[corner_name]
     figures = runner(bench, corner, expect=("icc",), tag=f"{name}-{corner_name}")
     current = figures["icc"]
@@ -51,18 +80,26 @@ def static_current(name, corner_name, netlist_folder="build/extracted", runner=s
     return current
 
 
-def _pin(port, direction, comment):
-    return [f"    pin ({port}) {{", f"      /* {comment} */", f"      direction : {direction.lower()} ;",
-            "      related_power_pin : VCC ;", "      related_ground_pin : VEE ;", "    }"]
+def _pin(port, direction, comment, function=None):
+    lines = [f"    pin ({port}) {{", f"      /* {comment} */", f"      direction : {direction.lower()} ;"]
+    if function:
+        lines.append(f"      function : \"{function}\" ;")
+    return lines + ["      related_power_pin : VCC ;", "      related_ground_pin : VEE ;", "    }"]
 
 
 def cell_group(name, cell_area, leakage_nw):
+    module = CELLS[name]
     lines = [f"  cell ({name}) {{", f"    area : {cell_area:.4f} ;", f"    cell_leakage_power : {leakage_nw:.1f} ;",
              "    pg_pin (VCC) {", "      voltage_name : VCC ;", "      pg_type : primary_power ;", "    }",
              "    pg_pin (VEE) {", "      voltage_name : VEE ;", "      pg_type : primary_ground ;", "    }"]
-    for port, (direction, use, comment) in CELLS[name].PORTS.items():
+    latch = getattr(module, "LATCH", None)
+    if latch:
+        lines += ["    latch (IQ, IQN) {", f"      enable : \"{latch['enable']}\" ;",
+                  f"      data_in : \"{latch['data_in']}\" ;", "    }"]
+    functions = getattr(module, "FUNCTION", {})
+    for port, (direction, use, comment) in module.PORTS.items():
         if use not in ("POWER", "GROUND"):
-            lines += _pin(port, direction, comment)
+            lines += _pin(port, direction, comment, functions.get(port))
     return lines + ["  }"]
 
 

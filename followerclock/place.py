@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from followerclock.primitives import npn_row, rppd, rsil
 from followerclock.route import Channel, Pin, assign, draw
 from followerclock.row import (CHANNEL_HIGH, CHANNEL_LOW, COLUMN, HEIGHT, NPN_Y, RAIL_HALF, RESISTOR_Y, SITE_WIDTH,
-                               VB_Y, VCC_Y, VEE_Y, row_cell)
+                               TRACK, VB_Y, VCC_Y, VEE_Y, row_cell)
 from followerclock.rules import LAYERS, NPN13G2, RULES, metal, snap
 
 TERMINALS = {"npn13G2": ("C", "B", "E"), "rppd": ("1", "2"), "rsil": ("1", "2")}
@@ -88,24 +88,31 @@ def _columns(x0, x1):
     return [round(index * COLUMN, 6) for index in range(math.ceil(x0 / COLUMN - 1e-9), math.floor(x1 / COLUMN + 1e-9) + 1)]
 
 
-def _strip_lefts(strips, start):
+def _strip_left(device, x):
     # each strip centred on a column, so a via fits on the middle of its heads
-    lefts = []
-    x = start
-    for device in strips:
-        w, _ = device.size
-        centre = math.ceil((x + w / 2) / COLUMN - 1e-9) * COLUMN
-        lefts.append(snap(centre - w / 2))
-        x = snap(lefts[-1] + w + STRIP_GAP)
-    return lefts, x
+    w, _ = device.size
+    centre = math.ceil((x + w / 2) / COLUMN - 1e-9) * COLUMN
+    return snap(centre - w / 2)
+
+
+def _runs(devices):
+    # each run of npn13G2 between resistors shares one substrate ring
+    runs, current = [], []
+    for device in devices:
+        if device.kind == "npn13G2":
+            current.append(device.name)
+        elif current:
+            runs.append(current)
+            current = []
+    return runs + ([current] if current else [])
 
 
 class Cell:
-    def __init__(self, name, devices, rings=None, channels=None, tracks=None):
+    def __init__(self, name, devices, rings=None, channels=None, tracks=None, ports=()):
         self.name = name
         self.devices = list(devices)
-        transistors = [device for device in self.devices if device.kind == "npn13G2"]
-        self.rings = [list(ring) for ring in rings] if rings else [[device.name for device in transistors]]
+        self.ports = list(ports)
+        self.rings = [list(ring) for ring in rings] if rings else _runs(self.devices)
         self.channels = self._reasoned(channels, "channel")
         self.tracks = self._reasoned(tracks, "track")
         _check_table(self.devices, self.rings)
@@ -113,6 +120,11 @@ class Cell:
         for net, choice in self.channels.items():
             if choice not in BANDS:
                 raise PlaceError(f"channel of net {net} is {choice!r}, not low or high")
+        for port in self.ports:
+            if port in FIXED:
+                raise PlaceError(f"port {port} is a rail or the VB track, not a signal pin")
+            if port not in self.members:
+                raise PlaceError(f"port {port} is on no device")
 
     @staticmethod
     def _reasoned(choices, what):
@@ -131,25 +143,47 @@ class Cell:
                 found.setdefault(net, []).append((device.name, terminal))
         return found
 
+    def _sequence(self):
+        # strips and rings from left to right, a ring where its first member stands in the table
+        ring_of = {name: index for index, ring in enumerate(self.rings) for name in ring}
+        sequence, seen = [], set()
+        for device in self.devices:
+            if device.kind in RESISTORS:
+                sequence.append(("strip", device))
+            elif ring_of[device.name] not in seen:
+                seen.add(ring_of[device.name])
+                sequence.append(("ring", self.rings[ring_of[device.name]]))
+        return sequence
+
     def draw(self):
         by_name = {device.name: device for device in self.devices}
-        strips = [device for device in self.devices if device.kind in RESISTORS]
-        rows = [npn_row([by_name[name].size for name in ring]) for ring in self.rings]
-
-        strip_lefts, x = _strip_lefts(strips, MARGIN)
-        x += RING_GAP
-        lefts = []
-        for row in rows:
-            lefts.append(snap(x - row.bbox()[0]))
-            x = snap(lefts[-1] + row.bbox()[2] + RING_GAP)
-        sites = math.ceil((x - RING_GAP + MARGIN) / SITE_WIDTH - 1e-9)
+        placements = []
+        x, previous = MARGIN, None
+        for kind, item in self._sequence():
+            if kind == "strip":
+                if previous == "ring":
+                    x = snap(x + STRIP_GAP)
+                left = _strip_left(item, x)
+                placements.append((kind, item, left))
+                x = snap(left + item.size[0] + STRIP_GAP)
+            else:
+                row = npn_row([by_name[name].size for name in item])
+                x = snap(x + RING_GAP) if previous == "strip" else x
+                left = snap(x - row.bbox()[0])
+                placements.append((kind, (item, row), left))
+                x = snap(left + row.bbox()[2] + RING_GAP)
+            previous = kind
+        last = STRIP_GAP if previous == "strip" else RING_GAP
+        sites = math.ceil((x - last + MARGIN) / SITE_WIDTH - 1e-9)
         canvas = row_cell(self.name, sites)
 
         self.placed = {}
-        for device, left in zip(strips, strip_lefts):
-            terminals = canvas.place(RESISTORS[device.kind](*device.size), left, RESISTOR_Y)
-            self.placed[device.name] = Placed(device, terminals, len(self.placed))
-        for ring, row, left in zip(self.rings, rows, lefts):
+        for kind, item, left in placements:
+            if kind == "strip":
+                terminals = canvas.place(RESISTORS[item.kind](*item.size), left, RESISTOR_Y)
+                self.placed[item.name] = Placed(item, terminals, len(self.placed))
+                continue
+            ring, row = item
             terminals = canvas.place(row, left, NPN_Y)
             for index, name in enumerate(ring):
                 rects = {terminal: terminals[f"{terminal}{index}"] for terminal in TERMINALS["npn13G2"]}
@@ -157,7 +191,12 @@ class Cell:
 
         joined = self._straps(canvas)
         pins, fixed = self._exits(canvas, joined)
-        self._route(canvas, pins, fixed)
+        columns = self._signal_pins(canvas, pins)
+        drawn = self._route(canvas, pins, fixed)
+        for port, x in columns.items():
+            x0, y0, x1, y1 = next(rect for x0, y0, x1, y1, net in drawn
+                                  if net == port and abs((x0 + x1) / 2 - x) < 1e-6 for rect in [(x0, y0, x1, y1)])
+            canvas.pin("Metal2", port, x0, y0, x1, y1)
         return canvas
 
     # local wiring
@@ -235,9 +274,11 @@ class Cell:
         margin = max(half, WIRING.trunk_end)
         for item in sorted(self.placed.values(), key=lambda item: item.order):
             device = item.device
+            # a net on one terminal has nothing to join, and lvs holds the schematic to it
             wanted = [(terminal, net) for terminal, net in device.terminals.items()
                       if (device.name, terminal) not in joined and not (device.kind == "npn13G2" and terminal == "C"
-                                                                         and device.nets[0] == device.nets[1])]
+                                                                         and device.nets[0] == device.nets[1])
+                      and (len(self.members[net]) > 1 or net in FIXED or net in self.ports)]
             if device.kind == "npn13G2":
                 exits = self._npn_exits(canvas, item, wanted, margin, half)
             else:
@@ -307,6 +348,39 @@ class Cell:
             exits.append((net, column, (rect[1] + rect[3]) / 2, "Metal1"))
         return exits
 
+    def _signal_pins(self, canvas, pins):
+        # a signal pin is the branch that leaves its net's trunk for the far edge of the band, on a
+        # column with no other Metal2 from edge to edge, so that a router reaches it from either edge
+        half = WIRING.branch_width / 2
+        space = metal("Metal2", "e")
+        number, datatype = LAYERS["Metal2"]
+        taken = [polygon.bounding_box() for polygon in canvas.cell.get_polygons(depth=None, layer=number,
+                                                                                datatype=datatype)]
+        used = {pin.x for band in pins.values() for members in band.values() for pin in members}
+        columns = {}
+        for port in self.ports:
+            band = self._channel_of(port)
+            exits = pins[band].get(port, [])
+            if not exits:
+                raise PlaceError(f"port {port} has no exit into the {band} channel")
+            centre = sum(pin.x for pin in exits) / len(exits)
+            free = []
+            for x in _columns(MARGIN, canvas.width - MARGIN):
+                if any(abs(x - other) < COLUMN - 1e-6 for other in used):
+                    continue
+                if any(x - half - space < x1 and x0 < x + half + space for (x0, _), (x1, _) in taken):
+                    continue
+                free.append(x)
+            if not free:
+                raise PlaceError(f"no free Metal2 column for the pin of port {port}")
+            x = min(free, key=lambda column: (abs(column - centre), column))
+            used.add(x)
+            tracks = BANDS[band]
+            y, side = (tracks[-1] + TRACK / 2, "above") if band == "high" else (tracks[0] - TRACK / 2, "below")
+            pins[band][port].append(Pin(x, y, "Metal2", side))
+            columns[port] = x
+        return columns
+
     # channels
 
     def _route(self, canvas, pins, fixed):
@@ -333,3 +407,10 @@ class Cell:
             assigned = assign(channel, pins[band], fixed=present, hand=hand)
             branches = draw(canvas, channel, pins[band], assigned, fixed=present)
             drawn += [(x0, y0, x1, y1, net) for net, (x0, y0, x1, y1) in branches]
+
+            # inner nets carry their schematic names, so that benches can probe them
+            for net, track in assigned.items():
+                if net not in self.ports:
+                    xs = [pin.x for pin in pins[band][net]]
+                    canvas.label(channel.trunk, net, snap((min(xs) + max(xs)) / 2), track)
+        return drawn

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import jinja2
 
-from followerclock import spice
+from followerclock import latch, spice
+from followerclock.cells import CELLS
 
 BENCH = spice.ROOT / "benches" / "vbe.sp"
 BIAS_BENCH = spice.ROOT / "benches" / "fc_bias_1.sp"
@@ -62,6 +63,18 @@ RPPD_T0 = 300.0 - KELVIN
 
 # hand calculation
 HAND_POINT = dict(current=0.6e-3, nx=1, corner="typ", temp=27.0, figure="vbe_diode_600u")
+
+# mirror latch: the bench over the bias grid, and hand comparisons at tt, 27 °C and V_S
+LATCH = "fc_latch_mirror_1"
+LATCH_BENCH = spice.ROOT / "benches" / "fc_latch_mirror_1.sp"
+LATCH_OFFSET_BENCH = spice.ROOT / "benches" / "fc_latch_mirror_1_offset.sp"
+LATCH_POINT = dict(corner="typ", temp=27.0)
+# T1 takes three of the four equal emitter branches of the tail
+LATCH_SPLIT = 0.75
+# data-pair instances a side, and the current of each
+LATCH_PAIR = dict(instances=3, current=0.3e-3)
+SWING_TOLERANCE = 0.03
+VCE_TOLERANCE = 0.01
 HAND_TOLERANCE = 5e-3
 HAND_SETTLED_V = 1e-9
 HAND_SETTLED_K = 1e-6
@@ -640,9 +653,104 @@ def compare_spread(hand, sampled):
     return hand / sampled - 1
 
 
+# mirror latch
+
+def compose_latch(bench, names=(LATCH, "fc_bias_1"), folder=COMPOSED):
+    includes = []
+    for name in names:
+        netlist = spice.BUILD / "extracted" / f"{name}.spice"
+        if not netlist.is_file():
+            raise StudyError(f"extracted netlist of {name} missing: {netlist} (run make extract)")
+        includes.append(f".include {netlist.resolve()}")
+    title, _, body = Path(bench).read_text().partition("\n")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / Path(bench).name
+    path.write_text(f"{title}\n" + "\n".join(includes) + f"\n{body}")
+    return path
+
+
+def latch_runs(runner=spice.run, design=Design(), read=None, corners=BIAS_CORNERS, temps=TEMPS):
+    """Bench text of the latch at every bias grid point and at tt, 27 °C and V_S."""
+    deck = compose_latch(LATCH_BENCH)
+    if read is None:
+        def read(point):
+            return (spice.run_folder(deck, point) / "run.out").read_text(errors="replace")
+    points = [(corner, temp, supply) for corner in corners for temp in temps
+              for supply in (design.supply_min, design.supply_max)]
+    points.append((LATCH_POINT["corner"], LATCH_POINT["temp"], design.supply))
+    runs = {}
+    for corner, temp, supply in points:
+        point = spice.Corner(hbt=corner, res=corner, temp=temp, vdd=round(supply, 4))
+        runner(deck, point, expect=("icc_ma",), iterations=200, timeout=120)
+        runs[(corner, temp, point.vdd)] = read(point)
+    return runs
+
+
+def latch_group(name):
+    # parallel instances carry a letter after the device name (QD1A to QD1C, QTA and QTB)
+    return name[:-1] if len(name) > 2 and name[-1] in "ABC" else name
+
+
+def latch_stress(runs, grid_only=True, design=Design()):
+    groups = {}
+    for (corner, temp, supply), text in runs.items():
+        if grid_only and supply == round(design.supply, 4):
+            continue
+        sampled = latch.read(text)
+        rows = latch.stresses(sampled, LATCH, temp)
+        on = latch.conducting(rows, sampled, LATCH)
+        for row in rows:
+            entry = groups.setdefault(latch_group(row.device), dict(devices=set(), nx=row.nx, least=None,
+                                                                     greatest=None, vcb=None, current=None))
+            entry["devices"].add(row.device)
+            run = f"latch_mirror, hbt/res_{corner}, {temp:g} °C, {supply:g} V, {latch.STATES[row.point]}"
+            if row in on:
+                if entry["least"] is None or row.vce < entry["least"][0]:
+                    entry["least"] = (row.vce, run)
+                if entry["greatest"] is None or row.vce > entry["greatest"][0]:
+                    entry["greatest"] = (row.vce, run)
+            elif entry["vcb"] is None or row.vcb > entry["vcb"][0]:
+                entry["vcb"] = (row.vcb, run)
+            if entry["current"] is None or row.current / row.nx > entry["current"][0]:
+                entry["current"] = (row.current / row.nx, run)
+    if not groups:
+        raise StudyError("no latch runs on the grid")
+    return groups
+
+
+def resistor_value(width, length, terms, sheet):
+    # rppd body over its effective width, and the contact resistance at both ends
+    return sheet * length / (width + terms["xw"] * 1e6) + 2 * terms["rzspec"] / (width * 1e-6)
+
+
+def latch_hand(runs, table, terms, sheet, design=Design()):
+    key = (LATCH_POINT["corner"], LATCH_POINT["temp"], round(design.supply, 4))
+    if key not in runs:
+        raise StudyError("no latch run at tt, 27 °C and V_S for the hand comparisons")
+    sampled = latch.read(runs[key])
+    found = latch.swings(sampled)
+    tail = latch.tail_current(sampled, LATCH, 18)
+    load = next(device for device in CELLS[LATCH].DEVICES if device.name == "RL1")
+    resistance = resistor_value(*load.size, terms, sheet)
+    swing = found["transparent"]["Q_N"]
+    hand_swing = LATCH_SPLIT * tail * resistance
+    rows = {row.device: row for row in latch.stresses(sampled, LATCH, LATCH_POINT["temp"]) if row.point == 18}
+    vbe = table[(LATCH_POINT["corner"], LATCH_POINT["temp"])]["vbe_vce03_300u"]
+    run = f"latch_mirror, hbt/res_{LATCH_POINT['corner']}, {LATCH_POINT['temp']:g} °C, {design.supply:g} V"
+    return dict(run=run, tail=tail, resistance=resistance, swing=swing, hand_swing=hand_swing,
+                swing_ratio=hand_swing / swing, vbe=vbe, vce=rows["QD1A"].vce, hand_vce=vbe - swing)
+
+
+def pair_offset_sigma(hand, card, area_sigma, instances=LATCH_PAIR["instances"]):
+    # two sides, each the mean of its instances' area factors
+    return math.sqrt(2 / instances) * hand_vbe_sigma(hand, card, area_sigma)
+
+
 # study
 
-def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampled_runs=None):
+def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampled_runs=None, latch_runs=None,
+          latch_terms=None):
     results = dict(design=design, table=table, runs=runs, sheets=sheets)
 
     high = {tag: vbe_max(table, tag) for tag in DENSITIES}
@@ -762,6 +870,33 @@ def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampl
                 checks.append((f"hand rppd ratio spread at {pair[0][0]:g} µm against sampled, |ratio − 1|",
                                abs(compare_spread(expected, measured["sigma"] / measured["mean"])),
                                SPREAD_TOLERANCE, "<=", ""))
+    if latch_runs is not None:
+        groups = latch_stress(latch_runs, design=design)
+        results["latch"] = dict(groups=groups)
+        conducting = [entry for entry in groups.values() if entry["least"] is not None]
+        checks.append(("greatest V_CE in fc_latch_mirror_1", max(entry["greatest"][0] for entry in conducting),
+                       design.bvceo, "<=", "V"))
+        checks.append(("least V_CE in fc_latch_mirror_1", min(entry["least"][0] for entry in conducting),
+                       design.vce_min, ">=", "V"))
+        checks.append(("greatest off-state V_CB in fc_latch_mirror_1",
+                       max(entry["vcb"][0] for entry in groups.values() if entry["vcb"] is not None),
+                       design.bvcbo, "<=", "V"))
+        checks.append(("collector current per Nx in fc_latch_mirror_1",
+                       max(entry["current"][0] for entry in groups.values()), design.current_limit, "<=", "A"))
+        if latch_terms is not None:
+            compared = latch_hand(latch_runs, table, latch_terms["rppd"], latch_terms["sheet"], design)
+            results["latch"]["hand"] = compared
+            checks.append(("hand swing of fc_latch_mirror_1 against latch_mirror, |ratio − 1|",
+                           abs(compared["swing_ratio"] - 1), SWING_TOLERANCE, "<=", ""))
+            checks.append(("hand V_CE of QD1 against latch_mirror", abs(compared["hand_vce"] - compared["vce"]),
+                           VCE_TOLERANCE, "<=", "V"))
+            if "offset" in latch_terms:
+                spread = sample_spread(latch_terms["offset"], "offset_mv")
+                expected = pair_offset_sigma(latch_terms["hand"], latch_terms["card"], latch_terms["area_sigma"])
+                results["latch"]["offset"] = dict(spread, hand=expected)
+                checks.append(("hand offset spread of fc_latch_mirror_1 against sampled, |ratio − 1|",
+                               abs(compare_spread(expected * 1e3, spread["sigma"])), SPREAD_TOLERANCE, "<=", ""))
+
     results["checks"] = [(name, value, limit, sense, unit_name,
                           value <= limit if sense == "<=" else value >= limit)
                          for name, value, limit, sense, unit_name in checks]
@@ -904,10 +1039,55 @@ def page_context(results, mismatch):
                             milliamps(row["current"].value), row["current"].run,
                             "pass" if passed else "FAIL"))
 
+    latch_rows, latch_hand_rows, latch_offset = [], [], None
+    if "latch" in results:
+        sizes = {}
+        for device in CELLS[LATCH].DEVICES:
+            if device.kind == "npn13G2":
+                count, nx = sizes.get(latch_group(device.name), (0, device.size))
+                sizes[latch_group(device.name)] = (count + 1, nx)
+        for name, entry in sorted(results["latch"]["groups"].items()):
+            count, nx = sizes[name]
+            on = entry["least"] is not None
+            passed = (not on or entry["least"][0] >= design.vce_min and entry["greatest"][0] <= design.bvceo) and (
+                entry["vcb"] is None or entry["vcb"][0] <= design.bvcbo) and entry["current"][0] <= design.current_limit
+            latch_rows.append((name, f"{count} × {nx}",
+                               volts(entry["least"][0]) if on else "off", entry["least"][1] if on else "",
+                               volts(entry["greatest"][0]) if on else "off", entry["greatest"][1] if on else "",
+                               volts(entry["vcb"][0]) if entry["vcb"] else "on", entry["vcb"][1] if entry["vcb"] else "",
+                               milliamps(entry["current"][0]), "pass" if passed else "FAIL"))
+        compared = results["latch"].get("hand")
+        if compared:
+            latch_hand_rows = [
+                ("tail current, QTA and QTB", milliamps(compared["tail"]), compared["run"]),
+                ("R_L from the rppd model card", f"{compared['resistance']:.1f} Ω", "arithmetic"),
+                ("hand swing, 3/4 of the tail times R_L", volts(compared["hand_swing"], 4), "arithmetic"),
+                ("swing of Q_N, transparent", volts(compared["swing"], 4), compared["run"]),
+                ("V_BE at 0.3 mA, V_CE = 0.3 V", volts(compared["vbe"], 4),
+                 f"vbe, hbt_{LATCH_POINT['corner']}, {LATCH_POINT['temp']:g} °C, vbe_vce03_300u"),
+                ("hand V_CE of QD1, V_BE less the swing", volts(compared["hand_vce"], 4), "arithmetic"),
+                ("V_CE of QD1A, transparent with D high", volts(compared["vce"], 4), compared["run"]),
+            ]
+        latch_offset = results["latch"].get("offset")
+    latch_offset_rows = []
+    if latch_offset:
+        run = (f"latch_mirror_offset, hbt/res_typ_mismatch, {SAMPLED_POINT['temp']:g} °C, seeds 1 to "
+               f"{latch_offset['count']}")
+        latch_offset_rows = [("hand σ", f"{latch_offset['hand'] * 1e3:.2f} mV", "arithmetic"),
+                             ("sampled σ", f"{latch_offset['sigma']:.2f} mV", run),
+                             ("sampled mean − 3σ", f"{latch_offset['low']:.1f} mV", run),
+                             ("sampled mean + 3σ", f"{latch_offset['high']:.1f} mV", run)]
     return dict(
+        latch_offset_rows=latch_offset_rows,
+        latch_rows=latch_rows,
+        latch_hand_rows=latch_hand_rows,
+        latch_offset=latch_offset,
+        latch_pair=LATCH_PAIR,
+        latch_tolerances=dict(swing=SWING_TOLERANCE, vce=VCE_TOLERANCE, spread=SPREAD_TOLERANCE),
         command=COMMAND,
         benches=dict(vbe=_relative(BENCH), bias=_relative(BIAS_BENCH), load=_relative(LOAD_BENCH),
-                     mismatch=_relative(MISMATCH_BENCH)),
+                     mismatch=_relative(MISMATCH_BENCH), latch=_relative(LATCH_BENCH),
+                     latch_offset=_relative(LATCH_OFFSET_BENCH)),
         design=design,
         supply_window=results["supply_window"],
         window=window,
@@ -987,7 +1167,11 @@ def generate(runner=spice.run):
         bias=sampled(runner, deck, BIAS_FIGURES),
         ends=corner_ends(runner, deck, bias_share(runs, design.emitter_drop), timeout=ENDS_TIMEOUT),
         card=card, area_sigma=mismatch["area_sigma"], rppd=terms, sheet=sheets["res_typ"])
-    results = study(table, runs, design, sheets, hand, load_run(runner, design), sampled_runs)
+    latch_terms = dict(rppd=terms, sheet=sheets["res_typ"], card=card, area_sigma=mismatch["area_sigma"],
+                       hand=hand_vbe(LATCH_PAIR["current"], card, LATCH_POINT["temp"]),
+                       offset=sampled(runner, compose_latch(LATCH_OFFSET_BENCH), ("offset_mv",)))
+    results = study(table, runs, design, sheets, hand, load_run(runner, design), sampled_runs,
+                    latch_runs(runner, design), latch_terms)
     results["rppd"] = terms
     results["sizes"] = device_sizes()
     results["unprinted"] = unprinted()

@@ -56,3 +56,32 @@ def test_corners_match_the_specification():
         assert corners[name]["process"] == corner.mos and corners[name]["cap"] == corner.cap
         assert corners[name]["temp"] == corner.temp
         assert corners[name]["hbt"] == corner.hbt and corners[name]["res"] == corner.res
+
+
+def two_netlists(tmp_path):
+    for name in ("fc_bias_1", "fc_latch_mirror_1"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    return tmp_path
+
+
+def test_static_bench_biases_a_cell_from_its_own_bias_cell(tmp_path):
+    text = liberty.static_bench("fc_latch_mirror_1", netlist_folder=two_netlists(tmp_path))
+    assert "fc_bias_1.spice" in text and "xbias bias_vcc VEE VB fc_bias_1" in text
+    assert "x1 VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_mirror_1" in text
+    assert "vck CK 0 {vdd}" in text and "vck_n CK_N 0 {vdd - 0.42}" in text
+    # the bias cell draws from a source of its own, so icc is the latch's alone
+    assert "-i(vcc)" in text and "vbias bias_vcc 0 {vdd}" in text
+
+
+def test_static_bench_needs_a_level_for_every_input(tmp_path, monkeypatch):
+    from followerclock.cells import fc_latch_mirror_1
+    monkeypatch.setattr(fc_latch_mirror_1, "STATE", {"D": 1, "D_N": 0, "CK": 1})
+    with pytest.raises(liberty.CharacteriseError, match="input CK_N has no level"):
+        liberty.static_bench("fc_latch_mirror_1", netlist_folder=two_netlists(tmp_path))
+
+
+def test_latch_group_and_output_functions():
+    text = liberty.library("tt", {"fc_latch_mirror_1": (2213.568, 5.2e6)})
+    assert 'latch (IQ, IQN) {\n      enable : "CK" ;\n      data_in : "D" ;' in text
+    assert 'pin (Q) {' in text and 'function : "IQ" ;' in text and 'function : "IQN" ;' in text
+    assert "function" not in text.split("pin (D) {")[1].split("}")[0]

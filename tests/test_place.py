@@ -89,3 +89,49 @@ def test_net_leans_to_the_band_its_ends_lie_in():
     cell.draw()
     assert cell._channel_of("OUT") == "low"
     assert cell._channel_of("VCC") == "high"
+
+
+def labels(canvas):
+    return {label.text: (label.layer, label.texttype, label.origin) for label in canvas.cell.get_labels()}
+
+
+def test_table_order_sets_strips_and_rings_left_to_right():
+    # a strip between two transistors splits them into two rings
+    devices = [PAIR[0], PAIR[1], resistor("RF", "rppd", 1.0, 2.0, "VEE", "IN"), PAIR[2]]
+    cell = Cell("probe", devices)
+    assert cell.rings == [["QA"], ["QB"]]
+    cell.draw()
+    left = {name: item.rects[next(iter(item.rects))][0] for name, item in cell.placed.items()}
+    assert left["RL"] < left["QA"] < left["RF"] < left["QB"]
+
+
+def test_signal_pin_is_a_labelled_branch_on_a_free_column():
+    canvas = Cell("probe", PAIR, ports=("OUT",)).draw()
+    name, layer, (x0, y0, x1, y1) = next(port for port in canvas.ports if port[0] == "OUT")
+    assert layer == "Metal2" and y0 < CHANNEL_LOW[-1]
+    assert labels(canvas)["OUT"][:2] == LAYERS["Metal2.text"]
+
+    # no other Metal2 shares its column anywhere in the cell
+    others = [box for box in metal(canvas, "Metal2") if box[0][0] < x1 and x0 < box[1][0]
+              and not (box[0][1] >= y0 - 1e-6 and box[1][1] <= y1 + 1e-6)]
+    assert not others
+
+
+def test_port_must_be_a_signal_on_a_device():
+    with pytest.raises(PlaceError, match="port VCC is a rail or the VB track"):
+        Cell("probe", PAIR, ports=("VCC",))
+    with pytest.raises(PlaceError, match="port NOWHERE is on no device"):
+        Cell("probe", PAIR, ports=("NOWHERE",))
+
+
+def test_inner_nets_are_labelled_on_their_trunks():
+    canvas = Cell("probe", PAIR).draw()
+    found = labels(canvas)
+    assert found["IN"][:2] == LAYERS["Metal1.text"] and found["OUT"][:2] == LAYERS["Metal1.text"]
+    assert round(found["IN"][2][1], 3) in {round(track, 3) for track in CHANNEL_LOW + CHANNEL_HIGH}
+
+
+def test_net_on_one_terminal_is_left_unwired():
+    devices = PAIR + [npn("QC", 1, "SPARE", "IN", "VEE")]
+    canvas = Cell("probe", devices).draw()
+    assert "SPARE" not in labels(canvas)

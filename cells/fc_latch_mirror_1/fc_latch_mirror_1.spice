@@ -1,0 +1,60 @@
+* fc_latch_mirror_1: current-mirror-controlled D-latch, transparent while CK is high
+* the clock followers set n1 and n2, and the diode and mirror on the high node take the tail
+.subckt fc_latch_mirror_1 VCC VEE VB D D_N CK CK_N Q Q_N
+*.PININFO VCC:B VEE:B VB:I D:I D_N:I CK:I CK_N:I Q:O Q_N:O
+
+* loads
+XRL1 Q VCC VEE rppd w=2u l=3.37u
+XRL2 Q_N VCC VEE rppd w=2u l=3.37u
+
+* data pair on T1, three instances a side for the offset
+XQD1A Q_N D cd VEE npn13G2 Nx=1
+XQD1B Q_N D cd VEE npn13G2 Nx=1
+XQD1C Q_N D cd VEE npn13G2 Nx=1
+XQD2A Q D_N cd VEE npn13G2 Nx=1
+XQD2B Q D_N cd VEE npn13G2 Nx=1
+XQD2C Q D_N cd VEE npn13G2 Nx=1
+
+* hold pair on T2, one instance a side for the least load on Q
+XQH1 Q_N Q ch VEE npn13G2 Nx=1
+XQH2 Q Q_N ch VEE npn13G2 Nx=1
+
+* clock followers, each with a pull-down that keeps the off one conducting
+XF1 VCC CK n1 VEE npn13G2 Nx=1
+XF2 VCC CK_N n2 VEE npn13G2 Nx=1
+XRPD11 VEE RPD11 VEE rppd w=0.5u l=9.3u
+XRPD12 RPD12 RPD11 VEE rppd w=0.5u l=9.3u
+XRPD13 RPD12 RPD13 VEE rppd w=0.5u l=9.3u
+XRPD14 RPD14 RPD13 VEE rppd w=0.5u l=9.3u
+XRPD15 RPD14 n1 VEE rppd w=0.5u l=9.3u
+XRPD21 VEE RPD21 VEE rppd w=0.5u l=9.3u
+XRPD22 RPD22 RPD21 VEE rppd w=0.5u l=9.3u
+XRPD23 RPD22 RPD23 VEE rppd w=0.5u l=9.3u
+XRPD24 RPD24 RPD23 VEE rppd w=0.5u l=9.3u
+XRPD25 RPD24 n2 VEE rppd w=0.5u l=9.3u
+
+* mirrors, 3:1 to the diode, one emitter resistor per instance
+XD1 n1 n1 ed1 VEE npn13G2 Nx=1
+XT1A cd n1 et1a VEE npn13G2 Nx=1
+XT1B cd n1 et1b VEE npn13G2 Nx=1
+XT1C cd n1 et1c VEE npn13G2 Nx=1
+XRMD1 ed1 x VEE rppd w=2u l=2.3u
+XRMT1A et1a x VEE rppd w=2u l=2.3u
+XRMT1B et1b x VEE rppd w=2u l=2.3u
+XRMT1C et1c x VEE rppd w=2u l=2.3u
+XD2 n2 n2 ed2 VEE npn13G2 Nx=1
+XT2A ch n2 et2a VEE npn13G2 Nx=1
+XT2B ch n2 et2b VEE npn13G2 Nx=1
+XT2C ch n2 et2c VEE npn13G2 Nx=1
+XRMD2 ed2 x VEE rppd w=2u l=2.3u
+XRMT2A et2a x VEE rppd w=2u l=2.3u
+XRMT2B et2b x VEE rppd w=2u l=2.3u
+XRMT2C et2c x VEE rppd w=2u l=2.3u
+
+* tail: level resistor over two unit sources
+XRLV x tc VEE rppd w=2u l=4.88u
+XQTA tc VB eta VEE npn13G2 Nx=1
+XQTB tc VB etb VEE npn13G2 Nx=1
+XREA eta VEE VEE rppd w=2u l=4.88u
+XREB etb VEE VEE rppd w=2u l=4.88u
+.ends fc_latch_mirror_1

@@ -1,0 +1,203 @@
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from followerclock.cells import CELLS
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+# sweep points at the end of each state of benches/fc_latch_mirror_1.sp
+STATES = {
+    18: "transparent, D high",
+    38: "transparent, D low",
+    58: "hold Q low, D low",
+    78: "hold Q low, D high",
+    158: "hold Q high, D high",
+    178: "hold Q high, D low",
+}
+
+# (high point, low point) of Q for the transparent state and the two hold states
+SWINGS = {"transparent": (18, 38), "hold, D agrees": (158, 58), "hold, D disagrees": (178, 78)}
+
+# a device conducts above this share of the cell's tail current
+CONDUCTING = 0.01
+
+# the library swing; a sampled row takes one swing a run, the one farthest from it
+LIBRARY_SWING = 0.45
+
+LINE = re.compile(r"^(node|current)\s+(\d+)\s+(\w+)\s+(\S*)\s*$")
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass
+class Stress:
+    device: str
+    point: int
+    vce: float
+    vcb: float
+    vbe_reverse: float
+    current: float
+    nx: int
+
+    @property
+    def where(self):
+        return f"{self.device}, {STATES[self.point]}"
+
+
+def read(text):
+    """{point: {"node": {net: volts}, "current": {device: amperes}}} from the bench's lines."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        kind, point, name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"garbled {kind} line: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"non-finite {kind} value: {line.strip()!r}")
+        found.setdefault(int(point), {"node": {}, "current": {}})[kind][name] = number
+    missing = sorted(set(STATES) - set(found))
+    if missing:
+        raise BenchError(f"no bench lines for points {', '.join(map(str, missing))}")
+    return found
+
+
+def _node(net):
+    return net.lower()
+
+
+def stresses(sampled, cell, temp):
+    """V_CE, V_CB, reverse V_BE and collector current of every npn13G2 of the cell at every point.
+
+    Devices that extraction merges or renames have no current probe. Their current is their share of
+    the stage below them (the probed devices whose collectors feed their emitter net), split between
+    the base nets by the ideal pair law, so it only tells a conducting device from an off one.
+    """
+    devices = [device for device in CELLS[cell].DEVICES if device.kind == "npn13G2"]
+    thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
+    rows = []
+    for point, values in sorted(sampled.items()):
+        nodes, currents = values["node"], values["current"]
+
+        def volts(net):
+            if _node(net) not in nodes:
+                raise BenchError(f"point {point}: no voltage for net {net}")
+            return nodes[_node(net)]
+
+        def probed(device):
+            return currents.get(device.name.lower())
+
+        for device in devices:
+            collector, base, emitter = device.nets
+            current = probed(device)
+            if current is None:
+                feeders = [other for other in devices if other.nets[0] == emitter and probed(other) is not None]
+                if not feeders:
+                    raise BenchError(f"point {point}: {device.name} has no current probe and no probed stage below it")
+                stage = sum(probed(other) for other in feeders)
+                siblings = [other for other in devices if other.nets[2] == emitter]
+                weights = [math.exp((volts(other.nets[1]) - volts(base)) / thermal) for other in siblings]
+                current = stage / sum(weights)
+            rows.append(Stress(device.name, point, volts(collector) - volts(emitter), volts(collector) - volts(base),
+                               volts(emitter) - volts(base), current, device.size))
+    return rows
+
+
+def tail_current(sampled, cell, point):
+    sources = [device for device in CELLS[cell].DEVICES if device.kind == "npn13G2" and device.nets[1] == "VB"]
+    currents = sampled[point]["current"]
+    missing = [device.name for device in sources if device.name.lower() not in currents]
+    if not sources or missing:
+        raise BenchError(f"point {point}: no current probe on the tail source {', '.join(missing) or 'of the cell'}")
+    return sum(currents[device.name.lower()] for device in sources)
+
+
+def conducting(rows, sampled, cell):
+    tails = {point: tail_current(sampled, cell, point) for point in sampled}
+    return [row for row in rows if row.current > CONDUCTING * tails[row.point]]
+
+
+def swings(sampled):
+    """Single-ended swings of Q and Q_N, by state."""
+    found = {}
+    for state, (high, low) in SWINGS.items():
+        found[state] = {
+            "Q": sampled[high]["node"]["q"] - sampled[low]["node"]["q"],
+            "Q_N": sampled[low]["node"]["q_n"] - sampled[high]["node"]["q_n"],
+        }
+    return found
+
+
+def balance_pct(found):
+    transparent = found["transparent"]
+    return max(100 * abs(found[state][output] - transparent[output]) / transparent[output]
+               for state in found if state != "transparent" for output in transparent)
+
+
+def figures(text, cell, temp):
+    """Figures of the latch bench, with the device that sets each extreme."""
+    sampled = read(text)
+    for point in STATES:
+        for net in ("q", "q_n"):
+            if net not in sampled[point]["node"]:
+                raise BenchError(f"point {point}: no voltage for {net}")
+    rows = stresses(sampled, cell, temp)
+    on = conducting(rows, sampled, cell)
+    off = [row for row in rows if row not in on]
+    if not on or not off:
+        raise BenchError("every device conducts, or none does, so the bench states are wrong")
+
+    found = swings(sampled)
+    every = [(value, f"{output}, {state}") for state, outputs in found.items() for output, value in outputs.items()]
+    swing, place = max(every, key=lambda item: abs(item[0] - LIBRARY_SWING))
+    result = {"swing_v": swing, "balance_pct": balance_pct(found)}
+    extremes = {
+        "vce_on_max": max(on, key=lambda row: row.vce),
+        "vce_on_min": min(on, key=lambda row: row.vce),
+        "vcb_off_max": max(off, key=lambda row: row.vcb),
+        "vbe_rev_max": max(off, key=lambda row: row.vbe_reverse),
+        "ic_nx_max_ma": max(rows, key=lambda row: row.current / row.nx),
+    }
+    attribute = {"vce_on_max": "vce", "vce_on_min": "vce", "vcb_off_max": "vcb", "vbe_rev_max": "vbe_reverse"}
+    where = {}
+    for name, row in extremes.items():
+        if name == "ic_nx_max_ma":
+            result[name] = 1000 * row.current / row.nx
+        else:
+            result[name] = getattr(row, attribute[name])
+        where[name] = row.where
+    where["swing_v"] = place
+    return result, where, found
+
+
+def main(argv):
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not log.is_file():
+        sys.exit(f"latch: no bench log {log}")
+    if not math.isfinite(temp):
+        sys.exit("latch: SIGNOFF_TEMP is not set")
+    try:
+        result, where, found = figures(log.read_text(errors="replace"), "fc_latch_mirror_1", temp)
+    except BenchError as error:
+        sys.exit(f"latch: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    for name, place in where.items():
+        print(f"{name} is set by {place}")
+    for state, outputs in found.items():
+        print(f"swing in the state {state}: " + ", ".join(f"{output} {value:.5f} V" for output, value in outputs.items()))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
