@@ -17,7 +17,7 @@ ed D CM DM 0 0.5
 edn D_N CM DM 0 -0.5
 
 .control
-dc vdm -0.03 0.03 0.0005
+dc vdm -0.02 0.02 0.001
 meas dc crossing find v(dm) when v(q)=v(q_n)
 let offset_mv = 1000 * crossing
 echo "offset_mv = $&offset_mv"

@@ -37,7 +37,7 @@ Every logic signal is a differential pair (A, A_N). There are two level families
 
     2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max
 
-with V_BE,max taken at each device's own current. For devices at 0.6 mA per Nx the window is 0.44 V to 0.48 V, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at 0.3 mA per Nx (Nx = 2 at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. On C-level cells a swing of 0.45 V leaves the conducting device at V_CE = V_BE − ΔV, about 0.31 V at 125 °C, with its base-collector junction forward biased by ΔV. The speed cost of that is not yet shown in the supply study.
+with V_BE,max taken at each device's own current. For devices at 0.6 mA per Nx the window is 0.44 V to 0.48 V, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at 0.3 mA per Nx (Nx = 2 at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. A C-level input is high at VCC, so the conducting device of a C-level pair sits at V_CE = V_BE − ΔV, with its base-collector junction forward biased. At 0.6 mA per Nx and 125 °C that leaves about 0.31 V with ΔV = 0.45 V. At 0.3 mA per Nx it would leave 0.28 V at the best HBT corner, so the mirror latch, whose pairs run at that density, has a swing of 0.42 V (see Mirror latch). The speed cost of the forward-biased junction is not yet shown in the supply study.
 
 Every current source is an npn13G2 with its base on VB and an rppd emitter resistor R_E to VEE, so it carries I = (V_B − V_BE)/R_E and its emitter sits at V_RE = I·R_E. A source whose collector lies k V_BE below VCC sees V_CE = V_S − k·V_BE − V_RE. Only the stacked latch has k = 3. Every shallower source (the two-level tails of the mux and the clock gate, and every one-level tail) gets 3 − k diode-connected npn13G2 in series with its collector, so that each source sits in the same V_CE window as the stacked tail, about 0.35 V to 1.33 V. The mirror latch, and the dividers built from it, use a resistor in place of the tail's level diode (see Mirror latch). Followers with a swinging output have no current source (see Followers).
 
@@ -52,7 +52,7 @@ Library values
    value                   nominal      note
    ======================  ===========  ====================================================
    supply V_S              3.7 V        ±5%, VEE at 0 V
-   swing ΔV                0.45 V       single-ended, C-level and E-level alike
+   swing ΔV                0.45 V       single-ended; 0.42 V in the mirror latch
    unit tail I0            0.6 mA       one npn13G2 with Nx = 1
    emitter drop V_RE       0.4 V        held by fc_bias_1 over supply and temperature
    R_E                     667 Ω        rppd
@@ -316,7 +316,7 @@ Row template
    * - VB track
      - Metal3, 0.5 µm wide, centred 1.68 µm above the bottom edge, full width. No other Metal3 lies on that track in any cell
    * - signal pins
-     - Metal2, on the 0.48 µm column grid, reachable from the top and bottom edges
+     - Metal2, on the 0.48 µm column grid, on a column that holds no other Metal2, so that a router reaches the pin from the top and the bottom edge
    * - channels
      - the low band from the resistors' lower heads to the npn13G2 bases (Metal1 tracks at 2.1 µm to 4.62 µm), and the high band from the collectors to the VCC rail (8.4 µm to 11.34 µm)
    * - internal wiring
@@ -329,9 +329,9 @@ How a cell is drawn
 
 A cell is described by its device table in followerclock/cells/CELL.py. Each entry gives a device's name, its primitive (npn13G2, rppd or rsil), its size (Nx, or w and l) and its nets by terminal, exactly as the hand-written schematic cells/CELL/CELL.spice has them. A test compares the table with the schematic, and neither is generated from the other. The module also states the cell's ports with their directions, and the schematic carries the same directions on a ``*.PININFO`` line under ``.subckt``.
 
-The placement choices are few: the order of the devices, which npn13G2 share one substrate ring, and, where a cell needs it, the channel or track of a net, set by hand with a one-line reason. followerclock/place.py places the devices in that order on the row template, with the resistor strips on the left, each centred on the 0.48 µm column grid, and the npn13G2 rows in their rings to the right.
+The placement choices are few: the order of the devices, which npn13G2 share one substrate ring, and, where a cell needs it, the channel or track of a net, set by hand with a one-line reason. followerclock/place.py places the devices from left to right in table order on the row template. A resistor is a vertical strip centred on the 0.48 µm column grid, and each run of npn13G2 between resistors shares one substrate ring, unless the rings are given by hand. An emitter resistor can therefore stand next to its transistor.
 
-Short connections are drawn with the devices. Series resistor segments are joined by Metal1 straps between neighbouring heads, a diode-connected npn13G2 gets a base-collector strap, and a resistor head next to a rail is joined to the rail on Metal1.
+Short connections are drawn with the devices. Series resistor segments are joined by Metal1 straps between neighbouring heads, a diode-connected npn13G2 gets a base-collector strap, and a resistor head next to a rail is joined to the rail on Metal1. A net on a single terminal is left unwired, and lvs holds the schematic to it.
 
 Every other net is wired by the channel router in followerclock/route.py, in the two channels of the row template. Trunks are Metal1 on the 0.42 µm track grid and branches are Metal2 on the 0.48 µm column grid. A net with an end inside or beyond a band (a resistor head) takes that band. Any other net takes the band that most of its collectors (high) or bases (low) face, and the high band on a tie, because the low band also carries the drops to VEE and VB. A collector that must go down, or a base that must go up, reaches its branch on a Metal1 jog beside the emitter's Metal2. The router gives each net a track by the left-edge method with a vertical-constraint graph, and keeps clear of resistor heads that reach into a band. VEE, VCC and VB are not channel nets. Their branches go straight to the rail or to the Metal3 VB track. The router stops, naming the nets concerned, on any of these:
 
@@ -339,6 +339,8 @@ Every other net is wired by the channel router in followerclock/route.py, in the
 * a channel too narrow for its tracks
 * a pin off the column grid
 * an empty net
+
+A signal port gets one more branch, from its net's trunk to the far edge of its band, on a free column near the net's other branches, and that branch carries the Metal2 pin shape and label. Every inner net that has a trunk carries its schematic name as a Metal1 label on the trunk, so that extraction names it and a bench can probe it, even where parallel devices make the match ambiguous. Such labels lie on no pin shape and do not appear in the LEF view.
 
 The LO-chain block routes the channels between rows with the same code, on Metal3 trunks and Metal2 branches.
 
@@ -387,7 +389,7 @@ The characteriser runs ngspice on build/extracted/CELL.spice from ``signoff extr
 
 The datasheet lists swing, supply current, delay, maximum toggle rate, area and power per cell at each corner. The maximum toggle rate is the highest input frequency at which the divide-by-2 still divides with full swing, found by a bounded sweep. The nearest kit cells stand in the same table, measured by CMOS variants of the same benches. A kit cell runs on its own 1.2 V with rail-to-rail drive and 50% thresholds, with the same input edge, load and measurement definitions, from its own extracted netlist. The kit latch is sg13g2_dlhq_1, the kit mux is sg13g2_mux2_1, and the kit divide-by-2 is two sg13g2_dlhq_1 and an sg13g2_inv_1.
 
-Until the first cell with logic exists, the Liberty views carry only the area from the LEF abstract and the static power of fc_bias_1.
+Until the characteriser exists, the Liberty views carry the area from the LEF abstract, the static power of each cell as its leakage, and the latch function of fc_latch_mirror_1. The static power is the supply current at a legal state, with VB from a bias cell on a supply of its own, so that the bias cell's power stays in its own view.
 
 Blocks
 ------
@@ -421,6 +423,12 @@ Bench decks are named after their cell, and the bench names in signoff stay as t
    * - benches/fc_bias_1_start.sp
      - bias_start
      - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step on VB
+   * - benches/fc_latch_mirror_1.sp
+     - latch_mirror
+     - fc_latch_mirror_1 with VB from fc_bias_1, walked through six logic states by a DC sweep; followerclock.latch reads the node voltages and currents and prints the swing, balance and device figures
+   * - benches/fc_latch_mirror_1_offset.sp
+     - latch_mirror_offset
+     - the transparent latch, offset of D by a DC sweep of D against D_N
    * - benches/vbe.sp
      - none
      - V_BE of npn13G2 at 0.3 mA and 0.6 mA per Nx, for the supply study
@@ -485,7 +493,7 @@ Division under mismatch is sampled on fc_div2_1 only, and lo_chain is simulated 
 
 The _high and _low rows were placed where the swing was taken to be greatest and least. The bias runs of the supply study put the greatest V_RE at wcs, 125 °C and 3.885 V and the least at bcs, 125 °C and 3.515 V, so the true corner ends of the swing lie at those two points. The supply study judges the swing there with the sampled spread of fc_bias_1. The locked specification has no latch rows at those points, which stands as an open item in signoff/pending.
 
-ngspice finds no operating point for a few mismatch samples of fc_bias_1 (1 to 7 of 200) at every 125 °C grid point tried, and signoff voids a sampled row when one sample gives no value. The _low rows at ff and 125 °C take VB from this cell. A fixed nodeset, ``noopiter``, ``rshunt`` and a supply sweep before the operating point each moved the failures to other seeds without removing them (design review record, finding B3). The supply study counts the unsolved samples, and the item stands in signoff/pending.
+ngspice finds no operating point for a few mismatch samples of fc_bias_1 (1 to 7 of 200) at every 125 °C grid point tried, and signoff voids a sampled row when one sample gives no value. The _low rows at ff and 125 °C take VB from this cell. A fixed nodeset, ``noopiter``, ``rshunt`` and a supply sweep before the operating point each moved the failures to other seeds without removing them (design review record, finding B3). The supply study counts the unsolved samples, and the item stands in signoff/pending. The bench of the mirror latch solved every sample at each of its sampled points once it had a nodeset on Q and Q_N and a state order that never clocks against the held state (design review record, finding M4).
 
 Faults
 ~~~~~~
@@ -502,15 +510,21 @@ Each fault is a ``[[fault]]`` entry whose patch starts with a line saying that i
    * - a wrong rule value
      - Rppd.c raised in followerclock/rules.py (rule_value)
      - the XOR test of the primitives
-   * - clock and data swapped on the latch
-     - patch to the device table of fc_latch_mirror_1, and a second patch to its schematic
-     - lvs, and logic
+   * - clock and data swapped on the latch, in the layout
+     - the device table of fc_latch_mirror_1 puts CK on the data pair and D on the clock followers, the schematic stays (clock_data_swap_layout)
+     - lvs
+   * - clock and data swapped on the latch, by design
+     - the same swap in the schematic, with the device table following it (clock_data_swap_schematic)
+     - logic
+   * - mirror diode strap dropped
+     - the placer leaves out the base-collector strap of D1 (mirror_diode_strap_dropped)
+     - lvs
    * - mirror diode connection cut
-     - patch that drops the base-collector strap of D1
-     - lvs, and the latch benches
+     - the collector of D1 on a net of its own, in the schematic and the device table together (mirror_diode_cut). T1 then takes more of the tail and the transparent swing rises to about 0.54 V
+     - the row mirror_swing
    * - one tail device's Nx changed so that its pair is unbalanced
-     - mirror T1 of fc_latch_mirror_1 from Nx = 1 to Nx = 2, device table and schematic together. RM is drawn per finger, so T1's emitter resistance halves as well, and the transparent-state current moves by far more than 4%
-     - the swing maximum and the swing balance row
+     - every T1 instance from Nx = 1 to Nx = 2, each with a second RM for its second finger, device table and schematic together (tail_nx_unbalanced). T1's share goes from 3/4 to 6/7 of the tail, and the transparent swing rises by about 14%
+     - the row mirror_swing_balance
    * - router short between the bias track and a clock line
      - patch to the channel router
      - lvs of lo_chain

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
+The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4) and the changed mirror latch (M1 to M4) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - One supply set by the stacked latch leaves every shallower current source conducting at 1.5 V to 2.6 V, above the 1.4 V of NPN13G2_BVCEO.
      - critical
      - Each source with k V_BE above it gets 3 − k level diodes, so every source sits in the stacked tail's V_CE window.
-     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The V_CE rows of the other cells are pending.
+     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.280 V at ss, −40 °C, 3.885 V, least 0.310 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. The V_CE rows of the other cells are pending.
    * - R2
      - The stacked latch's clock shifter and conducting upper device exceed 1.4 V, and its swing window is about 60 mV wide at 0.6 mA per Nx.
      - critical
@@ -34,12 +34,12 @@ First review
      - Raising mirror T1 from Nx = 1 to Nx = 2 raised the transparent-state current by 33% and no row caught it.
      - critical
      - Swing rows have a maximum, a swing balance row compares the transparent and hold states, and the fault is planted in schematic and layout together.
-     - The rows mirror_swing and mirror_swing_balance and the fault tail_nx_unbalanced, pending. See V-findings for the smaller effect once the mirror has emitter resistors.
+     - The fault tail_nx_unbalanced of ``signoff run signoff/cml.toml``, caught by mirror_swing_balance, and the rows mirror_swing (0.414 V to 0.429 V against 0.405 V to 0.495 V) and mirror_swing_balance (at most 0.75% against 4%).
    * - R5
      - A row with one supply and one temperature missed either the cold, low-supply headroom or the hot, high-supply V_CE maximum.
      - major
      - Every headroom, swing and V_CE row runs at −40, 27 and 125 °C and at 3.515 V and 3.885 V, at each of its corners.
-     - The ``at`` grid of every such row in signoff/cml.limits.toml. The bias rows run it now.
+     - The ``at`` grid of every such row in signoff/cml.limits.toml. The bias rows and the mirror latch's swing, balance, V_CE, V_CB, reverse V_BE and current rows run it in ``signoff run signoff/cml.toml``.
    * - R6
      - A 10 mV VEE rise moved a far tail by 5% at V_RE = 0.2 V, and the base currents of 24 sources loaded a mirror-type reference by about 8%.
      - major
@@ -82,7 +82,7 @@ Second review of the plan
      - With CK high, D1 and T1 share the tail without emitter resistors, so a 10% area spread moves T1's half by about 7% for one sigma, which alone leaves the swing window.
      - critical
      - D1, D2, T1 and T2 get matched rppd emitter resistors of about 0.15 V, and the tail's level diode becomes a resistor.
-     - The rows mirror_swing_sampled and mirror_offset_sampled, pending with fc_latch_mirror_1.
+     - The rows mirror_swing_sampled and mirror_offset_sampled. The mirror latch now splits its tail 3:1 with RM of 0.1 V (section Review of the mirror latch).
    * - S3
      - The V_CE of a follower's source moves with the output, so with two level diodes an E-level follower's source has −0.15 V at −40 °C, −5% and output low, and with one diode 1.86 V at 125 °C, +5% and output high.
      - major
@@ -117,7 +117,7 @@ A reviewer who had no part in the changes worked cases against them with hand ca
      - The plan said that sampled rows see only the npn13G2 area spread. rppd 1 µm wide gives R_L/R_E a sigma of 1.5% (±4.5% of swing at 3σ), more than twice the HBT term, and 500 Ω emitter resistors add 0.73% to the mirror split.
      - major
      - signoff's sampled runs load the mismatch section of every model file, so the rppd term is sampled. The plan and the supply study name it, and latch load and emitter resistors are drawn at least 2 µm wide.
-     - The sampled swing and offset rows, pending with the latches.
+     - The sampled swing and offset rows of the mirror latch, whose R_L, R_E and RM are 2 µm wide. Those of the stacked latch are pending.
    * - V3
      - With Nx = 1 level diodes carrying 1.24 mA, the helper QH fell to V_CE = 0.264 V at wcs, −40 °C and 3.515 V, and the diodes ran within 3% of 1.5 mA per Nx at bcs.
      - minor
@@ -127,12 +127,12 @@ A reviewer who had no part in the changes worked cases against them with hand ca
      - T1 carries only half the tail, so the mirror latch's swing with the library R_L of 750 Ω would be 0.225 V, below the window, and the D1/T1 split was missing from its budget.
      - minor
      - Mirror-latch cells use R_L = 1.5 kΩ, and the split term (about 1.15% for one sigma) is in their swing budget.
-     - The rows mirror_swing and mirror_swing_sampled, pending.
+     - The rows mirror_swing and mirror_swing_sampled. The mirror latch now steers 3/4 of a tail of 2·I0 into R_L of about 472 Ω (section Review of the mirror latch).
    * - V5
      - With emitter resistors on D1 and T1, raising T1 to Nx = 2 moves the transparent-state current by only 4.5% to 6.7%, close to the mismatch spread, and the plan gave the balance row no limit.
      - minor
      - RM is drawn per emitter finger, so the fault halves T1's emitter resistance as well, and the swing balance row has a 4% limit.
-     - The row mirror_swing_balance and the fault tail_nx_unbalanced, pending.
+     - The row mirror_swing_balance and the fault tail_nx_unbalanced. With the 3:1 split the fault moves the transparent swing by about 14%.
 
 Review of the specification
 ---------------------------
@@ -198,3 +198,38 @@ The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of
      - minor
      - Both sentences are corrected.
      - The bias section of the plan changes.
+
+Review of the mirror latch
+--------------------------
+
+The plan's mirror latch failed two locked rows on a draft schematic before any review. With the swing of 0.45 V, the conducting data-pair device sat at V_CE = V_BE − ΔV = 0.25 V to 0.26 V at 125 °C, and a data pair of single npn13G2 had a sampled offset of ±20 mV (mean ± 3σ) at 125 °C against ±15 mV. The changed plan (architecture, section Mirror latch) runs a tail of two unit sources, T1 as three instances against one D1, a data pair of three instances a side at 0.3 mA each and a swing of 0.42 V. It was given, with the locked rows, the supply study and the draft schematic on the extracted fc_bias_1, to a helper that had no part in it, to break it with worked cases. It ran the draft over the corner grid in every logic state, with 200 mismatch seeds at the three sampled points, as a divide-by-2 at 10 GHz and 20 GHz, and through supply ramps with the clock held either way. It found the four faults below, and found sound the headroom of every device in every state, the offset (mean ± 3σ within ±10.8 mV at 125 °C), the start-up, the tail's V_CE at a slow clock edge, and the catch of the planted T1 fault (+14.4% transparent swing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - At ff, 125 °C and 3.885 V, holding Q with D opposing, the sampled swing had mean − 3σ = 0.381 V against 0.385 V. The followers had no pull-down, so the off node floated up under D2 and the off mirror still carried 0.85% of the current, which ran through the data pair against the held output.
+     - major
+     - Each follower has an rppd pull-down of about 24 kΩ (RPD1, RPD2), so the off node lies a follower V_BE under its clock input and the off mirror carries well under 0.1%. RM rises to 0.1 V, which the stronger steering allows, and divides the split spread by about 4.
+     - The row mirror_swing_sampled_low of ``signoff run signoff/cml.toml`` over the six bench states, hold with D opposing among them.
+   * - M2
+     - A divide-by-2 of two draft latches at tt and 10 GHz had a sampled swing of mean − 3σ = 0.363 V, and at 20 GHz its nominal swing was 0.297 V. After CK fell, n1 emptied only through D1, so T1 kept tens of µA for 100 ps, and the three-instance hold pair loaded Q.
+     - critical
+     - The pull-downs of M1 empty n1 and n2, and the hold pair is one npn13G2 a side at 0.9 mA. The helper measured 0.420 V peak and 0.414 V at the end of hold at 10 GHz with both changes, but only 0.386 V peak at 20 GHz, so the toggle rate still needs a speed study.
+     - The rows div2_swing_sampled and div2_toggle_rate, pending with fc_div2_1.
+   * - M3
+     - An ``op`` cannot set a hold state. Even with a nodeset it landed on the metastable point at tt and ss, 27 °C, 3.515 V, and a second ``op`` after ``alter`` did not keep the state, so the hold state with D opposing, which has the least swing, was never measured.
+     - minor
+     - The bench walks the states in one DC sweep, in which each point starts from the last and Q changes only while the latch is transparent. The helper suggested a clocked transient; the sweep gives settled values in 0.7 s a run against about 3 s.
+     - benches/fc_latch_mirror_1.sp with followerclock.latch and tests/test_latch.py.
+   * - M4
+     - Seed 105 at tt had no operating point in fc_bias_1, so mirror_swing_sampled was void, the same class as B3.
+     - minor
+     - A nodeset on Q and Q_N in the bench solves seeds 105, 120 and 176 at tt, and the state order above solves seed 175 at ss, −40 °C, 3.515 V, the one failure left. B3 stays open for the bench of fc_bias_1.
+     - The sampled rows mirror_swing_sampled, _high and _low, each with 200 of 200 samples solved.

@@ -143,40 +143,45 @@ def balance_pct(found):
                for state in found if state != "transparent" for output in transparent)
 
 
-def figures(text, cell, temp):
-    """Figures of the latch bench, with the device that sets each extreme."""
-    sampled = read(text)
-    for point in STATES:
-        for net in ("q", "q_n"):
-            if net not in sampled[point]["node"]:
-                raise BenchError(f"point {point}: no voltage for {net}")
+def device_figures(sampled, cell, temp):
+    """The extremes of V_CE, V_CB, reverse V_BE and current per Nx, each with the device and state that set it."""
     rows = stresses(sampled, cell, temp)
     on = conducting(rows, sampled, cell)
     off = [row for row in rows if row not in on]
     if not on or not off:
         raise BenchError("every device conducts, or none does, so the bench states are wrong")
+    extremes = {
+        "vce_on_max": (max(on, key=lambda row: row.vce), lambda row: row.vce),
+        "vce_on_min": (min(on, key=lambda row: row.vce), lambda row: row.vce),
+        "vcb_off_max": (max(off, key=lambda row: row.vcb), lambda row: row.vcb),
+        "vbe_rev_max": (max(off, key=lambda row: row.vbe_reverse), lambda row: row.vbe_reverse),
+        "ic_nx_max_ma": (max(rows, key=lambda row: row.current / row.nx), lambda row: 1000 * row.current / row.nx),
+    }
+    return ({name: value(row) for name, (row, value) in extremes.items()},
+            {name: row.where for name, (row, _) in extremes.items()})
 
+
+def figures(text, cell, temp):
+    """Figures of the latch bench, with the device that sets each extreme.
+
+    The swing needs only Q and Q_N. When a device's net has no probe, the device figures are left out
+    and the reason is returned with them, so that their rows fail for want of a value.
+    """
+    sampled = read(text)
+    for point in STATES:
+        for net in ("q", "q_n"):
+            if net not in sampled[point]["node"]:
+                raise BenchError(f"point {point}: no voltage for {net}")
     found = swings(sampled)
     every = [(value, f"{output}, {state}") for state, outputs in found.items() for output, value in outputs.items()]
     swing, place = max(every, key=lambda item: abs(item[0] - LIBRARY_SWING))
     result = {"swing_v": swing, "balance_pct": balance_pct(found)}
-    extremes = {
-        "vce_on_max": max(on, key=lambda row: row.vce),
-        "vce_on_min": min(on, key=lambda row: row.vce),
-        "vcb_off_max": max(off, key=lambda row: row.vcb),
-        "vbe_rev_max": max(off, key=lambda row: row.vbe_reverse),
-        "ic_nx_max_ma": max(rows, key=lambda row: row.current / row.nx),
-    }
-    attribute = {"vce_on_max": "vce", "vce_on_min": "vce", "vcb_off_max": "vcb", "vbe_rev_max": "vbe_reverse"}
-    where = {}
-    for name, row in extremes.items():
-        if name == "ic_nx_max_ma":
-            result[name] = 1000 * row.current / row.nx
-        else:
-            result[name] = getattr(row, attribute[name])
-        where[name] = row.where
-    where["swing_v"] = place
-    return result, where, found
+    where = {"swing_v": place}
+    try:
+        devices, places = device_figures(sampled, cell, temp)
+    except BenchError as error:
+        return result, where, found, str(error)
+    return result | devices, where | places, found, None
 
 
 def main(argv):
@@ -188,9 +193,11 @@ def main(argv):
     if not math.isfinite(temp):
         sys.exit("latch: SIGNOFF_TEMP is not set")
     try:
-        result, where, found = figures(log.read_text(errors="replace"), "fc_latch_mirror_1", temp)
+        result, where, found, missing = figures(log.read_text(errors="replace"), "fc_latch_mirror_1", temp)
     except BenchError as error:
         sys.exit(f"latch: {error}")
+    if missing:
+        print(f"device figures left out: {missing}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for name, place in where.items():

@@ -21,7 +21,7 @@ def replaced(text, kind, point, name, value):
 
 
 def test_typical_case(text):
-    result, where, _ = latch.figures(text, CELL, 27.0)
+    result, where, _, _ = latch.figures(text, CELL, 27.0)
     assert 0.41 < result["swing_v"] < 0.44
     assert 0.39 < result["vce_on_min"] < 0.42 and where["vce_on_min"].startswith("QD")
     assert result["vbe_rev_max"] < 0
@@ -41,23 +41,23 @@ def test_least_vce_follows_the_lower_device_in_both_orders(text):
     sampled = latch.read(text)
     emitter = sampled[18]["node"]["cd"]
     lowered = replaced(text, "node", 18, "q_n", f"{emitter + 0.29:.6f}")
-    result, where, _ = latch.figures(lowered, CELL, 27.0)
+    result, where, _, _ = latch.figures(lowered, CELL, 27.0)
     assert result["vce_on_min"] == pytest.approx(0.29, abs=1e-6) and where["vce_on_min"].startswith("QD1")
 
     # the same on the hold pair at point 58, with QD1 back to normal
     emitter = sampled[58]["node"]["ch"]
     other = replaced(text, "node", 58, "q", f"{emitter + 0.28:.6f}")
-    result, where, _ = latch.figures(other, CELL, 27.0)
+    result, where, _, _ = latch.figures(other, CELL, 27.0)
     assert result["vce_on_min"] == pytest.approx(0.28, abs=1e-6) and where["vce_on_min"].startswith("QH2")
 
 
 def test_greatest_vce_follows_the_higher_device_in_both_orders(text):
     sampled = latch.read(text)
     tail = replaced(text, "node", 18, "tc", f"{sampled[18]['node']['eta'] + 1.39:.6f}")
-    result, where, _ = latch.figures(tail, CELL, 27.0)
+    result, where, _, _ = latch.figures(tail, CELL, 27.0)
     assert result["vce_on_max"] == pytest.approx(1.39, abs=1e-6) and where["vce_on_max"].startswith("QT")
     follower = replaced(text, "node", 18, "n1", f"{sampled[18]['node']['vcc'] - 1.38:.6f}")
-    result, where, _ = latch.figures(follower, CELL, 27.0)
+    result, where, _, _ = latch.figures(follower, CELL, 27.0)
     assert where["vce_on_max"].startswith(("F1", "T1", "D1"))
 
 
@@ -74,10 +74,10 @@ def test_conducting_threshold_is_one_percent_of_the_tail(text):
 def test_swing_is_the_one_farthest_from_the_library_swing_in_both_orders(text):
     sampled = latch.read(text)
     low = replaced(text, "node", 178, "q", f"{sampled[78]['node']['q'] + 0.40:.6f}")
-    result, where, _ = latch.figures(low, CELL, 27.0)
+    result, where, _, _ = latch.figures(low, CELL, 27.0)
     assert result["swing_v"] == pytest.approx(0.40, abs=1e-6) and where["swing_v"] == "Q, hold, D disagrees"
     high = replaced(text, "node", 18, "q", f"{sampled[38]['node']['q'] + 0.51:.6f}")
-    result, where, _ = latch.figures(high, CELL, 27.0)
+    result, where, _, _ = latch.figures(high, CELL, 27.0)
     assert result["swing_v"] == pytest.approx(0.51, abs=1e-6) and where["swing_v"] == "Q, transparent"
 
 
@@ -95,11 +95,30 @@ def test_missing_state_fails(text):
         latch.figures(kept, CELL, 27.0)
 
 
-def test_missing_node_fails(text):
+def test_missing_node_leaves_out_the_device_figures(text):
     kept = "\n".join(line for line in text.splitlines() if line != next(
         line for line in text.splitlines() if line.startswith("node 58 ch ")))
+    result, _, _, missing = latch.figures(kept, CELL, 27.0)
+    assert "no voltage for net ch" in missing
+    assert set(result) == {"swing_v", "balance_pct"}
     with pytest.raises(latch.BenchError, match="no voltage for net ch"):
+        latch.stresses(latch.read(kept), CELL, 27.0)
+
+
+def test_missing_output_fails(text):
+    kept = "\n".join(line for line in text.splitlines() if not line.startswith("node 58 q_n "))
+    with pytest.raises(latch.BenchError, match="point 58: no voltage for q_n"):
         latch.figures(kept, CELL, 27.0)
+
+
+def test_post_script_names_what_it_left_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    text = CASE.read_text()
+    (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith("node 58 ch ")))
+    latch.main([str(tmp_path)])
+    printed = capsys.readouterr().out
+    assert "device figures left out: point 58: no voltage for net ch" in printed
+    assert "vce_on_min = " not in printed and "swing_v = " in printed
 
 
 def test_garbled_value_fails(text):
@@ -109,10 +128,12 @@ def test_garbled_value_fails(text):
         latch.figures(replaced(text, "current", 18, "t1a", ""), CELL, 27.0)
 
 
-def test_missing_tail_probe_fails(text):
+def test_missing_tail_probe_leaves_out_the_device_figures(text):
     kept = "\n".join(line for line in text.splitlines() if not line.startswith("current 18 qtb "))
-    with pytest.raises(latch.BenchError, match="QTB has no current probe"):
-        latch.figures(kept, CELL, 27.0)
+    result, _, _, missing = latch.figures(kept, CELL, 27.0)
+    assert "QTB has no current probe" in missing and "vce_on_min" not in result
+    with pytest.raises(latch.BenchError, match="no current probe on the tail source QTB"):
+        latch.tail_current(latch.read(kept), CELL, 18)
 
 
 def test_post_script_needs_its_log_and_temperature(tmp_path, monkeypatch):
@@ -133,3 +154,79 @@ def test_post_script_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert printed.count("swing_v = ") == 1
     for name in ("balance_pct", "vce_on_max", "vce_on_min", "vcb_off_max", "vbe_rev_max", "ic_nx_max_ma"):
         assert re.search(rf"^{name} = \S+$", printed, re.MULTILINE)
+
+
+# the latch part of the supply study
+
+from followerclock import spice, study  # noqa: E402
+
+TABLE = {("typ", 27.0): {"vbe_vce03_300u": 0.8270}}
+TERMS = {"xw": 0.006e-6, "rzspec": 35e-6}
+SHEET = 260.0
+
+
+def grid_runs(text, supplies=(3.515, 3.885, 3.7)):
+    return {("typ", 27.0, supply): text for supply in supplies}
+
+
+def test_resistor_value_agrees_with_the_kit_model(tmp_path):
+    # one rppd of the load's size, simulated at res_typ and 27 C against the arithmetic
+    deck = tmp_path / "rl.sp"
+    deck.write_text("R_L of fc_latch_mirror_1\ni1 0 a 1m\nxr a 0 0 rppd w=2u l=3.37u\n"
+                    ".control\nop\nlet ohms = v(a) / 1m\necho \"ohms = $&ohms\"\n.endc\n.end\n")
+    simulated = spice.run(deck, spice.Corner(), expect=("ohms",), build=tmp_path)["ohms"]
+    assert study.resistor_value(2.0, 3.37, TERMS, SHEET) == pytest.approx(simulated, rel=0.01)
+
+
+def test_hand_swing_and_vce_match_the_bench_case(text):
+    compared = study.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)
+    assert abs(compared["swing_ratio"] - 1) <= study.SWING_TOLERANCE
+    assert abs(compared["hand_vce"] - compared["vce"]) <= study.VCE_TOLERANCE
+
+
+def test_hand_swing_catches_an_even_split_and_a_doubled_tail(text):
+    half = {("typ", 27.0, 3.7): re.sub(r"^(current 18 qt[ab]) (\S+)$", lambda m: f"{m[1]} {float(m[2]) * 2:.9g}",
+                                       text, flags=re.MULTILINE)}
+    assert abs(study.latch_hand(half, TABLE, TERMS, SHEET)["swing_ratio"] - 1) > study.SWING_TOLERANCE
+    even = study.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)["hand_swing"] * 2 / 3
+    assert abs(even / study.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)["swing"] - 1) > study.SWING_TOLERANCE
+
+
+def test_hand_vce_catches_a_swing_taken_from_the_wrong_level(text):
+    compared = study.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)
+    assert abs(compared["vbe"] - compared["vce"]) > study.VCE_TOLERANCE
+
+
+def test_hand_comparison_needs_its_point(text):
+    with pytest.raises(study.StudyError, match="no latch run at tt, 27 °C and V_S"):
+        study.latch_hand(grid_runs(text, supplies=(3.515,)), TABLE, TERMS, SHEET)
+
+
+def test_stress_keeps_the_least_and_greatest_in_both_orders(text):
+    sampled = latch.read(text)
+    low = replaced(text, "node", 18, "q_n", f"{sampled[18]['node']['cd'] + 0.31:.6f}")
+    for first, second in ((text, low), (low, text)):
+        runs = {("typ", 27.0, 3.515): first, ("bcs", 125.0, 3.885): second}
+        groups = study.latch_stress(runs)
+        assert groups["QD1"]["least"][0] == pytest.approx(0.31, abs=1e-6)
+        assert groups["QD1"]["least"][1].startswith("latch_mirror, hbt/res_" + ("typ" if first is low else "bcs"))
+    assert groups["QD1"]["nx"] == 1 and groups["QD1"]["devices"] == {"QD1A", "QD1B", "QD1C"}
+
+
+def test_stress_leaves_out_the_hand_point(text):
+    with pytest.raises(study.StudyError, match="no latch runs on the grid"):
+        study.latch_stress({("typ", 27.0, 3.7): text})
+
+
+def test_offset_spread_of_three_instances_a_side():
+    hand = dict(device=300.15, ohmic=0.0)
+    card = dict(nf=1.0)
+    one = study.hand_vbe_sigma(hand, card, 0.1)
+    assert study.pair_offset_sigma(hand, card, 0.1) == pytest.approx(one * (2 / 3) ** 0.5)
+    assert study.pair_offset_sigma(hand, card, 0.1, instances=1) == pytest.approx(one * 2 ** 0.5)
+
+
+def test_missing_netlist_stops_the_latch_study(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "BUILD", tmp_path)
+    with pytest.raises(study.StudyError, match="extracted netlist of fc_latch_mirror_1 missing"):
+        study.compose_latch(study.LATCH_BENCH, folder=tmp_path)

@@ -85,3 +85,18 @@ def test_latch_group_and_output_functions():
     assert 'latch (IQ, IQN) {\n      enable : "CK" ;\n      data_in : "D" ;' in text
     assert 'pin (Q) {' in text and 'function : "IQ" ;' in text and 'function : "IQN" ;' in text
     assert "function" not in text.split("pin (D) {")[1].split("}")[0]
+
+
+def test_static_current_of_the_latch_against_a_hand_figure(tmp_path, monkeypatch):
+    # two unit tails of 0.4 V over 667 ohm, and the two follower pull-downs: n1 a diode V_BE under VCC,
+    # n2 a swing lower and V_T ln 3 less, for the pull-down's third of the current
+    monkeypatch.chdir(tmp_path)
+    netlists = liberty.Path(__file__).resolve().parent.parent / "build" / "extracted"
+    vbe = 0.8253
+    pull_down = 5 * (260 * 9.3 / 0.506 + 2 * 35 / 0.5)
+    n1 = 3.7 - vbe
+    n2 = 3.7 - 0.42 - (vbe - 0.0258 * 1.0986)
+    hand = 2 * 0.4 / 667 + (n1 + n2) / pull_down
+    current = liberty.static_current("fc_latch_mirror_1", "tt", netlist_folder=netlists)
+    assert current == pytest.approx(hand, rel=0.05)
+    assert abs(current / (hand - (n1 + n2) / pull_down) - 1) > 0.05
