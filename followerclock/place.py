@@ -194,9 +194,8 @@ class Cell:
         columns = self._signal_pins(canvas, pins)
         drawn = self._route(canvas, pins, fixed)
         for port, x in columns.items():
-            x0, y0, x1, y1 = next(rect for x0, y0, x1, y1, net in drawn
-                                  if net == port and abs((x0 + x1) / 2 - x) < 1e-6 for rect in [(x0, y0, x1, y1)])
-            canvas.pin("Metal2", port, x0, y0, x1, y1)
+            rect = next((x0, y0, x1, y1) for x0, y0, x1, y1, net in drawn if net == port and abs((x0 + x1) / 2 - x) < 1e-6)
+            canvas.pin("Metal2", port, *rect)
         return canvas
 
     # local wiring

@@ -692,10 +692,11 @@ def latch_group(name):
     return name[:-1] if len(name) > 2 and name[-1] in "ABC" else name
 
 
-def latch_stress(runs, grid_only=True, design=Design()):
+def latch_stress(runs, design=Design()):
     groups = {}
     for (corner, temp, supply), text in runs.items():
-        if grid_only and supply == round(design.supply, 4):
+        # the run at V_S serves the hand comparison and is no grid point
+        if supply == round(design.supply, 4):
             continue
         sampled = latch.read(text)
         rows = latch.stresses(sampled, LATCH, temp)
