@@ -162,7 +162,7 @@ def run_folder(bench, corner, tag=None, build=BUILD):
 
 
 def run(bench, corner=Corner(), *, expect=(), tag=None, iterations=None, timeout=120.0,
-        pdk_root=None, kit=KIT, build=BUILD):
+        pdk_root=None, kit=KIT, build=BUILD, with_output=False):
     bench = Path(bench)
     if not bench.is_file():
         raise SpiceError(f"bench not found: {bench}")
@@ -190,4 +190,6 @@ def run(bench, corner=Corner(), *, expect=(), tag=None, iterations=None, timeout
         tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
         raise SpiceError(f"ngspice exited with {result.returncode} on {bench.name}: " + " | ".join(tail))
     check_log(result.stdout + "\n" + result.stderr)
-    return parse(result.stdout, expect)
+    figures = parse(result.stdout, expect)
+    # a bench whose lines are read by a script of its own also hands back what ngspice printed
+    return (figures, result.stdout) if with_output else figures

@@ -670,20 +670,17 @@ def compose_latch(bench, names=(LATCH, "fc_bias_1"), folder=COMPOSED):
     return path
 
 
-def latch_runs(runner=spice.run, design=Design(), read=None, corners=BIAS_CORNERS, temps=TEMPS):
+def latch_runs(runner=spice.run, design=Design(), corners=BIAS_CORNERS, temps=TEMPS):
     """Bench text of the latch at every bias grid point and at tt, 27 °C and V_S."""
     deck = compose_latch(LATCH_BENCH)
-    if read is None:
-        def read(point):
-            return (spice.run_folder(deck, point) / "run.out").read_text(errors="replace")
     points = [(corner, temp, supply) for corner in corners for temp in temps
               for supply in (design.supply_min, design.supply_max)]
     points.append((LATCH_POINT["corner"], LATCH_POINT["temp"], design.supply))
     runs = {}
     for corner, temp, supply in points:
         point = spice.Corner(hbt=corner, res=corner, temp=temp, vdd=round(supply, 4))
-        runner(deck, point, expect=("icc_ma",), iterations=200, timeout=120)
-        runs[(corner, temp, point.vdd)] = read(point)
+        _, runs[(corner, temp, point.vdd)] = runner(deck, point, expect=("icc_ma",), iterations=200, timeout=120,
+                                                    with_output=True)
     return runs
 
 

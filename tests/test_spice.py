@@ -142,3 +142,11 @@ def test_singular_matrix_warned_during_stepping_passes():
 def test_no_convergence_still_fails():
     with pytest.raises(spice.SpiceError, match="no convergence"):
         spice.check_log("Warning: singular matrix:  check node x1.net_1\nError: no convergence in operating point\n")
+
+
+def test_run_hands_back_its_output_when_asked(tmp_path):
+    deck = tmp_path / "echo.sp"
+    deck.write_text("echo\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"node 1 a 1\"\necho \"x = 2\"\n.endc\n.end\n")
+    figures, text = spice.run(deck, spice.Corner(), expect=("x",), build=tmp_path, with_output=True)
+    assert figures == {"x": 2.0} and "node 1 a 1" in text
+    assert spice.run(deck, spice.Corner(), expect=("x",), build=tmp_path) == {"x": 2.0}

@@ -20,7 +20,7 @@ The supplies are not in the Verilog. Every VCC and VEE cell pin is joined to its
     make cells
     flow/openroad/route every_cell
 
-The script reads the committed LEF views in lef/ and the cell layouts in build/gds/, and writes every_cell.def, every_cell.odb and every_cell.gds with the OpenROAD and KLayout logs under build/every_cell/. It takes about 5 s. OpenROAD runs on 2 threads and the detailed router with seed 42, so two runs give the same DEF.
+The script reads the committed LEF views in lef/ and the cell layouts in build/gds/, and writes every_cell.def, every_cell.odb and every_cell.gds with the OpenROAD and KLayout logs under build/every_cell/. It took 140 s on 2 cores in the CI run of the mirror latch, against about 5 s with the bias cells alone. OpenROAD runs on 2 threads and the detailed router with seed 42, so two runs give the same DEF.
 
 ## Floorplan
 
