@@ -152,17 +152,17 @@ Before the specification was locked, a reviewer who had no part in it read the d
      - The swing was sampled at tt only, and without the bias cell's own mismatch. fc_bias_1 alone gave V_B a sigma of 15.2 mV over 200 seeds, 3.8% of V_RE and more than its whole corner spread. At wcs, −40 °C and 3.515 V the greatest swing of the study, 0.470 V, plus 3 sigma came to 0.517 V, past the 0.508 V window edge, while the tt row passed.
      - critical
      - A sampled row on V_RE of fc_bias_1 (0.372 V to 0.428 V at 3 sigma), and sampled swing rows of every latch at tt, at ss with −40 °C and 3.515 V, and at ff with 125 °C and 3.885 V, each with VB from fc_bias_1. fc_bias_1 is redrawn with parallel instances of its ratio devices and wider, longer ratio resistors (see the plan changes).
-     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4164 V (σ 6.3 mV) on the cell as drawn from its device table, and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low and stack_swing_sampled_high and _low are pending with their latches.
+     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4164 V (σ 6.3 mV) on the cell as drawn from its device table, and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low are met, mean ± 3σ from 0.398 V to 0.438 V and from 0.388 V to 0.439 V. stack_swing_sampled_high and _low are pending with their latch.
    * - L2
      - The offset was sampled at 27 °C only. V_BE mismatch grows with V_T, and the stand-in's offset, mean ± 3 sigma, went from ±13 mV at 27 °C to ±17.3 mV at 125 °C, past the ±15 mV limit. A larger Nx does not help, because the kit draws one area factor per instance.
      - major
      - The sampled offset rows run at 27 °C and 125 °C. The offset is signed, with symmetric limits.
-     - The rows mirror_offset_sampled and stack_offset_sampled, pending with their latches.
+     - The row mirror_offset_sampled, met with mean ± 3σ from −10.56 mV to +10.50 mV at 125 °C, the worse of its two temperatures, with three data-pair instances a side. stack_offset_sampled is pending with its latch.
    * - L3
      - The off device of a conducting pair is forward-biased by V_BE − ΔV, so the largest reverse V_BE is negative (−22 mV to −42 mV in the stand-in at −40 °C), and a negative figure under a lone maximum fails signoff's unit check. The supply study printed that figure as +ΔV, the wrong sign.
      - minor
      - The rows keep their lone maximum of 1.0 V, and the latch and mux benches list vbe_rev_max in as_printed. The study now prints ΔV − V_BE.
-     - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The rows mirror_vbe_reverse, stack_vbe_reverse and mux_vbe_reverse are pending with their cells.
+     - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The row mirror_vbe_reverse is met (greatest −0.043 V) with vbe_rev_max in as_printed. stack_vbe_reverse and mux_vbe_reverse are pending with their cells.
 
 Review of the bias redesign
 ---------------------------
@@ -202,7 +202,7 @@ The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of
 Review of the mirror latch
 --------------------------
 
-The plan's mirror latch failed two locked rows on a draft schematic before any review. With the swing of 0.45 V, the conducting data-pair device sat at V_CE = V_BE − ΔV = 0.25 V to 0.26 V at 125 °C, and a data pair of single npn13G2 had a sampled offset of ±20 mV (mean ± 3σ) at 125 °C against ±15 mV. The changed plan (architecture, section Mirror latch) runs a tail of two unit sources, T1 as three instances against one D1, a data pair of three instances a side at 0.3 mA each and a swing of 0.42 V. It was given, with the locked rows, the supply study and the draft schematic on the extracted fc_bias_1, to a helper that had no part in it, to break it with worked cases. It ran the draft over the corner grid in every logic state, with 200 mismatch seeds at the three sampled points, as a divide-by-2 at 10 GHz and 20 GHz, and through supply ramps with the clock held either way. It found the four faults below, and found sound the headroom of every device in every state, the offset (mean ± 3σ within ±10.8 mV at 125 °C), the start-up, the tail's V_CE at a slow clock edge, and the catch of the planted T1 fault (+14.4% transparent swing).
+The plan's mirror latch failed two locked rows in runs made while drafting, whose decks were not kept. On a draft schematic with the extracted fc_bias_1 and the swing of 0.45 V, the conducting data-pair device sat at V_CE = V_BE − ΔV = 0.25 V to 0.26 V at 125 °C. Two diode-connected npn13G2 at 0.3 mA, as a data pair of single devices, differed by mean ± 3σ = ±20.2 mV over 200 seeds at hbt_typ_mismatch and 125 °C, against ±15 mV. The changed plan (architecture, section Mirror latch) runs a tail of two unit sources, T1 as three instances against one D1, a data pair of three instances a side at 0.3 mA each and a swing of 0.42 V. It was given, with the locked rows, the supply study and the draft schematic on the extracted fc_bias_1, to a helper that had no part in it, to break it with worked cases. It ran the draft over the corner grid in every logic state, with 200 mismatch seeds at the three sampled points, as a divide-by-2 at 10 GHz and 20 GHz, and through supply ramps with the clock held either way. It found the four faults below, and found sound the headroom of every device in every state, the offset (mean ± 3σ within ±10.8 mV at 125 °C), the start-up, the tail's V_CE at a slow clock edge, and the catch of the planted T1 fault (+14.4% transparent swing).
 
 .. list-table::
    :header-rows: 1
