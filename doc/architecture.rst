@@ -264,7 +264,7 @@ fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21 (current mirro
 The values follow from the rows of the specification and from the kit's mismatch model.
 
 * **Pair headroom.** A C-level input is high at VCC, so the conducting device of a pair has V_CE = V_BE − ΔV, with ΔV the cell's own swing. At 125 °C and 0.3 mA per Nx, V_BE is 0.726 V at the best HBT corner, so the swing must stay under about 0.426 V there for V_CE of at least 0.3 V. The locked rows ask for at least 0.405 V at every grid point. The mirror latch is therefore designed for ΔV = 0.42 V, not the library's 0.45 V, and every data-pair device runs at 0.3 mA per Nx. A lower density lowers V_BE and closes this window.
-* **Offset.** The kit draws one area factor per npn13G2 instance, so only parallel instances average the V_BE spread. A data pair of single devices at 0.3 mA would have a sampled offset of ±20 mV (mean ± 3σ) at 125 °C, past the ±15 mV rows (design review record, section Review of the mirror latch). Each side of the data pair is therefore three instances at 0.3 mA each, and T1 must carry 0.9 mA. The row mirror_offset_sampled then lies within ±10.6 mV at 125 °C.
+* **Offset.** The kit draws one area factor per npn13G2 instance, so only parallel instances average the V_BE spread. A data pair of single devices at 0.3 mA would have a sampled offset of ±20 mV (mean ± 3σ) at 125 °C, past the ±15 mV rows (design review record, section Review of the mirror latch). Each side of the data pair is therefore three instances at 0.3 mA each, and T1 must carry 0.9 mA. In ``signoff run signoff/cml.toml`` the row mirror_offset_sampled then lies within ±10.6 mV at 125 °C.
 * **Split.** T1 is three instances and D1 one, with matched emitter resistors, so T1 takes 3/4 of the tail and the swing is (3/4)·2·I0·R_L. RM divides a V_BE mismatch in the split by (V_T + 0.1 V)/V_T, about 4 at 27 °C. RM is drawn once per instance and per emitter finger, so a device of Nx = n has n resistors in parallel and the split follows the drawn Nx.
 * **Steering.** The pull-downs keep the off follower conducting, so the off node lies a follower V_BE below its clock input and the off mirror carries well under 0.1% of the tail. Without them the off node floats up under D2 and the off mirror carries up to 0.9% at 125 °C, which in the hold state runs through the data pair against the held output and lowers its swing by about 8 mV (design review record, finding M1). A pull-down also discharges its node when the clock falls, which the divide-by-2 needs at speed (finding M2). Each follower then carries at least a quarter of its on current at every corner, as the follower rule asks.
 * **Hold pair.** Its offset is judged by no row, so each side is a single npn13G2, which loads Q least and runs at 0.9 mA, under the limit of 1.5 mA per Nx.
