@@ -224,21 +224,28 @@ def supply_window(design, vbe_high, vbe_low, drop_high, drop_low):
 
 # fc_bias_1 runs
 
+def _with_netlists(bench, netlists, folder, body=None):
+    # the deck with the extracted cells included under its title line
+    title, _, text = Path(bench).read_text().partition("\n")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / Path(bench).name
+    includes = "".join(f".include {Path(netlist).resolve()}\n" for netlist in netlists)
+    path.write_text(f"{title}\n{includes}{text if body is None else body}")
+    return path
+
+
 def compose_bias(bench, netlist=EXTRACTED, prints=(), folder=COMPOSED):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise StudyError(f"extracted netlist of fc_bias_1 missing: {netlist} (run make extract)")
-    title, _, body = Path(bench).read_text().partition("\n")
+    body = Path(bench).read_text().partition("\n")[2]
     if prints:
         lines = "".join(f'echo "{name} = $&{name}"\n' for name in prints)
         if "\n.endc" not in body:
             raise StudyError(f"no .endc in {bench}")
         body = body.replace("\n.endc", "\n" + lines.rstrip("\n") + "\n.endc", 1)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / Path(bench).name
-    path.write_text(f"{title}\n.include {netlist.resolve()}\n{body}")
-    return path
+    return _with_netlists(bench, [netlist], folder, body)
 
 
 def unprinted(bench=BIAS_BENCH):
@@ -656,18 +663,11 @@ def compare_spread(hand, sampled):
 # mirror latch
 
 def compose_latch(bench, names=(LATCH, "fc_bias_1"), folder=COMPOSED):
-    includes = []
-    for name in names:
-        netlist = spice.BUILD / "extracted" / f"{name}.spice"
+    netlists = [spice.BUILD / "extracted" / f"{name}.spice" for name in names]
+    for name, netlist in zip(names, netlists):
         if not netlist.is_file():
             raise StudyError(f"extracted netlist of {name} missing: {netlist} (run make extract)")
-        includes.append(f".include {netlist.resolve()}")
-    title, _, body = Path(bench).read_text().partition("\n")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / Path(bench).name
-    path.write_text(f"{title}\n" + "\n".join(includes) + f"\n{body}")
-    return path
+    return _with_netlists(bench, netlists, folder)
 
 
 def latch_runs(runner=spice.run, design=Design(), corners=BIAS_CORNERS, temps=TEMPS):
