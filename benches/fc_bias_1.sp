@@ -1,6 +1,9 @@
 fc_bias_1 with a full VB section of unit sources
+.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
 
-vcc VCC 0 {vdd}
+* the supply follows POWER, which the control section ramps from 0 to 1
+vpower POWER 0 1
+evcc VCC 0 POWER 0 {vdd}
 vee VEE 0 0
 x1 VCC VEE VB fc_bias_1
 
@@ -47,20 +50,23 @@ xrp rp_a rp_b 0 rppd w=0.815u l=5u
 vrp rp_b 0 0
 
 .control
-op
-let vb = v(VB)
-let vre = v(xs1.e)
-let iunit_ma = 1000 * i(v.xs1.vsense)
-let icc_ma = -1000 * i(vcc)
+* power-up by a DC sweep of the supply from 0 V, each point starting from the one before: a bare op
+* finds no solution for a few mismatch samples at 125 C. Device probes read the last point
+dc vpower 0 1 0.125
+let top = length(v(POWER)) - 1
+let vb = v(VB)[top]
+let vre = v(xs1.e)[top]
+let iunit_ma = 1000 * i(v.xs1.vsense)[top]
+let icc_ma = -1000 * i(evcc)[top]
 
 * collector-emitter voltage of every device in the cell
-let vce_qm = v(x1.cm)
-let vce_dc = v(x1.cp) - v(x1.cm)
-let vce_qp1 = v(x1.p1)
-let vce_qp2 = v(x1.b) - v(x1.e2)
-let vce_qh = v(x1.hc) - v(VB)
-let vce_dl2 = v(x1.l1) - v(x1.hc)
-let vce_dl1 = v(VCC) - v(x1.l1)
+let vce_qm = v(x1.cm)[top]
+let vce_dc = v(x1.cp)[top] - v(x1.cm)[top]
+let vce_qp1 = v(x1.p1)[top]
+let vce_qp2 = v(x1.b)[top] - v(x1.e2)[top]
+let vce_qh = v(x1.hc)[top] - vb
+let vce_dl2 = v(x1.l1)[top] - v(x1.hc)[top]
+let vce_dl1 = v(VCC)[top] - v(x1.l1)[top]
 let hi1 = (vce_qm + vce_dc + abs(vce_qm - vce_dc)) / 2
 let hi2 = (vce_qp1 + vce_qp2 + abs(vce_qp1 - vce_qp2)) / 2
 let hi3 = (vce_qh + vce_dl2 + abs(vce_qh - vce_dl2)) / 2
@@ -76,8 +82,8 @@ let vce_min = (lo4 + lo5 - abs(lo4 - lo5)) / 2
 
 let j_qm = (@q.x1.xdc.qnpn13g2[ic] + @q.x1.xdc.qnpn13g2[ib]) / 8
 let j_dc = @q.x1.xdc.qnpn13g2[ic]
-let j_qp1 = i(vrin) / 4
-let j_qp2 = i(vrp) / 16
+let j_qp1 = i(vrin)[top] / 4
+let j_qp2 = i(vrp)[top] / 16
 let j_qh = (@q.x1.xdl2.qnpn13g2[ic] + @q.x1.xdl2.qnpn13g2[ib]) / 4
 let j_dl2 = @q.x1.xdl2.qnpn13g2[ic] / 2
 let j_dl1 = @q.x1.xdl1.qnpn13g2[ic] / 2
@@ -87,7 +93,7 @@ let k3 = (j_qh + j_dl2 + abs(j_qh - j_dl2)) / 2
 let k4 = (k1 + k2 + abs(k1 - k2)) / 2
 let k5 = (k3 + j_dl1 + abs(k3 - j_dl1)) / 2
 let ic_nx_max_ma = 1000 * (k4 + k5 + abs(k4 - k5)) / 2
-let unit_vce = v(vcol) - vre
+let unit_vce = v(vcol)[top] - vre
 
 echo "vb = $&vb"
 echo "vre = $&vre"

@@ -1,6 +1,9 @@
 fc_bias_1 V_RE with one and with twenty-four unit sources on its VB line
+.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
 
-vcc VCC 0 {vdd}
+* the supply follows POWER, which the control section ramps from 0 to 1
+vpower POWER 0 1
+evcc VCC 0 POWER 0 {vdd}
 vee VEE 0 0
 vcol vcol VEE 1.1
 
@@ -42,12 +45,14 @@ xb23 VB24 VEE vcol unit_source
 xb24 VB24 VEE vcol unit_source
 
 .control
-op
-let vre_n1 = v(xa1.e)
-let vre_n24 = v(xb1.e)
+* power-up by a DC sweep of the supply from 0 V, as in the bias bench. Device probes read the last point
+dc vpower 0 1 0.125
+let top = length(v(POWER)) - 1
+let vre_n1 = v(xa1.e)[top]
+let vre_n24 = v(xb1.e)[top]
 let load_shift_pct = 100 * (vre_n1 - vre_n24) / vre_n1
-let ib_ua = 1e6 * (i(v.xa1.vsense) / @q.xa1.xq.qnpn13g2[ic]) * @q.xa1.xq.qnpn13g2[ib]
-let ipd_ma = 1000 * v(VB24) / 2052
+let ib_ua = 1e6 * (i(v.xa1.vsense)[top] / @q.xa1.xq.qnpn13g2[ic]) * @q.xa1.xq.qnpn13g2[ib]
+let ipd_ma = 1000 * v(VB24)[top] / 2052
 echo "vre_n1 = $&vre_n1"
 echo "vre_n24 = $&vre_n24"
 echo "load_shift_pct = $&load_shift_pct"

@@ -1,9 +1,14 @@
 fc_bias_1 power-up from 0 V at two ramp rates, then a load step on VB
+.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
 
 vee VEE 0 0
 vcol vcol VEE 1.1
-vfast VCCF 0 dc {vdd} pwl(0 0 1u {vdd})
-vslow VCCS 0 dc {vdd} pwl(0 0 100u {vdd})
+* each supply follows its own POWER source: a DC sweep of POWERS from 0 to 1 gives the settled V_B of
+* x2, and in the transient both rise from 0 V at their own rate
+vpowerf POWERF 0 dc 0 pwl(0 0 1u 1)
+vpowers POWERS 0 dc 1 pwl(0 0 100u 1)
+efast VCCF 0 POWERF 0 {vdd}
+eslow VCCS 0 POWERS 0 {vdd}
 
 .subckt unit_source vb vee vc
 xq vc vb e vee npn13G2 Nx=1
@@ -48,8 +53,8 @@ xs VBS VEE vcol section
 istep VBF VEE pwl(0 0 150u 0 150.001u 50u)
 
 .control
-op
-let vb_dc = v(VBS)
+dc vpowers 0 1 0.125
+let vb_dc = v(VBS)[length(v(VBS)) - 1]
 tran 10n 200u
 meas tran vbf_before find v(VBF) at=149u
 meas tran vbf_low min v(VBF) from=150u to=160u
@@ -57,11 +62,11 @@ meas tran vbf_after find v(VBF) at=199u
 meas tran vbs_end find v(VBS) at=199u
 meas tran vbf_start find v(VBF) at=20u
 meas tran vbs_early find v(VBS) at=1u
-let start_fast_mv = 1000 * abs(vbf_start - op1.vb_dc)
-let start_slow_mv = 1000 * abs(vbs_end - op1.vb_dc)
+let start_fast_mv = 1000 * abs(vbf_start - dc1.vb_dc)
+let start_slow_mv = 1000 * abs(vbs_end - dc1.vb_dc)
 let step_mv = 1000 * (vbf_before - vbf_after)
 let overshoot_pct = 100 * (vbf_after - vbf_low) / (vbf_before - vbf_after)
-echo "vb_dc = $&op1.vb_dc"
+echo "vb_dc = $&dc1.vb_dc"
 echo "start_fast_mv = $&start_fast_mv"
 echo "start_slow_mv = $&start_slow_mv"
 echo "step_mv = $&step_mv"

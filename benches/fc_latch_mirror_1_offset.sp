@@ -1,24 +1,28 @@
 fc_latch_mirror_1 input offset by a DC sweep of D against D_N, transparent
+.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
 
 .param swing=0.42
-vcc VCC 0 {vdd}
 vee VEE 0 0
-vbias BIAS_VCC 0 {vdd}
+evcc VCC 0 POWER 0 {vdd}
+evbias BIAS_VCC 0 POWER 0 {vdd}
 xbias BIAS_VCC VEE VB fc_bias_1
 xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_mirror_1
 
-vck CK 0 {vdd}
-vckn CK_N 0 {vdd-swing}
-
-* D and D_N split a differential voltage about the middle of the swing
-vcm CM 0 {vdd-swing/2}
-vdm DM 0 0
+* one DC sweep of STEP: the supply and inputs rise from 0 V up to STEP = 0, because a bare operating
+* point of fc_bias_1 fails for a few mismatch samples at 125 C, then D and D_N split a differential
+* voltage from -20 mV to 20 mV about the middle of the swing
+vstep STEP 0 0
+epower POWER 0 table {v(step)} = (-0.8, 0) (0, 1)
+eck CK 0 POWER 0 {vdd}
+eckn CK_N 0 POWER 0 {vdd-swing}
+ecm CM 0 POWER 0 {vdd-swing/2}
+edm DM 0 table {v(step)} = (0, -0.02) (2, 0.02)
 ed D CM DM 0 0.5
 edn D_N CM DM 0 -0.5
 
 .control
-dc vdm -0.02 0.02 0.001
-meas dc crossing find v(dm) when v(q)=v(q_n)
+dc vstep -0.8 2 0.05
+meas dc crossing find v(dm) when v(q)=v(q_n) from=0
 let offset_mv = 1000 * crossing
 echo "offset_mv = $&offset_mv"
 .endc

@@ -11,15 +11,19 @@ CORNERS = {
     "ff": spice.Corner(hbt="bcs", res="bcs", cap="bcs", mos="ff", temp=-40.0, vdd=3.885),
 }
 
+# the supply, the bias cell's supply and the input levels rise together from 0 V in a DC sweep of
+# POWER, because a bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C
 STATIC = """{name} static supply current
+{counts}
 {includes}
-vcc VCC 0 {{vdd}}
+vpower POWER 0 1
+evcc VCC 0 POWER 0 {{vdd}}
 vee VEE 0 0
 x1 {nodes} {name}
 {around}
 .control
-op
-let icc = -i(vcc)
+dc vpower 0 1 0.125
+let icc = -i(evcc)[length(v(POWER)) - 1]
 echo "icc = $&icc"
 .endc
 .end
@@ -56,14 +60,14 @@ def static_bench(name, netlist_folder="build/extracted"):
         elif port == "VB":
             nodes.append(port)
             includes.append(_netlist(BIAS, netlist_folder))
-            around += ["vbias bias_vcc 0 {vdd}", f"xbias bias_vcc VEE VB {BIAS}"]
+            around += ["ebias bias_vcc 0 POWER 0 {vdd}", f"xbias bias_vcc VEE VB {BIAS}"]
         elif port in state:
             nodes.append(port)
             level = "{vdd}" if state[port] else f"{{vdd - {module.SWING:g}}}"
-            around.append(f"v{port.lower()} {port} 0 {level}")
+            around.append(f"e{port.lower()} {port} 0 POWER 0 {level}")
         else:
             raise CharacteriseError(f"{name}: input {port} has no level in the cell's STATE")
-    return STATIC.format(name=name, includes="\n".join(f".include {path}" for path in includes),
+    return STATIC.format(name=name, counts=spice.counts(), includes="\n".join(f".include {path}" for path in includes),
                          nodes=" ".join(nodes), around="\n".join(around))
 
 

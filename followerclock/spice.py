@@ -36,6 +36,15 @@ HARMLESS = re.compile(r"temperature limiting function received NaN|gmin stepping
                       r"|^\s*warning: singular matrix", re.IGNORECASE)
 
 
+# Iteration counts bound every run, whatever the machine's speed: itl1 for an operating point, itl2 for
+# each DC sweep point and each gmin or source step, itl4 for each time point. One gmin and one source
+# step select ngspice's adaptive stepping, which gives up after a bounded number of tries
+COUNTS = dict(itl1=200, itl2=200, itl4=100, gminsteps=1, srcsteps=1)
+
+# far above the longest run of the project, so that it only stops a hung ngspice
+GUARD = 120.0
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -104,12 +113,15 @@ def header(corner=Corner(), pdk_root=None, kit=KIT, iterations=None):
         lines.append(f".option seed={int(corner.seed)}")
     lines.append(f".temp {corner.temp:g}")
     lines.append(f".param vdd={corner.vdd:g}")
-
-    # iteration counts bound a run that will not converge, independent of machine speed
-    if iterations is not None:
-        count = int(iterations)
-        lines.append(f".options itl1={count} itl2={count} itl4={count}")
+    lines.append(counts(iterations))
     return "\n".join(lines) + "\n"
+
+
+def counts(iterations=None):
+    limits = dict(COUNTS)
+    if iterations is not None:
+        limits.update(itl1=int(iterations), itl2=int(iterations), itl4=int(iterations))
+    return ".options " + " ".join(f"{name}={value}" for name, value in limits.items())
 
 
 def spiceinit(pdk_root=None, kit=KIT):
@@ -161,7 +173,7 @@ def run_folder(bench, corner, tag=None, build=BUILD):
     return Path(build) / "spice" / name
 
 
-def run(bench, corner=Corner(), *, expect=(), tag=None, iterations=None, timeout=120.0,
+def run(bench, corner=Corner(), *, expect=(), tag=None, iterations=None, timeout=GUARD,
         pdk_root=None, kit=KIT, build=BUILD, with_output=False):
     bench = Path(bench)
     if not bench.is_file():
@@ -182,7 +194,7 @@ def run(bench, corner=Corner(), *, expect=(), tag=None, iterations=None, timeout
             capture_output=True, text=True, errors="replace", timeout=timeout,
         )
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish {bench.name} within {timeout:g} s") from None
+        raise SpiceError(f"ngspice did not finish {folder.name} within {timeout:g} s") from None
 
     (folder / "run.out").write_text(result.stdout)
     (folder / "run.err").write_text(result.stderr)

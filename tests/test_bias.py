@@ -245,13 +245,33 @@ def test_bench_group_currents_equal_one_instance_on_the_schematic(tmp_path, corn
         assert figures[f"j_{group}"] == pytest.approx(figures[f"a_{group}"], rel=0.01), group
 
 
-# listed miss: plan:case:bias_op_convergence in signoff/pending
+# power-up against a bare operating point
 
-@pytest.mark.xfail(strict=True, raises=spice.SpiceError,
-                   reason="ngspice finds no operating point for this sample without a nodeset")
-def test_operating_point_under_mismatch_at_wcs_and_125c(tmp_path):
+SAMPLED_CORNER = dict(hbt="wcs_mismatch", res="wcs_mismatch", cap="wcs", mos="ss", temp=125.0, vdd=3.515)
+RAMP = "dc vpower 0 1 0.125"
+
+
+def schematic_deck(tmp_path, name, bare=False):
     title, _, body = study.BIAS_BENCH.read_text().partition("\n")
-    deck = tmp_path / "bias_sample.sp"
+    assert RAMP in body
+    if bare:
+        # an operating point has one value a vector, which cannot be indexed
+        body = body.replace(RAMP, "op").replace("[top]", "")
+    deck = tmp_path / f"{name}.sp"
     deck.write_text(f"{title}\n.include {study.SCHEMATIC}\n{body}")
-    corner = spice.Corner(hbt="wcs_mismatch", res="wcs_mismatch", cap="wcs", mos="ss", temp=125.0, vdd=3.515, seed=10)
-    spice.run(deck, corner, build=tmp_path, timeout=20)
+    return deck
+
+
+def test_power_up_solves_the_sample_that_op_does_not(tmp_path):
+    # op found no solution for this sample within 60 s
+    corner = spice.Corner(**SAMPLED_CORNER, seed=10)
+    figures = spice.run(schematic_deck(tmp_path, "ramp"), corner, build=tmp_path)
+    assert 1.1 < figures["vb"] < 1.3
+
+
+def test_power_up_settles_where_op_does(tmp_path):
+    corner = spice.Corner(**SAMPLED_CORNER, seed=11)
+    ramp = spice.run(schematic_deck(tmp_path, "ramp"), corner, build=tmp_path)
+    bare = spice.run(schematic_deck(tmp_path, "op", bare=True), corner, build=tmp_path)
+    assert abs(ramp["vb"] - bare["vb"]) < 0.1e-3
+    assert abs(ramp["icc_ma"] - bare["icc_ma"]) < 1e-3

@@ -68,9 +68,10 @@ def test_static_bench_biases_a_cell_from_its_own_bias_cell(tmp_path):
     text = liberty.static_bench("fc_latch_mirror_1", netlist_folder=two_netlists(tmp_path))
     assert "fc_bias_1.spice" in text and "xbias bias_vcc VEE VB fc_bias_1" in text
     assert "x1 VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_mirror_1" in text
-    assert "vck CK 0 {vdd}" in text and "vck_n CK_N 0 {vdd - 0.42}" in text
+    assert "eck CK 0 POWER 0 {vdd}" in text and "eck_n CK_N 0 POWER 0 {vdd - 0.42}" in text
     # the bias cell draws from a source of its own, so icc is the latch's alone
-    assert "-i(vcc)" in text and "vbias bias_vcc 0 {vdd}" in text
+    assert "-i(evcc)" in text and "ebias bias_vcc 0 POWER 0 {vdd}" in text
+    assert "dc vpower 0 1 0.125" in text
 
 
 def test_static_bench_needs_a_level_for_every_input(tmp_path, monkeypatch):

@@ -117,7 +117,7 @@ def test_circuit_without_dc_solution_fails(tmp_path):
 
 
 def test_fixed_time_limit_stops_a_long_run(tmp_path):
-    with pytest.raises(spice.SpiceError, match="did not finish long_transient.sp within 1 s"):
+    with pytest.raises(spice.SpiceError, match="did not finish long_transient-long_transient within 1 s"):
         run_case("long_transient", tmp_path, timeout=1)
 
 
