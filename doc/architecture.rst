@@ -62,7 +62,7 @@ Library values
 
 The supply study takes V_BE of npn13G2 from benches/vbe.sp at 0.3 mA and 0.6 mA per Nx, at −40 °C, 27 °C and 125 °C and at the typical, best and worst HBT corners. From it the study computes V_EE,min = 2 V_BE + V_CS for the mirror latch and V_EE,min = 3 V_BE + V_CS for the stacked latch, where V_CS = V_RE + V_CE,min is the current source's drop, and fixes V_S, ΔV, I0 and V_RE. It then tabulates V_CE, V_CB and the collector current of every device of every cell in each logic state, at each corner, supply end and temperature, against the device limits. A hand calculation of V_BE (V_T ln(I_C/I_S) from the model card plus the ohmic drops) is compared with the simulated value at one point. The figures of the lecture notes are quoted there as context only.
 
-benches/vbe.sp and benches/mismatch.sp are the device benches of the study, and its bias figures come from the benches of fc_bias_1. doc/supply.rst is rendered from the Jinja2 template doc/templates/supply.rst with the figures that followerclock/study.py computes, so a change to the study is made in the template or in the code and not in the rendered page.
+benches/vbe.sp and benches/mismatch.sp are the device benches of the study, and its bias figures come from the benches of fc_bias_1. doc/supply.rst is rendered from the Jinja2 template doc/templates/supply.rst with the figures that the modules of followerclock/study compute, so a change to the study is made in the template or in the code and not in the rendered page. Each cell's runs, checks and page values are kept in a module named after the cell (followerclock/study/fc_bias_1.py, for example), and followerclock/study/main.py joins them in a fixed order.
 
 Bias driver
 ~~~~~~~~~~~

@@ -3,32 +3,34 @@ import shutil
 import numpy
 import pytest
 
-from followerclock import spice, study
+from followerclock import spice
+from followerclock.study import npn
+from followerclock.study.design import KELVIN, StudyError
 
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
     build = tmp_path_factory.mktemp("vbe")
-    return {temp: spice.run(study.BENCH, spice.Corner(hbt="typ", temp=temp), expect=study.FIGURES, build=build)
+    return {temp: spice.run(npn.BENCH, spice.Corner(hbt="typ", temp=temp), expect=npn.FIGURES, build=build)
             for temp in (-40.0, 27.0, 125.0)}
 
 
 @pytest.fixture(scope="module")
 def card():
-    return study.model_card(nx=1, corner="typ")
+    return npn.model_card(nx=1, corner="typ")
 
 
 # extraction
 
 def test_bias_modes_order_by_self_heating(typical):
     for figures in typical.values():
-        for tag in study.DENSITIES:
+        for tag in npn.DENSITIES:
             assert figures[f"vbe_vce03_{tag}"] > figures[f"vbe_diode_{tag}"] > figures[f"vbe_vce14_{tag}"]
 
 
 def test_density_and_temperature_order(typical):
     for figures in typical.values():
-        for mode in study.MODES:
+        for mode in npn.MODES:
             assert figures[f"vbe_{mode}_600u"] - figures[f"vbe_{mode}_300u"] > 0.015
     assert typical[-40.0]["vbe_diode_600u"] > typical[27.0]["vbe_diode_600u"] > typical[125.0]["vbe_diode_600u"]
 
@@ -47,37 +49,37 @@ def test_beta_lies_in_the_kit_range_at_27c(typical):
 # hand calculation
 
 def test_hand_calculation_matches_simulation(typical, card):
-    hand = study.hand_vbe(study.HAND_POINT["current"], card, study.HAND_POINT["temp"])
-    simulated = typical[27.0][study.HAND_POINT["figure"]]
-    assert abs(study.compare_hand(hand["vbe"], simulated)) <= study.HAND_TOLERANCE
+    hand = npn.hand_vbe(npn.HAND_POINT["current"], card, npn.HAND_POINT["temp"])
+    simulated = typical[27.0][npn.HAND_POINT["figure"]]
+    assert abs(npn.compare_hand(hand["vbe"], simulated)) <= npn.HAND_TOLERANCE
 
 
 def test_hand_check_catches_doubled_current(typical, card):
-    hand = study.hand_vbe(2 * study.HAND_POINT["current"], card, study.HAND_POINT["temp"])
-    with pytest.raises(study.StudyError, match="differ by"):
-        study.compare_hand(hand["vbe"], typical[27.0][study.HAND_POINT["figure"]])
+    hand = npn.hand_vbe(2 * npn.HAND_POINT["current"], card, npn.HAND_POINT["temp"])
+    with pytest.raises(StudyError, match="differ by"):
+        npn.compare_hand(hand["vbe"], typical[27.0][npn.HAND_POINT["figure"]])
 
 
 def test_hand_check_catches_swapped_ohmic_sign(typical, card):
-    hand = study.hand_vbe(study.HAND_POINT["current"], card, study.HAND_POINT["temp"])
+    hand = npn.hand_vbe(npn.HAND_POINT["current"], card, npn.HAND_POINT["temp"])
     swapped = hand["intrinsic"] - hand["ohmic"]
-    with pytest.raises(study.StudyError, match="differ by"):
-        study.compare_hand(swapped, typical[27.0][study.HAND_POINT["figure"]])
+    with pytest.raises(StudyError, match="differ by"):
+        npn.compare_hand(swapped, typical[27.0][npn.HAND_POINT["figure"]])
 
 
 def test_hand_result_is_settled(card):
-    current, temp = study.HAND_POINT["current"], study.HAND_POINT["temp"]
-    hand = study.hand_vbe(current, card, temp)
-    again = study.hand_step(current, card, temp, hand["intrinsic"], hand["device"])
-    assert abs(again["vbe"] - hand["vbe"]) < study.HAND_SETTLED_V
-    assert abs(again["device"] - hand["device"]) < study.HAND_SETTLED_K
+    current, temp = npn.HAND_POINT["current"], npn.HAND_POINT["temp"]
+    hand = npn.hand_vbe(current, card, temp)
+    again = npn.hand_step(current, card, temp, hand["intrinsic"], hand["device"])
+    assert abs(again["vbe"] - hand["vbe"]) < npn.HAND_SETTLED_V
+    assert abs(again["device"] - hand["device"]) < npn.HAND_SETTLED_K
 
 
 def test_hand_step_from_a_cold_start_is_not_settled(card):
-    current, temp = study.HAND_POINT["current"], study.HAND_POINT["temp"]
-    first = study.hand_step(current, card, temp, 0.8, temp + study.KELVIN)
-    second = study.hand_step(current, card, temp, first["intrinsic"], first["device"])
-    assert abs(second["vbe"] - first["vbe"]) > 1e3 * study.HAND_SETTLED_V
+    current, temp = npn.HAND_POINT["current"], npn.HAND_POINT["temp"]
+    first = npn.hand_step(current, card, temp, 0.8, temp + KELVIN)
+    second = npn.hand_step(current, card, temp, first["intrinsic"], first["device"])
+    assert abs(second["vbe"] - first["vbe"]) > 1e3 * npn.HAND_SETTLED_V
 
 
 def _charge_by_integration(voltage, potential, grading, knee, steps=200001):
@@ -93,36 +95,36 @@ def _charge_by_integration(voltage, potential, grading, knee, steps=200001):
 def test_depletion_charge_on_both_sides_of_the_knee(card, voltage):
     potential, grading, knee = card["pe"], card["me"], card["fc"]
     expected = _charge_by_integration(voltage, potential, grading, knee)
-    assert study._depletion(voltage, potential, grading, knee) == pytest.approx(expected, rel=1e-6)
+    assert npn._depletion(voltage, potential, grading, knee) == pytest.approx(expected, rel=1e-6)
 
 
 def test_depletion_charge_is_smooth_at_the_knee(card):
     potential, grading, knee = card["pe"], card["me"], card["fc"]
     point, step = knee * potential, 1e-7
-    below = study._depletion(point - step, potential, grading, knee)
-    above = study._depletion(point + step, potential, grading, knee)
+    below = npn._depletion(point - step, potential, grading, knee)
+    above = npn._depletion(point + step, potential, grading, knee)
     assert above - below == pytest.approx(2 * step * (1 - knee) ** (-grading), rel=1e-4)
 
 
 def test_depletion_charge_known_value():
     # 0.5 V on a 1 V junction with grading 0.5: 2 * (1 - sqrt(0.5))
-    assert study._depletion(0.5, 1.0, 0.5, 0.9) == pytest.approx(0.585786, abs=1e-6)
+    assert npn._depletion(0.5, 1.0, 0.5, 0.9) == pytest.approx(0.585786, abs=1e-6)
 
 
 def test_compare_hand_limit_both_sides():
-    tolerance = study.HAND_TOLERANCE
-    assert study.compare_hand(0.85 + 0.999 * tolerance, 0.85) > 0
-    assert study.compare_hand(0.85 - 0.999 * tolerance, 0.85) < 0
+    tolerance = npn.HAND_TOLERANCE
+    assert npn.compare_hand(0.85 + 0.999 * tolerance, 0.85) > 0
+    assert npn.compare_hand(0.85 - 0.999 * tolerance, 0.85) < 0
     for sign in (1, -1):
-        with pytest.raises(study.StudyError):
-            study.compare_hand(0.85 + sign * 1.001 * tolerance, 0.85)
+        with pytest.raises(StudyError):
+            npn.compare_hand(0.85 + sign * 1.001 * tolerance, 0.85)
 
 
 def test_model_card_scales_with_nx_and_corner(card):
     assert card["is"] == pytest.approx(4.81e-17 * 0.25)
-    assert study.model_card(nx=2, corner="typ")["is"] == pytest.approx(2 * card["is"])
-    assert study.model_card(nx=1, corner="wcs")["is"] == pytest.approx(0.74 * card["is"])
-    assert study.model_card(nx=1, corner="bcs")["re"] == pytest.approx(0.73 * card["re"])
+    assert npn.model_card(nx=2, corner="typ")["is"] == pytest.approx(2 * card["is"])
+    assert npn.model_card(nx=1, corner="wcs")["is"] == pytest.approx(0.74 * card["is"])
+    assert npn.model_card(nx=1, corner="bcs")["re"] == pytest.approx(0.73 * card["re"])
 
 
 def _copy_models(tmp_path):
@@ -134,8 +136,8 @@ def _copy_models(tmp_path):
 def test_missing_model_card_fails(tmp_path):
     models = _copy_models(tmp_path)
     (models / "sg13g2_hbt_mod.lib").unlink()
-    with pytest.raises(study.StudyError, match="model file missing"):
-        study.model_card(pdk_root=tmp_path)
+    with pytest.raises(StudyError, match="model file missing"):
+        npn.model_card(pdk_root=tmp_path)
 
 
 def test_garbled_model_card_fails(tmp_path):
@@ -143,5 +145,5 @@ def test_garbled_model_card_fails(tmp_path):
     path = models / "sg13g2_hbt_mod.lib"
     text = path.read_text(errors="replace")
     path.write_text(text.replace("+ is = '4.81E-17*(Nx*0.25)*vbic_is'", "+ is = '4.81E-17*(Nx*0.25)*vbic_iss'", 1))
-    with pytest.raises(study.StudyError, match="unknown name vbic_iss"):
-        study.model_card(pdk_root=tmp_path)
+    with pytest.raises(StudyError, match="unknown name vbic_iss"):
+        npn.model_card(pdk_root=tmp_path)

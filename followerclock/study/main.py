@@ -1,0 +1,100 @@
+import sys
+
+from followerclock import spice
+from followerclock.study import fc_bias_1, fc_latch_mirror_1, mismatch, npn, page, rppd, supply
+from followerclock.study.design import Design, StudyError
+
+DOC = spice.ROOT / "doc" / "supply.rst"
+COMMAND = "python3 -m followerclock.study"
+
+BENCHES = dict(**npn.BENCHES, **fc_bias_1.BENCHES, **mismatch.BENCHES, **fc_latch_mirror_1.BENCHES)
+
+
+def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampled_runs=None, latch_runs=None,
+          latch_terms=None):
+    results = dict(design=design, table=table, runs=runs, sheets=sheets)
+    picks = npn.extremes(table)
+    results.update(picks)
+
+    # the supply arithmetic takes the bias share and helper shift of fc_bias_1, but its checks come first
+    line, line_checks = fc_bias_1.study(design, runs, table, sheets)
+    figures, supply_checks = supply.study(design, picks, line["bias"], line["helper"], sheets)
+    results.update(line)
+    results.update(figures)
+    checks = supply_checks + line_checks
+
+    if hand is not None:
+        results["hand"], more = npn.hand_study(hand, table)
+        checks += more
+    if load is not None:
+        results["load"], more = fc_bias_1.load_study(load, design)
+        checks += more
+    if sampled_runs is not None:
+        spreads, device_checks = mismatch.study(sampled_runs, hand)
+        window = results["windows"][design.window_density]
+        bias, more = fc_bias_1.sampled_study(sampled_runs, spreads["ratios"]["ratio_w2"], results["spread"], window,
+                                             design)
+        results["sampled"] = dict(spreads, **bias)
+        checks += more + device_checks
+    if latch_runs is not None:
+        results["latch"], more = fc_latch_mirror_1.study(latch_runs, table, design, latch_terms)
+        checks += more
+
+    results["checks"] = [(name, value, limit, sense, unit_name,
+                          value <= limit if sense == "<=" else value >= limit)
+                         for name, value, limit, sense, unit_name in checks]
+    return results
+
+
+def page_context(results, statement):
+    values = dict(command=COMMAND, design=results["design"],
+                  benches={name: page.relative(path) for name, path in BENCHES.items()},
+                  check_rows=page.check_rows(results["checks"]))
+    for part in (npn.context(results), supply.context(results), fc_bias_1.context(results),
+                 mismatch.context(results, statement), fc_latch_mirror_1.context(results)):
+        taken = values.keys() & part.keys()
+        if taken:
+            raise StudyError(f"page values given twice: {', '.join(sorted(taken))}")
+        values.update(part)
+    return values
+
+
+def render(results, statement, template=page.TEMPLATE):
+    return page.render_page(page_context(results, statement), template)
+
+
+def generate(runner=spice.run):
+    design = Design()
+    table = npn.sweep(runner)
+    runs = fc_bias_1.bias_sweep(runner, design)
+    sheets = rppd.rppd_sheet()
+    card = npn.model_card(npn.HAND_POINT["nx"], npn.HAND_POINT["corner"])
+    hand = npn.hand_vbe(npn.HAND_POINT["current"], card, npn.HAND_POINT["temp"])
+    statement = npn.mismatch_statement()
+    terms = rppd.rppd_mismatch()
+
+    sampled_runs = dict(mismatch=mismatch.sampled(runner, mismatch.MISMATCH_BENCH, mismatch.MISMATCH_FIGURES),
+                        **fc_bias_1.mismatch_runs(runner, runs, design),
+                        card=card, area_sigma=statement["area_sigma"], rppd=terms, sheet=sheets["res_typ"])
+    pair = npn.hand_vbe(fc_latch_mirror_1.LATCH_PAIR["current"], card, fc_latch_mirror_1.LATCH_POINT["temp"])
+    latch_terms = dict(rppd=terms, sheet=sheets["res_typ"], card=card, area_sigma=statement["area_sigma"],
+                       hand=pair, offset=fc_latch_mirror_1.offset_run(runner))
+    results = study(table, runs, design, sheets, hand, fc_bias_1.load_run(runner, design), sampled_runs,
+                    fc_latch_mirror_1.latch_runs(runner, design), latch_terms)
+
+    results["rppd"] = terms
+    results["sizes"] = fc_bias_1.device_sizes()
+    results["unprinted"] = fc_bias_1.unprinted()
+    return render(results, statement), results
+
+
+def main():
+    text, results = generate()
+    DOC.parent.mkdir(parents=True, exist_ok=True)
+    DOC.write_text(text)
+
+    failed = [check[0] for check in results["checks"] if not check[-1]]
+    for name in failed:
+        print(f"FAIL {name}", file=sys.stderr)
+    print(f"wrote {DOC.relative_to(spice.ROOT)}")
+    return 1 if failed else 0
