@@ -493,7 +493,27 @@ Division under mismatch is sampled on fc_div2_1 only, and lo_chain is simulated 
 
 The _high and _low rows were placed where the swing was taken to be greatest and least. The bias runs of the supply study put the greatest V_RE at wcs, 125 °C and 3.885 V and the least at bcs, 125 °C and 3.515 V, so the true corner ends of the swing lie at those two points. The supply study judges the swing there with the sampled spread of fc_bias_1. The locked specification has no latch rows at those points, which stands as an open item in signoff/pending.
 
-ngspice finds no operating point for a few mismatch samples of fc_bias_1 (1 to 7 of 200) at every 125 °C grid point tried, and signoff voids a sampled row when one sample gives no value. The _low rows at ff and 125 °C take VB from this cell. A fixed nodeset, ``noopiter``, ``rshunt`` and a supply sweep before the operating point each moved the failures to other seeds without removing them (design review record, finding B3). The supply study counts the unsolved samples, and the item stands in signoff/pending. The bench of the mirror latch solved every sample at each of its sampled points once it had a nodeset on Q and Q_N and a state order that never clocks against the held state (design review record, finding M4).
+Operating points and run limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+fc_bias_1 has one state, and it settles from any supply ramp, but a bare operating point of it finds no solution for a few mismatch samples at 125 °C (1 to 7 of 200 at every grid point tried, design review record, finding B3). Sample 10 at wcs, 125 °C and 3.515 V ran for more than 60 s in ngspice's fallbacks without a result. Every deck that holds fc_bias_1 therefore reaches its operating point by a DC sweep of the supply from 0 V, in which each point starts from the solution of the one before. The supply is an E source that follows a node POWER, and the sweep takes POWER from 0 to 1 in steps of 0.125, so the last point lies exactly at the corner's supply. The figures are read at that point, and device probes, which return the state of the last point, need no index. The latch benches put the ramp in the first sixteen points of their own sweep, before STEP = 0, and scale every input level with POWER so that no junction is driven above an unpowered rail. Eight points were too coarse there, because at bcs and 125 °C several points fell back to gmin stepping and the run took several times longer. Where both methods solve, the figures of the ramp equal those of the operating point within 1 µV. The static supply current of the Liberty views uses the same ramp.
+
+Every ngspice run is bounded by counts, so that its outcome does not depend on the speed of the machine. Each bench deck states them on its second line and the project's runner writes the same line into every deck that it composes:
+
+.. table:: Run limits
+
+   ==========  =====  ================================================================
+   option      value  bounds
+   ==========  =====  ================================================================
+   itl1        200    Newton iterations of an operating point
+   itl2        200    Newton iterations of a DC sweep point, a gmin step or a source step
+   itl4        100    Newton iterations of a time point
+   gminsteps   1      ngspice's adaptive gmin stepping, which stops after a bounded
+                      number of tries
+   srcsteps    1      ngspice's adaptive source stepping, likewise
+   ==========  =====  ================================================================
+
+The project's runner keeps a time-out only as a guard against a hung ngspice, at 120 s, and a run that reaches it fails with its bench and corner in the message. ngspice's last fallback, the transient operating point, reports success on a state that need not be settled, so the runner also fails a run whose log shows it.
 
 Faults
 ~~~~~~

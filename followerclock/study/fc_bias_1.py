@@ -6,7 +6,7 @@ from pathlib import Path
 from followerclock import spice
 from followerclock.study.design import (BIAS_CORNERS, COMPOSED, TEMPS, Design, StudyError, thermal_voltage,
                                         with_netlists)
-from followerclock.study.mismatch import SAMPLED_POINT, sample_spread, sampled
+from followerclock.study.mismatch import sample_spread, sampled
 from followerclock.study.page import milli, milliamps, millivolts, percent, volts
 from followerclock.study.rppd import rppd_factor
 
@@ -22,9 +22,6 @@ BIAS_FIGURES = ("vb", "vre", "iunit_ma", "icc_ma", "unit_vce", "vce_max", "vce_m
 LOAD_FIGURES = ("vre_n1", "vre_n24", "load_shift_pct", "ib_ua", "ipd_ma")
 LOAD_POINT = dict(corner="typ", temp=27.0)
 LOAD_TOLERANCE = 0.1
-
-# a solved sample takes about a second; the unsolved ones hang in ngspice's transient op
-ENDS_TIMEOUT = 30
 
 
 @dataclass(frozen=True)
@@ -99,8 +96,7 @@ def bias_sweep(runner=spice.run, design=Design(), netlist=EXTRACTED, corners=BIA
         for temp in temps:
             for supply in (design.supply_min, design.supply_max):
                 point = spice.Corner(hbt=corner, res=corner, temp=temp, vdd=round(supply, 4))
-                runs[(corner, temp, point.vdd)] = runner(deck, point, expect=BIAS_FIGURES, iterations=200,
-                                                         timeout=120)
+                runs[(corner, temp, point.vdd)] = runner(deck, point, expect=BIAS_FIGURES)
     return runs
 
 
@@ -108,7 +104,7 @@ def load_run(runner=spice.run, design=Design(), netlist=EXTRACTED):
     deck = compose_bias(LOAD_BENCH, netlist)
     point = spice.Corner(hbt=LOAD_POINT["corner"], res=LOAD_POINT["corner"], temp=LOAD_POINT["temp"],
                          vdd=design.supply)
-    return runner(deck, point, expect=LOAD_FIGURES, iterations=200, timeout=120)
+    return runner(deck, point, expect=LOAD_FIGURES)
 
 
 def bias_points(runs, name):
@@ -194,8 +190,7 @@ def load_check(figures, design=Design()):
 
 def mismatch_runs(runner, runs, design=Design()):
     deck = compose_bias(BIAS_BENCH, prints=unprinted())
-    return dict(bias=sampled(runner, deck, BIAS_FIGURES),
-                ends=corner_ends(runner, deck, bias_share(runs, design.emitter_drop), timeout=ENDS_TIMEOUT))
+    return dict(ends=corner_ends(runner, deck, bias_share(runs, design.emitter_drop)))
 
 
 def corner_ends(runner, deck, bias, **options):
@@ -234,9 +229,10 @@ def load_study(figures, design=Design()):
                    "<=", "")]
 
 
-def sampled_study(sampled_runs, ratio, spread, window, design=Design()):
-    # ratio is the sampled R_L/R_E spread at 2 µm, the width of the latch resistors
-    figures = dict(bias=sample_spread(sampled_runs["bias"], "vre"), ends={})
+def sampled_study(sampled_runs, ratio, spread, window):
+    # ratio is the sampled R_L/R_E spread at 2 µm, the width of the latch resistors, and the spread at
+    # 27 °C is the specification's row, so it is signoff that judges it
+    figures = dict(bias=sampled_runs["bias"], ends={})
     ratio_share = ratio["sigma"] / ratio["mean"]
     checks = []
     for end, entry in sampled_runs.get("ends", {}).items():
@@ -253,8 +249,6 @@ def sampled_study(sampled_runs, ratio, spread, window, design=Design()):
     if figures["ends"]:
         checks.append(("unsolved samples at the V_RE corner ends",
                        sum(entry["unsolved"] for entry in figures["ends"].values()), 0, "<=", "count"))
-    checks.append(("sampled V_RE of fc_bias_1, mean − 3σ", figures["bias"]["low"], design.vre_sampled_min, ">=", "V"))
-    checks.append(("sampled V_RE of fc_bias_1, mean + 3σ", figures["bias"]["high"], design.vre_sampled_max, "<=", "V"))
     return figures, checks
 
 
@@ -287,8 +281,7 @@ def context(results):
     sampled_bias_run = None
     end_rows = []
     if sampled_figures:
-        sampled_bias_run = (f"bias, hbt/res_typ_mismatch, {SAMPLED_POINT['temp']:g} °C, {design.supply:g} V, "
-                            f"seeds 1 to {sampled_figures['bias']['count']}")
+        sampled_bias_run = sampled_figures["bias"]["run"]
         ends = sampled_figures.get("ends", {})
         if ends:
             for end in ("low", "high"):

@@ -3,7 +3,7 @@ import math
 from followerclock import latch, spice
 from followerclock.cells import CELLS
 from followerclock.study.design import BIAS_CORNERS, COMPOSED, TEMPS, Design, StudyError, with_netlists
-from followerclock.study.mismatch import SAMPLED_POINT, SPREAD_TOLERANCE, compare_spread, sample_spread, sampled
+from followerclock.study.mismatch import SPREAD_TOLERANCE, compare_spread
 from followerclock.study.npn import hand_vbe_sigma
 from followerclock.study.page import milliamps, volts
 from followerclock.study.rppd import resistor_value
@@ -41,13 +41,9 @@ def latch_runs(runner=spice.run, design=Design(), corners=BIAS_CORNERS, temps=TE
     runs = {}
     for corner, temp, supply in points:
         point = spice.Corner(hbt=corner, res=corner, temp=temp, vdd=round(supply, 4))
-        _, runs[(corner, temp, point.vdd)] = runner(deck, point, expect=("icc_ma",), iterations=200, timeout=120,
+        _, runs[(corner, temp, point.vdd)] = runner(deck, point, expect=("icc_ma",),
                                                     with_output=True)
     return runs
-
-
-def offset_run(runner=spice.run):
-    return sampled(runner, compose_latch(LATCH_OFFSET_BENCH), ("offset_mv",))
 
 
 # stress
@@ -134,7 +130,7 @@ def study(runs, table, design=Design(), terms=None):
         checks.append(("hand V_CE of QD1 against latch_mirror", abs(compared["hand_vce"] - compared["vce"]),
                        VCE_TOLERANCE, "<=", "V"))
         if "offset" in terms:
-            spread = sample_spread(terms["offset"], "offset_mv")
+            spread = terms["offset"]
             expected = pair_offset_sigma(terms["hand"], terms["card"], terms["area_sigma"])
             figures["offset"] = dict(spread, hand=expected)
             checks.append(("hand offset spread of fc_latch_mirror_1 against sampled, |ratio − 1|",
@@ -177,7 +173,7 @@ def context(results):
             ]
         offset = results["latch"].get("offset")
     if offset:
-        run = f"latch_mirror_offset, hbt/res_typ_mismatch, {SAMPLED_POINT['temp']:g} °C, seeds 1 to {offset['count']}"
+        run = offset["run"]
         offset_rows = [("hand σ", f"{offset['hand'] * 1e3:.2f} mV", "arithmetic"),
                        ("sampled σ", f"{offset['sigma']:.2f} mV", run),
                        ("sampled mean − 3σ", f"{offset['low']:.1f} mV", run),

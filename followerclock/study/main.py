@@ -1,7 +1,7 @@
 import sys
 
 from followerclock import spice
-from followerclock.study import fc_bias_1, fc_latch_mirror_1, mismatch, npn, page, rppd, supply
+from followerclock.study import fc_bias_1, fc_latch_mirror_1, mismatch, npn, page, report, rppd, supply
 from followerclock.study.design import Design, StudyError
 
 DOC = spice.ROOT / "doc" / "supply.rst"
@@ -32,8 +32,7 @@ def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampl
     if sampled_runs is not None:
         spreads, device_checks = mismatch.study(sampled_runs, hand)
         window = results["windows"][design.window_density]
-        bias, more = fc_bias_1.sampled_study(sampled_runs, spreads["ratios"]["ratio_w2"], results["spread"], window,
-                                             design)
+        bias, more = fc_bias_1.sampled_study(sampled_runs, spreads["ratios"]["ratio_w2"], results["spread"], window)
         results["sampled"] = dict(spreads, **bias)
         checks += more + device_checks
     if latch_runs is not None:
@@ -63,7 +62,9 @@ def render(results, statement, template=page.TEMPLATE):
     return page.render_page(page_context(results, statement), template)
 
 
-def generate(runner=spice.run):
+def generate(runner=spice.run, signoff_run=report.RUN):
+    # the rows that the specification samples are read from the sign-off run, not run again
+    signed = report.load(signoff_run)
     design = Design()
     table = npn.sweep(runner)
     runs = fc_bias_1.bias_sweep(runner, design)
@@ -74,11 +75,12 @@ def generate(runner=spice.run):
     terms = rppd.rppd_mismatch()
 
     sampled_runs = dict(mismatch=mismatch.sampled(runner, mismatch.MISMATCH_BENCH, mismatch.MISMATCH_FIGURES),
+                        bias=report.sampled_row(signed, "bias_vre_sampled", "tt"),
                         **fc_bias_1.mismatch_runs(runner, runs, design),
                         card=card, area_sigma=statement["area_sigma"], rppd=terms, sheet=sheets["res_typ"])
     pair = npn.hand_vbe(fc_latch_mirror_1.LATCH_PAIR["current"], card, fc_latch_mirror_1.LATCH_POINT["temp"])
     latch_terms = dict(rppd=terms, sheet=sheets["res_typ"], card=card, area_sigma=statement["area_sigma"],
-                       hand=pair, offset=fc_latch_mirror_1.offset_run(runner))
+                       hand=pair, offset=report.sampled_row(signed, "mirror_offset_sampled", "tt temp=27"))
     results = study(table, runs, design, sheets, hand, fc_bias_1.load_run(runner, design), sampled_runs,
                     fc_latch_mirror_1.latch_runs(runner, design), latch_terms)
 

@@ -22,14 +22,14 @@ SPREAD_TOLERANCE = 0.25
 
 
 def sampled(runner, deck, expect, point=SAMPLED_POINT, vdd=Design.supply, count=SAMPLES, workers=WORKERS,
-            unsolved=False, timeout=120):
+            unsolved=False):
     # with unsolved, a sample that ngspice cannot solve stands as None, to be counted, instead of ending the study
     corners = [spice.Corner(hbt=point["hbt"], res=point["res"], temp=point["temp"], vdd=vdd, seed=seed)
                for seed in range(1, count + 1)]
 
     def one(corner):
         try:
-            return runner(deck, corner, expect=expect, iterations=200, timeout=timeout)
+            return runner(deck, corner, expect=expect)
         except spice.SpiceError:
             if not unsolved:
                 raise

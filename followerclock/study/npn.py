@@ -42,7 +42,7 @@ def sweep(runner=spice.run, bench=BENCH, corners=HBT_CORNERS, temps=TEMPS, suppl
     for corner in corners:
         for temp in temps:
             point = spice.Corner(hbt=corner, temp=temp, vdd=supply)
-            table[(corner, temp)] = runner(bench, point, expect=FIGURES, iterations=200, timeout=120)
+            table[(corner, temp)] = runner(bench, point, expect=FIGURES)
     return table
 
 
