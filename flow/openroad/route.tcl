@@ -95,6 +95,47 @@ dict for {net insts} $sections {
   incr index
 }
 
+# VB abutment
+# only the bias cell's VB pin is left on its net for routing, because pin access pairs every
+# track of a full-width VB strip with each access point of the cell's signal pins and takes
+# minutes a cell. The other VB pins must meet it by abutment and rejoin the net after routing.
+proc touching {a b} {
+  foreach shape_a [$a getGeometries] {
+    lassign $shape_a layer_a box_a
+    foreach shape_b [$b getGeometries] {
+      lassign $shape_b layer_b box_b
+      if {[$layer_a getName] eq [$layer_b getName]
+          && [$box_a xMax] >= [$box_b xMin] && [$box_b xMax] >= [$box_a xMin]
+          && min([$box_a yMax], [$box_b yMax]) > max([$box_a yMin], [$box_b yMin])} {
+        return 1
+      }
+    }
+  }
+  return 0
+}
+
+set joined {}
+dict for {net insts} $sections {
+  set routed [lindex $insts 0]
+  foreach inst $insts {
+    if {[[[$inst findITerm VB] getMTerm] getIoType] eq "OUTPUT"} {
+      set routed $inst
+    }
+  }
+  set previous {}
+  foreach inst $insts {
+    set pin [$inst findITerm VB]
+    if {$previous ne "" && ![touching [$previous findITerm VB] $pin]} {
+      error "the VB pins of [$previous getName] and [$inst getName] do not meet"
+    }
+    if {$inst ne $routed} {
+      lappend joined $pin [$pin getNet]
+      $pin disconnect
+    }
+    set previous $inst
+  }
+}
+
 # power grid
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
@@ -117,6 +158,9 @@ check_placement -verbose
 set_routing_layers -signal Metal2-Metal5
 global_route -verbose
 detailed_route -or_seed 42 -output_drc [file join $out route_drc.rpt] -verbose 1
+foreach {pin net} $joined {
+  $pin connect $net
+}
 
 # checks
 set unrouted [llength [lmap net [$design getNets] {

@@ -20,7 +20,16 @@ The supplies are not in the Verilog. Every VCC and VEE cell pin is joined to its
     make cells
     flow/openroad/route every_cell
 
-The script reads the committed LEF views in lef/ and the cell layouts in build/gds/, and writes every_cell.def, every_cell.odb and every_cell.gds with the OpenROAD and KLayout logs under build/every_cell/. It took 140 s on 2 cores in the CI run of the mirror latch, against about 5 s with the bias cells alone. OpenROAD runs on 2 threads and the detailed router with seed 42, so two runs give the same DEF.
+The script reads the committed LEF views in lef/ and the cell layouts in build/gds/, and writes every_cell.def, every_cell.odb and every_cell.gds with the OpenROAD and KLayout logs under build/every_cell/. OpenROAD runs on 2 threads and the detailed router with seed 42, so two runs give the same DEF.
+
+The route takes about 9 s, split roughly evenly between OpenROAD and the KLayout stream-out. Within OpenROAD the largest step is the detailed router's pin access (about 3 s). Its time depends on which VB pins are given to the router. The VB pin of a row cell is a Metal3 strip across the whole cell, so pin access finds an access point on every 0.48 um track of it (367 on fc_latch_mirror_1). The pattern search then tries each of them against each access point of the neighbouring signal pins, and every pair costs a DRC run over the stretch of the cell between the two points. With the latch's VB pin on its net, pin access took 2 min 56 s of the route (the DRT-0267 line after "Complete pin access" in openroad.log, 1439 access points in all), while global routing and the detailed routing iterations took under a second each. A bias cell has no other signal pin, so its strip is cheap. For this reason only the bias cell's VB pin is routed, as described under Routing.
+
+| VB pins given to the router | wall time of the route, median of 3 |
+|---|---|
+| every VB pin | 216 s (200 s to 219 s) |
+| the bias cells' only | 9.3 s (9.1 s to 9.8 s) |
+
+Both rows are the wall time of the whole `flow/openroad/route every_cell` command after `make cells lef`, three runs after one warm-up, pinned to two cores of a shared 8-core machine.
 
 ## Floorplan
 
@@ -33,6 +42,8 @@ The Metal1 followpins are 1.68 um wide and lie exactly on the cells' rails. One 
 ## Routing
 
 The signal pins are placed on the east and west edges on Metal3, next to the rows whose VB tracks they feed. The global and detailed routers use Metal2 to Metal5. The script stops if a net is left without wire or the detailed router reports a violation.
+
+The router sees one VB pin in each row, the bias cell's, and wires the VB port to it. The other VB pins of the row are taken off the net before the block pins are placed, and they are joined to the bias cell's strip by abutment alone. The script stops if two neighbouring VB pins do not meet on one layer. Until the router is done these pins belong to no net, and the router keeps its wires clear of them as it would of another net's metal. They are put back on their net before the DEF is written, and the routed sign-off check's LVS sees them there.
 
 ## Adding a cell
 
