@@ -191,8 +191,8 @@ The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of
    * - B3
      - ngspice finds no operating point for some mismatch samples at every 125 °C grid point tried (1 to 7 of 200), among them bcs, 125 °C, 3.885 V, where the locked low swing rows take VB from this cell, and signoff voids a sampled row if one sample gives no value.
      - major
-     - A nodeset on every inner node, set per corner, cured the reviewer's eleven failing seeds. Here one bench must serve every corner, and a fixed nodeset on VB, a fixed nodeset on every node, ``noopiter``, ``rshunt`` and a supply sweep before the operating point each moved the failures to other seeds without removing them. The item stays open.
-     - The unsolved-sample count of the supply study's corner-end check, the listed miss in tests/test_bias.py and plan:case:bias_op_convergence in signoff/pending.
+     - A nodeset on every inner node, set per corner, cured the reviewer's eleven failing seeds, but one bench must serve every corner, and a fixed nodeset on VB, a fixed nodeset on every node, ``noopiter``, ``rshunt`` and a supply sweep ahead of a separate operating point each moved the failures to other seeds without removing them. Every deck that holds fc_bias_1 now reaches its operating point within the sweep that it reads, by a DC ramp of the supply from 0 V (architecture, section Operating points and run limits).
+     - The unsolved-sample count of the supply study's corner-end check, the sampled rows of ``signoff run signoff/cml.toml``, and the two power-up tests of tests/test_bias.py, one on sample 10 at wcs, 125 °C and 3.515 V, which the operating point could not solve, and one against the operating point on sample 11.
    * - B4
      - The plan said RA and RB were 2.6 µm wide (RA is 2.74 µm) and that the width quarters their spread against 1.3 µm (it halves it, since the spread at a given resistance goes as 1/w).
      - minor
@@ -231,7 +231,7 @@ The plan's mirror latch failed two locked rows in runs made while drafting, whos
    * - M4
      - Seed 105 at tt had no operating point in fc_bias_1, so mirror_swing_sampled was void, the same class as B3.
      - minor
-     - A nodeset on Q and Q_N in the bench solves seeds 105, 120 and 176 at tt, and the state order above solves seed 175 at ss, −40 °C, 3.515 V, the one failure left. B3 stays open for the bench of fc_bias_1.
+     - A nodeset on Q and Q_N in the bench solves seeds 105, 120 and 176 at tt, and the state order above solves seed 175 at ss, −40 °C, 3.515 V, the one failure left. B3 was then still open for the bench of fc_bias_1.
      - The sampled rows mirror_swing_sampled, _high and _low, each with 200 of 200 samples solved.
 
 Review of the divider, block and characteriser plan
