@@ -1,5 +1,5 @@
 fc_bias_1 with a full VB section of unit sources
-.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
+.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1 noopiter
 
 * the supply follows POWER, which the control section ramps from 0 to 1
 vpower POWER 0 1
@@ -52,7 +52,7 @@ vrp rp_b 0 0
 .control
 * power-up by a DC sweep of the supply from 0 V, each point starting from the one before: a bare op
 * finds no solution for a few mismatch samples at 125 C. Device probes read the last point
-dc vpower 0 1 0.125
+dc vpower 0 1 0.0625
 let top = length(v(POWER)) - 1
 let vb = v(VB)[top]
 let vre = v(xs1.e)[top]

@@ -1,5 +1,5 @@
 fc_bias_1 V_RE with one and with twenty-four unit sources on its VB line
-.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
+.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1 noopiter
 
 * the supply follows POWER, which the control section ramps from 0 to 1
 vpower POWER 0 1
@@ -46,7 +46,7 @@ xb24 VB24 VEE vcol unit_source
 
 .control
 * power-up by a DC sweep of the supply from 0 V, as in the bias bench. Device probes read the last point
-dc vpower 0 1 0.125
+dc vpower 0 1 0.0625
 let top = length(v(POWER)) - 1
 let vre_n1 = v(xa1.e)[top]
 let vre_n24 = v(xb1.e)[top]

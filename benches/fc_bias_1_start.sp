@@ -1,5 +1,5 @@
 fc_bias_1 power-up from 0 V at two ramp rates, then a load step on VB
-.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
+.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1 noopiter
 
 vee VEE 0 0
 vcol vcol VEE 1.1
@@ -53,7 +53,7 @@ xs VBS VEE vcol section
 istep VBF VEE pwl(0 0 150u 0 150.001u 50u)
 
 .control
-dc vpowers 0 1 0.125
+dc vpowers 0 1 0.0625
 let vb_dc = v(VBS)[length(v(VBS)) - 1]
 tran 10n 200u
 meas tran vbf_before find v(VBF) at=149u

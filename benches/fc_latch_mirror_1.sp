@@ -1,5 +1,5 @@
 fc_latch_mirror_1 in every logic state, VB from fc_bias_1
-.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
+.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1 noopiter
 
 .param swing=0.42
 vee VEE 0 0
@@ -8,38 +8,46 @@ evbias BIAS_VCC 0 POWER 0 {vdd}
 xbias BIAS_VCC VEE VB fc_bias_1
 xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_mirror_1
 * a DC sweep of STEP walks through the states, each point starting from the last, so a hold state
-* keeps what the latch held. The edges are slow, so that each point is a small step, and Q changes
-* only while the latch is transparent: a clock edge against the held state would make the sweep
-* jump. The supply and the inputs rise from 0 V in the sixteen points before STEP = 0, because a
-* bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C. States:
-* transparent with D high, then D low; hold Q low with D low, then high; back to transparent with
-* D high; hold Q high with D high, then low
+* keeps what the latch held, and each state is read one point after the edge that sets it. A D
+* edge against the held state takes four points, a clock edge eight and a D edge that flips the
+* transparent latch twelve: at 125 C a larger clock step can leave the held state on the balanced
+* solution, and a larger flipping step leaves the Newton iteration for some samples and falls back
+* to gmin stepping, which costs more than the points it saves. Q changes only while the latch is transparent: a clock edge against the
+* held state would make the sweep jump. The supply and the inputs rise from 0 V in the sixteen
+* points before STEP = 0, because a bare operating point of fc_bias_1 fails for a few mismatch
+* samples at 125 C. States: transparent with D high, then D low; hold Q low with D low, then high;
+* back to transparent with D high; hold Q high with D high, then low
+* pwl and not an E table, which rounds every corner and would leave the read points short of the
+* levels; the outer points hold each end flat
 vstep STEP 0 0
-epower POWER 0 table {v(step)} = (-0.8, 0) (0, 1)
-eckl CKL 0 table {v(step)} = (0, 1) (2.1, 1) (2.5, 0) (5.1, 0) (5.5, 1) (7.1, 1) (7.5, 0)
-edl DL 0 table {v(step)} = (0, 1) (1.1, 1) (1.5, 0) (3.1, 0) (3.5, 1) (4.1, 1) (4.5, 0) (6.1, 0) (6.5, 1)
-+ (8.1, 1) (8.5, 0)
+bpower POWER 0 v = pwl(v(step), -100, 0, -1.6, 0, 0, 1, 100, 1)
+bckl CKL 0 v = pwl(v(step), -100, 1, 1.6, 1, 2.4, 0, 3.7, 0, 4.5, 1, 5.9, 1, 6.7, 0, 100, 0)
+bdl DL 0 v = pwl(v(step), -100, 1, 0.2, 1, 1.4, 0, 2.6, 0, 3.0, 1, 3.2, 1, 3.6, 0, 4.6, 0, 5.8, 1, 6.9, 1,
++ 7.3, 0, 100, 0)
 bck CK 0 v = v(power) * ({vdd} - {swing} * (1 - v(ckl)))
 bckn CK_N 0 v = v(power) * ({vdd} - {swing} * v(ckl))
 bd D 0 v = v(power) * ({vdd} - {swing} * (1 - v(dl)))
 bdn D_N 0 v = v(power) * ({vdd} - {swing} * v(dl))
 
-.save all
+* only what is read, because saving every node of the extracted cells slows each point
+.save v(vcc) v(vee) v(vb) v(d) v(d_n) v(ck) v(ck_n) v(q) v(q_n) v(power) i(evcc)
++ v(xdut.n1) v(xdut.n2) v(xdut.cd) v(xdut.ch) v(xdut.x) v(xdut.tc) v(xdut.ed1) v(xdut.ed2)
++ v(xdut.et1a) v(xdut.et1b) v(xdut.et1c) v(xdut.et2a) v(xdut.et2b) v(xdut.et2c) v(xdut.eta) v(xdut.etb)
 + @q.xdut.xf1.qnpn13g2[ic] @q.xdut.xf2.qnpn13g2[ic] @q.xdut.xd1.qnpn13g2[ic] @q.xdut.xd2.qnpn13g2[ic]
 + @q.xdut.xt1a.qnpn13g2[ic] @q.xdut.xt1b.qnpn13g2[ic] @q.xdut.xt1c.qnpn13g2[ic]
 + @q.xdut.xt2a.qnpn13g2[ic] @q.xdut.xt2b.qnpn13g2[ic] @q.xdut.xt2c.qnpn13g2[ic]
 + @q.xdut.xqta.qnpn13g2[ic] @q.xdut.xqtb.qnpn13g2[ic]
 
 .control
-dc vstep -0.8 9 0.05
+dc vstep -1.6 7.4 0.1
 
-* supply current of the latch alone, then node voltages and collector currents at the ends of the
-* six states (STEP 0.9, 1.9, 2.9, 3.9, 7.9 and 8.9), read by followerclock.latch. A point is
-* numbered from STEP = 0, after the power-up
+* supply current of the latch alone, then node voltages and collector currents in the six states
+* (STEP 0.1, 1.5, 2.5, 3.1, 6.8 and 7.4), read by followerclock.latch. A point is numbered in
+* tenths of STEP, from STEP = 0
 let first = 16
-let icc_ma = -1000 * i(evcc)[first + 18]
+let icc_ma = -1000 * i(evcc)[first + 1]
 echo "icc_ma = $&icc_ma"
-foreach at 18 38 58 78 158 178
+foreach at 1 15 25 31 68 74
   let index = first + $at
   foreach net vcc vee vb d d_n ck ck_n q q_n
     let probe = v({$net})[index]

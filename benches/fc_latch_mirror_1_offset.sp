@@ -1,5 +1,5 @@
 fc_latch_mirror_1 input offset by a DC sweep of D against D_N, transparent
-.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
+.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1 noopiter
 
 .param swing=0.42
 vee VEE 0 0
@@ -10,15 +10,19 @@ xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_mirror_1
 
 * one DC sweep of STEP: the supply and inputs rise from 0 V up to STEP = 0, because a bare operating
 * point of fc_bias_1 fails for a few mismatch samples at 125 C, then D and D_N split a differential
-* voltage from -20 mV to 20 mV about the middle of the swing
+* voltage from -20 mV to 20 mV about the middle of the swing. pwl and not an E table, which rounds
+* every corner; the outer points hold each end flat
 vstep STEP 0 0
-epower POWER 0 table {v(step)} = (-0.8, 0) (0, 1)
+bpower POWER 0 v = pwl(v(step), -100, 0, -0.8, 0, 0, 1, 100, 1)
 eck CK 0 POWER 0 {vdd}
 eckn CK_N 0 POWER 0 {vdd-swing}
 ecm CM 0 POWER 0 {vdd-swing/2}
-edm DM 0 table {v(step)} = (0, -0.02) (2, 0.02)
+bdm DM 0 v = pwl(v(step), -100, -0.02, 0, -0.02, 2, 0.02, 100, 0.02)
 ed D CM DM 0 0.5
 edn D_N CM DM 0 -0.5
+
+* only what is read, because saving every node of the extracted cells slows each point
+.save v(q) v(q_n) v(dm)
 
 .control
 dc vstep -0.8 2 0.05

@@ -1,5 +1,5 @@
 one npn13G2 and two rppd ratios under the kit's mismatch sections
-.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
+.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1
 i1 0 d 0.6m
 xq d d 0 0 npn13G2 Nx=1
 

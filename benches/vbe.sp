@@ -1,5 +1,5 @@
 npn13G2 base-emitter voltage at 0.3 and 0.6 mA per Nx
-.options itl1=200 itl2=200 itl4=100 gminsteps=1 srcsteps=1
+.options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1
 * one shared sweep drives three Nx=1 devices: diode-connected, and at a fixed
 * V_CE of 0.3 V (coolest, highest V_BE) and 1.4 V (hottest, lowest V_BE)
 

@@ -496,17 +496,21 @@ The _high and _low rows were placed where the swing was taken to be greatest and
 Operating points and run limits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-fc_bias_1 has one state, and it settles from any supply ramp, but a bare operating point of it finds no solution for a few mismatch samples at 125 °C (1 to 7 of 200 at every grid point tried, design review record, finding B3). Sample 10 at wcs, 125 °C and 3.515 V ran for more than 60 s in ngspice's fallbacks without a result. Every deck that holds fc_bias_1 therefore reaches its operating point by a DC sweep of the supply from 0 V, in which each point starts from the solution of the one before. The supply is an E source that follows a node POWER, and the sweep takes POWER from 0 to 1 in steps of 0.125, so the last point lies exactly at the corner's supply. The figures are read at that point, and device probes, which return the state of the last point, need no index. The latch benches put the ramp in the first sixteen points of their own sweep, before STEP = 0, and scale every input level with POWER so that no junction is driven above an unpowered rail. Eight points were too coarse there, because at bcs and 125 °C several points fell back to gmin stepping and the run took several times longer. Where both methods solve, the figures of the ramp equal those of the operating point within 1 µV. The static supply current of the Liberty views uses the same ramp.
+fc_bias_1 has one state, and it settles from any supply ramp, but a bare operating point of it finds no solution for a few mismatch samples at 125 °C (1 to 7 of 200 at every grid point tried, design review record, finding B3). Sample 10 at wcs, 125 °C and 3.515 V ran for more than 60 s in ngspice's fallbacks without a result. Every deck that holds fc_bias_1 therefore reaches its operating point by a DC sweep of the supply from 0 V in sixteen equal points, in which each point starts from the solution of the one before. The supply is an E source that follows a node POWER, and the sweep takes POWER from 0 to 1 in steps of 0.0625, which are exact in binary, so the last point lies exactly at the corner's supply. The figures are read at that point, and device probes, which return the state of the last point, need no index. The static supply current of the Liberty views uses the same ramp. Where both methods solve, the figures of the ramp equal those of the operating point within 1 µV. Eight points were too coarse at bcs and 125 °C, where some points fell back to gmin stepping and a run took up to three times the iterations.
 
-Every ngspice run is bounded by counts, so that its outcome does not depend on the speed of the machine. Each bench deck states them on its second line and the project's runner writes the same line into every deck that it composes:
+The latch benches put the ramp in the first sixteen points of their own sweep, before STEP = 0, and scale every input level with POWER so that no junction is driven above an unpowered rail. Their levels are B sources with ``pwl`` of STEP and not E-source tables, because ngspice rounds every corner of a table and overshoots past it (0.1% 0.2 after a corner), which would leave a read point short of its level. The state sweep of benches/fc_latch_mirror_1.sp moves in steps of 0.1 and reads each state one point after the edge that sets it. A D edge against the held state takes four points, a clock edge eight, and a D edge that flips the transparent latch twelve. With four points on a clock edge the held latch settled on its balanced solution at bcs and 125 °C, and with eight on a flipping edge a few samples fell back to gmin stepping.
+
+The first point of a ramp has every source at 0 V, and Newton from ngspice's junction defaults fails there on every run (the self-heating limiter receives NaN), so the ramp decks set ``noopiter`` and go straight to gmin stepping. That point still takes about 240 of the roughly 700 iterations of a latch run.
+
+Every ngspice run is bounded by counts, so that its outcome does not depend on the speed of the machine. Each bench deck states them on its second line, and the project's runner writes the same counts into every deck that it composes:
 
 .. table:: Run limits
 
    ==========  =====  ================================================================
    option      value  bounds
    ==========  =====  ================================================================
-   itl1        200    Newton iterations of an operating point
-   itl2        200    Newton iterations of a DC sweep point, a gmin step or a source step
+   itl1        100    Newton iterations of an operating point
+   itl2        50     Newton iterations of a DC sweep point, a gmin step or a source step
    itl4        100    Newton iterations of a time point
    gminsteps   1      ngspice's adaptive gmin stepping, which stops after a bounded
                       number of tries

@@ -5,22 +5,24 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from followerclock.cells import CELLS
+from followerclock import schematic
 
 BOLTZMANN_OVER_Q = 8.617333e-5
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-# sweep points at the end of each state of benches/fc_latch_mirror_1.sp
+# sweep points at the end of each state of benches/fc_latch_mirror_1.sp, in tenths of STEP
+TRANSPARENT_HIGH = 1
 STATES = {
-    18: "transparent, D high",
-    38: "transparent, D low",
-    58: "hold Q low, D low",
-    78: "hold Q low, D high",
-    158: "hold Q high, D high",
-    178: "hold Q high, D low",
+    TRANSPARENT_HIGH: "transparent, D high",
+    15: "transparent, D low",
+    25: "hold Q low, D low",
+    31: "hold Q low, D high",
+    68: "hold Q high, D high",
+    74: "hold Q high, D low",
 }
 
 # (high point, low point) of Q for the transparent state and the two hold states
-SWINGS = {"transparent": (18, 38), "hold, D agrees": (158, 58), "hold, D disagrees": (178, 78)}
+SWINGS = {"transparent": (TRANSPARENT_HIGH, 15), "hold, D agrees": (68, 25), "hold, D disagrees": (74, 31)}
 
 # a device conducts above this share of the cell's tail current
 CONDUCTING = 0.01
@@ -33,6 +35,28 @@ LINE = re.compile(r"^(node|current)\s+(\d+)\s+(\w+)\s+(\S*)\s*$")
 
 class BenchError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    nets: tuple
+    size: int
+
+
+def transistors(cell, folder=CELLS):
+    """The npn13G2 of the cell's schematic, nets as collector, base and emitter.
+
+    The schematic is read rather than the device table, because the table brings the layout code and
+    gdstk with it, which would double the time of every sampled run.
+    """
+    try:
+        subckt = schematic.read(Path(folder, cell, f"{cell}.spice"), cell)
+        return [Transistor(instance.name[1:], tuple(instance.nets[:3]),
+                           int(schematic.number(instance.params.get("nx", "1"))))
+                for instance in subckt.instances if instance.model == "npn13G2"]
+    except schematic.SchematicError as error:
+        raise BenchError(str(error)) from None
 
 
 @dataclass
@@ -82,7 +106,7 @@ def stresses(sampled, cell, temp):
     the stage below them (the probed devices whose collectors feed their emitter net), split between
     the base nets by the ideal pair law, so it only tells a conducting device from an off one.
     """
-    devices = [device for device in CELLS[cell].DEVICES if device.kind == "npn13G2"]
+    devices = transistors(cell)
     thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
     rows = []
     for point, values in sorted(sampled.items()):
@@ -113,7 +137,7 @@ def stresses(sampled, cell, temp):
 
 
 def tail_current(sampled, cell, point):
-    sources = [device for device in CELLS[cell].DEVICES if device.kind == "npn13G2" and device.nets[1] == "VB"]
+    sources = [device for device in transistors(cell) if device.nets[1] == "VB"]
     currents = sampled[point]["current"]
     missing = [device.name for device in sources if device.name.lower() not in currents]
     if not sources or missing:

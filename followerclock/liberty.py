@@ -12,9 +12,11 @@ CORNERS = {
 }
 
 # the supply, the bias cell's supply and the input levels rise together from 0 V in a DC sweep of
-# POWER, because a bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C
+# POWER, because a bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C. The
+# first point has every source at 0 V, where Newton from the junction defaults always fails, so
+# noopiter sends it straight to gmin stepping
 STATIC = """{name} static supply current
-{counts}
+{counts} noopiter
 {includes}
 vpower POWER 0 1
 evcc VCC 0 POWER 0 {{vdd}}
@@ -22,7 +24,7 @@ vee VEE 0 0
 x1 {nodes} {name}
 {around}
 .control
-dc vpower 0 1 0.125
+dc vpower 0 1 0.0625
 let icc = -i(evcc)[length(v(POWER)) - 1]
 echo "icc = $&icc"
 .endc

@@ -39,7 +39,7 @@ HARMLESS = re.compile(r"temperature limiting function received NaN|gmin stepping
 # Iteration counts bound every run, whatever the machine's speed: itl1 for an operating point, itl2 for
 # each DC sweep point and each gmin or source step, itl4 for each time point. One gmin and one source
 # step select ngspice's adaptive stepping, which gives up after a bounded number of tries
-COUNTS = dict(itl1=200, itl2=200, itl4=100, gminsteps=1, srcsteps=1)
+COUNTS = dict(itl1=100, itl2=50, itl4=100, gminsteps=1, srcsteps=1)
 
 # far above the longest run of the project, so that it only stops a hung ngspice
 GUARD = 120.0

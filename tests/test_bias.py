@@ -250,7 +250,7 @@ def test_bench_group_currents_equal_one_instance_on_the_schematic(tmp_path, corn
 # power-up against a bare operating point
 
 SAMPLED_CORNER = dict(hbt="wcs_mismatch", res="wcs_mismatch", cap="wcs", mos="ss", temp=125.0, vdd=3.515)
-RAMP = "dc vpower 0 1 0.125"
+RAMP = "dc vpower 0 1 0.0625"
 
 
 def schematic_deck(tmp_path, name, bare=False):

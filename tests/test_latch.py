@@ -31,52 +31,52 @@ def test_typical_case(text):
 def test_pair_device_takes_its_share_of_the_stage(text):
     sampled = latch.read(text)
     rows = {(row.device, row.point): row for row in latch.stresses(sampled, CELL, 27.0)}
-    stage = sum(sampled[18]["current"][name] for name in ("t1a", "t1b", "t1c"))
-    assert rows["QD1A", 18].current == pytest.approx(stage / 3, rel=1e-4)
-    assert rows["QD2A", 18].current < 1e-6 * stage
+    stage = sum(sampled[1]["current"][name] for name in ("t1a", "t1b", "t1c"))
+    assert rows["QD1A", 1].current == pytest.approx(stage / 3, rel=1e-4)
+    assert rows["QD2A", 1].current < 1e-6 * stage
 
 
 def test_least_vce_follows_the_lower_device_in_both_orders(text):
-    # QD1 conducts at point 18; a collector 10 mV under its emitter plus 0.3 V sets the least either way
+    # QD1 conducts at point 1; a collector 10 mV under its emitter plus 0.3 V sets the least either way
     sampled = latch.read(text)
-    emitter = sampled[18]["node"]["cd"]
-    lowered = replaced(text, "node", 18, "q_n", f"{emitter + 0.29:.6f}")
+    emitter = sampled[1]["node"]["cd"]
+    lowered = replaced(text, "node", 1, "q_n", f"{emitter + 0.29:.6f}")
     result, where, _, _ = latch.figures(lowered, CELL, 27.0)
     assert result["vce_on_min"] == pytest.approx(0.29, abs=1e-6) and where["vce_on_min"].startswith("QD1")
 
-    # the same on the hold pair at point 58, with QD1 back to normal
-    emitter = sampled[58]["node"]["ch"]
-    other = replaced(text, "node", 58, "q", f"{emitter + 0.28:.6f}")
+    # the same on the hold pair at point 25, with QD1 back to normal
+    emitter = sampled[25]["node"]["ch"]
+    other = replaced(text, "node", 25, "q", f"{emitter + 0.28:.6f}")
     result, where, _, _ = latch.figures(other, CELL, 27.0)
     assert result["vce_on_min"] == pytest.approx(0.28, abs=1e-6) and where["vce_on_min"].startswith("QH2")
 
 
 def test_greatest_vce_follows_the_higher_device_in_both_orders(text):
     sampled = latch.read(text)
-    tail = replaced(text, "node", 18, "tc", f"{sampled[18]['node']['eta'] + 1.39:.6f}")
+    tail = replaced(text, "node", 1, "tc", f"{sampled[1]['node']['eta'] + 1.39:.6f}")
     result, where, _, _ = latch.figures(tail, CELL, 27.0)
     assert result["vce_on_max"] == pytest.approx(1.39, abs=1e-6) and where["vce_on_max"].startswith("QT")
-    follower = replaced(text, "node", 18, "n1", f"{sampled[18]['node']['vcc'] - 1.38:.6f}")
+    follower = replaced(text, "node", 1, "n1", f"{sampled[1]['node']['vcc'] - 1.38:.6f}")
     result, where, _, _ = latch.figures(follower, CELL, 27.0)
     assert where["vce_on_max"].startswith(("F1", "T1", "D1"))
 
 
 def test_conducting_threshold_is_one_percent_of_the_tail(text):
     sampled = latch.read(text)
-    tail = latch.tail_current(sampled, CELL, 18)
+    tail = latch.tail_current(sampled, CELL, 1)
     for share, expected in ((0.0101, True), (0.0099, False)):
-        changed = replaced(text, "current", 18, "f2", f"{share * tail:.9g}")
+        changed = replaced(text, "current", 1, "f2", f"{share * tail:.9g}")
         rows = latch.stresses(latch.read(changed), CELL, 27.0)
         on = latch.conducting(rows, latch.read(changed), CELL)
-        assert any(row.device == "F2" and row.point == 18 for row in on) is expected
+        assert any(row.device == "F2" and row.point == 1 for row in on) is expected
 
 
 def test_swing_is_the_one_farthest_from_the_library_swing_in_both_orders(text):
     sampled = latch.read(text)
-    low = replaced(text, "node", 178, "q", f"{sampled[78]['node']['q'] + 0.40:.6f}")
+    low = replaced(text, "node", 74, "q", f"{sampled[31]['node']['q'] + 0.40:.6f}")
     result, where, _, _ = latch.figures(low, CELL, 27.0)
     assert result["swing_v"] == pytest.approx(0.40, abs=1e-6) and where["swing_v"] == "Q, hold, D disagrees"
-    high = replaced(text, "node", 18, "q", f"{sampled[38]['node']['q'] + 0.51:.6f}")
+    high = replaced(text, "node", 1, "q", f"{sampled[15]['node']['q'] + 0.51:.6f}")
     result, where, _, _ = latch.figures(high, CELL, 27.0)
     assert result["swing_v"] == pytest.approx(0.51, abs=1e-6) and where["swing_v"] == "Q, transparent"
 
@@ -90,14 +90,14 @@ def test_balance_takes_the_larger_difference_in_both_orders():
 
 
 def test_missing_state_fails(text):
-    kept = "\n".join(line for line in text.splitlines() if not line.split()[1:2] == ["178"])
-    with pytest.raises(latch.BenchError, match="no bench lines for points 178"):
+    kept = "\n".join(line for line in text.splitlines() if not line.split()[1:2] == ["74"])
+    with pytest.raises(latch.BenchError, match="no bench lines for points 74"):
         latch.figures(kept, CELL, 27.0)
 
 
 def test_missing_node_leaves_out_the_device_figures(text):
     kept = "\n".join(line for line in text.splitlines() if line != next(
-        line for line in text.splitlines() if line.startswith("node 58 ch ")))
+        line for line in text.splitlines() if line.startswith("node 25 ch ")))
     result, _, _, missing = latch.figures(kept, CELL, 27.0)
     assert "no voltage for net ch" in missing
     assert set(result) == {"swing_v", "balance_pct"}
@@ -106,34 +106,34 @@ def test_missing_node_leaves_out_the_device_figures(text):
 
 
 def test_missing_output_fails(text):
-    kept = "\n".join(line for line in text.splitlines() if not line.startswith("node 58 q_n "))
-    with pytest.raises(latch.BenchError, match="point 58: no voltage for q_n"):
+    kept = "\n".join(line for line in text.splitlines() if not line.startswith("node 25 q_n "))
+    with pytest.raises(latch.BenchError, match="point 25: no voltage for q_n"):
         latch.figures(kept, CELL, 27.0)
 
 
 def test_post_script_names_what_it_left_out(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     text = CASE.read_text()
-    (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith("node 58 ch ")))
+    (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith("node 25 ch ")))
     latch.main([str(tmp_path)])
     printed = capsys.readouterr().out
-    assert "device figures left out: point 58: no voltage for net ch" in printed
+    assert "device figures left out: point 25: no voltage for net ch" in printed
     assert "vce_on_min = " not in printed and "swing_v = " in printed
 
 
 def test_garbled_value_fails(text):
     with pytest.raises(latch.BenchError, match="garbled node line"):
-        latch.figures(replaced(text, "node", 18, "q", "3.7V"), CELL, 27.0)
+        latch.figures(replaced(text, "node", 1, "q", "3.7V"), CELL, 27.0)
     with pytest.raises(latch.BenchError, match="garbled current line"):
-        latch.figures(replaced(text, "current", 18, "t1a", ""), CELL, 27.0)
+        latch.figures(replaced(text, "current", 1, "t1a", ""), CELL, 27.0)
 
 
 def test_missing_tail_probe_leaves_out_the_device_figures(text):
-    kept = "\n".join(line for line in text.splitlines() if not line.startswith("current 18 qtb "))
+    kept = "\n".join(line for line in text.splitlines() if not line.startswith("current 1 qtb "))
     result, _, _, missing = latch.figures(kept, CELL, 27.0)
     assert "QTB has no current probe" in missing and "vce_on_min" not in result
     with pytest.raises(latch.BenchError, match="no current probe on the tail source QTB"):
-        latch.tail_current(latch.read(kept), CELL, 18)
+        latch.tail_current(latch.read(kept), CELL, 1)
 
 
 def test_post_script_needs_its_log_and_temperature(tmp_path, monkeypatch):
@@ -187,7 +187,7 @@ def test_hand_swing_and_vce_match_the_bench_case(text):
 
 
 def test_hand_swing_catches_an_even_split_and_a_doubled_tail(text):
-    half = {("typ", 27.0, 3.7): re.sub(r"^(current 18 qt[ab]) (\S+)$", lambda m: f"{m[1]} {float(m[2]) * 2:.9g}",
+    half = {("typ", 27.0, 3.7): re.sub(r"^(current 1 qt[ab]) (\S+)$", lambda m: f"{m[1]} {float(m[2]) * 2:.9g}",
                                        text, flags=re.MULTILINE)}
     assert abs(fc_latch_mirror_1.latch_hand(half, TABLE, TERMS, SHEET)["swing_ratio"] - 1) > fc_latch_mirror_1.SWING_TOLERANCE
     even = fc_latch_mirror_1.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)["hand_swing"] * 2 / 3
@@ -206,7 +206,7 @@ def test_hand_comparison_needs_its_point(text):
 
 def test_stress_keeps_the_least_and_greatest_in_both_orders(text):
     sampled = latch.read(text)
-    low = replaced(text, "node", 18, "q_n", f"{sampled[18]['node']['cd'] + 0.31:.6f}")
+    low = replaced(text, "node", 1, "q_n", f"{sampled[1]['node']['cd'] + 0.31:.6f}")
     for first, second in ((text, low), (low, text)):
         runs = {("typ", 27.0, 3.515): first, ("bcs", 125.0, 3.885): second}
         groups = fc_latch_mirror_1.latch_stress(runs)

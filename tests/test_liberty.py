@@ -71,7 +71,7 @@ def test_static_bench_biases_a_cell_from_its_own_bias_cell(tmp_path):
     assert "eck CK 0 POWER 0 {vdd}" in text and "eck_n CK_N 0 POWER 0 {vdd - 0.42}" in text
     # the bias cell draws from a source of its own, so icc is the latch's alone
     assert "-i(evcc)" in text and "ebias bias_vcc 0 POWER 0 {vdd}" in text
-    assert "dc vpower 0 1 0.125" in text
+    assert "dc vpower 0 1 0.0625" in text
 
 
 def test_static_bench_needs_a_level_for_every_input(tmp_path, monkeypatch):

@@ -89,12 +89,12 @@ def latch_hand(runs, table, terms, sheet, design=Design()):
         raise StudyError("no latch run at tt, 27 °C and V_S for the hand comparisons")
     sampled = latch.read(runs[key])
     found = latch.swings(sampled)
-    tail = latch.tail_current(sampled, LATCH, 18)
+    tail = latch.tail_current(sampled, LATCH, latch.TRANSPARENT_HIGH)
     load = next(device for device in CELLS[LATCH].DEVICES if device.name == "RL1")
     resistance = resistor_value(*load.size, terms, sheet)
     swing = found["transparent"]["Q_N"]
     hand_swing = LATCH_SPLIT * tail * resistance
-    rows = {row.device: row for row in latch.stresses(sampled, LATCH, LATCH_POINT["temp"]) if row.point == 18}
+    rows = {row.device: row for row in latch.stresses(sampled, LATCH, LATCH_POINT["temp"]) if row.point == latch.TRANSPARENT_HIGH}
     vbe = table[(LATCH_POINT["corner"], LATCH_POINT["temp"])]["vbe_vce03_300u"]
     run = f"latch_mirror, hbt/res_{LATCH_POINT['corner']}, {LATCH_POINT['temp']:g} °C, {design.supply:g} V"
     return dict(run=run, tail=tail, resistance=resistance, swing=swing, hand_swing=hand_swing,
