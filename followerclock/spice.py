@@ -54,15 +54,16 @@ class Corner:
     hbt: str = "typ"
     res: str = "typ"
     cap: str = "typ"
-    mos: str = "tt"
+    # the MOS section only for a run with MOS devices: it takes most of the start-up of a run
+    mos: str | None = None
     temp: float = 27.0
     vdd: float = 3.6
     seed: int | None = None
 
     @property
     def label(self):
-        label = (f"hbt_{self.hbt}-res_{self.res}-cap_{self.cap}-mos_{self.mos}"
-                 f"-t{self.temp:g}-vdd{self.vdd:g}")
+        label = f"hbt_{self.hbt}-res_{self.res}-cap_{self.cap}" + (f"-mos_{self.mos}" if self.mos else "")
+        label += f"-t{self.temp:g}-vdd{self.vdd:g}"
         return label if self.seed is None else f"{label}-seed{self.seed}"
 
 
@@ -105,6 +106,8 @@ def header(corner=Corner(), pdk_root=None, kit=KIT, iterations=None):
     models = models_dir(pdk_root, kit)
     lines = []
     for key, (filename, pattern) in CORNER_LIBS.items():
+        if getattr(corner, key) is None:
+            continue
         path = models / filename
         section = pattern.format(getattr(corner, key))
         _check_section(path, section)

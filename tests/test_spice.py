@@ -28,6 +28,12 @@ def test_header_names_each_corner_section():
     assert "itl1=50" in text
 
 
+def test_header_loads_the_mos_section_only_when_asked():
+    assert "cornerMOSlv.lib" not in spice.header(spice.Corner(hbt="wcs"))
+    assert "cornerMOSlv.lib mos_ff\n" in spice.header(spice.Corner(hbt="bcs", mos="ff"))
+    assert "-mos_" not in spice.Corner().label and "-mos_ff-" in spice.Corner(mos="ff").label
+
+
 def test_header_of_a_sampled_run_names_its_seed_and_mismatch_sections():
     corner = spice.Corner(hbt="typ_mismatch", res="typ_mismatch", seed=17)
     text = spice.header(corner)
