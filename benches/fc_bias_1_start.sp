@@ -3,10 +3,11 @@ fc_bias_1 power-up from 0 V at two ramp rates, then a load step on VB
 
 vee VEE 0 0
 vcol vcol VEE 1.1
-* each supply follows its own POWER source: a DC sweep of POWERS from 0 to 1 gives the settled V_B of
-* x2, and in the transient both rise from 0 V at their own rate
+* each supply follows its own POWER source. Both DC values are 0 V, because ngspice starts a
+* transient from the DC values and not from the pwl at time 0; the DC sweep of POWERS from 0 to 1
+* gives the settled V_B of x2, and in the transient both supplies rise from 0 V at their own rate
 vpowerf POWERF 0 dc 0 pwl(0 0 1u 1)
-vpowers POWERS 0 dc 1 pwl(0 0 100u 1)
+vpowers POWERS 0 dc 0 pwl(0 0 100u 1)
 efast VCCF 0 POWERF 0 {vdd}
 eslow VCCS 0 POWERS 0 {vdd}
 
@@ -55,7 +56,8 @@ istep VBF VEE pwl(0 0 150u 0 150.001u 50u)
 .control
 dc vpowers 0 1 0.0625
 let vb_dc = v(VBS)[length(v(VBS)) - 1]
-tran 10n 200u
+* a 50 ns step gives the figures of a 10 ns one at ss, ff and tt, in a fifth of the time
+tran 50n 200u
 meas tran vbf_before find v(VBF) at=149u
 meas tran vbf_low min v(VBF) from=150u to=160u
 meas tran vbf_after find v(VBF) at=199u

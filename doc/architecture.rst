@@ -422,7 +422,7 @@ Bench decks are named after their cell, and the bench names in signoff stay as t
      - one fc_bias_1 with one unit source and one with 24
    * - benches/fc_bias_1_start.sp
      - bias_start
-     - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step on VB
+     - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step on VB. The supplies' DC values are 0 V, because ngspice starts a transient from the DC values and not from the ``pwl`` at time 0. Until the repair of operating points they were the full supply, so the transient began from a settled cell whose supply fell to 0 V in its first step
    * - benches/fc_latch_mirror_1.sp
      - latch_mirror
      - fc_latch_mirror_1 with VB from fc_bias_1, walked through six logic states by a DC sweep; followerclock.latch reads the node voltages and currents and prints the swing, balance and device figures
