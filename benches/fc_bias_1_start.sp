@@ -56,8 +56,9 @@ istep VBF VEE pwl(0 0 150u 0 150.001u 50u)
 .control
 dc vpowers 0 1 0.0625
 let vb_dc = v(VBS)[length(v(VBS)) - 1]
-* a 50 ns step gives the figures of a 10 ns one at ss, ff and tt, in a fifth of the time
-tran 50n 200u
+* a 25 ns step gives the figures of a 10 ns one at all twelve grid points in under half the time; at
+* 50 ns the fast ramp stopped on a time step too small at bcs, 125 C and 3.885 V
+tran 25n 200u
 meas tran vbf_before find v(VBF) at=149u
 meas tran vbf_low min v(VBF) from=150u to=160u
 meas tran vbf_after find v(VBF) at=199u
