@@ -7,18 +7,18 @@ evcc VCC 0 POWER 0 {vdd}
 evbias BIAS_VCC 0 POWER 0 {vdd}
 xbias BIAS_VCC VEE VB fc_bias_1
 xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_mirror_1
-* a DC sweep of STEP walks through the states, each point starting from the last, so a hold state
-* keeps what the latch held, and each state is read one point after the edge that sets it. A D
-* edge against the held state takes four points, a clock edge eight and a D edge that flips the
-* transparent latch twelve: at 125 C a larger clock step can leave the held state on the balanced
-* solution, and a larger flipping step leaves the Newton iteration for some samples and falls back
-* to gmin stepping, which costs more than the points it saves. Q changes only while the latch is transparent: a clock edge against the
-* held state would make the sweep jump. The supply and the inputs rise from 0 V in the sixteen
-* points before STEP = 0, because a bare operating point of fc_bias_1 fails for a few mismatch
-* samples at 125 C. States: transparent with D high, then D low; hold Q low with D low, then high;
-* back to transparent with D high; hold Q high with D high, then low
-* pwl and not an E table, which rounds every corner and would leave the read points short of the
-* levels; the outer points hold each end flat
+* A DC sweep of STEP walks through the states, each point starting from the last, so that a hold
+* state keeps what the latch held. Q changes only while the latch is transparent, because a clock
+* edge against the held state would make the sweep jump. States: transparent with D high, then D
+* low; hold Q low with D low, then high; back to transparent with D high; hold Q high with D high,
+* then low. Each is read one point after the edge that sets it.
+* The supply and the inputs rise from 0 V in the sixteen points before STEP = 0, because a bare
+* operating point of fc_bias_1 fails for a few mismatch samples at 125 C.
+* A D edge against the held state takes four points, a clock edge eight and a D edge that flips the
+* transparent latch twelve: at bcs and 125 C four points on a clock edge left the held latch on its
+* balanced solution, and eight on a flipping edge sent some samples into gmin stepping.
+* The levels are pwl of STEP, because an E table rounds every corner and overshoots past it; the
+* outer points hold each end flat.
 vstep STEP 0 0
 bpower POWER 0 v = pwl(v(step), -100, 0, -1.6, 0, 0, 1, 100, 1)
 bckl CKL 0 v = pwl(v(step), -100, 1, 1.6, 1, 2.4, 0, 3.7, 0, 4.5, 1, 5.9, 1, 6.7, 0, 100, 0)

@@ -564,11 +564,105 @@ Budgets
      - value
    * - CI wall time
      - 60 minutes on a 2-core machine for build, characterisation, both blocks, both signoff runs with faults, and the tests. .ci/run prints each stage's time
+   * - cost per run
+     - each stage is budgeted as runs × measured seconds a run ÷ cores. A sampled run may take at most 1 s on one quiet core, because the locked rows run their bench 200 times at every sampled point
    * - characterisation
-     - 5 by 5 delay grid, 3 by 3 constraint grid, at most 10 steps a search, a fixed number of runs a stage
+     - 5 by 5 delay grid, 3 by 3 constraint grid, at most 10 steps a search, a fixed number of runs a stage, at most 10 CPU minutes a sequential cell at three corners
    * - tail error
      - (ΔV_EE + ΔV_VB)/V_RE + ΔV_H/V_RE + 1/(β + 1) + ε_bias, total stated by the supply study and inside the ΔV window
    * - current density
      - at most 1.5 mA per Nx below V_CE = 2 V
    * - cell height
      - one height, 12.6 µm, for every cell
+
+CI time
+~~~~~~~
+
+The seconds a run below are medians of seven runs (three for bias_start) on one pinned core of the CI machine, an 8-core Xeon at 2.0 GHz in a shared virtual machine, timed as whole processes. A spec run is signoff's own deck for that bench and point, taken from the run folder of ``signoff run signoff/cml.toml``, with the post script where the bench has one. A study run is the deck that the supply study composes. The speed of this machine drifts by about 30% over an hour, so a figure is good to that. CPU-s is runs × seconds a run, and the 2-core column divides it by two.
+
+.. table:: Runs of the spec check
+
+   ========================================  =====  =========  =====  =======
+   bench and points                          runs   s a run    CPU-s  2 cores
+   ========================================  =====  =========  =====  =======
+   bias, corner grid                         18     0.67       12     6
+   bias, sampled at tt                       200    0.53       106    53
+   bias_load, corner grid                    18     0.92       17     8
+   bias_start, tt, ss and ff at the four     12     13         156    78
+   temperature and supply ends
+   latch_mirror, corner grid                 18     1.30       23     12
+   latch_mirror, sampled at tt               200    1.35       270    135
+   latch_mirror, sampled at ss, −40 °C,      200    1.03       206    103
+   3.515 V
+   latch_mirror, sampled at ff, 125 °C,      200    1.20       240    120
+   3.885 V
+   latch_mirror_offset, three corners        3      0.94       3      1
+   latch_mirror_offset, sampled at 27 °C     200    0.89       178    89
+   latch_mirror_offset, sampled at 125 °C    200    0.86       172    86
+   total                                     1269              1383   692
+   ========================================  =====  =========  =====  =======
+
+.. table:: Runs of the supply study, inside the tests
+
+   ========================================  =====  =========  =====  =======
+   bench and points                          runs   s a run    CPU-s  2 cores
+   ========================================  =====  =========  =====  =======
+   vbe, three HBT corners and temperatures   9      0.08       1      0
+   fc_bias_1 bias, corner grid               18     0.39       7      4
+   fc_bias_1 bias_load, tt                   1      1.1        1      1
+   mismatch, sampled at tt                   200    0.04       8      4
+   fc_bias_1 bias, sampled at the two        400    0.34       136    68
+   corner ends of V_RE
+   fc_latch_mirror_1, corner grid and V_S    19     0.78       15     7
+   total                                     647               168    84
+   ========================================  =====  =========  =====  =======
+
+The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
+
+.. table:: Stages of .ci/run
+
+   ==========================  ===========================================  =======  =======
+   stage                       contents                                     2 cores  8 cores
+   ==========================  ===========================================  =======  =======
+   install                     apt and pip                                  23       13
+   build                       cells, LEF, extraction, Liberty              10       7
+   route                       every-cell block with OpenROAD               15       10
+   signoff                     every check of signoff/cml.toml              1096     410
+   of it, spec                 the runs in the first table                  936      260
+   of it, faults               six planted faults                           157      147
+   test                        313 tests, the supply study among them       118      118
+   total                                                                    1262     558
+   ==========================  ===========================================  =======  =======
+
+The 2-core column is .ci/run on a clean clone of commit 8030a36 with an empty HOME, pinned to two cores with taskset. The 8-core column is the same commit without the pin. signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 692 s because signoff's other checks share the two cores with it and the machine ran slower during that run. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
+
+The every-cell route took about 5 s with the bias cells alone and 105 s to 216 s once fc_latch_mirror_1 brought signal pins. Nearly all of it was the detailed router's pin access, which put an access point on every 0.48 µm track of the latch's full-width VB strip (367 of them) and tried each against every access point of the signal pins beside it, with a DRC run for each pair. The route script now gives the router only the bias cell's VB pin in each row and checks that the other VB strips meet it by abutment (blocks/every_cell/README.md), and the route takes about 10 s.
+
+Projection
+~~~~~~~~~~
+
+The later pieces of the plan are projected from the same costs a run. A projection is an estimate until its piece lands and its runs are measured.
+
+.. table:: Projection against 60 minutes on 2 cores
+
+   ===============================================  =========  =======================================================
+   piece                                            2 cores    basis
+   ===============================================  =========  =======================================================
+   today's CI, measured                             1262 s     the stages table
+   fc_latch_stack_1 spec rows                       +546 s     the mirror latch's 1021 runs at its costs a run
+   fc_mux2_1 spec rows                              +35 s      18 grid runs at 1.3 s and three select transients
+                                                               of about 15 s
+   fc_div2_1 spec rows                              +183 s     three nominal runs, 200 sampled runs at the 1 s
+                                                               budget shared by both sampled rows, and a toggle
+                                                               search of at most 10 points a corner at about 5 s
+   characteriser                                    +900 s     10 CPU minutes a sequential cell at three corners,
+                                                               for fc_latch_mirror_1, fc_latch_stack_1 and fc_div2_1
+   signoff arcs on the characterised cells          +150 s     about 100 CPU-s a cell, not measured
+   faults of the new cells                          +100 s     today's six take 157 s
+   lo_chain, build and sign-off                     +960 s     placer and router about 60 s, and six RC-extracted
+                                                               transients (division at tt, ss and ff, select rows)
+                                                               at an estimated 300 s each
+   total                                            4136 s     69 minutes, 9 minutes over the budget
+   ===============================================  =========  =======================================================
+
+The projection does not fit. The largest costs are the characteriser and the block's transients, and together they would have to fall by about 550 s. Capping the characteriser at 7 CPU minutes a cell saves 270 s, running the block's division rows at 150 s each saves 450 s, and bringing the latch benches' sampled runs to 1 s (plan:budget:latch_sample_cost in signoff/pending) saves about 120 s for the two latches.

@@ -10,7 +10,8 @@ from followerclock import schematic
 BOLTZMANN_OVER_Q = 8.617333e-5
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-# sweep points at the end of each state of benches/fc_latch_mirror_1.sp, in tenths of STEP
+# sweep points of benches/fc_latch_mirror_1.sp, in tenths of STEP from STEP = 0, one after the edge
+# that sets each state
 TRANSPARENT_HIGH = 1
 STATES = {
     TRANSPARENT_HIGH: "transparent, D high",
@@ -48,7 +49,7 @@ def transistors(cell, folder=CELLS):
     """The npn13G2 of the cell's schematic, nets as collector, base and emitter.
 
     The schematic is read rather than the device table, because the table brings the layout code and
-    gdstk with it, which would double the time of every sampled run.
+    gdstk with it, which add about half a second to every sampled run.
     """
     try:
         subckt = schematic.read(Path(folder, cell, f"{cell}.spice"), cell)

@@ -156,3 +156,11 @@ def test_run_hands_back_its_output_when_asked(tmp_path):
     figures, text = spice.run(deck, spice.Corner(), expect=("x",), build=tmp_path, with_output=True)
     assert figures == {"x": 2.0} and "node 1 a 1" in text
     assert spice.run(deck, spice.Corner(), expect=("x",), build=tmp_path) == {"x": 2.0}
+
+
+def test_every_bench_states_the_run_limits_on_its_second_line():
+    benches = sorted((spice.ROOT / "benches").glob("*.sp"))
+    assert benches
+    for bench in benches:
+        second = bench.read_text().splitlines()[1]
+        assert second in (spice.counts(), spice.counts() + " noopiter"), bench.name

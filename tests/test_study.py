@@ -430,3 +430,9 @@ def test_corner_end_swing_and_unsolved_count_are_checked():
     results = main.study(synthetic(), RUNS, DESIGN, SHEETS, sampled_runs=inputs)
     assert not check(results, "greatest ΔV plus 3σ at the V_RE corner end")[-1]
     assert not check(results, "least ΔV less 3σ at the V_RE corner end")[-1]
+
+
+def test_check_names_keep_their_bars_in_the_page():
+    rows = page.check_rows([("hand swing against the bench, |ratio − 1|", 0.01, 0.03, "<=", "", True)])
+    assert rows[0][0] == "hand swing against the bench, \\|ratio − 1\\|"
+    assert rows[0][2:] == ("≤ 0.030", "pass")

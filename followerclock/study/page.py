@@ -64,8 +64,9 @@ def relative(path):
 
 
 def check_rows(checks):
-    return [(name, quantity(value, unit_name), f"{'≤' if sense == '<=' else '≥'} {quantity(limit, unit_name)}",
-             "pass" if ok else "FAIL")
+    # a bare |x| in a table cell is a substitution reference in reStructuredText
+    return [(name.replace("|", "\\|"), quantity(value, unit_name),
+             f"{'≤' if sense == '<=' else '≥'} {quantity(limit, unit_name)}", "pass" if ok else "FAIL")
             for name, value, limit, sense, unit_name, ok in checks]
 
 
