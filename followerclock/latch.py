@@ -8,7 +8,7 @@ from pathlib import Path
 from followerclock import schematic
 
 BOLTZMANN_OVER_Q = 8.617333e-5
-CELLS = Path(__file__).resolve().parent.parent / "cells"
+SCHEMATICS = Path(__file__).resolve().parent.parent / "cells"
 
 # sweep points of benches/fc_latch_mirror_1.sp, in tenths of STEP from STEP = 0, one after the edge
 # that sets each state
@@ -45,7 +45,7 @@ class Transistor:
     size: int
 
 
-def transistors(cell, folder=CELLS):
+def transistors(cell, folder=SCHEMATICS):
     """The npn13G2 of the cell's schematic, nets as collector, base and emitter.
 
     The schematic is read rather than the device table, because the table brings the layout code and
@@ -53,8 +53,7 @@ def transistors(cell, folder=CELLS):
     """
     try:
         subckt = schematic.read(Path(folder, cell, f"{cell}.spice"), cell)
-        return [Transistor(instance.name[1:], tuple(instance.nets[:3]),
-                           int(schematic.number(instance.params.get("nx", "1"))))
+        return [Transistor(instance.name[1:], tuple(instance.nets[:3]), schematic.size(instance))
                 for instance in subckt.instances if instance.model == "npn13G2"]
     except schematic.SchematicError as error:
         raise BenchError(str(error)) from None

@@ -100,7 +100,7 @@ def read(path, name):
     return found
 
 
-def _size(instance):
+def size(instance):
     try:
         if instance.model == "npn13G2":
             nx = number(instance.params.get("nx", "1"))
@@ -131,9 +131,9 @@ def differences(devices, ports, subckt):
         if device.kind != instance.model:
             found.append(f"{name} is a {device.kind} in the table and a {instance.model} in the schematic")
             continue
-        size = _size(instance)
-        if size != device.size:
-            found.append(f"{name} has size {device.size} in the table and {size} in the schematic")
+        written_size = size(instance)
+        if written_size != device.size:
+            found.append(f"{name} has size {device.size} in the table and {written_size} in the schematic")
         nets, substrate = instance.nets[:-1], instance.nets[-1]
         if len(instance.nets) != len(device.nets) + 1:
             found.append(f"{name} has {len(instance.nets)} nets in the schematic")

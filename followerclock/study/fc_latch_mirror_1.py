@@ -94,7 +94,8 @@ def latch_hand(runs, table, terms, sheet, design=Design()):
     resistance = resistor_value(*load.size, terms, sheet)
     swing = found["transparent"]["Q_N"]
     hand_swing = LATCH_SPLIT * tail * resistance
-    rows = {row.device: row for row in latch.stresses(sampled, LATCH, LATCH_POINT["temp"]) if row.point == latch.TRANSPARENT_HIGH}
+    rows = {row.device: row for row in latch.stresses(sampled, LATCH, LATCH_POINT["temp"])
+            if row.point == latch.TRANSPARENT_HIGH}
     vbe = table[(LATCH_POINT["corner"], LATCH_POINT["temp"])]["vbe_vce03_300u"]
     run = f"latch_mirror, hbt/res_{LATCH_POINT['corner']}, {LATCH_POINT['temp']:g} °C, {design.supply:g} V"
     return dict(run=run, tail=tail, resistance=resistance, swing=swing, hand_swing=hand_swing,
