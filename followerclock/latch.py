@@ -68,13 +68,14 @@ class Stress:
     vbe_reverse: float
     current: float
     nx: int
+    state: str = ""
 
     @property
     def where(self):
-        return f"{self.device}, {STATES[self.point]}"
+        return f"{self.device}, {self.state}"
 
 
-def read(text):
+def read(text, states=STATES):
     """{point: {"node": {net: volts}, "current": {device: amperes}}} from the bench's lines."""
     found = {}
     for line in text.splitlines():
@@ -89,7 +90,7 @@ def read(text):
         if not math.isfinite(number):
             raise BenchError(f"non-finite {kind} value: {line.strip()!r}")
         found.setdefault(int(point), {"node": {}, "current": {}})[kind][name] = number
-    missing = sorted(set(STATES) - set(found))
+    missing = sorted(set(states) - set(found))
     if missing:
         raise BenchError(f"no bench lines for points {', '.join(map(str, missing))}")
     return found
@@ -99,7 +100,7 @@ def _node(net):
     return net.lower()
 
 
-def stresses(sampled, cell, temp):
+def stresses(sampled, cell, temp, states=STATES):
     """V_CE, V_CB, reverse V_BE and collector current of every npn13G2 of the cell at every point.
 
     Devices that extraction merges or renames have no current probe. Their current is their share of
@@ -132,7 +133,7 @@ def stresses(sampled, cell, temp):
                 weights = [math.exp((volts(other.nets[1]) - volts(base)) / thermal) for other in siblings]
                 current = stage / sum(weights)
             rows.append(Stress(device.name, point, volts(collector) - volts(emitter), volts(collector) - volts(base),
-                               volts(emitter) - volts(base), current, device.size))
+                               volts(emitter) - volts(base), current, device.size, states.get(point, "")))
     return rows
 
 
@@ -167,9 +168,9 @@ def balance_pct(found):
                for state in found if state != "transparent" for output in transparent)
 
 
-def device_figures(sampled, cell, temp):
+def device_figures(sampled, cell, temp, states=STATES):
     """The extremes of V_CE, V_CB, reverse V_BE and current per Nx, each with the device and state that set it."""
-    rows = stresses(sampled, cell, temp)
+    rows = stresses(sampled, cell, temp, states)
     on = conducting(rows, sampled, cell)
     off = [row for row in rows if row not in on]
     if not on or not off:
@@ -209,7 +210,10 @@ def figures(text, cell, temp):
 
 
 def main(argv):
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    if len(argv) not in (1, 2):
+        sys.exit("usage: python3 -m followerclock.latch CELL [FOLDER]")
+    cell = argv[0]
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     log = folder / "run.log"
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not log.is_file():
@@ -217,7 +221,7 @@ def main(argv):
     if not math.isfinite(temp):
         sys.exit("latch: SIGNOFF_TEMP is not set")
     try:
-        result, where, found, missing = figures(log.read_text(errors="replace"), "fc_latch_mirror_1", temp)
+        result, where, found, missing = figures(log.read_text(errors="replace"), cell, temp)
     except BenchError as error:
         sys.exit(f"latch: {error}")
     if missing:

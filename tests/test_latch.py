@@ -115,7 +115,7 @@ def test_post_script_names_what_it_left_out(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     text = CASE.read_text()
     (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith("node 25 ch ")))
-    latch.main([str(tmp_path)])
+    latch.main([CELL, str(tmp_path)])
     printed = capsys.readouterr().out
     assert "device figures left out: point 25: no voltage for net ch" in printed
     assert "vce_on_min = " not in printed and "swing_v = " in printed
@@ -139,17 +139,17 @@ def test_missing_tail_probe_leaves_out_the_device_figures(text):
 def test_post_script_needs_its_log_and_temperature(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(SystemExit, match="no bench log"):
-        latch.main([str(tmp_path)])
+        latch.main([CELL, str(tmp_path)])
     (tmp_path / "run.log").write_text(CASE.read_text())
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(SystemExit, match="SIGNOFF_TEMP"):
-        latch.main([str(tmp_path)])
+        latch.main([CELL, str(tmp_path)])
 
 
 def test_post_script_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     (tmp_path / "run.log").write_text(CASE.read_text())
-    latch.main([str(tmp_path)])
+    latch.main([CELL, str(tmp_path)])
     printed = capsys.readouterr().out
     assert printed.count("swing_v = ") == 1
     for name in ("balance_pct", "vce_on_max", "vce_on_min", "vcb_off_max", "vbe_rev_max", "ic_nx_max_ma"):
