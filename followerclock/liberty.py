@@ -65,7 +65,9 @@ def static_bench(name, netlist_folder="build/extracted"):
             around += ["ebias bias_vcc 0 POWER 0 {vdd}", f"xbias bias_vcc VEE VB {BIAS}"]
         elif port in state:
             nodes.append(port)
-            level = "{vdd}" if state[port] else f"{{vdd - {module.SWING:g}}}"
+            # C-level pins are high at VCC, E-level pins one V_BE under it
+            below = getattr(module, "HIGH_BELOW_VCC", 0.0) + (0.0 if state[port] else module.SWING)
+            level = f"{{vdd - {below:g}}}" if below else "{vdd}"
             around.append(f"e{port.lower()} {port} 0 POWER 0 {level}")
         else:
             raise CharacteriseError(f"{name}: input {port} has no level in the cell's STATE")
