@@ -6,7 +6,7 @@ MACRO fc_latch_stack_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fc_latch_stack_1 0 0 ;
-  SIZE 118.080 BY 12.600 ;
+  SIZE 118.560 BY 12.600 ;
   SYMMETRY X Y ;
   SITE fc_site ;
   PIN VCC
@@ -16,7 +16,7 @@ MACRO fc_latch_stack_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 11.760 118.080 13.440 ;
+        RECT 0.000 11.760 118.560 13.440 ;
     END
   END VCC
   PIN VEE
@@ -26,7 +26,7 @@ MACRO fc_latch_stack_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.840 118.080 0.840 ;
+        RECT 0.000 -0.840 118.560 0.840 ;
     END
   END VEE
   PIN VB
@@ -36,7 +36,7 @@ MACRO fc_latch_stack_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 1.430 118.080 1.930 ;
+        RECT 0.000 1.430 118.560 1.930 ;
     END
   END VB
   PIN D
@@ -45,7 +45,7 @@ MACRO fc_latch_stack_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 71.880 1.745 72.120 3.085 ;
+        RECT 76.680 1.745 76.920 3.085 ;
     END
   END D
   PIN D_N
@@ -54,7 +54,7 @@ MACRO fc_latch_stack_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 81.960 1.745 82.200 3.085 ;
+        RECT 81.480 1.745 81.720 2.665 ;
     END
   END D_N
   PIN CK
@@ -72,7 +72,7 @@ MACRO fc_latch_stack_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.440 1.745 22.680 3.925 ;
+        RECT 20.520 1.745 20.760 3.925 ;
     END
   END CK_N
   PIN Q
@@ -81,7 +81,7 @@ MACRO fc_latch_stack_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 90.120 1.745 90.360 4.765 ;
+        RECT 81.960 1.745 82.200 4.765 ;
     END
   END Q
   PIN Q_N
@@ -90,7 +90,7 @@ MACRO fc_latch_stack_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 94.920 1.745 95.160 3.925 ;
+        RECT 86.280 1.745 86.520 3.925 ;
     END
   END Q_N
   OBS
@@ -103,128 +103,135 @@ MACRO fc_latch_stack_1
       RECT 8.265 5.140 10.215 5.380 ;
       RECT 9.455 4.095 10.705 4.305 ;
       RECT 13.790 5.615 14.490 7.170 ;
-      RECT 15.640 5.615 16.340 7.170 ;
-      POLYGON 16.965 5.380 15.010 5.380 15.010 7.420 16.915 7.420 16.915 7.860 13.215 7.860 13.215 7.420 14.710 7.420 14.710 5.380 13.165 5.380 13.165 5.140 16.965 5.140 ;
-      RECT 20.540 5.615 21.240 7.170 ;
-      RECT 9.455 11.235 21.745 11.445 ;
-      RECT 19.965 7.410 21.815 7.650 ;
-      RECT 19.915 5.140 21.865 5.380 ;
-      RECT 21.455 3.675 22.705 3.885 ;
-      RECT 26.170 0.840 26.630 1.620 ;
-      RECT 28.090 1.320 28.550 1.620 ;
-      RECT 26.170 11.180 28.550 11.480 ;
-      RECT 30.220 0.840 32.180 1.620 ;
-      RECT 30.220 6.760 32.180 7.060 ;
-      RECT 37.000 5.615 37.700 7.170 ;
-      RECT 38.850 5.615 39.550 7.170 ;
-      RECT 3.695 4.515 39.985 4.725 ;
-      RECT 36.425 7.420 40.125 7.860 ;
-      RECT 36.375 5.140 40.175 5.380 ;
-      RECT 31.055 11.235 43.825 11.445 ;
-      RECT 43.750 5.615 44.450 7.170 ;
-      RECT 43.175 7.410 45.025 7.650 ;
-      RECT 43.125 5.140 45.075 5.380 ;
-      RECT 36.815 10.815 48.625 11.025 ;
-      RECT 48.650 5.615 49.350 7.170 ;
-      RECT 50.500 5.615 51.200 7.170 ;
-      RECT 20.015 4.095 51.505 4.305 ;
-      RECT 48.075 7.420 51.775 7.860 ;
-      RECT 48.025 5.140 51.825 5.380 ;
-      RECT 55.400 5.615 56.100 7.170 ;
-      RECT 57.250 5.615 57.950 7.170 ;
-      RECT 54.775 5.140 58.575 5.380 ;
-      RECT 54.825 7.420 59.185 7.860 ;
-      RECT 51.215 11.235 62.065 11.445 ;
-      RECT 62.150 5.615 62.850 7.170 ;
-      RECT 64.000 5.615 64.700 7.170 ;
-      RECT 61.525 5.140 65.325 5.380 ;
-      RECT 61.575 7.420 65.905 7.860 ;
-      RECT 68.900 5.615 69.600 7.170 ;
-      RECT 68.275 5.140 70.225 5.380 ;
-      RECT 68.325 7.410 70.705 7.650 ;
-      RECT 73.800 5.615 74.500 7.170 ;
-      RECT 69.455 2.835 75.025 3.045 ;
-      RECT 73.175 5.140 75.125 5.380 ;
-      RECT 73.225 7.410 75.985 7.650 ;
-      RECT 78.700 5.615 79.400 7.170 ;
-      RECT 78.075 5.140 80.025 5.380 ;
-      RECT 78.125 7.410 80.785 7.650 ;
-      RECT 39.695 10.395 83.665 10.605 ;
-      RECT 83.600 5.615 84.300 7.170 ;
-      RECT 79.535 2.835 84.625 3.045 ;
-      RECT 82.975 5.140 84.925 5.380 ;
-      RECT 83.025 7.410 85.585 7.650 ;
-      RECT 89.260 1.320 91.220 1.620 ;
-      RECT 89.260 7.530 91.220 7.830 ;
-      RECT 92.620 1.320 94.580 1.620 ;
-      RECT 92.620 7.530 94.580 7.830 ;
-      RECT 99.400 5.615 100.100 7.170 ;
-      RECT 65.615 3.255 100.465 3.465 ;
-      RECT 98.825 7.410 100.675 7.650 ;
-      RECT 98.775 5.140 100.725 5.380 ;
-      RECT 104.300 5.615 105.000 7.170 ;
-      RECT 58.895 4.095 105.265 4.305 ;
-      RECT 103.725 7.410 105.575 7.650 ;
-      RECT 103.675 5.140 105.625 5.380 ;
-      RECT 110.170 0.840 110.630 1.620 ;
-      RECT 57.935 4.515 112.465 4.725 ;
-      RECT 112.090 1.320 112.550 1.620 ;
-      RECT 110.170 11.180 112.550 11.480 ;
-      RECT 114.010 0.840 114.470 1.620 ;
-      RECT 64.655 3.675 116.305 3.885 ;
-      RECT 115.930 1.320 116.390 1.620 ;
-      RECT 114.010 11.180 116.390 11.480 ;
+      POLYGON 15.115 5.380 15.010 5.380 15.010 7.410 15.065 7.410 15.065 7.650 13.215 7.650 13.215 7.410 14.710 7.410 14.710 5.380 13.165 5.380 13.165 5.140 15.115 5.140 ;
+      RECT 18.690 5.615 19.390 7.170 ;
+      RECT 9.455 11.235 19.825 11.445 ;
+      RECT 18.115 7.410 19.965 7.650 ;
+      RECT 18.065 5.140 20.015 5.380 ;
+      RECT 19.535 3.675 20.785 3.885 ;
+      RECT 24.250 0.840 24.710 1.620 ;
+      RECT 26.170 1.320 26.630 1.620 ;
+      RECT 24.250 11.180 26.630 11.480 ;
+      RECT 28.300 0.840 30.260 1.620 ;
+      RECT 28.300 6.760 30.260 7.060 ;
+      RECT 35.080 5.615 35.780 7.170 ;
+      RECT 3.695 4.515 36.145 4.725 ;
+      RECT 34.505 7.410 36.355 7.650 ;
+      RECT 34.455 5.140 36.405 5.380 ;
+      RECT 29.135 11.235 39.985 11.445 ;
+      RECT 39.980 5.615 40.680 7.170 ;
+      RECT 39.405 7.410 41.255 7.650 ;
+      RECT 39.355 5.140 41.305 5.380 ;
+      RECT 34.895 10.815 44.785 11.025 ;
+      RECT 44.880 5.615 45.580 7.170 ;
+      RECT 18.575 4.095 45.745 4.305 ;
+      RECT 44.305 7.410 46.155 7.650 ;
+      RECT 44.255 5.140 46.205 5.380 ;
+      RECT 49.780 5.615 50.480 7.170 ;
+      RECT 49.155 5.140 51.105 5.380 ;
+      RECT 49.205 7.410 51.985 7.650 ;
+      RECT 54.680 5.615 55.380 7.170 ;
+      RECT 54.055 5.140 56.005 5.380 ;
+      RECT 54.105 7.410 56.785 7.650 ;
+      RECT 59.580 5.615 60.280 7.170 ;
+      RECT 58.955 5.140 60.905 5.380 ;
+      RECT 59.005 7.410 61.585 7.650 ;
+      RECT 45.455 11.235 64.465 11.445 ;
+      RECT 64.480 5.615 65.180 7.170 ;
+      RECT 63.855 5.140 65.805 5.380 ;
+      RECT 63.905 7.410 66.385 7.650 ;
+      RECT 69.380 5.615 70.080 7.170 ;
+      RECT 68.755 5.140 70.705 5.380 ;
+      RECT 68.805 7.410 71.185 7.650 ;
+      RECT 74.280 5.615 74.980 7.170 ;
+      RECT 73.655 5.140 75.605 5.380 ;
+      RECT 73.705 7.410 76.465 7.650 ;
+      RECT 79.180 5.615 79.880 7.170 ;
+      RECT 69.935 2.835 80.305 3.045 ;
+      RECT 78.555 5.140 80.505 5.380 ;
+      RECT 78.605 7.410 81.265 7.650 ;
+      RECT 35.855 10.395 84.145 10.605 ;
+      RECT 84.080 5.615 84.780 7.170 ;
+      RECT 75.215 2.415 85.105 2.625 ;
+      RECT 83.455 5.140 85.405 5.380 ;
+      RECT 83.505 7.410 86.065 7.650 ;
+      RECT 89.740 1.320 91.700 1.620 ;
+      RECT 89.740 7.530 91.700 7.830 ;
+      RECT 93.100 1.320 95.060 1.620 ;
+      RECT 93.100 7.530 95.060 7.830 ;
+      RECT 99.880 5.615 100.580 7.170 ;
+      RECT 56.495 3.255 100.945 3.465 ;
+      RECT 99.305 7.410 101.155 7.650 ;
+      RECT 99.255 5.140 101.205 5.380 ;
+      RECT 104.780 5.615 105.480 7.170 ;
+      RECT 51.695 4.095 105.745 4.305 ;
+      RECT 104.205 7.410 106.055 7.650 ;
+      RECT 104.155 5.140 106.105 5.380 ;
+      RECT 110.650 0.840 111.110 1.620 ;
+      RECT 50.735 4.515 112.945 4.725 ;
+      RECT 112.570 1.320 113.030 1.620 ;
+      RECT 110.650 11.180 113.030 11.480 ;
+      RECT 114.490 0.840 114.950 1.620 ;
+      RECT 55.535 3.675 116.785 3.885 ;
+      RECT 116.410 1.320 116.870 1.620 ;
+      RECT 114.490 11.180 116.870 11.480 ;
     LAYER Metal2 ;
       RECT 3.720 1.325 3.960 4.765 ;
       POLYGON 8.760 5.615 10.165 5.615 10.165 7.170 8.315 7.170 8.315 5.615 8.520 5.615 8.520 4.475 8.760 4.475 ;
       RECT 9.480 4.055 9.720 5.405 ;
       RECT 9.480 7.385 9.720 11.485 ;
-      RECT 16.200 7.495 16.440 12.325 ;
-      POLYGON 16.915 7.170 13.560 7.170 13.560 11.485 13.320 11.485 13.320 7.170 13.215 7.170 13.215 5.615 16.915 5.615 ;
-      POLYGON 20.280 5.615 21.815 5.615 21.815 7.170 19.965 7.170 19.965 5.615 20.040 5.615 20.040 4.055 20.280 4.055 ;
-      RECT 21.480 3.635 21.720 5.405 ;
-      RECT 21.480 7.385 21.720 11.485 ;
-      RECT 28.200 1.325 28.440 4.345 ;
-      RECT 31.080 6.765 31.320 11.485 ;
-      RECT 39.720 4.475 39.960 5.405 ;
-      RECT 39.720 7.495 39.960 10.645 ;
-      POLYGON 40.125 7.170 37.080 7.170 37.080 11.065 36.840 11.065 36.840 7.170 36.425 7.170 36.425 5.615 40.125 5.615 ;
-      RECT 44.520 1.535 44.760 5.405 ;
-      RECT 44.520 7.385 44.760 11.065 ;
-      POLYGON 45.025 7.170 43.800 7.170 43.800 11.485 43.560 11.485 43.560 7.170 43.175 7.170 43.175 5.615 45.025 5.615 ;
-      RECT 51.240 4.055 51.480 5.405 ;
-      RECT 51.240 7.495 51.480 11.485 ;
-      POLYGON 51.775 7.170 48.600 7.170 48.600 11.065 48.360 11.065 48.360 7.170 48.075 7.170 48.075 5.615 51.775 5.615 ;
-      RECT 57.960 4.475 58.200 5.405 ;
-      POLYGON 58.525 7.170 55.320 7.170 55.320 11.485 55.080 11.485 55.080 7.170 54.825 7.170 54.825 5.615 58.525 5.615 ;
-      RECT 58.920 4.055 59.160 7.785 ;
-      RECT 64.680 3.635 64.920 5.405 ;
-      POLYGON 65.275 7.170 62.040 7.170 62.040 11.485 61.800 11.485 61.800 7.170 61.575 7.170 61.575 5.615 65.275 5.615 ;
-      RECT 65.640 3.215 65.880 7.785 ;
-      RECT 69.480 2.795 69.720 5.405 ;
-      POLYGON 70.175 7.170 68.760 7.170 68.760 10.645 68.520 10.645 68.520 7.170 68.325 7.170 68.325 5.615 70.175 5.615 ;
-      RECT 70.440 4.055 70.680 7.675 ;
-      RECT 74.760 2.795 75.000 5.405 ;
-      POLYGON 75.075 7.170 73.560 7.170 73.560 10.645 73.320 10.645 73.320 7.170 73.225 7.170 73.225 5.615 75.075 5.615 ;
-      RECT 75.720 4.055 75.960 7.675 ;
-      RECT 79.560 2.795 79.800 5.405 ;
-      POLYGON 79.975 7.170 78.840 7.170 78.840 10.645 78.600 10.645 78.600 7.170 78.125 7.170 78.125 5.615 79.975 5.615 ;
-      RECT 80.520 3.215 80.760 7.675 ;
-      RECT 84.360 2.795 84.600 5.405 ;
-      POLYGON 84.875 7.170 83.640 7.170 83.640 10.645 83.400 10.645 83.400 7.170 83.025 7.170 83.025 5.615 84.875 5.615 ;
-      RECT 85.320 3.215 85.560 7.675 ;
-      RECT 89.640 1.325 89.880 3.505 ;
-      RECT 90.600 7.535 90.840 12.325 ;
-      RECT 93.000 1.325 93.240 4.345 ;
-      RECT 93.960 7.535 94.200 12.325 ;
-      POLYGON 99.480 5.615 100.675 5.615 100.675 7.170 98.825 7.170 98.825 5.615 99.240 5.615 99.240 4.475 99.480 4.475 ;
-      RECT 100.200 3.215 100.440 5.405 ;
-      RECT 100.200 7.385 100.440 12.325 ;
-      POLYGON 104.280 5.615 105.575 5.615 105.575 7.170 103.725 7.170 103.725 5.615 104.040 5.615 104.040 3.635 104.280 3.635 ;
-      RECT 105.000 4.055 105.240 5.405 ;
-      RECT 105.000 7.385 105.240 12.325 ;
-      RECT 112.200 1.325 112.440 4.765 ;
-      RECT 116.040 1.325 116.280 3.925 ;
+      RECT 14.760 7.385 15.000 12.325 ;
+      POLYGON 15.065 7.170 13.560 7.170 13.560 11.485 13.320 11.485 13.320 7.170 13.215 7.170 13.215 5.615 15.065 5.615 ;
+      POLYGON 18.840 5.615 19.965 5.615 19.965 7.170 18.115 7.170 18.115 5.615 18.600 5.615 18.600 4.055 18.840 4.055 ;
+      RECT 19.560 3.635 19.800 5.405 ;
+      RECT 19.560 7.385 19.800 11.485 ;
+      RECT 26.280 1.325 26.520 4.345 ;
+      RECT 29.160 6.765 29.400 11.485 ;
+      RECT 35.880 4.475 36.120 5.405 ;
+      RECT 35.880 7.385 36.120 10.645 ;
+      POLYGON 36.355 7.170 35.160 7.170 35.160 11.065 34.920 11.065 34.920 7.170 34.505 7.170 34.505 5.615 36.355 5.615 ;
+      RECT 40.680 1.535 40.920 5.405 ;
+      RECT 40.680 7.385 40.920 11.065 ;
+      POLYGON 41.255 7.170 39.960 7.170 39.960 11.485 39.720 11.485 39.720 7.170 39.405 7.170 39.405 5.615 41.255 5.615 ;
+      RECT 45.480 4.055 45.720 5.405 ;
+      RECT 45.480 7.385 45.720 11.485 ;
+      POLYGON 46.155 7.170 44.760 7.170 44.760 11.065 44.520 11.065 44.520 7.170 44.305 7.170 44.305 5.615 46.155 5.615 ;
+      RECT 50.760 4.475 51.000 5.405 ;
+      POLYGON 51.055 7.170 49.560 7.170 49.560 11.485 49.320 11.485 49.320 7.170 49.205 7.170 49.205 5.615 51.055 5.615 ;
+      RECT 51.720 4.055 51.960 7.675 ;
+      RECT 55.560 3.635 55.800 5.405 ;
+      POLYGON 55.955 7.170 54.840 7.170 54.840 11.485 54.600 11.485 54.600 7.170 54.105 7.170 54.105 5.615 55.955 5.615 ;
+      RECT 56.520 3.215 56.760 7.675 ;
+      RECT 60.360 4.475 60.600 5.405 ;
+      POLYGON 60.855 7.170 59.640 7.170 59.640 11.485 59.400 11.485 59.400 7.170 59.005 7.170 59.005 5.615 60.855 5.615 ;
+      RECT 61.320 4.055 61.560 7.675 ;
+      RECT 65.160 3.635 65.400 5.405 ;
+      POLYGON 65.755 7.170 64.440 7.170 64.440 11.485 64.200 11.485 64.200 7.170 63.905 7.170 63.905 5.615 65.755 5.615 ;
+      RECT 66.120 3.215 66.360 7.675 ;
+      RECT 69.960 2.795 70.200 5.405 ;
+      POLYGON 70.655 7.170 69.240 7.170 69.240 10.645 69.000 10.645 69.000 7.170 68.805 7.170 68.805 5.615 70.655 5.615 ;
+      RECT 70.920 4.055 71.160 7.675 ;
+      RECT 75.240 2.375 75.480 5.405 ;
+      POLYGON 75.555 7.170 74.040 7.170 74.040 10.645 73.800 10.645 73.800 7.170 73.705 7.170 73.705 5.615 75.555 5.615 ;
+      RECT 76.200 3.215 76.440 7.675 ;
+      RECT 80.040 2.795 80.280 5.405 ;
+      POLYGON 80.455 7.170 79.320 7.170 79.320 10.645 79.080 10.645 79.080 7.170 78.605 7.170 78.605 5.615 80.455 5.615 ;
+      RECT 81.000 4.055 81.240 7.675 ;
+      RECT 84.840 2.375 85.080 5.405 ;
+      POLYGON 85.355 7.170 84.120 7.170 84.120 10.645 83.880 10.645 83.880 7.170 83.505 7.170 83.505 5.615 85.355 5.615 ;
+      RECT 85.800 3.215 86.040 7.675 ;
+      RECT 90.120 1.325 90.360 3.505 ;
+      RECT 91.080 7.535 91.320 12.325 ;
+      RECT 93.480 1.325 93.720 4.345 ;
+      RECT 94.440 7.535 94.680 12.325 ;
+      POLYGON 99.960 5.615 101.155 5.615 101.155 7.170 99.305 7.170 99.305 5.615 99.720 5.615 99.720 4.475 99.960 4.475 ;
+      RECT 100.680 3.215 100.920 5.405 ;
+      RECT 100.680 7.385 100.920 12.325 ;
+      POLYGON 104.760 5.615 106.055 5.615 106.055 7.170 104.205 7.170 104.205 5.615 104.520 5.615 104.520 3.635 104.760 3.635 ;
+      RECT 105.480 4.055 105.720 5.405 ;
+      RECT 105.480 7.385 105.720 12.325 ;
+      RECT 112.680 1.325 112.920 4.765 ;
+      RECT 116.520 1.325 116.760 3.925 ;
   END
 END fc_latch_stack_1
 

@@ -79,3 +79,28 @@ def test_a_garbled_schematic_fails(tmp_path, old, new, says):
 def test_a_missing_schematic_fails(tmp_path):
     with pytest.raises(SchematicError, match="no schematic"):
         read(tmp_path / "absent.spice", "absent")
+
+
+def parallel_counts(devices):
+    groups = {}
+    for device in devices:
+        if device.kind == "npn13G2":
+            groups.setdefault(device.nets, []).append(device.size)
+    return {nets: len(sizes) for nets, sizes in groups.items() if len(sizes) > 1}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_no_parallel_group_counts_an_nx_of_its_cell(name):
+    # signoff's extraction rebuilds parallel emitters as one device when their count is an Nx that the
+    # schematic uses, and the kit then draws one mismatch factor where the layout has several devices
+    devices = CELLS[name].CELL.devices
+    widths = {device.size for device in devices if device.kind == "npn13G2"}
+    clashes = {nets: count for nets, count in parallel_counts(devices).items() if count in widths}
+    assert clashes == {}
+
+
+def test_a_parallel_pair_beside_an_nx_of_two_is_found():
+    from followerclock.place import npn
+    devices = [npn("QA", 1, "c", "b", "e"), npn("QB", 1, "c", "b", "e"), npn("QC", 2, "c", "x", "e")]
+    assert parallel_counts(devices) == {("c", "b", "e"): 2}
+    assert 2 in {device.size for device in devices}

@@ -23,22 +23,24 @@ DEVICES = [
     # clock shifters under the level diode, each with its pull-down
     *series("RPC1", "rppd", 0.5, PULL_DOWN, "VEE", "cks", 2),
     npn("FC1", 1, "cd", "CK", "cks"),
-    npn("DC", 2, "VCC", "VCC", "cd"),
+    npn("DC", 1, "VCC", "VCC", "cd"),
     npn("FC2", 1, "cd", "CK_N", "cks_n"),
     *series("RPC2", "rppd", 0.5, PULL_DOWN, "VEE", "cks_n", 2),
 
     # tail and clock pair
     resistor("RE", "rppd", 2.0, EMITTER, "VEE", "ete"),
-    npn("QC1", 2, "ed", "cks", "et"),
+    npn("QC1", 1, "ed", "cks", "et"),
     npn("QT", 1, "et", "VB", "ete"),
-    npn("QC2", 2, "eh", "cks_n", "et"),
+    npn("QC2", 1, "eh", "cks_n", "et"),
 
-    # hold pair on the output followers, data pair of two instances a side
-    npn("QH1", 2, "y_n", "Q", "eh"),
-    npn("QH2", 2, "y", "Q_N", "eh"),
+    # hold pair on the output followers and data pair, two instances a side each
+    npn("QH1A", 1, "y_n", "Q", "eh"),
+    npn("QH2A", 1, "y", "Q_N", "eh"),
+    npn("QH1B", 1, "y_n", "Q", "eh"),
+    npn("QH2B", 1, "y", "Q_N", "eh"),
     npn("QD1A", 1, "y_n", "D", "ed"),
-    npn("QD1B", 1, "y_n", "D", "ed"),
     npn("QD2A", 1, "y", "D_N", "ed"),
+    npn("QD1B", 1, "y_n", "D", "ed"),
     npn("QD2B", 1, "y", "D_N", "ed"),
     resistor("RL1", "rppd", 2.0, LOAD, "y", "VCC"),
     resistor("RL2", "rppd", 2.0, LOAD, "y_n", "VCC"),
