@@ -9,8 +9,10 @@ xbias BIAS_VCC VEE VB fc_bias_1
 xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_stack_1
 
 * E-level high is one follower V_BE under VCC, from a follower and pull-down like the cell's own
-* output followers, so that the inputs track the V_BE of the corner
-xref VCC VCC ELEVEL VEE npn13G2 Nx=1
+* output followers, so that the inputs track the V_BE of the corner. It has a supply of its own, so
+* that the supply current is the latch's alone
+evref REF_VCC 0 POWER 0 {vdd}
+xref REF_VCC REF_VCC ELEVEL VEE npn13G2 Nx=1
 xrref1 VEE REF1 VEE rppd w=0.5u l=9.3u
 xrref2 REF1 ELEVEL VEE rppd w=0.5u l=9.3u
 

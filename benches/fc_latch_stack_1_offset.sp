@@ -10,7 +10,8 @@ xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_stack_1
 
 * E-level high from one follower like the cell's own, shared by every input so that its mismatch
 * moves only the common mode
-xref VCC VCC ELEVEL VEE npn13G2 Nx=1
+evref REF_VCC 0 POWER 0 {vdd}
+xref REF_VCC REF_VCC ELEVEL VEE npn13G2 Nx=1
 xrref1 VEE REF1 VEE rppd w=0.5u l=9.3u
 xrref2 REF1 ELEVEL VEE rppd w=0.5u l=9.3u
 
