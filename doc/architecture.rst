@@ -37,7 +37,7 @@ Every logic signal is a differential pair (A, A_N). There are two level families
 
     2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max
 
-with V_BE,max taken at each device's own current. For devices at 0.6 mA per Nx the window is 0.44 V to 0.48 V, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at 0.3 mA per Nx (Nx = 2 at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. A C-level input is high at VCC, so the conducting device of a C-level pair sits at V_CE = V_BE − ΔV, with its base-collector junction forward biased. At 0.6 mA per Nx and 125 °C that leaves about 0.31 V with ΔV = 0.45 V. At 0.3 mA per Nx it would leave 0.28 V at the best HBT corner, so the mirror latch, whose pairs run at that density, has a swing of 0.42 V (see Mirror latch). The speed cost of the forward-biased junction is not yet shown in the supply study.
+with V_BE,max taken at each device's own current. For devices at 0.6 mA per Nx the window is 0.44 V to 0.48 V, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at about 0.3 mA per Nx (two instances of Nx = 1 a side at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. A C-level input is high at VCC, so the conducting device of a C-level pair sits at V_CE = V_BE − ΔV, with its base-collector junction forward biased. At 0.6 mA per Nx and 125 °C that leaves about 0.31 V with ΔV = 0.45 V. At 0.3 mA per Nx it would leave 0.28 V at the best HBT corner, so the mirror latch, whose pairs run at that density, has a swing of 0.42 V (see Mirror latch). The speed cost of the forward-biased junction is not yet shown in the supply study.
 
 Every current source is an npn13G2 with its base on VB and an rppd emitter resistor R_E to VEE, so it carries I = (V_B − V_BE)/R_E and its emitter sits at V_RE = I·R_E. A source whose collector lies k V_BE below VCC sees V_CE = V_S − k·V_BE − V_RE. Only the stacked latch has k = 3. Every shallower source (the two-level tails of the mux and the clock gate, and every one-level tail) gets 3 − k diode-connected npn13G2 in series with its collector, so that each source sits in the same V_CE window as the stacked tail, about 0.35 V to 1.33 V. The mirror latch, and the dividers built from it, use a resistor in place of the tail's level diode (see Mirror latch). Followers with a swinging output have no current source (see Followers).
 
@@ -275,7 +275,35 @@ A device counts as conducting when its collector current is above 1% of the cell
 Stacked latch
 ~~~~~~~~~~~~~
 
-fc_latch_stack_1 follows Digital Integrated Circuits, lecture 20. Data and feedback come in at E-level through followers, and the clock is shifted one more V_BE down onto the lower pair, so the latch's minimum supply is 3 V_BE plus the current source's drop. The upper pairs and the output followers run at 0.3 mA per Nx (Nx = 2 at I0), where the wider swing window applies. The level-shift follower that feeds the lower pair has its collector under one diode from VCC, so its V_CE is V_BE + ΔV rather than 2 V_BE + ΔV.
+fc_latch_stack_1 follows Digital Integrated Circuits, lecture 20 (stacked ECL D flip-flop, slide time 24:31). The data pair QD1, QD2 and the hold pair QH1, QH2 form the upper level, with their collectors on the load nodes y and y_n. The clock pair QC1, QC2 forms the lower level and steers the unit tail QT into the data pair while CK is high and into the hold pair while it is low. The output followers FQ1 and FQ2 take y and y_n down one V_BE to Q and Q_N. D and D_N arrive at E-level from the output followers of the stage before, and the hold pair takes its bases from the latch's own output followers, so both upper pairs have E-level bases. The clock followers FC1 and FC2 shift CK and CK_N one V_BE further down onto the clock pair, and their collectors hang under the level diode DC, so their V_CE is V_BE + ΔV rather than 2 V_BE + ΔV (design review record, finding R2). The tail sits three V_BE under VCC and needs no level diode.
+
+.. table:: fc_latch_stack_1 devices
+
+   ==========  ================================================  ==========================================
+   device      size                                              role
+   ==========  ================================================  ==========================================
+   QT, RE      npn13G2 Nx = 1, rppd 2 µm × 4.88 µm               tail, one unit source, I0 = 0.6 mA
+   QC1, QC2    npn13G2 Nx = 1                                    clock pair
+   QD1, QD2    two npn13G2 Nx = 1 each                           data pair
+   QH1, QH2    two npn13G2 Nx = 1 each                           hold pair
+   RL1, RL2    rppd 2 µm × 5.65 µm, about 767 Ω                  loads
+   FQ1, FQ2    npn13G2 Nx = 1                                    output followers
+   RPQ1, RPQ2  rppd 0.5 µm × 9.3 µm, two in series, about 9.6 kΩ  output follower pull-downs
+   FC1, FC2    npn13G2 Nx = 1                                    clock followers
+   RPC1, RPC2  rppd 0.5 µm × 9.3 µm, two in series, about 9.6 kΩ  clock follower pull-downs
+   DC          npn13G2 Nx = 1, diode-connected                   level diode over the clock followers
+   ==========  ================================================  ==========================================
+
+The values follow from the swing window and from the rows of the specification.
+
+* **Swing.** Every upper device and output follower runs at about 0.3 mA per Nx, so the window of 0.385 V to 0.508 V applies. R_L is 767 Ω for ΔV = 0.45 V at the centre of the window, and the extracted cell gives 0.452 V at tt, 27 °C and 3.7 V and 0.442 V to 0.464 V over the corner grid (signoff sim signoff/cml.toml latch_stack at each corner, which also gives the V_CE figures below). The conducting upper device has V_CE = 2 V_BE − ΔV. The output follower with its output low has V_BE + ΔV, which is the greatest conducting V_CE of the cell, 1.342 V on FQ2 at ss, −40 °C and 3.885 V against 1.4 V.
+* **Offset.** Each side of the data pair is two parallel npn13G2 at 0.3 mA each, because the kit draws one area factor per instance. The row stack_offset_sampled gives −12.9 mV to 12.4 mV at 125 °C on the extracted cell (signoff sim signoff/cml.toml latch_stack_offset, 200 samples), inside ±15 mV.
+* **Clock path.** The clock pair runs a single device a side at 0.6 mA per Nx, since its offset is judged by no row and its V_BE only moves the tail's headroom by about 18 mV. The clock followers carry 0.12 mA to 0.23 mA and the output followers 0.21 mA to 0.31 mA over the grid, from their pull-downs. DC carries both clock followers' current.
+* **Tail.** The tail has the least V_CE of the cell, 0.443 V at ss, −40 °C and 3.515 V against 0.3 V.
+
+Each parallel group is drawn as instances of Nx = 1, and no device of the cell is drawn with Nx = 2. The extraction of ``signoff extract`` rebuilds parallel emitters on the same nets as one device when their count equals an Nx that the schematic uses. A first drawing with an Nx = 2 hold pair turned each two-instance data-pair side into one Nx = 2 device, with one mismatch factor. Its sampled offset had a σ of 4.45 mV at 27 °C against 3.16 mV now, and one sample at 125 °C lay at −19.2 mV. tests/test_cells.py keeps every cell clear of that case.
+
+The cell draws 1.52 mA at tt, 27 °C and 3.7 V, of which the tail is 0.6 mA and the four followers the rest. Its pins are E-level. The testbenches make the E-level high from a reference follower with the same pull-down as FQ1, on a supply of its own, so the input levels track the corner's V_BE and the supply current is the latch's alone. The logic check of ``signoff run`` drives fixed levels instead (VCC − 0.85 V high and 0.405 V below that) and judges the outputs between VCC − 1.17 V and VCC − 0.96 V, which holds over the V_BE of the tt, ss and ff corners.
 
 Device primitives and rules
 ---------------------------

@@ -232,3 +232,27 @@ def test_missing_netlist_stops_the_latch_study(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "BUILD", tmp_path)
     with pytest.raises(StudyError, match="extracted netlist of fc_latch_mirror_1 missing"):
         fc_latch_mirror_1.compose_latch(fc_latch_mirror_1.LATCH_BENCH, folder=tmp_path)
+
+
+# benches/fc_latch_stack_1.sp on the extracted cell at tt, 27 C and 3.7 V (signoff sim signoff/cml.toml
+# latch_stack --corner tt --at temp=27 --at vdd=3.7 --samples 0), the bench's own lines
+STACK_CASE = Path(__file__).parent / "cases" / "latch_stack_tt.out"
+
+
+def test_stacked_latch_case():
+    result, where, found, missing = latch.figures(STACK_CASE.read_text(), "fc_latch_stack_1", 27.0)
+    assert missing is None
+    assert result["swing_v"] == pytest.approx(0.452, abs=1e-3)
+    # the output follower with its output low, V_BE + swing, and the tail at the bottom of the stack
+    assert result["vce_on_max"] == pytest.approx(1.277, abs=1e-3) and where["vce_on_max"].startswith("FQ2")
+    assert result["ic_nx_max_ma"] == pytest.approx(0.602, abs=1e-3) and where["ic_nx_max_ma"].startswith("QT")
+
+
+def test_stacked_latch_hold_pair_takes_the_clock_pair_current():
+    sampled = latch.read(STACK_CASE.read_text())
+    rows = {(row.device, row.point): row for row in latch.stresses(sampled, "fc_latch_stack_1", 27.0)}
+    # holding Q low, QH2A and QH2B share the current of QC2 and the data pair is off
+    held = 25
+    current = sampled[held]["current"]["qc2"]
+    assert rows[("QH2A", held)].current + rows[("QH2B", held)].current == pytest.approx(current, rel=1e-3)
+    assert rows[("QD1A", held)].current < 0.01 * current

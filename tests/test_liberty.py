@@ -101,3 +101,26 @@ def test_static_current_of_the_latch_against_a_hand_figure(tmp_path, monkeypatch
     current = liberty.static_current("fc_latch_mirror_1", "tt", netlist_folder=netlists)
     assert current == pytest.approx(hand, rel=0.05)
     assert abs(current / (hand - (n1 + n2) / pull_down) - 1) > 0.05
+
+
+def test_static_bench_drives_an_e_level_cell_one_vbe_under_vcc(tmp_path):
+    for name in ("fc_bias_1", "fc_latch_stack_1"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    text = liberty.static_bench("fc_latch_stack_1", netlist_folder=tmp_path)
+    assert "eck CK 0 POWER 0 {vdd - 0.85}" in text and "eck_n CK_N 0 POWER 0 {vdd - 1.3}" in text
+    assert "ed D 0 POWER 0 {vdd - 0.85}" in text and "ed_n D_N 0 POWER 0 {vdd - 1.3}" in text
+
+
+def test_static_current_of_the_stacked_latch_against_a_hand_figure(tmp_path, monkeypatch):
+    # one unit tail and four followers, each into two pull-down segments: Q one V_BE under VCC, Q_N a
+    # swing lower, and the clock followers one more V_BE under the E-level CK and CK_N
+    monkeypatch.chdir(tmp_path)
+    netlists = liberty.Path(__file__).resolve().parent.parent / "build" / "extracted"
+    vbe = 0.8253
+    pull_down = 2 * (260 * 9.3 / 0.506 + 2 * 35 / 0.5)
+    outputs = [3.7 - vbe, 3.7 - 0.45 - vbe, 3.7 - 0.85 - vbe, 3.7 - 0.85 - 0.45 - vbe]
+    followers = sum(outputs) / pull_down
+    hand = 0.4 / 667 + followers
+    current = liberty.static_current("fc_latch_stack_1", "tt", netlist_folder=netlists)
+    assert current == pytest.approx(hand, rel=0.05)
+    assert abs(current / (hand - followers) - 1) > 0.05
