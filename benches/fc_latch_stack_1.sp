@@ -8,18 +8,17 @@ evbias BIAS_VCC 0 POWER 0 {vdd}
 xbias BIAS_VCC VEE VB fc_bias_1
 xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_stack_1
 
-* E-level high is one follower V_BE under VCC, from a follower and pull-down like the cell's own
-* output followers, so that the inputs track the V_BE of the corner. It has a supply of its own, so
-* that the supply current is the latch's alone
-evref REF_VCC 0 POWER 0 {vdd}
-xref REF_VCC REF_VCC ELEVEL VEE npn13G2 Nx=1
-xrref1 VEE REF1 VEE rppd w=0.5u l=9.3u
-xrref2 REF1 ELEVEL VEE rppd w=0.5u l=9.3u
+* E-level high is one follower V_BE under VCC: V_BE of npn13G2 at 0.3 mA on the typical corner,
+* fitted over temperature to the supply study's V_BE table. A follower in the bench would track the
+* corner as well, but with one at 125 C a few mismatch samples found no operating point
+bel ELEVEL 0 v = v(power) * ({vdd} - (0.84864 - 0.000852 * temper - 4.6e-7 * temper * temper))
 
 * A DC sweep of STEP walks through the states, each point starting from the last, so that a hold
 * state keeps what the latch held; the sequence and the read points are those of
-* benches/fc_latch_mirror_1.sp. The supply rises from 0 V in the sixteen points before STEP = 0,
-* because a bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C.
+* benches/fc_latch_mirror_1.sp. The supply rises in the fifteen points before STEP = 0, because a
+* bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C. The sweep starts one
+* ramp step above 0 V: from the point where every source is at 0 V, a few samples at 125 C failed the
+* next point.
 vstep STEP 0 0
 bpower POWER 0 v = pwl(v(step), -100, 0, -1.6, 0, 0, 1, 100, 1)
 bckl CKL 0 v = pwl(v(step), -100, 1, 1.6, 1, 2.4, 0, 3.7, 0, 4.5, 1, 5.9, 1, 6.7, 0, 100, 0)
@@ -37,12 +36,12 @@ bdn D_N 0 v = v(elevel) - v(power) * {swing} * v(dl)
 + @q.xdut.xdc.qnpn13g2[ic] @q.xdut.xqc1.qnpn13g2[ic] @q.xdut.xqc2.qnpn13g2[ic] @q.xdut.xqt.qnpn13g2[ic]
 
 .control
-dc vstep -1.6 7.4 0.1
+dc vstep -1.5 7.4 0.1
 
 * supply current of the latch alone, then node voltages and collector currents in the six states
 * (STEP 0.1, 1.5, 2.5, 3.1, 6.8 and 7.4), read by followerclock.latch. A point is numbered in
 * tenths of STEP, from STEP = 0
-let first = 16
+let first = 15
 let icc_ma = -1000 * i(evcc)[first + 1]
 echo "icc_ma = $&icc_ma"
 foreach at 1 15 25 31 68 74

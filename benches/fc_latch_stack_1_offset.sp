@@ -8,16 +8,15 @@ evbias BIAS_VCC 0 POWER 0 {vdd}
 xbias BIAS_VCC VEE VB fc_bias_1
 xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_stack_1
 
-* E-level high from one follower like the cell's own, shared by every input so that its mismatch
-* moves only the common mode
-evref REF_VCC 0 POWER 0 {vdd}
-xref REF_VCC REF_VCC ELEVEL VEE npn13G2 Nx=1
-xrref1 VEE REF1 VEE rppd w=0.5u l=9.3u
-xrref2 REF1 ELEVEL VEE rppd w=0.5u l=9.3u
+* E-level high is one follower V_BE under VCC: V_BE of npn13G2 at 0.3 mA on the typical corner,
+* fitted over temperature to the supply study's V_BE table. A follower in the bench would track the
+* corner as well, but with one at 125 C a few mismatch samples found no operating point
+bel ELEVEL 0 v = v(power) * ({vdd} - (0.84864 - 0.000852 * temper - 4.6e-7 * temper * temper))
 
-* one DC sweep of STEP: the supply rises from 0 V up to STEP = 0, because a bare operating point of
-* fc_bias_1 fails for a few mismatch samples at 125 C, then D and D_N split a differential voltage
-* from -20 mV to 20 mV about the middle of the swing
+* one DC sweep of STEP: the supply rises up to STEP = 0, because a bare operating point of fc_bias_1
+* fails for a few mismatch samples at 125 C, then D and D_N split a differential voltage from -20 mV
+* to 20 mV about the middle of the swing. The sweep starts one ramp step above 0 V: from the point
+* where every source is at 0 V, a few samples at 125 C failed the next point
 vstep STEP 0 0
 bpower POWER 0 v = pwl(v(step), -100, 0, -0.8, 0, 0, 1, 100, 1)
 bck CK 0 v = v(elevel)
@@ -30,7 +29,7 @@ bdn D_N 0 v = v(elevel) - v(power) * {swing/2} - v(dm) / 2
 .save v(q) v(q_n) v(dm)
 
 .control
-dc vstep -0.8 2 0.05
+dc vstep -0.75 2 0.05
 meas dc crossing find v(dm) when v(q)=v(q_n) from=0
 let offset_mv = 1000 * crossing
 echo "offset_mv = $&offset_mv"

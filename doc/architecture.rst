@@ -303,7 +303,7 @@ The values follow from the swing window and from the rows of the specification.
 
 Each parallel group is drawn as instances of Nx = 1, and no device of the cell is drawn with Nx = 2. The extraction of ``signoff extract`` rebuilds parallel emitters on the same nets as one device when their count equals an Nx that the schematic uses. A first drawing with an Nx = 2 hold pair turned each two-instance data-pair side into one Nx = 2 device, with one mismatch factor. Its sampled offset had a σ of 4.45 mV at 27 °C against 3.16 mV now, and one sample at 125 °C lay at −19.2 mV. tests/test_cells.py keeps every cell clear of that case.
 
-The cell draws 1.52 mA at tt, 27 °C and 3.7 V, of which the tail is 0.6 mA and the four followers the rest. Its pins are E-level. The testbenches make the E-level high from a reference follower with the same pull-down as FQ1, on a supply of its own, so the input levels track the corner's V_BE and the supply current is the latch's alone. The logic check of ``signoff run`` drives fixed levels instead (VCC − 0.85 V high and 0.405 V below that) and judges the outputs between VCC − 1.17 V and VCC − 0.96 V, which holds over the V_BE of the tt, ss and ff corners.
+The cell draws 1.52 mA at tt, 27 °C and 3.7 V, of which the tail is 0.6 mA and the four followers the rest. Its pins are E-level. The testbenches set the E-level high one V_BE under VCC, with V_BE of npn13G2 at 0.3 mA on the typical HBT corner fitted over temperature to the V_BE table of the supply study, so the inputs track temperature but sit about 10 mV off the true level at the wcs and bcs corners. A reference follower in the testbench would track the corner too, but with one in the deck a few mismatch samples at 125 °C found no operating point in ``signoff run`` (sample 92 of stack_offset_sampled at 125 °C, and sample 84 of stack_swing_sampled_low). The logic check of ``signoff run`` drives fixed levels instead (VCC − 0.85 V high and 0.405 V below that) and judges the outputs between VCC − 1.17 V and VCC − 0.96 V, which holds over the V_BE of the tt, ss and ff corners.
 
 Device primitives and rules
 ---------------------------
