@@ -272,6 +272,45 @@ The values follow from the rows of the specification and from the kit's mismatch
 
 A device counts as conducting when its collector current is above 1% of the cell's tail current. The tail is 2·I0 = 1.2 mA, twice the unit tail, and the pull-downs add about 0.2 mA, so the cell draws about 1.4 mA. The cell keeps the name that the plan gives it.
 
+Clock mux
+~~~~~~~~~
+
+fc_mux2_1 is a two-level stack with the select on the lower level. The A pair (QA1, QA2) and the B pair (QB1, QB2) share the loads RL1 on Y and RL2 on Y_N, and the lower pair steers the tail to one of them: QSA, on S_N, selects A and QSB, on S, selects B, so Y = S ? B : A. The clock inputs are C-level and go straight to the upper bases. S and S_N go through the emitter followers FS and FSN one V_BE down onto the lower pair. The lower pair's emitters then sit two V_BE below VCC, so the level diode QL stands between them and the tail, whose collector sits at VCC − 3 V_BE like that of the stacked latch (design review record, finding R1).
+
+.. table:: fc_mux2_1 devices
+
+   ==========  ===================================================  ==========================================
+   device      size                                                 role
+   ==========  ===================================================  ==========================================
+   QT, RE      npn13G2 Nx = 1, rppd 2 µm × 4.88 µm                  unit tail, I0 = 0.6 mA
+   QL          npn13G2 Nx = 1                                       level diode
+   QSA, QSB    npn13G2 Nx = 1                                       lower pair
+   FS, FSN     npn13G2 Nx = 1                                       select followers
+   RPD1, RPD2  rppd 0.5 µm × 9.3 µm, five in series, about 24 kΩ    follower pull-downs
+   QA1 to QB2  npn13G2 Nx = 1                                       upper pairs
+   RL1, RL2    rppd 2 µm × 5.38 µm, about 732 Ω                     loads
+   ==========  ===================================================  ==========================================
+
+The figures below are those of benches/fc_mux2_1.sp on the extracted cell, with VB from fc_bias_1, at tt, ss and ff over the grid of the specification.
+
+* **Swing and pair headroom.** The conducting upper device runs at 0.6 mA per Nx with its base at VCC, so its V_CE is V_BE − ΔV. mux_vce_min therefore bounds the swing from above, and mux_swing from below. A load of 722 Ω (5.3 µm) left 19 mV above the least swing and 34 mV above the least V_CE. At 5.38 µm the swing lies between 0.430 V (ff, −40 °C, 3.885 V) and 0.450 V, and the least V_CE is 0.328 V (QA1, ff, 125 °C, 3.885 V), so each limit keeps about 25 mV.
+* **Select followers.** Each pull-down carries 0.12 mA with its input high at tt, 27 °C and 3.7 V, and between 0.083 mA and 0.144 mA over the grid. The greatest conducting V_CE of the cell is that of a follower with its input low, V_BE plus the input swing, 1.309 V at ss, −40 °C and 3.885 V with inputs at the library swing of 0.45 V.
+* **Tail.** QT keeps V_CE between 0.428 V (ss, −40 °C, 3.515 V) and 1.271 V (ff, 125 °C, 3.885 V), and carries at most 0.659 mA.
+* **Off devices.** The emitters of the pair that is not selected float one small V_BE below its high input, so its device with the low input has a reverse V_BE of up to 0.13 V at 125 °C. In the selected pair the off device is forward biased, as in the latches. The greatest off V_CB is 0.835 V, on the lower device that is off.
+* **Output node.** Each output carries two upper collectors and one load. The devices on Y_N are placed left of the loads and those on Y right of them, so that the two output trunks never run side by side. Extraction gives about 4.3 fF of wiring on each output, where a placement with the loads between the A and B pairs gave about 8 fF, almost half of it between Y and Y_N.
+
+benches/fc_mux2_1_select.sp switches S once while A and B toggle at 1 GHz in antiphase, with the clock inputs of a mirror latch and 15 fF of channel wire on each output. The settling time is taken from the differential crossing of S to the moment Y − Y_N reaches the library's full swing at speed, 0.324 V, with the sign of the newly selected input. A settled output swings Y − Y_N between plus and minus ΔV, so this is the half differential peak-to-peak of the toggle-rate criterion. The time to 0.405 V is printed beside it for the datasheet.
+
+.. table:: Select settling on the extracted cell
+
+   ======  ================  ================
+   corner  to 0.324 V        to 0.405 V
+   ======  ================  ================
+   tt      48.5 ps           78.2 ps
+   ss      61.6 ps           97.2 ps
+   ff      40.0 ps           69.5 ps
+   ======  ================  ================
+
 Stacked latch
 ~~~~~~~~~~~~~
 

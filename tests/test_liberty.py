@@ -101,3 +101,18 @@ def test_static_current_of_the_latch_against_a_hand_figure(tmp_path, monkeypatch
     current = liberty.static_current("fc_latch_mirror_1", "tt", netlist_folder=netlists)
     assert current == pytest.approx(hand, rel=0.05)
     assert abs(current / (hand - (n1 + n2) / pull_down) - 1) > 0.05
+
+
+def test_static_bench_of_the_mux_drives_every_input(tmp_path):
+    for name in ("fc_bias_1", "fc_mux2_1"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    text = liberty.static_bench("fc_mux2_1", netlist_folder=tmp_path)
+    assert "x1 VCC VEE VB A A_N B B_N S S_N Y Y_N fc_mux2_1" in text
+    assert "ea A 0 POWER 0 {vdd}" in text and "eb B 0 POWER 0 {vdd - 0.45}" in text
+    assert "es S 0 POWER 0 {vdd - 0.45}" in text and "es_n S_N 0 POWER 0 {vdd}" in text
+
+
+def test_mux_output_functions():
+    text = liberty.library("tt", {"fc_mux2_1": (1167.264, 3.0e6)})
+    assert 'function : "(A&!S)|(B&S)" ;' in text and 'function : "!((A&!S)|(B&S))" ;' in text
+    assert "latch" not in text

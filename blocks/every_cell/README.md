@@ -1,6 +1,6 @@
 # every_cell
 
-every_cell is a small placed and routed block that holds every row cell of the library as it is drawn today. It exists for the `routed` sign-off check, which merges the cells' GDS into the routed block and runs the kit's KLayout DRC and a Magic LVS against the cells' schematics. The netlist is every_cell.v, and today it contains two fc_bias_1 instances and one fc_latch_mirror_1 on the VB net of the first.
+every_cell is a small placed and routed block that holds every row cell of the library as it is drawn today. It exists for the `routed` sign-off check, which merges the cells' GDS into the routed block and runs the kit's KLayout DRC and a Magic LVS against the cells' schematics. The netlist is every_cell.v, and today it contains two fc_bias_1 instances, and one fc_latch_mirror_1 and one fc_mux2_1 on the VB net of the first.
 
 ## Ports
 
@@ -10,6 +10,8 @@ every_cell is a small placed and routed block that holds every row cell of the l
 | VB1 | Metal3, side edge | tail bias of the row that holds bias1 |
 | D, D_N, CK, CK_N | Metal3, side edge | inputs of latch0 |
 | Q, Q_N | Metal3, side edge | outputs of latch0 |
+| A, A_N, B, B_N, S, S_N | Metal3, side edge | inputs of mux0 |
+| Y, Y_N | Metal3, side edge | outputs of mux0 |
 | VCC | TopMetal1 straps | positive supply |
 | VEE | TopMetal1 straps | negative supply and substrate |
 
