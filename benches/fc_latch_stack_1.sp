@@ -1,5 +1,9 @@
 fc_latch_stack_1 in every logic state, VB from fc_bias_1
 .options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1 noopiter
+* with ngspice's defaults a few mismatch samples at 125 C found no solution at the low points of the
+* supply ramp, so gmin is a hundred times the default and every node has 1 Tohm to ground; together
+* they add well under a nanoampere anywhere
+.options gmin=1e-10 rshunt=1e12
 
 .param swing=0.45
 vee VEE 0 0
@@ -15,10 +19,8 @@ bel ELEVEL 0 v = v(power) * ({vdd} - (0.84864 - 0.000852 * temper - 4.6e-7 * tem
 
 * A DC sweep of STEP walks through the states, each point starting from the last, so that a hold
 * state keeps what the latch held; the sequence and the read points are those of
-* benches/fc_latch_mirror_1.sp. The supply rises in the fifteen points before STEP = 0, because a
-* bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C. The sweep starts one
-* ramp step above 0 V: from the point where every source is at 0 V, a few samples at 125 C failed the
-* next point.
+* benches/fc_latch_mirror_1.sp. The supply rises from 0 V in the sixteen points before STEP = 0,
+* because a bare operating point of fc_bias_1 fails for a few mismatch samples at 125 C.
 vstep STEP 0 0
 bpower POWER 0 v = pwl(v(step), -100, 0, -1.6, 0, 0, 1, 100, 1)
 bckl CKL 0 v = pwl(v(step), -100, 1, 1.6, 1, 2.4, 0, 3.7, 0, 4.5, 1, 5.9, 1, 6.7, 0, 100, 0)
@@ -36,12 +38,12 @@ bdn D_N 0 v = v(elevel) - v(power) * {swing} * v(dl)
 + @q.xdut.xdc.qnpn13g2[ic] @q.xdut.xqc1.qnpn13g2[ic] @q.xdut.xqc2.qnpn13g2[ic] @q.xdut.xqt.qnpn13g2[ic]
 
 .control
-dc vstep -1.5 7.4 0.1
+dc vstep -1.6 7.4 0.1
 
 * supply current of the latch alone, then node voltages and collector currents in the six states
 * (STEP 0.1, 1.5, 2.5, 3.1, 6.8 and 7.4), read by followerclock.latch. A point is numbered in
 * tenths of STEP, from STEP = 0
-let first = 15
+let first = 16
 let icc_ma = -1000 * i(evcc)[first + 1]
 echo "icc_ma = $&icc_ma"
 foreach at 1 15 25 31 68 74
