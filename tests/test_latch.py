@@ -159,9 +159,10 @@ def test_post_script_prints_every_figure(tmp_path, monkeypatch, capsys):
 # the latch part of the supply study
 
 from followerclock import spice  # noqa: E402
-from followerclock.study import fc_latch_mirror_1, npn, rppd  # noqa: E402
+from followerclock.study import fc_latch_mirror_1, latches, npn, rppd  # noqa: E402
 from followerclock.study.design import StudyError  # noqa: E402
 
+MIRROR = fc_latch_mirror_1.LATCH
 TABLE = {("typ", 27.0): {"vbe_vce03_300u": 0.8270}}
 TERMS = {"xw": 0.006e-6, "rzspec": 35e-6}
 SHEET = 260.0
@@ -181,27 +182,27 @@ def test_resistor_value_agrees_with_the_kit_model(tmp_path):
 
 
 def test_hand_swing_and_vce_match_the_bench_case(text):
-    compared = fc_latch_mirror_1.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)
-    assert abs(compared["swing_ratio"] - 1) <= fc_latch_mirror_1.SWING_TOLERANCE
-    assert abs(compared["hand_vce"] - compared["vce"]) <= fc_latch_mirror_1.VCE_TOLERANCE
+    compared = latches.hand(MIRROR, grid_runs(text), TABLE, TERMS, SHEET)
+    assert abs(compared["swing_ratio"] - 1) <= latches.SWING_TOLERANCE
+    assert abs(compared["hand_vce"] - compared["vce"]) <= latches.VCE_TOLERANCE
 
 
 def test_hand_swing_catches_an_even_split_and_a_doubled_tail(text):
     half = {("typ", 27.0, 3.7): re.sub(r"^(current 1 qt[ab]) (\S+)$", lambda m: f"{m[1]} {float(m[2]) * 2:.9g}",
                                        text, flags=re.MULTILINE)}
-    assert abs(fc_latch_mirror_1.latch_hand(half, TABLE, TERMS, SHEET)["swing_ratio"] - 1) > fc_latch_mirror_1.SWING_TOLERANCE
-    even = fc_latch_mirror_1.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)["hand_swing"] * 2 / 3
-    assert abs(even / fc_latch_mirror_1.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)["swing"] - 1) > fc_latch_mirror_1.SWING_TOLERANCE
+    assert abs(latches.hand(MIRROR, half, TABLE, TERMS, SHEET)["swing_ratio"] - 1) > latches.SWING_TOLERANCE
+    even = latches.hand(MIRROR, grid_runs(text), TABLE, TERMS, SHEET)["hand_swing"] * 2 / 3
+    assert abs(even / latches.hand(MIRROR, grid_runs(text), TABLE, TERMS, SHEET)["swing"] - 1) > latches.SWING_TOLERANCE
 
 
 def test_hand_vce_catches_a_swing_taken_from_the_wrong_level(text):
-    compared = fc_latch_mirror_1.latch_hand(grid_runs(text), TABLE, TERMS, SHEET)
-    assert abs(compared["vbe"] - compared["vce"]) > fc_latch_mirror_1.VCE_TOLERANCE
+    compared = latches.hand(MIRROR, grid_runs(text), TABLE, TERMS, SHEET)
+    assert abs(compared["vbe"] - compared["vce"]) > latches.VCE_TOLERANCE
 
 
 def test_hand_comparison_needs_its_point(text):
-    with pytest.raises(StudyError, match="no latch run at tt, 27 °C and V_S"):
-        fc_latch_mirror_1.latch_hand(grid_runs(text, supplies=(3.515,)), TABLE, TERMS, SHEET)
+    with pytest.raises(StudyError, match="no latch_mirror run at tt, 27 °C and V_S"):
+        latches.hand(MIRROR, grid_runs(text, supplies=(3.515,)), TABLE, TERMS, SHEET)
 
 
 def test_stress_keeps_the_least_and_greatest_in_both_orders(text):
@@ -209,15 +210,15 @@ def test_stress_keeps_the_least_and_greatest_in_both_orders(text):
     low = replaced(text, "node", 1, "q_n", f"{sampled[1]['node']['cd'] + 0.31:.6f}")
     for first, second in ((text, low), (low, text)):
         runs = {("typ", 27.0, 3.515): first, ("bcs", 125.0, 3.885): second}
-        groups = fc_latch_mirror_1.latch_stress(runs)
+        groups = latches.stress(MIRROR, runs)
         assert groups["QD1"]["least"][0] == pytest.approx(0.31, abs=1e-6)
         assert groups["QD1"]["least"][1].startswith("latch_mirror, hbt/res_" + ("typ" if first is low else "bcs"))
     assert groups["QD1"]["nx"] == 1 and groups["QD1"]["devices"] == {"QD1A", "QD1B", "QD1C"}
 
 
 def test_stress_leaves_out_the_hand_point(text):
-    with pytest.raises(StudyError, match="no latch runs on the grid"):
-        fc_latch_mirror_1.latch_stress({("typ", 27.0, 3.7): text})
+    with pytest.raises(StudyError, match="no latch_mirror runs on the grid"):
+        latches.stress(MIRROR, {("typ", 27.0, 3.7): text})
 
 
 def test_offset_spread_of_three_instances_a_side():
@@ -231,4 +232,4 @@ def test_offset_spread_of_three_instances_a_side():
 def test_missing_netlist_stops_the_latch_study(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "BUILD", tmp_path)
     with pytest.raises(StudyError, match="extracted netlist of fc_latch_mirror_1 missing"):
-        fc_latch_mirror_1.compose_latch(fc_latch_mirror_1.LATCH_BENCH, folder=tmp_path)
+        latches.compose(MIRROR, MIRROR.bench(), folder=tmp_path)

@@ -1,17 +1,20 @@
 import sys
 
 from followerclock import spice
-from followerclock.study import fc_bias_1, fc_latch_mirror_1, mismatch, npn, page, report, rppd, supply
+from followerclock.study import (fc_bias_1, fc_latch_mirror_1, fc_latch_stack_1, latches, mismatch, npn, page,
+                                 report, rppd, supply)
 from followerclock.study.design import Design, StudyError
 
 DOC = spice.ROOT / "doc" / "supply.rst"
 COMMAND = "python3 -m followerclock.study"
 
-BENCHES = dict(**npn.BENCHES, **fc_bias_1.BENCHES, **mismatch.BENCHES, **fc_latch_mirror_1.BENCHES)
+BENCHES = dict(**npn.BENCHES, **fc_bias_1.BENCHES, **mismatch.BENCHES, **fc_latch_mirror_1.BENCHES,
+               **fc_latch_stack_1.BENCHES)
+LATCHES = (fc_latch_mirror_1.LATCH, fc_latch_stack_1.LATCH)
 
 
 def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampled_runs=None, latch_runs=None,
-          latch_terms=None):
+          latch_terms=None, stack_runs=None, peer_runs=None):
     results = dict(design=design, table=table, runs=runs, sheets=sheets)
     picks = npn.extremes(table)
     results.update(picks)
@@ -38,6 +41,16 @@ def study(table, runs, design=Design(), sheets=None, hand=None, load=None, sampl
     if latch_runs is not None:
         results["latch"], more = fc_latch_mirror_1.study(latch_runs, table, design, latch_terms)
         checks += more
+    if stack_runs is not None:
+        results["stack"], more = fc_latch_stack_1.study(stack_runs, table, design, latch_terms)
+        checks += more
+    if peer_runs is not None:
+        if "latch" not in results or "stack" not in results:
+            raise StudyError("the latches are compared only with the grid runs of both")
+        figures = {fc_latch_mirror_1.LATCH.name: results["latch"], fc_latch_stack_1.LATCH.name: results["stack"]}
+        formulas = dict(vee_mirror=results["vee_mirror"], vee_stacked=results["vee_stacked"])
+        results["peers"], more = latches.peer_study(LATCHES, peer_runs, figures, formulas, design)
+        checks += more
 
     results["checks"] = [(name, value, limit, sense, unit_name,
                           value <= limit if sense == "<=" else value >= limit)
@@ -50,7 +63,8 @@ def page_context(results, statement):
                   benches={name: page.relative(path) for name, path in BENCHES.items()},
                   check_rows=page.check_rows(results["checks"]))
     for part in (npn.context(results), supply.context(results), fc_bias_1.context(results),
-                 mismatch.context(results, statement), fc_latch_mirror_1.context(results)):
+                 mismatch.context(results, statement), fc_latch_mirror_1.context(results),
+                 fc_latch_stack_1.context(results), latches.context(results, LATCHES)):
         taken = values.keys() & part.keys()
         if taken:
             raise StudyError(f"page values given twice: {', '.join(sorted(taken))}")
@@ -82,7 +96,9 @@ def generate(runner=spice.run, signoff_run=report.RUN):
     latch_terms = dict(rppd=terms, sheet=sheets["res_typ"], card=card, area_sigma=statement["area_sigma"],
                        hand=pair, offset=report.sampled_row(signed, "mirror_offset_sampled", "tt temp=27"))
     results = study(table, runs, design, sheets, hand, fc_bias_1.load_run(runner, design), sampled_runs,
-                    fc_latch_mirror_1.latch_runs(runner, design), latch_terms)
+                    fc_latch_mirror_1.latch_runs(runner, design), latch_terms,
+                    fc_latch_stack_1.latch_runs(runner, design),
+                    latches.peer_runs(LATCHES, npn.vbe_max(table, "600u"), runner, design))
 
     results["rppd"] = terms
     results["sizes"] = fc_bias_1.device_sizes()

@@ -54,6 +54,8 @@ def quantity(value, unit_name):
         return milliamps(value)
     if unit_name == "count":
         return number(value)
+    if unit_name == "mV":
+        return f"{float(value) * 1e3:.4f} mV"
     if not unit_name:
         return number(value, ".3f")
     return volts(value, 4)
