@@ -235,8 +235,8 @@ def test_missing_netlist_stops_the_latch_study(tmp_path, monkeypatch):
         latches.compose(MIRROR, MIRROR.bench(), folder=tmp_path)
 
 
-# benches/fc_latch_stack_1.sp on the extracted cell at tt, 27 C and 3.7 V (signoff sim signoff/cml.toml
-# latch_stack --corner tt --at temp=27 --at vdd=3.7 --samples 0), the bench's own lines
+# the lines of benches/fc_latch_stack_1.sp, run by followerclock.spice on the extracted fc_latch_stack_1
+# and fc_bias_1 at tt, 27 C and 3.7 V
 STACK_CASE = Path(__file__).parent / "cases" / "latch_stack_tt.out"
 
 

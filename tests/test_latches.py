@@ -79,13 +79,13 @@ def test_stack_hand_matches_the_bench_case(stack_text):
     compared = latches.hand(STACK, grid(stack_text), TABLE, TERMS["rppd"], TERMS["sheet"])
     assert checks_pass(latches.hand_checks(STACK, compared))
     assert compared["vbe"] == pytest.approx(0.8253 + 0.8235)
-    assert compared["tail"] == pytest.approx(0.601951e-3)
+    assert compared["tail"] == pytest.approx(0.601737e-3)
 
 
 def test_stack_hand_swing_catches_the_mirror_split_and_half_the_tail(stack_text):
     split = latches.hand(replace(STACK, split=0.75), grid(stack_text), TABLE, TERMS["rppd"], TERMS["sheet"])
     assert not verdict(named(latches.hand_checks(STACK, split), "hand swing"))
-    halved = replaced(stack_text, "current", 1, "qt", "0.000300975")
+    halved = replaced(stack_text, "current", 1, "qt", "0.000300869")
     half = latches.hand(STACK, grid(halved), TABLE, TERMS["rppd"], TERMS["sheet"])
     assert not verdict(named(latches.hand_checks(STACK, half), "hand swing"))
 

@@ -5,9 +5,9 @@ from followerclock.study.design import Design
 LATCH = latches.Latch(
     name="fc_latch_stack_1", tag="latch_stack",
     split=1.0, collector="y_n",
-    # the reference follower of the bench is diode-connected at about 0.3 mA, and the data device runs
-    # at 0.3 mA with V_CE near 1.2 V
-    vbe=(("V_BE of xref, diode-connected at 0.3 mA", "vbe_diode_300u"),
+    # the bench sets its E-level high one diode V_BE at 0.3 mA under VCC, and the data device runs at
+    # 0.3 mA with V_CE near 1.2 V
+    vbe=(("E-level V_BE of the bench, diode at 0.3 mA", "vbe_diode_300u"),
          ("V_BE of QD1A at 0.3 mA, V_CE = 1.4 V", "vbe_vce14_300u")),
     formula="vee_stacked")
 BENCHES = dict(latch_stack=LATCH.bench(), latch_stack_supply=LATCH.bench("supply"),
