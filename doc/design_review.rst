@@ -19,12 +19,12 @@ First review
      - One supply set by the stacked latch leaves every shallower current source conducting at 1.5 V to 2.6 V, above the 1.4 V of NPN13G2_BVCEO.
      - critical
      - Each source with k V_BE above it gets 3 − k level diodes, so every source sits in the stacked tail's V_CE window.
-     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.280 V at ss, −40 °C, 3.885 V, least 0.310 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. The V_CE rows of the other cells are pending.
+     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.280 V at ss, −40 °C, 3.885 V, least 0.310 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. fc_latch_stack_1 (tail three V_BE down, no diode) and fc_mux2_1 (tail under one level diode) hold their rows stack_vce_min and mux_vce_min with least tail V_CE of 0.443 V and 0.428 V, both at ss, −40 °C, 3.515 V, and their V_CE maxima at 1.342 V and 1.309 V. The V_CE rows of the later cells are pending.
    * - R2
      - The stacked latch's clock shifter and conducting upper device exceed 1.4 V, and its swing window is about 60 mV wide at 0.6 mA per Nx.
      - critical
      - The clock shifter hangs under one diode. The window 2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max is stated, and the upper pairs and output followers run at 0.3 mA per Nx, where it is 0.385 V to 0.508 V.
-     - The swing window table of the supply study. The rows stack_swing and stack_vce_max are pending.
+     - The swing window table of the supply study, and in ``signoff run signoff/cml.toml`` the rows of fc_latch_stack_1: stack_swing (0.442 V to 0.464 V over the grid of the three corners), stack_swing_sampled, _high and _low (mean ± 3σ from 0.413 V to 0.493 V against 0.385 V to 0.508 V), and stack_vce_max, whose greatest figure, 1.342 V at ss, −40 °C, 3.885 V, is the output follower FQ2 with its output low (V_BE + ΔV, the upper end of the window). The clock followers hang under the level diode DC and stay below it. The stacked latch's device table in the supply study gives the same extremes.
    * - R3
      - The analog kind needs a typical corner and two process extremes, so lo_chain could not be signed off on tt and ss alone.
      - critical
@@ -39,7 +39,7 @@ First review
      - A row with one supply and one temperature missed either the cold, low-supply headroom or the hot, high-supply V_CE maximum.
      - major
      - Every headroom, swing and V_CE row runs at −40, 27 and 125 °C and at 3.515 V and 3.885 V, at each of its corners.
-     - The ``at`` grid of every such row in signoff/cml.limits.toml. The bias rows and the mirror latch's swing, balance, V_CE, V_CB, reverse V_BE and current rows run it in ``signoff run signoff/cml.toml``.
+     - The ``at`` grid of every such row in signoff/cml.limits.toml. The bias rows and the swing, balance, V_CE, V_CB, reverse V_BE and current rows of the mirror latch, the stacked latch and the mux run it in ``signoff run signoff/cml.toml``.
    * - R6
      - A 10 mV VEE rise moved a far tail by 5% at V_RE = 0.2 V, and the base currents of 24 sources loaded a mirror-type reference by about 8%.
      - major
@@ -87,7 +87,7 @@ Second review of the plan
      - The V_CE of a follower's source moves with the output, so with two level diodes an E-level follower's source has −0.15 V at −40 °C, −5% and output low, and with one diode 1.86 V at 125 °C, +5% and output high.
      - major
      - Every follower with a swinging output uses an rppd pull-down, sized at both ends of the range, and the headroom formula includes ΔV.
-     - The follower rows of the source V_CE table of the supply study, and the V_CE rows of the stacked latch and the level shifter, pending.
+     - The follower rows of the source V_CE table of the supply study, and the V_CE rows of fc_latch_stack_1, whose four followers have pull-downs (stack_vce_max and stack_vce_min in ``signoff run signoff/cml.toml``). The level shifter's rows are pending.
    * - S4
      - Two bias cells on one VB track fight: the one with the highest V_B sets the line and the other turns off, so a VEE difference of 8 mV still moves the far tails by 4%.
      - major
@@ -117,7 +117,7 @@ A reviewer who had no part in the changes worked cases against them with hand ca
      - The plan said that sampled rows see only the npn13G2 area spread. rppd 1 µm wide gives R_L/R_E a sigma of 1.5% (±4.5% of swing at 3σ), more than twice the HBT term, and 500 Ω emitter resistors add 0.73% to the mirror split.
      - major
      - signoff's sampled runs load the mismatch section of every model file, so the rppd term is sampled. The plan and the supply study name it, and latch load and emitter resistors are drawn at least 2 µm wide.
-     - The sampled swing and offset rows of the mirror latch, whose R_L, R_E and RM are 2 µm wide. Those of the stacked latch are pending.
+     - The sampled swing and offset rows of the mirror latch, whose R_L, R_E and RM are 2 µm wide, and of the stacked latch, whose R_L and R_E are 2 µm wide.
    * - V3
      - With Nx = 1 level diodes carrying 1.24 mA, the helper QH fell to V_CE = 0.264 V at wcs, −40 °C and 3.515 V, and the diodes ran within 3% of 1.5 mA per Nx at bcs.
      - minor

@@ -209,29 +209,34 @@ def figures(text, cell, temp):
     return result | devices, where | places, found, None
 
 
-def main(argv):
-    if len(argv) not in (1, 2):
-        sys.exit("usage: python3 -m followerclock.latch CELL [FOLDER]")
-    cell = argv[0]
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
+def post(tool, folder, compute, grouping):
+    """Run a post script's figures on the bench log in folder and print them for signoff."""
+    log = Path(folder) / "run.log"
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not log.is_file():
-        sys.exit(f"latch: no bench log {log}")
+        sys.exit(f"{tool}: no bench log {log}")
     if not math.isfinite(temp):
-        sys.exit("latch: SIGNOFF_TEMP is not set")
+        sys.exit(f"{tool}: SIGNOFF_TEMP is not set")
     try:
-        result, where, found, missing = figures(log.read_text(errors="replace"), cell, temp)
+        result, where, found, missing = compute(log.read_text(errors="replace"), temp)
     except BenchError as error:
-        sys.exit(f"latch: {error}")
+        sys.exit(f"{tool}: {error}")
     if missing:
         print(f"device figures left out: {missing}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     for name, place in where.items():
         print(f"{name} is set by {place}")
-    for state, outputs in found.items():
-        print(f"swing in the state {state}: " + ", ".join(f"{output} {value:.5f} V" for output, value in outputs.items()))
+    for case, outputs in found.items():
+        print(f"swing {grouping} {case}: " + ", ".join(f"{output} {value:.5f} V" for output, value in outputs.items()))
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        sys.exit("usage: python3 -m followerclock.latch CELL [FOLDER]")
+    cell = argv[0]
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    post("latch", folder, lambda text, temp: figures(text, cell, temp), "in the state")
 
 
 if __name__ == "__main__":

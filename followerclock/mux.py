@@ -1,9 +1,7 @@
-import math
 import os
 import sys
-from pathlib import Path
 
-from followerclock.latch import LIBRARY_SWING, BenchError, device_figures, read
+from followerclock.latch import LIBRARY_SWING, BenchError, device_figures, post, read
 
 CELL = "fc_mux2_1"
 
@@ -66,25 +64,7 @@ def figures(text, temp, cell=CELL):
 def main(argv):
     if len(argv) > 1:
         sys.exit("usage: python3 -m followerclock.mux [FOLDER]")
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if not log.is_file():
-        sys.exit(f"mux: no bench log {log}")
-    if not math.isfinite(temp):
-        sys.exit("mux: SIGNOFF_TEMP is not set")
-    try:
-        result, where, found, missing = figures(log.read_text(errors="replace"), temp)
-    except BenchError as error:
-        sys.exit(f"mux: {error}")
-    if missing:
-        print(f"device figures left out: {missing}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    for name, place in where.items():
-        print(f"{name} is set by {place}")
-    for case, outputs in found.items():
-        print(f"swing with {case}: " + ", ".join(f"{output} {value:.5f} V" for output, value in outputs.items()))
+    post("mux", argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."), figures, "with")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import pytest
 
 from followerclock import latch
 
+from benchlines import replaced
+
 CASE = Path(__file__).parent / "cases" / "latch_mirror_tt.out"
 CELL = "fc_latch_mirror_1"
 
@@ -13,11 +15,6 @@ CELL = "fc_latch_mirror_1"
 def text():
     return CASE.read_text()
 
-
-def replaced(text, kind, point, name, value):
-    pattern = re.compile(rf"^{kind} {point} {name} \S+$", re.MULTILINE)
-    assert pattern.search(text), (kind, point, name)
-    return pattern.sub(f"{kind} {point} {name} {value}", text)
 
 
 def test_typical_case(text):

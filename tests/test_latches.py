@@ -7,6 +7,8 @@ import pytest
 from followerclock import latch, spice
 from followerclock.study import fc_latch_mirror_1, fc_latch_stack_1, latches, main
 from followerclock.study.design import Design, StudyError, with_netlists
+
+from benchlines import replaced
 from test_study import RUNS, SHEETS, synthetic
 
 CASES = Path(__file__).parent / "cases"
@@ -27,11 +29,6 @@ def stack_text():
 def mirror_text():
     return (CASES / "latch_mirror_tt.out").read_text()
 
-
-def replaced(text, kind, point, name, value):
-    pattern = re.compile(rf"^{kind} {point} {name} \S+$", re.MULTILINE)
-    assert pattern.search(text), (kind, point, name)
-    return pattern.sub(f"{kind} {point} {name} {value}", text)
 
 
 def grid(text, supplies=(3.515, 3.885, 3.7)):

@@ -6,6 +6,8 @@ import pytest
 from followerclock import mux, spice
 from followerclock.latch import BenchError, read, stresses, tail_current, conducting
 
+from benchlines import replaced
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -18,11 +20,6 @@ CASE = CASES / "mux2_tt.out"
 def text():
     return CASE.read_text()
 
-
-def replaced(text, kind, point, name, value):
-    pattern = re.compile(rf"^{kind} {point} {name} \S+$", re.MULTILINE)
-    assert pattern.search(text), (kind, point, name)
-    return pattern.sub(f"{kind} {point} {name} {value}", text)
 
 
 def test_typical_case(text):
