@@ -52,7 +52,8 @@ Library values
    value                   nominal      note
    ======================  ===========  ====================================================
    supply V_S              3.7 V        ±5%, VEE at 0 V
-   swing ΔV                0.45 V       single-ended; 0.42 V in the mirror latch
+   swing ΔV                0.45 V       single-ended; 0.42 V in the mirror latch, 0.44 V in
+                                        the mux
    unit tail I0            0.6 mA       one npn13G2 with Nx = 1
    emitter drop V_RE       0.4 V        held by fc_bias_1 over supply and temperature
    R_E                     667 Ω        rppd
@@ -335,10 +336,10 @@ fc_latch_stack_1 follows Digital Integrated Circuits, lecture 20 (stacked ECL D 
 
 The values follow from the swing window and from the rows of the specification.
 
-* **Swing.** Every upper device and output follower runs at about 0.3 mA per Nx, so the window of 0.385 V to 0.508 V applies. R_L is 767 Ω for ΔV = 0.45 V at the centre of the window, and the extracted cell gives 0.452 V at tt, 27 °C and 3.7 V and 0.442 V to 0.464 V over the corner grid (signoff sim signoff/cml.toml latch_stack at each corner, which also gives the V_CE figures below). The conducting upper device has V_CE = 2 V_BE − ΔV. The output follower with its output low has V_BE + ΔV, which is the greatest conducting V_CE of the cell, 1.342 V on FQ2 at ss, −40 °C and 3.885 V against 1.4 V.
-* **Offset.** Each side of the data pair is two parallel npn13G2 at 0.3 mA each, because the kit draws one area factor per instance. The row stack_offset_sampled gives −12.9 mV to 12.4 mV at 125 °C on the extracted cell (signoff sim signoff/cml.toml latch_stack_offset, 200 samples), inside ±15 mV.
+* **Swing.** Every upper device and output follower runs at about 0.3 mA per Nx, so the window of 0.385 V to 0.508 V applies. R_L is 767 Ω for ΔV = 0.45 V at the centre of the window, and the extracted cell gives 0.452 V at tt, 27 °C and 3.7 V and 0.442 V to 0.464 V over the corner grid (``signoff run signoff/cml.toml`` on commit c3a05eb, which gives the other figures of this list too). The conducting upper device has V_CE = 2 V_BE − ΔV. The output follower with its output low has V_BE + ΔV, which is the greatest conducting V_CE of the cell, 1.342 V on FQ2 at ss, −40 °C and 3.885 V against 1.4 V.
+* **Offset.** Each side of the data pair is two parallel npn13G2 at 0.3 mA each, because the kit draws one area factor per instance. The row stack_offset_sampled gives −12.9 mV to 12.4 mV at 125 °C and −9.7 mV to 9.3 mV at 27 °C, inside ±15 mV.
 * **Clock path.** The clock pair runs a single device a side at 0.6 mA per Nx, since its offset is judged by no row and its V_BE only moves the tail's headroom by about 18 mV. The clock followers carry 0.12 mA to 0.23 mA and the output followers 0.21 mA to 0.31 mA over the grid, from their pull-downs. DC carries both clock followers' current.
-* **Tail.** The tail has the least V_CE of the cell, 0.443 V at ss, −40 °C and 3.515 V against 0.3 V.
+* **Tail.** The tail has the least V_CE of the cell, 0.446 V at ss, −40 °C and 3.515 V against 0.3 V.
 
 Each parallel group is drawn as instances of Nx = 1, and no device of the cell is drawn with Nx = 2. The extraction of ``signoff extract`` rebuilds parallel emitters on the same nets as one device when their count equals an Nx that the schematic uses. A first drawing with an Nx = 2 hold pair turned each two-instance data-pair side into one Nx = 2 device, with one mismatch factor. Its sampled offset had a σ of 4.45 mV at 27 °C against 3.16 mV now, and one sample at 125 °C lay at −19.2 mV. tests/test_cells.py keeps every cell clear of that case.
 
@@ -666,8 +667,21 @@ The seconds a run below are medians of seven runs (three for bias_start) on one 
    latch_mirror_offset, three corners        3      0.94       3      1
    latch_mirror_offset, sampled at 27 °C     200    0.89       178    89
    latch_mirror_offset, sampled at 125 °C    200    0.86       172    86
-   total                                     1269              1383   692
+   latch_stack, corner grid                  18     0.74       13     7
+   latch_stack, sampled at tt                200    0.96       192    96
+   latch_stack, sampled at ss, −40 °C,       200    0.76       152    76
+   3.515 V
+   latch_stack, sampled at ff, 125 °C,       200    0.92       184    92
+   3.885 V
+   latch_stack_offset, three corners         3      0.53       2      1
+   latch_stack_offset, sampled at 27 °C      200    0.64       128    64
+   latch_stack_offset, sampled at 125 °C     200    0.66       132    66
+   mux2, corner grid                         18     0.91       16     8
+   mux2_select, three corners                3      8.3        25     12
+   total                                     2311              2227   1114
    ========================================  =====  =========  =====  =======
+
+The rows of fc_latch_stack_1 and fc_mux2_1 were timed on commit c3a05eb in a later session than the others, with the run folders of ``signoff run signoff/cml.toml`` on that commit, while .ci/run ran on two other cores. In that session the tt sample of latch_mirror took 0.96 s against the 1.35 s above, so the machine ran about 30% faster then, and the two sets of rows compare only within that drift.
 
 .. table:: Runs of the supply study, inside the tests
 
@@ -681,8 +695,14 @@ The seconds a run below are medians of seven runs (three for bias_start) on one 
    fc_bias_1 bias, sampled at the two        400    0.34       136    68
    corner ends of V_RE
    fc_latch_mirror_1, corner grid and V_S    19     0.78       15     7
-   total                                     647               168    84
+   fc_latch_stack_1, corner grid and V_S     19     0.56       11     5
+   latch supply sweeps, wcs at −40 °C        2      1.16,      2      1
+                                                    0.87
+   latch delays, tt at 27 °C                 2      4.0, 2.7   7      3
+   total                                     670               188    94
    ========================================  =====  =========  =====  =======
+
+The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s.
 
 The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
 

@@ -19,12 +19,12 @@ First review
      - One supply set by the stacked latch leaves every shallower current source conducting at 1.5 V to 2.6 V, above the 1.4 V of NPN13G2_BVCEO.
      - critical
      - Each source with k V_BE above it gets 3 − k level diodes, so every source sits in the stacked tail's V_CE window.
-     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.280 V at ss, −40 °C, 3.885 V, least 0.310 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. fc_latch_stack_1 (tail three V_BE down, no diode) and fc_mux2_1 (tail under one level diode) hold their rows stack_vce_min and mux_vce_min with least tail V_CE of 0.443 V and 0.428 V, both at ss, −40 °C, 3.515 V, and their V_CE maxima at 1.342 V and 1.309 V. The V_CE rows of the later cells are pending.
+     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.280 V at ss, −40 °C, 3.885 V, least 0.310 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. fc_latch_stack_1 (tail three V_BE down, no diode) and fc_mux2_1 (tail under one level diode) hold their rows stack_vce_min and mux_vce_min with least tail V_CE of 0.446 V and 0.428 V, both at ss, −40 °C, 3.515 V, and their V_CE maxima at 1.342 V and 1.309 V. The V_CE rows of the later cells are pending.
    * - R2
      - The stacked latch's clock shifter and conducting upper device exceed 1.4 V, and its swing window is about 60 mV wide at 0.6 mA per Nx.
      - critical
      - The clock shifter hangs under one diode. The window 2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max is stated, and the upper pairs and output followers run at 0.3 mA per Nx, where it is 0.385 V to 0.508 V.
-     - The swing window table of the supply study, and in ``signoff run signoff/cml.toml`` the rows of fc_latch_stack_1: stack_swing (0.442 V to 0.464 V over the grid of the three corners), stack_swing_sampled, _high and _low (mean ± 3σ from 0.413 V to 0.493 V against 0.385 V to 0.508 V), and stack_vce_max, whose greatest figure, 1.342 V at ss, −40 °C, 3.885 V, is the output follower FQ2 with its output low (V_BE + ΔV, the upper end of the window). The clock followers hang under the level diode DC and stay below it. The stacked latch's device table in the supply study gives the same extremes.
+     - The swing window table of the supply study, and in ``signoff run signoff/cml.toml`` the rows of fc_latch_stack_1: stack_swing (0.442 V to 0.464 V over the grid of the three corners), stack_swing_sampled, _high and _low (mean ± 3σ from 0.413 V to 0.478 V against 0.385 V to 0.508 V), and stack_vce_max, whose greatest figure, 1.342 V at ss, −40 °C, 3.885 V, is the output follower FQ2 with its output low (V_BE + ΔV, the upper end of the window). The clock followers hang under the level diode DC and stay below it. The stacked latch's device table in the supply study gives the same extremes.
    * - R3
      - The analog kind needs a typical corner and two process extremes, so lo_chain could not be signed off on tt and ss alone.
      - critical
@@ -152,17 +152,17 @@ Before the specification was locked, a reviewer who had no part in it read the d
      - The swing was sampled at tt only, and without the bias cell's own mismatch. fc_bias_1 alone gave V_B a sigma of 15.2 mV over 200 seeds, 3.8% of V_RE and more than its whole corner spread. At wcs, −40 °C and 3.515 V the greatest swing of the study, 0.470 V, plus 3 sigma came to 0.517 V, past the 0.508 V window edge, while the tt row passed.
      - critical
      - A sampled row on V_RE of fc_bias_1 (0.372 V to 0.428 V at 3 sigma), and sampled swing rows of every latch at tt, at ss with −40 °C and 3.515 V, and at ff with 125 °C and 3.885 V, each with VB from fc_bias_1. fc_bias_1 is redrawn with parallel instances of its ratio devices and wider, longer ratio resistors (see the plan changes).
-     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4164 V (σ 6.3 mV) on the cell as drawn from its device table, and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low are met, mean ± 3σ from 0.398 V to 0.438 V and from 0.388 V to 0.439 V. stack_swing_sampled_high and _low are pending with their latch.
+     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4164 V (σ 6.3 mV) on the cell as drawn from its device table, and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low are met, mean ± 3σ from 0.398 V to 0.438 V and from 0.388 V to 0.439 V. stack_swing_sampled_high and _low are met, from 0.423 V to 0.477 V and from 0.413 V to 0.476 V.
    * - L2
      - The offset was sampled at 27 °C only. V_BE mismatch grows with V_T, and the stand-in's offset, mean ± 3 sigma, went from ±13 mV at 27 °C to ±17.3 mV at 125 °C, past the ±15 mV limit. A larger Nx does not help, because the kit draws one area factor per instance.
      - major
      - The sampled offset rows run at 27 °C and 125 °C. The offset is signed, with symmetric limits.
-     - The row mirror_offset_sampled, met with mean ± 3σ from −10.56 mV to +10.50 mV at 125 °C, the worse of its two temperatures, with three data-pair instances a side. stack_offset_sampled is pending with its latch.
+     - The row mirror_offset_sampled, met with mean ± 3σ from −10.56 mV to +10.50 mV at 125 °C, the worse of its two temperatures, with three data-pair instances a side. stack_offset_sampled is met from −12.93 mV to +12.41 mV at 125 °C, with two data-pair instances a side.
    * - L3
      - The off device of a conducting pair is forward-biased by V_BE − ΔV, so the largest reverse V_BE is negative (−22 mV to −42 mV in the stand-in at −40 °C), and a negative figure under a lone maximum fails signoff's unit check. The supply study printed that figure as +ΔV, the wrong sign.
      - minor
      - The rows keep their lone maximum of 1.0 V, and the latch and mux benches list vbe_rev_max in as_printed. The study now prints ΔV − V_BE.
-     - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The row mirror_vbe_reverse is met (greatest −0.043 V) with vbe_rev_max in as_printed. stack_vbe_reverse and mux_vbe_reverse are pending with their cells.
+     - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The row mirror_vbe_reverse is met (greatest −0.043 V) with vbe_rev_max in as_printed. stack_vbe_reverse and mux_vbe_reverse are met with vbe_rev_max in as_printed (greatest 0.151 V and 0.132 V, both on a device of a pair that carries no current, at ff, 125 °C, 3.885 V).
 
 Review of the bias redesign
 ---------------------------
