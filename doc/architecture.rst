@@ -708,20 +708,21 @@ The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from 
 
 .. table:: Stages of .ci/run
 
-   ==========================  ===========================================  =======  =======
-   stage                       contents                                     2 cores  8 cores
-   ==========================  ===========================================  =======  =======
-   install                     apt and pip                                  23       13
-   build                       cells, LEF, extraction, Liberty              10       7
-   route                       every-cell block with OpenROAD               15       10
-   signoff                     every check of signoff/cml.toml              1096     410
-   of it, spec                 the runs in the first table                  936      260
-   of it, faults               six planted faults                           157      147
-   test                        313 tests, the supply study among them       118      118
-   total                                                                    1262     558
-   ==========================  ===========================================  =======  =======
+   ==========================  ===========================================  =======  =======  =======
+   stage                       contents                                     8030a36  8030a36  c3a05eb
+                                                                            2 cores  8 cores  2 cores
+   ==========================  ===========================================  =======  =======  =======
+   install                     apt and pip                                  23       13       12
+   build                       cells, LEF, extraction, Liberty              10       7        10
+   route                       every-cell block with OpenROAD               15       10       10
+   signoff                     every check of signoff/cml.toml              1096     410      1330
+   of it, spec                 the runs in the first table                  936      260      1190
+   of it, faults               six planted faults                           157      147      138
+   test                        the tests, the supply study among them       118      118      133
+   total                                                                    1262     558      1495
+   ==========================  ===========================================  =======  =======  =======
 
-The 2-core column is .ci/run on a clean clone of commit 8030a36 with an empty HOME, pinned to two cores with taskset. The 8-core column is the same commit without the pin. signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 692 s because signoff's other checks share the two cores with it and the machine ran slower during that run. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
+Each 2-core column is .ci/run on a clean clone of its commit with an empty HOME, pinned to two cores with taskset. The 8-core column is commit 8030a36 without the pin. Commit 8030a36 had fc_bias_1 and fc_latch_mirror_1 (313 tests), and commit c3a05eb adds fc_latch_stack_1 and fc_mux2_1 (383 tests). signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 1114 s because signoff's other checks share the two cores with it and the machine's speed drifts. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
 
 The every-cell route took about 5 s with the bias cells alone and 105 s to 216 s once fc_latch_mirror_1 brought signal pins. Nearly all of it was the detailed router's pin access, which put an access point on every 0.48 µm track of the latch's full-width VB strip (367 of them) and tried each against every access point of the signal pins beside it, with a DRC run for each pair. The route script now gives the router only the bias cell's VB pin in each row and checks that the other VB strips meet it by abutment (blocks/every_cell/README.md), and the route takes about 10 s.
 
@@ -735,21 +736,20 @@ The later pieces of the plan are projected from the same costs a run. A projecti
    ===============================================  =========  =======================================================
    piece                                            2 cores    basis
    ===============================================  =========  =======================================================
-   today's CI, measured                             1262 s     the stages table
-   fc_latch_stack_1 spec rows                       +546 s     the mirror latch's 1021 runs at its costs a run
-   fc_mux2_1 spec rows                              +35 s      18 grid runs at 1.3 s and three select transients
-                                                               of about 15 s
+   today's CI, measured                             1495 s     the stages table, with fc_latch_stack_1 and fc_mux2_1
    fc_div2_1 spec rows                              +183 s     three nominal runs, 200 sampled runs at the 1 s
                                                                budget shared by both sampled rows, and a toggle
                                                                search of at most 10 points a corner at about 5 s
-   characteriser                                    +900 s     10 CPU minutes a sequential cell at three corners,
+   characteriser, sequential cells                  +900 s     10 CPU minutes a sequential cell at three corners,
                                                                for fc_latch_mirror_1, fc_latch_stack_1 and fc_div2_1
-   signoff arcs on the characterised cells          +150 s     about 100 CPU-s a cell, not measured
-   faults of the new cells                          +100 s     today's six take 157 s
+   characteriser, fc_mux2_1                         +150 s     its three data arcs and its select arc, about half a
+                                                               latch's runs
+   signoff arcs on the characterised cells          +200 s     about 100 CPU-s a cell for four cells, not measured
+   faults of the new cells                          +100 s     today's six take 138 s
    lo_chain, build and sign-off                     +960 s     placer and router about 60 s, and six RC-extracted
                                                                transients (division at tt, ss and ff, select rows)
                                                                at an estimated 300 s each
-   total                                            4136 s     69 minutes, 9 minutes over the budget
+   total                                            3988 s     66 minutes, 6 minutes over the budget
    ===============================================  =========  =======================================================
 
-The projection does not fit. The largest costs are the characteriser and the block's transients, and together they would have to fall by about 550 s. Capping the characteriser at 7 CPU minutes a cell saves 270 s, running the block's division rows at 150 s each saves 450 s, and bringing the latch benches' sampled runs to 1 s (plan:budget:latch_sample_cost in signoff/pending) saves about 120 s for the two latches.
+The stacked latch and the mux were projected at +581 s over the 1262 s of commit 8030a36 and came in at +233 s, because the stacked latch's sampled runs cost 0.6 s to 1.0 s rather than the mirror latch's 0.9 s to 1.35 s and the machine ran faster. The projection still does not fit. The largest costs are the characteriser and the block's transients, and together they would have to fall by about 400 s. Capping the characteriser at 7 CPU minutes a sequential cell saves 270 s, and running the block's division rows at 150 s each saves 450 s.
