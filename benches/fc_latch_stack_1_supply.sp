@@ -8,7 +8,9 @@ evbias BIAS_VCC 0 POWER 0 {vdd}
 xbias BIAS_VCC VEE VB fc_bias_1
 xdut VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_stack_1
 
-* E-level high from a follower on the swept supply, as in benches/fc_latch_stack_1.sp
+* E-level high from a follower on the swept supply, like the output follower of the stage before.
+* This single-point run has no mismatch samples, so it can keep the follower that
+* benches/fc_latch_stack_1.sp replaces with a V_BE fit
 xref VCC VCC ELEVEL VEE npn13G2 Nx=1
 xrref1 VEE REF1 VEE rppd w=0.5u l=9.3u
 xrref2 REF1 ELEVEL VEE rppd w=0.5u l=9.3u

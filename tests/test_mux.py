@@ -21,7 +21,6 @@ def text():
     return CASE.read_text()
 
 
-
 def test_typical_case(text):
     result, where, found, missing = mux.figures(text, 27.0)
     assert missing is None

@@ -123,7 +123,7 @@ def stress(cell, runs, design=Design()):
             entry = groups.setdefault(group(row.device), dict(devices=set(), nx=row.nx, least=None, greatest=None,
                                                               vcb=None, vce_off=None, current=None))
             entry["devices"].add(row.device)
-            run = f"{cell.tag}, hbt/res_{corner}, {temp:g} °C, {supply:g} V, {latch.STATES[row.point]}"
+            run = f"{cell.tag}, hbt/res_{corner}, {temp:g} °C, {supply:g} V, {row.state}"
             if id(row) in on:
                 _keep(entry, "least", row.vce, run, row.device, False)
                 _keep(entry, "greatest", row.vce, run, row.device, True)
