@@ -250,28 +250,30 @@ fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21 (current mirro
    ==========  ===================================================  ==========================================
    device      size                                                 role
    ==========  ===================================================  ==========================================
-   QTA, QTB    npn13G2 Nx = 1, each with R_E (rppd 2 µm × 4.88 µm)  tail, two unit sources, 2·I0 = 1.2 mA
-   RLV         rppd 2 µm × 4.88 µm, about 667 Ω                     0.8 V at 1.2 mA, in place of a level diode
+   QTA to QTE  npn13G2 Nx = 1, each with R_E (rppd 2 µm × 4.88 µm)  tail, five unit sources, 5·I0 = 3.0 mA
+   RLV         rppd 4 µm × 3.9 µm, about 270 Ω                      0.8 V at 3.0 mA, in place of a level diode
    F1, F2      npn13G2 Nx = 1                                       clock followers
-   RPD1, RPD2  rppd 0.5 µm × 9.3 µm, five in series, about 24 kΩ    follower pull-downs
+   RPD1, RPD2  rppd 0.5 µm × 9.3 µm, three in series, about 14.6 kΩ  follower pull-downs
    D1, D2      npn13G2 Nx = 1, each with one RM                     mirror diodes
-   T1, T2      three npn13G2 Nx = 1 each, one RM per instance       mirrors, 3:1 to the diode
-   RM          rppd 2 µm × 2.3 µm, about 333 Ω                      0.1 V at 0.3 mA
-   QD1, QD2    three npn13G2 Nx = 1 each                            data pair
-   QH1, QH2    npn13G2 Nx = 1                                       hold pair
-   RL1, RL2    rppd 2 µm × 3.37 µm, about 472 Ω                     loads
+   T1, T2      four npn13G2 Nx = 1 each, one RM per instance        mirrors, 4:1 to the diode
+   RM          rppd 2 µm × 1.03 µm, about 168 Ω                     0.1 V at 0.6 mA
+   QD1, QD2    three npn13G2 Nx = 1 each                            data pair, 0.8 mA an instance
+   QH1, QH2    two npn13G2 Nx = 1 each                              hold pair, 1.2 mA an instance
+   RL1, RL2    rppd 2 µm × 1.17 µm, about 186 Ω                     loads
    ==========  ===================================================  ==========================================
 
-The values follow from the rows of the specification and from the kit's mismatch model.
+The values follow from the rows of the specification, from the kit's mismatch model and from the toggle rate of the divide-by-2 built from two of these latches.
 
-* **Pair headroom.** A C-level input is high at VCC, so the conducting device of a pair has V_CE = V_BE − ΔV, with ΔV the cell's own swing. At 125 °C and 0.3 mA per Nx, V_BE is 0.726 V at the best HBT corner, so the swing must stay under about 0.426 V there for V_CE of at least 0.3 V. The locked rows ask for at least 0.405 V at every grid point. The mirror latch is therefore designed for ΔV = 0.42 V, not the library's 0.45 V, and every data-pair device runs at 0.3 mA per Nx. A lower density lowers V_BE and closes this window.
-* **Offset.** The kit draws one area factor per npn13G2 instance, so only parallel instances average the V_BE spread. A data pair of single devices at 0.3 mA would have a sampled offset of ±20 mV (mean ± 3σ) at 125 °C, past the ±15 mV rows (design review record, section Review of the mirror latch). Each side of the data pair is therefore three instances at 0.3 mA each, and T1 must carry 0.9 mA. In ``signoff run signoff/cml.toml`` the row mirror_offset_sampled then lies within ±10.6 mV at 125 °C.
-* **Split.** T1 is three instances and D1 one, with matched emitter resistors, so T1 takes 3/4 of the tail and the swing is (3/4)·2·I0·R_L. RM divides a V_BE mismatch in the split by (V_T + 0.1 V)/V_T, about 4 at 27 °C. RM is drawn once per instance and per emitter finger, so a device of Nx = n has n resistors in parallel and the split follows the drawn Nx.
-* **Steering.** The pull-downs keep the off follower conducting, so the off node lies a follower V_BE below its clock input and the off mirror carries well under 0.1% of the tail. Without them the off node floats up under D2 and the off mirror carries up to 0.9% at 125 °C, which in the hold state runs through the data pair against the held output and lowers its swing by about 8 mV (design review record, finding M1). A pull-down also discharges its node when the clock falls, which the divide-by-2 needs at speed (finding M2). Each follower then carries at least a quarter of its on current at every corner, as the follower rule asks.
-* **Hold pair.** Its offset is judged by no row, so each side is a single npn13G2, which loads Q least and runs at 0.9 mA, under the limit of 1.5 mA per Nx.
+* **Speed.** A divide-by-2 toggles only as fast as each latch's output node settles within half an input period, 22.7 ps at 22 GHz. With a tail of 2·I0 and R_L of 471 Ω the output time constant was about 16 ps, and the divider of the first drawn latch divided up to 12.4 GHz at ss (design review record, section Review of the divider, block and characteriser plan). The tail is therefore five unit sources and R_L 186 Ω, for about the same swing. The data pair keeps three instances a side for the offset, and the hold pair is two instances a side, because one instance would carry 2.4 mA, past the limit of 1.5 mA per Nx. The output node then carries three data-pair collectors, two hold-pair collectors and the bases of the other side's two hold-pair devices, together with the next stage's three data-pair bases and the wiring of both cells.
+* **Pair headroom.** A C-level input is high at VCC, so the conducting device of a pair has V_CE = V_BE − ΔV, with ΔV the cell's own swing. The data-pair devices run at 0.8 mA and the hold-pair devices at 1.2 mA, where V_BE is about 35 mV to 50 mV higher than at 0.3 mA, so the swing can rise to 0.44 V and keep V_CE above 0.3 V at the best HBT corner and 125 °C.
+* **Offset.** The kit draws one area factor per npn13G2 instance, so only parallel instances average the V_BE spread, and the ohmic part of the spread grows with the current of each instance. On the schematic at tt and 125 °C, two instances a side at 1.2 mA had a sampled offset of −15.5 mV to +16.0 mV (mean ± 3σ, σ 5.25 mV), past the ±15 mV rows, and three instances a side at 0.8 mA had ±12.8 mV (σ 4.21 mV). The data pair is therefore three instances a side.
+* **Split.** T1 is four instances and D1 one, with matched emitter resistors, so T1 takes 4/5 of the tail and the swing is (4/5)·5·I0·R_L. RM divides a V_BE mismatch in the split by (V_T + 0.1 V)/V_T, about 4 at 27 °C. RM is drawn once per instance and per emitter finger, so a device of Nx = n has n resistors in parallel and the split follows the drawn Nx.
+* **Steering.** The pull-downs keep the off follower conducting, so the off node lies a follower V_BE below its clock input and the off mirror carries well under 0.1% of the tail. Without them the off node floats up under D2 and the off mirror carries up to 0.9% at 125 °C, which in the hold state runs through the data pair against the held output and lowers its swing (design review record, finding M1). The pull-downs also empty the node of the mirror that is turning off. Once x has risen with the other node, D1 and T1 are cut off and their base charge leaves only through the pull-down, so the next edge cannot steer the tail back until that node has fallen. Three segments (about 14.6 kΩ, 0.19 mA) in place of five raise the divider's toggle rate at ss by about 1 GHz on the schematic for 0.15 mA a side.
+* **Hold pair.** Its offset is judged by no row, so each side has the fewest instances that the current limit allows.
 * **Tail.** RLV keeps the tail's V_CE between about 0.44 V (wcs, −40 °C, 3.515 V) and 1.2 V (bcs, 125 °C, 3.885 V).
+* **Layout.** Q, Q_N, D and D_N are kept short. The data pair, the loads and the hold pair stand side by side with the data pins between them, and the mirrors, their emitter resistors and x stand apart from them, so that no output trunk runs beside x, which steps with every clock edge.
 
-A device counts as conducting when its collector current is above 1% of the cell's tail current. The tail is 2·I0 = 1.2 mA, twice the unit tail, and the pull-downs add about 0.2 mA, so the cell draws about 1.4 mA. The cell keeps the name that the plan gives it.
+A device counts as conducting when its collector current is above 1% of the cell's tail current. The tail is 5·I0 = 3.0 mA and the pull-downs add about 0.4 mA, so the cell draws about 3.4 mA. The cell keeps the name that the plan gives it.
 
 Clock mux
 ~~~~~~~~~
