@@ -32,11 +32,8 @@ bdn D_N 0 v = v(power) * ({vdd} - {swing} * v(dl))
 * only what is read, because saving every node of the extracted cells slows each point
 .save v(vcc) v(vee) v(vb) v(d) v(d_n) v(ck) v(ck_n) v(q) v(q_n) v(power) i(evcc)
 + v(xdut.n1) v(xdut.n2) v(xdut.cd) v(xdut.ch) v(xdut.x) v(xdut.tc) v(xdut.ed1) v(xdut.ed2)
-+ v(xdut.et1a) v(xdut.et1b) v(xdut.et1c) v(xdut.et1d) v(xdut.et2a) v(xdut.et2b) v(xdut.et2c) v(xdut.et2d)
-+ v(xdut.eta) v(xdut.etb) v(xdut.etc) v(xdut.etd) v(xdut.ete)
++ v(xdut.et1) v(xdut.et2) v(xdut.eta) v(xdut.etb) v(xdut.etc) v(xdut.etd) v(xdut.ete)
 + @q.xdut.xf1.qnpn13g2[ic] @q.xdut.xf2.qnpn13g2[ic] @q.xdut.xd1.qnpn13g2[ic] @q.xdut.xd2.qnpn13g2[ic]
-+ @q.xdut.xt1a.qnpn13g2[ic] @q.xdut.xt1b.qnpn13g2[ic] @q.xdut.xt1c.qnpn13g2[ic] @q.xdut.xt1d.qnpn13g2[ic]
-+ @q.xdut.xt2a.qnpn13g2[ic] @q.xdut.xt2b.qnpn13g2[ic] @q.xdut.xt2c.qnpn13g2[ic] @q.xdut.xt2d.qnpn13g2[ic]
 + @q.xdut.xqta.qnpn13g2[ic] @q.xdut.xqtb.qnpn13g2[ic] @q.xdut.xqtc.qnpn13g2[ic] @q.xdut.xqtd.qnpn13g2[ic]
 + @q.xdut.xqte.qnpn13g2[ic]
 
@@ -55,11 +52,11 @@ foreach at 1 15 25 31 68 74
     let probe = v({$net})[index]
     echo "node $at $net $&probe"
   end
-  foreach net n1 n2 cd ch x tc ed1 ed2 et1a et1b et1c et1d et2a et2b et2c et2d eta etb etc etd ete
+  foreach net n1 n2 cd ch x tc ed1 ed2 et1 et2 eta etb etc etd ete
     let probe = v(xdut.{$net})[index]
     echo "node $at $net $&probe"
   end
-  foreach device f1 f2 d1 d2 t1a t1b t1c t1d t2a t2b t2c t2d qta qtb qtc qtd qte
+  foreach device f1 f2 d1 d2 qta qtb qtc qtd qte
     let probe = @q.xdut.x{$device}.qnpn13g2[ic][index]
     echo "current $at $device $&probe"
   end

@@ -103,9 +103,11 @@ def _node(net):
 def stresses(sampled, cell, temp, states=STATES):
     """V_CE, V_CB, reverse V_BE and collector current of every npn13G2 of the cell at every point.
 
-    Devices that extraction merges or renames have no current probe. Their current is their share of
-    the stage below them (the probed devices whose collectors feed their emitter net), split between
-    the base nets by the ideal pair law, so it only tells a conducting device from an off one.
+    Devices that extraction merges or renames have no current probe. A device whose emitter net is fed
+    by transistor collectors takes its share of that stage, split between the base nets by the ideal
+    pair law. A device with a degenerated emitter of its own, such as a mirror beside its diode, takes
+    the current of a probed device of the same Nx on its base net, scaled by the difference of their
+    V_BE. Either estimate only tells a conducting device from an off one.
     """
     devices = transistors(cell)
     thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
@@ -121,19 +123,36 @@ def stresses(sampled, cell, temp, states=STATES):
         def probed(device):
             return currents.get(device.name.lower())
 
-        for device in devices:
-            collector, base, emitter = device.nets
+        found = {}
+
+        def current_of(device):
+            if device.name in found:
+                return found[device.name]
+            _, base, emitter = device.nets
             current = probed(device)
-            if current is None:
-                feeders = [other for other in devices if other.nets[0] == emitter and probed(other) is not None]
-                if not feeders:
-                    raise BenchError(f"point {point}: {device.name} has no current probe and no probed stage below it")
-                stage = sum(probed(other) for other in feeders)
+            feeders = [other for other in devices if other.nets[0] == emitter and other is not device]
+            references = [other for other in devices if other.nets[1] == base and other.size == device.size
+                          and other is not device and probed(other) is not None]
+            if current is None and feeders:
+                stage = sum(current_of(other) for other in feeders)
                 siblings = [other for other in devices if other.nets[2] == emitter]
                 weights = [math.exp((volts(other.nets[1]) - volts(base)) / thermal) for other in siblings]
                 current = stage / sum(weights)
+            elif current is None and references:
+                reference = references[0]
+                offset = (volts(base) - volts(emitter)) - (volts(base) - volts(reference.nets[2]))
+                current = probed(reference) * math.exp(offset / thermal)
+            elif current is None:
+                raise BenchError(f"point {point}: {device.name} has no current probe, no stage below it and no "
+                                 "probed device on its base net")
+            found[device.name] = current
+            return current
+
+        for device in devices:
+            collector, base, emitter = device.nets
             rows.append(Stress(device.name, point, volts(collector) - volts(emitter), volts(collector) - volts(base),
-                               volts(emitter) - volts(base), current, device.size, states.get(point, "")))
+                               volts(emitter) - volts(base), current_of(device), device.size,
+                               states.get(point, "")))
     return rows
 
 

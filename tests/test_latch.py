@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -19,16 +20,38 @@ def text():
 
 def test_typical_case(text):
     result, where, _, _ = latch.figures(text, CELL, 27.0)
-    assert 0.41 < result["swing_v"] < 0.44
-    assert 0.39 < result["vce_on_min"] < 0.42 and where["vce_on_min"].startswith("QD")
+    assert 0.43 < result["swing_v"] < 0.46
+    assert 0.40 < result["vce_on_min"] < 0.45 and where["vce_on_min"].startswith("QD")
     assert result["vbe_rev_max"] < 0
-    assert result["ic_nx_max_ma"] == pytest.approx(0.900, abs=2e-3) and where["ic_nx_max_ma"].startswith("QH")
+    # the hold pair carries the 2.4 mA of T1 on two instances a side
+    assert result["ic_nx_max_ma"] == pytest.approx(1.206, abs=2e-3) and where["ic_nx_max_ma"].startswith("QH")
+
+
+def test_mirror_takes_the_current_of_its_diode_scaled_by_vbe(text):
+    # T1A to T1D have no probe after extraction; each carries I(D1) exp((V_BE,T1 - V_BE,D1) / V_T)
+    sampled = latch.read(text)
+    rows = {(row.device, row.point): row for row in latch.stresses(sampled, CELL, 27.0)}
+    nodes = sampled[1]["node"]
+    thermal = latch.BOLTZMANN_OVER_Q * 300.15
+    expected = sampled[1]["current"]["d1"] * math.exp((nodes["ed1"] - nodes["et1"]) / thermal)
+    assert rows["T1A", 1].current == pytest.approx(expected, rel=1e-9)
+    # four mirror instances against one diode of equal RM take about four fifths of the tail
+    tail = latch.tail_current(sampled, CELL, 1)
+    mirrors = sum(rows[f"T1{letter}", 1].current for letter in "ABCD")
+    assert mirrors / tail == pytest.approx(0.8, abs=0.02)
+
+
+def test_unprobed_device_with_no_reference_fails(text):
+    # without the diode's probe the mirror instances have nothing to take their current from
+    kept = "\n".join(line for line in text.splitlines() if not line.startswith("current 1 d1 "))
+    with pytest.raises(latch.BenchError, match="T1A has no current probe, no stage below it"):
+        latch.stresses(latch.read(kept), CELL, 27.0)
 
 
 def test_pair_device_takes_its_share_of_the_stage(text):
     sampled = latch.read(text)
     rows = {(row.device, row.point): row for row in latch.stresses(sampled, CELL, 27.0)}
-    stage = sum(sampled[1]["current"][name] for name in ("t1a", "t1b", "t1c"))
+    stage = sum(rows[f"T1{letter}", 1].current for letter in "ABCD")
     assert rows["QD1A", 1].current == pytest.approx(stage / 3, rel=1e-4)
     assert rows["QD2A", 1].current < 1e-6 * stage
 
@@ -122,13 +145,13 @@ def test_garbled_value_fails(text):
     with pytest.raises(latch.BenchError, match="garbled node line"):
         latch.figures(replaced(text, "node", 1, "q", "3.7V"), CELL, 27.0)
     with pytest.raises(latch.BenchError, match="garbled current line"):
-        latch.figures(replaced(text, "current", 1, "t1a", ""), CELL, 27.0)
+        latch.figures(replaced(text, "current", 1, "d1", ""), CELL, 27.0)
 
 
 def test_missing_tail_probe_leaves_out_the_device_figures(text):
     kept = "\n".join(line for line in text.splitlines() if not line.startswith("current 1 qtb "))
     result, _, _, missing = latch.figures(kept, CELL, 27.0)
-    assert "QTB has no current probe" in missing and "vce_on_min" not in result
+    assert "no current probe on the tail source QTB" in missing and "vce_on_min" not in result
     with pytest.raises(latch.BenchError, match="no current probe on the tail source QTB"):
         latch.tail_current(latch.read(kept), CELL, 1)
 
@@ -160,7 +183,7 @@ from followerclock.study import fc_latch_mirror_1, latches, npn, rppd  # noqa: E
 from followerclock.study.design import StudyError  # noqa: E402
 
 MIRROR = fc_latch_mirror_1.LATCH
-TABLE = {("typ", 27.0): {"vbe_vce03_300u": 0.8270}}
+TABLE = {("typ", 27.0): {"vbe_vce03_800u": 0.8702}}
 TERMS = {"xw": 0.006e-6, "rzspec": 35e-6}
 SHEET = 260.0
 
@@ -172,10 +195,10 @@ def grid_runs(text, supplies=(3.515, 3.885, 3.7)):
 def test_resistor_value_agrees_with_the_kit_model(tmp_path):
     # one rppd of the load's size, simulated at res_typ and 27 C against the arithmetic
     deck = tmp_path / "rl.sp"
-    deck.write_text("R_L of fc_latch_mirror_1\ni1 0 a 1m\nxr a 0 0 rppd w=2u l=3.37u\n"
+    deck.write_text("R_L of fc_latch_mirror_1\ni1 0 a 1m\nxr a 0 0 rppd w=5u l=3.3u\n"
                     ".control\nop\nlet ohms = v(a) / 1m\necho \"ohms = $&ohms\"\n.endc\n.end\n")
     simulated = spice.run(deck, spice.Corner(), expect=("ohms",), build=tmp_path)["ohms"]
-    assert rppd.resistor_value(2.0, 3.37, TERMS, SHEET) == pytest.approx(simulated, rel=0.01)
+    assert rppd.resistor_value(5.0, 3.3, TERMS, SHEET) == pytest.approx(simulated, rel=0.01)
 
 
 def test_hand_swing_and_vce_match_the_bench_case(text):
@@ -185,10 +208,10 @@ def test_hand_swing_and_vce_match_the_bench_case(text):
 
 
 def test_hand_swing_catches_an_even_split_and_a_doubled_tail(text):
-    half = {("typ", 27.0, 3.7): re.sub(r"^(current 1 qt[ab]) (\S+)$", lambda m: f"{m[1]} {float(m[2]) * 2:.9g}",
+    half = {("typ", 27.0, 3.7): re.sub(r"^(current 1 qt[a-e]) (\S+)$", lambda m: f"{m[1]} {float(m[2]) * 2:.9g}",
                                        text, flags=re.MULTILINE)}
     assert abs(latches.hand(MIRROR, half, TABLE, TERMS, SHEET)["swing_ratio"] - 1) > latches.SWING_TOLERANCE
-    even = latches.hand(MIRROR, grid_runs(text), TABLE, TERMS, SHEET)["hand_swing"] * 2 / 3
+    even = latches.hand(MIRROR, grid_runs(text), TABLE, TERMS, SHEET)["hand_swing"] * 0.5 / 0.8
     assert abs(even / latches.hand(MIRROR, grid_runs(text), TABLE, TERMS, SHEET)["swing"] - 1) > latches.SWING_TOLERANCE
 
 

@@ -68,7 +68,7 @@ def test_static_bench_biases_a_cell_from_its_own_bias_cell(tmp_path):
     text = liberty.static_bench("fc_latch_mirror_1", netlist_folder=two_netlists(tmp_path))
     assert "fc_bias_1.spice" in text and "xbias bias_vcc VEE VB fc_bias_1" in text
     assert "x1 VCC VEE VB D D_N CK CK_N Q Q_N fc_latch_mirror_1" in text
-    assert "eck CK 0 POWER 0 {vdd}" in text and "eck_n CK_N 0 POWER 0 {vdd - 0.42}" in text
+    assert "eck CK 0 POWER 0 {vdd}" in text and "eck_n CK_N 0 POWER 0 {vdd - 0.44}" in text
     # the bias cell draws from a source of its own, so icc is the latch's alone
     assert "-i(evcc)" in text and "ebias bias_vcc 0 POWER 0 {vdd}" in text
     assert "dc vpower 0 1 0.0625" in text
@@ -89,15 +89,15 @@ def test_latch_group_and_output_functions():
 
 
 def test_static_current_of_the_latch_against_a_hand_figure(tmp_path, monkeypatch):
-    # two unit tails of 0.4 V over 667 ohm, and the two follower pull-downs: n1 a diode V_BE under VCC,
+    # five unit tails of 0.4 V over 667 ohm, and the two follower pull-downs: n1 a diode V_BE under VCC,
     # n2 a swing lower and V_T ln 3 less, for the pull-down's third of the current
     monkeypatch.chdir(tmp_path)
     netlists = liberty.Path(__file__).resolve().parent.parent / "build" / "extracted"
     vbe = 0.8253
-    pull_down = 5 * (260 * 9.3 / 0.506 + 2 * 35 / 0.5)
+    pull_down = 3 * (260 * 9.3 / 0.756 + 2 * 35 / 0.75)
     n1 = 3.7 - vbe
-    n2 = 3.7 - 0.42 - (vbe - 0.0258 * 1.0986)
-    hand = 2 * 0.4 / 667 + (n1 + n2) / pull_down
+    n2 = 3.7 - 0.44 - (vbe - 0.0258 * 1.0986)
+    hand = 5 * 0.4 / 667 + (n1 + n2) / pull_down
     current = liberty.static_current("fc_latch_mirror_1", "tt", netlist_folder=netlists)
     assert current == pytest.approx(hand, rel=0.05)
     assert abs(current / (hand - (n1 + n2) / pull_down) - 1) > 0.05

@@ -4,8 +4,8 @@
 *.PININFO VCC:B VEE:B VB:I D:I D_N:I CK:I CK_N:I Q:O Q_N:O
 
 * loads
-XRL1 Q VCC VEE rppd w=2u l=1.17u
-XRL2 Q_N VCC VEE rppd w=2u l=1.17u
+XRL1 Q VCC VEE rppd w=5u l=3.3u
+XRL2 Q_N VCC VEE rppd w=5u l=3.3u
 
 * data pair on T1, three instances a side for the offset
 XQD1A Q_N D cd VEE npn13G2 Nx=1
@@ -24,37 +24,37 @@ XQH2B Q Q_N ch VEE npn13G2 Nx=1
 * clock followers, each with a pull-down that keeps the off one conducting and empties its node
 XF1 VCC CK n1 VEE npn13G2 Nx=1
 XF2 VCC CK_N n2 VEE npn13G2 Nx=1
-XRPD11 VEE RPD11 VEE rppd w=0.5u l=9.3u
-XRPD12 RPD12 RPD11 VEE rppd w=0.5u l=9.3u
-XRPD13 RPD12 n1 VEE rppd w=0.5u l=9.3u
-XRPD21 VEE RPD21 VEE rppd w=0.5u l=9.3u
-XRPD22 RPD22 RPD21 VEE rppd w=0.5u l=9.3u
-XRPD23 RPD22 n2 VEE rppd w=0.5u l=9.3u
+XRPD11 VEE RPD11 VEE rppd w=0.75u l=9.3u
+XRPD12 RPD12 RPD11 VEE rppd w=0.75u l=9.3u
+XRPD13 RPD12 n1 VEE rppd w=0.75u l=9.3u
+XRPD21 VEE RPD21 VEE rppd w=0.75u l=9.3u
+XRPD22 RPD22 RPD21 VEE rppd w=0.75u l=9.3u
+XRPD23 RPD22 n2 VEE rppd w=0.75u l=9.3u
 
-* mirrors, 4:1 to the diode, one emitter resistor per instance
+* mirrors, 4:1 to the diode, each instance with its own emitter resistor
 XD1 n1 n1 ed1 VEE npn13G2 Nx=1
-XT1A cd n1 et1a VEE npn13G2 Nx=1
-XT1B cd n1 et1b VEE npn13G2 Nx=1
-XT1C cd n1 et1c VEE npn13G2 Nx=1
-XT1D cd n1 et1d VEE npn13G2 Nx=1
+XT1A cd n1 et1 VEE npn13G2 Nx=1
+XT1B cd n1 et1 VEE npn13G2 Nx=1
+XT1C cd n1 et1 VEE npn13G2 Nx=1
+XT1D cd n1 et1 VEE npn13G2 Nx=1
 XRMD1 ed1 x VEE rppd w=2u l=1.03u
-XRMT1A et1a x VEE rppd w=2u l=1.03u
-XRMT1B et1b x VEE rppd w=2u l=1.03u
-XRMT1C et1c x VEE rppd w=2u l=1.03u
-XRMT1D et1d x VEE rppd w=2u l=1.03u
+XRMT1A et1 x VEE rppd w=2u l=1.03u
+XRMT1B et1 x VEE rppd w=2u l=1.03u
+XRMT1C et1 x VEE rppd w=2u l=1.03u
+XRMT1D et1 x VEE rppd w=2u l=1.03u
 XD2 n2 n2 ed2 VEE npn13G2 Nx=1
-XT2A ch n2 et2a VEE npn13G2 Nx=1
-XT2B ch n2 et2b VEE npn13G2 Nx=1
-XT2C ch n2 et2c VEE npn13G2 Nx=1
-XT2D ch n2 et2d VEE npn13G2 Nx=1
+XT2A ch n2 et2 VEE npn13G2 Nx=1
+XT2B ch n2 et2 VEE npn13G2 Nx=1
+XT2C ch n2 et2 VEE npn13G2 Nx=1
+XT2D ch n2 et2 VEE npn13G2 Nx=1
 XRMD2 ed2 x VEE rppd w=2u l=1.03u
-XRMT2A et2a x VEE rppd w=2u l=1.03u
-XRMT2B et2b x VEE rppd w=2u l=1.03u
-XRMT2C et2c x VEE rppd w=2u l=1.03u
-XRMT2D et2d x VEE rppd w=2u l=1.03u
+XRMT2A et2 x VEE rppd w=2u l=1.03u
+XRMT2B et2 x VEE rppd w=2u l=1.03u
+XRMT2C et2 x VEE rppd w=2u l=1.03u
+XRMT2D et2 x VEE rppd w=2u l=1.03u
 
 * tail: level resistor over five unit sources
-XRLV x tc VEE rppd w=4u l=3.9u
+XRLV x tc VEE rppd w=4u l=3.32u
 XQTA tc VB eta VEE npn13G2 Nx=1
 XQTB tc VB etb VEE npn13G2 Nx=1
 XQTC tc VB etc VEE npn13G2 Nx=1

@@ -14,20 +14,20 @@ PORTS = {
     "Q_N": ("OUTPUT", "SIGNAL", "output complement, C-level"),
 }
 
-# rppd, 2 um wide but the pull-downs
-LOAD = 3.37
-MIRROR = 2.3
+# rppd lengths; 2 um wide but the pull-downs and the level resistor
+LOAD = (5.0, 3.3)
+MIRROR = 1.03
 EMITTER = 4.88
-PULL_DOWN = 9.3
+LEVEL = (4.0, 3.32)
+PULL_DOWN = (0.75, 9.3)
 
 
 def _mirror(side, node, collector):
-    # diode and three mirror instances, each with its own emitter resistor
+    # diode and four mirror instances on one emitter net, one emitter resistor per instance
     resistors = [resistor(f"RMD{side}", "rppd", 2.0, MIRROR, f"ed{side}", "x")]
-    resistors += [resistor(f"RMT{side}{letter}", "rppd", 2.0, MIRROR, f"et{side}{letter.lower()}", "x")
-                  for letter in "ABC"]
+    resistors += [resistor(f"RMT{side}{letter}", "rppd", 2.0, MIRROR, f"et{side}", "x") for letter in "ABCD"]
     transistors = [npn(f"D{side}", 1, node, node, f"ed{side}")]
-    transistors += [npn(f"T{side}{letter}", 1, collector, node, f"et{side}{letter.lower()}") for letter in "ABC"]
+    transistors += [npn(f"T{side}{letter}", 1, collector, node, f"et{side}") for letter in "ABCD"]
     return resistors, transistors
 
 
@@ -35,38 +35,37 @@ RM1, MIRROR1 = _mirror(1, "n1", "cd")
 RM2, MIRROR2 = _mirror(2, "n2", "ch")
 
 DEVICES = [
-    # tail of two unit sources under the level resistor
-    resistor("REA", "rppd", 2.0, EMITTER, "VEE", "eta"),
-    resistor("REB", "rppd", 2.0, EMITTER, "VEE", "etb"),
-    npn("QTA", 1, "tc", "VB", "eta"),
-    npn("QTB", 1, "tc", "VB", "etb"),
-    resistor("RLV", "rppd", 2.0, EMITTER, "x", "tc"),
-
-    # clock side: follower F1 into n1, with its pull-down
-    *series("RPD1", "rppd", 0.5, PULL_DOWN, "VEE", "n1", 5),
+    # tail of five unit sources under the level resistor, then every mirror emitter resistor on x
+    *[resistor(f"RE{letter}", "rppd", 2.0, EMITTER, "VEE", f"et{letter.lower()}") for letter in "ABCDE"],
+    *[npn(f"QT{letter}", 1, "tc", "VB", f"et{letter.lower()}") for letter in "ABCDE"],
+    resistor("RLV", "rppd", *LEVEL, "x", "tc"),
     *RM1,
+    *reversed(RM2),
+
+    # clock side: followers into n1 and n2 with their pull-downs, and the mirrors
+    *series("RPD1", "rppd", *PULL_DOWN, "VEE", "n1", 3),
     npn("F1", 1, "VCC", "CK", "n1"),
     *MIRROR1,
+    *reversed(MIRROR2),
+    npn("F2", 1, "VCC", "CK_N", "n2"),
+    *series("RPD2", "rppd", *PULL_DOWN, "VEE", "n2", 3),
 
-    # data pair on T1, three instances a side
+    # data pair on T1, loads, and hold pair on T2, side by side so that Q, Q_N, D and D_N stay short
     *[npn(f"QD1{letter}", 1, "Q_N", "D", "cd") for letter in "ABC"],
     *[npn(f"QD2{letter}", 1, "Q", "D_N", "cd") for letter in "ABC"],
-    resistor("RL1", "rppd", 2.0, LOAD, "Q", "VCC"),
-    resistor("RL2", "rppd", 2.0, LOAD, "Q_N", "VCC"),
-
-    # hold pair on T2, one instance a side for the least load on Q
-    npn("QH1", 1, "Q_N", "Q", "ch"),
-    npn("QH2", 1, "Q", "Q_N", "ch"),
-    *MIRROR2,
-    npn("F2", 1, "VCC", "CK_N", "n2"),
-    *RM2,
-    *series("RPD2", "rppd", 0.5, PULL_DOWN, "VEE", "n2", 5),
+    resistor("RL1", "rppd", *LOAD, "Q", "VCC"),
+    resistor("RL2", "rppd", *LOAD, "Q_N", "VCC"),
+    *[npn(f"QH1{letter}", 1, "Q_N", "Q", "ch") for letter in "AB"],
+    *[npn(f"QH2{letter}", 1, "Q", "Q_N", "ch") for letter in "AB"],
 ]
 
-# the low band carries the mirrors' emitter resistor nets and x, so the clock side goes high
+# the low band is full with the mirror emitter nets and x, so the clock side goes high
 HIGH = "the low band is full with the mirror emitter nets"
+# neighbouring output trunks would couple 9 fF, which the opposite swings double
+APART = "Q and Q_N on the outer tracks of the low band"
 CELL = Cell(NAME, DEVICES, ports=("D", "D_N", "CK", "CK_N", "Q", "Q_N"),
-            channels={net: ("high", HIGH) for net in ("n1", "n2", "CK", "CK_N")})
+            channels={net: ("high", HIGH) for net in ("n1", "n2", "CK", "CK_N")},
+            tracks={"Q_N": (2.1, APART), "Q": (4.62, APART)})
 
 
 def draw():
@@ -79,4 +78,4 @@ FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
 
 # a legal static state, inputs driven at the cell's own swing
 STATE = {"D": 1, "D_N": 0, "CK": 1, "CK_N": 0}
-SWING = 0.42
+SWING = 0.44
