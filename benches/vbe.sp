@@ -1,4 +1,4 @@
-npn13G2 base-emitter voltage at 0.3 and 0.6 mA per Nx
+npn13G2 base-emitter voltage at 0.3 and 0.6 mA per Nx, and at 0.8 mA for the mirror latch's data pair
 .options itl1=100 itl2=50 itl4=100 gminsteps=1 srcsteps=1
 * one shared sweep drives three Nx=1 devices: diode-connected, and at a fixed
 * V_CE of 0.3 V (coolest, highest V_BE) and 1.4 V (hottest, lowest V_BE)
@@ -18,12 +18,13 @@ xvce14 coll14 base14 0 0 npn13G2 Nx=1
 
 .control
 * a voltage sweep converges at every corner where current forcing with self-heating does not
-dc vdrive 0.60 0.96 1m
+dc vdrive 0.60 1.0 1m
 
 meas dc vbe_diode_300u find v(drive) when i(vdiode)=0.3m
 meas dc vbe_diode_600u find v(drive) when i(vdiode)=0.6m
 meas dc vbe_vce03_300u find v(drive) when i(vcoll03)=-0.3m
 meas dc vbe_vce03_600u find v(drive) when i(vcoll03)=-0.6m
+meas dc vbe_vce03_800u find v(drive) when i(vcoll03)=-0.8m
 meas dc vbe_vce14_300u find v(drive) when i(vcoll14)=-0.3m
 meas dc vbe_vce14_600u find v(drive) when i(vcoll14)=-0.6m
 

@@ -37,7 +37,7 @@ Every logic signal is a differential pair (A, A_N). There are two level families
 
     2 V_BE,max − 1.4 V ≤ ΔV ≤ 1.4 V − V_BE,max
 
-with V_BE,max taken at each device's own current. For devices at 0.6 mA per Nx the window is 0.44 V to 0.48 V, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at about 0.3 mA per Nx (two instances of Nx = 1 a side at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. A C-level input is high at VCC, so the conducting device of a C-level pair sits at V_CE = V_BE − ΔV, with its base-collector junction forward biased. At 0.6 mA per Nx and 125 °C that leaves about 0.31 V with ΔV = 0.45 V. At 0.3 mA per Nx it would leave 0.28 V at the best HBT corner, so the mirror latch, whose pairs run at that density, has a swing of 0.42 V (see Mirror latch). The speed cost of the forward-biased junction is not yet shown in the supply study.
+with V_BE,max taken at each device's own current. For devices at 0.6 mA per Nx the window is 0.44 V to 0.48 V, which is narrower than the spread of the bias and the rails together. The upper pairs and the output followers of fc_latch_stack_1 therefore run at about 0.3 mA per Nx (two instances of Nx = 1 a side at I0), where the window is 0.385 V to 0.508 V, and ΔV = 0.45 V sits near its centre. A C-level input is high at VCC, so the conducting device of a C-level pair sits at V_CE = V_BE − ΔV, with its base-collector junction forward biased. At 0.6 mA per Nx and 125 °C that leaves about 0.31 V with ΔV = 0.45 V. At 0.3 mA per Nx it would leave 0.28 V at the best HBT corner. The mirror latch runs its pairs at 0.8 mA and 1.2 mA per Nx for speed, where V_BE is higher, and has a swing of 0.44 V (see Mirror latch).
 
 Every current source is an npn13G2 with its base on VB and an rppd emitter resistor R_E to VEE, so it carries I = (V_B − V_BE)/R_E and its emitter sits at V_RE = I·R_E. A source whose collector lies k V_BE below VCC sees V_CE = V_S − k·V_BE − V_RE. Only the stacked latch has k = 3. Every shallower source (the two-level tails of the mux and the clock gate, and every one-level tail) gets 3 − k diode-connected npn13G2 in series with its collector, so that each source sits in the same V_CE window as the stacked tail, about 0.35 V to 1.33 V. The mirror latch, and the dividers built from it, use a resistor in place of the tail's level diode (see Mirror latch). Followers with a swinging output have no current source (see Followers).
 
@@ -52,8 +52,8 @@ Library values
    value                   nominal      note
    ======================  ===========  ====================================================
    supply V_S              3.7 V        ±5%, VEE at 0 V
-   swing ΔV                0.45 V       single-ended; 0.42 V in the mirror latch, 0.44 V in
-                                        the mux
+   swing ΔV                0.45 V       single-ended; 0.44 V in the mirror latch and the
+                                        mux
    unit tail I0            0.6 mA       one npn13G2 with Nx = 1
    emitter drop V_RE       0.4 V        held by fc_bias_1 over supply and temperature
    R_E                     667 Ω        rppd
@@ -251,29 +251,31 @@ fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21 (current mirro
    device      size                                                 role
    ==========  ===================================================  ==========================================
    QTA to QTE  npn13G2 Nx = 1, each with R_E (rppd 2 µm × 4.88 µm)  tail, five unit sources, 5·I0 = 3.0 mA
-   RLV         rppd 4 µm × 3.9 µm, about 270 Ω                      0.8 V at 3.0 mA, in place of a level diode
+   RLV         rppd 4 µm × 3.32 µm, about 233 Ω                     0.7 V at 3.0 mA, in place of a level diode
    F1, F2      npn13G2 Nx = 1                                       clock followers
-   RPD1, RPD2  rppd 0.5 µm × 9.3 µm, three in series, about 14.6 kΩ  follower pull-downs
+   RPD1, RPD2  rppd 0.75 µm × 9.3 µm, three in series, about 9.8 kΩ  follower pull-downs
    D1, D2      npn13G2 Nx = 1, each with one RM                     mirror diodes
-   T1, T2      four npn13G2 Nx = 1 each, one RM per instance        mirrors, 4:1 to the diode
+   T1, T2      four npn13G2 Nx = 1 each on one emitter net, one RM  mirrors, 4:1 to the diode
+               per instance
    RM          rppd 2 µm × 1.03 µm, about 168 Ω                     0.1 V at 0.6 mA
    QD1, QD2    three npn13G2 Nx = 1 each                            data pair, 0.8 mA an instance
    QH1, QH2    two npn13G2 Nx = 1 each                              hold pair, 1.2 mA an instance
-   RL1, RL2    rppd 2 µm × 1.17 µm, about 186 Ω                     loads
+   RL1, RL2    rppd 5 µm × 3.3 µm, about 185 Ω                      loads, long enough to reach VCC
    ==========  ===================================================  ==========================================
 
 The values follow from the rows of the specification, from the kit's mismatch model and from the toggle rate of the divide-by-2 built from two of these latches.
 
-* **Speed.** A divide-by-2 toggles only as fast as each latch's output node settles within half an input period, 22.7 ps at 22 GHz. With a tail of 2·I0 and R_L of 471 Ω the output time constant was about 16 ps, and the divider of the first drawn latch divided up to 12.4 GHz at ss (design review record, section Review of the divider, block and characteriser plan). The tail is therefore five unit sources and R_L 186 Ω, for about the same swing. The data pair keeps three instances a side for the offset, and the hold pair is two instances a side, because one instance would carry 2.4 mA, past the limit of 1.5 mA per Nx. The output node then carries three data-pair collectors, two hold-pair collectors and the bases of the other side's two hold-pair devices, together with the next stage's three data-pair bases and the wiring of both cells.
+* **Speed.** A divide-by-2 toggles only as fast as each latch's output node settles within half an input period, 22.7 ps at 22 GHz. With a tail of 2·I0 and R_L of 471 Ω on 35 fF the first drawn latch divided up to 12.4 GHz at ss (design review record, section Review of the divider, block and characteriser plan). The tail is therefore five unit sources and R_L 185 Ω, for about the same swing. The data pair keeps three instances a side for the offset, and the hold pair is two instances a side, because one instance would carry 2.4 mA, past the limit of 1.5 mA per Nx. A divider of two drawn cells, loaded by a second divider's clock inputs and 50 µm of channel pair, divides with full swing at speed up to 22.75 GHz at ss, 30.25 GHz at tt and 36.6 GHz at ff (supply study, section Divider speed, which also gives the toggle rate against tail current and R_L).
 * **Pair headroom.** A C-level input is high at VCC, so the conducting device of a pair has V_CE = V_BE − ΔV, with ΔV the cell's own swing. The data-pair devices run at 0.8 mA and the hold-pair devices at 1.2 mA, where V_BE is about 35 mV to 50 mV higher than at 0.3 mA, so the swing can rise to 0.44 V and keep V_CE above 0.3 V at the best HBT corner and 125 °C.
 * **Offset.** The kit draws one area factor per npn13G2 instance, so only parallel instances average the V_BE spread, and the ohmic part of the spread grows with the current of each instance. On the schematic at tt and 125 °C, two instances a side at 1.2 mA had a sampled offset of −15.5 mV to +16.0 mV (mean ± 3σ, σ 5.25 mV), past the ±15 mV rows, and three instances a side at 0.8 mA had ±12.8 mV (σ 4.21 mV). The data pair is therefore three instances a side.
-* **Split.** T1 is four instances and D1 one, with matched emitter resistors, so T1 takes 4/5 of the tail and the swing is (4/5)·5·I0·R_L. RM divides a V_BE mismatch in the split by (V_T + 0.1 V)/V_T, about 4 at 27 °C. RM is drawn once per instance and per emitter finger, so a device of Nx = n has n resistors in parallel and the split follows the drawn Nx.
-* **Steering.** The pull-downs keep the off follower conducting, so the off node lies a follower V_BE below its clock input and the off mirror carries well under 0.1% of the tail. Without them the off node floats up under D2 and the off mirror carries up to 0.9% at 125 °C, which in the hold state runs through the data pair against the held output and lowers its swing (design review record, finding M1). The pull-downs also empty the node of the mirror that is turning off. Once x has risen with the other node, D1 and T1 are cut off and their base charge leaves only through the pull-down, so the next edge cannot steer the tail back until that node has fallen. Three segments (about 14.6 kΩ, 0.19 mA) in place of five raise the divider's toggle rate at ss by about 1 GHz on the schematic for 0.15 mA a side.
+* **Split.** T1 is four instances and D1 one, with matched emitter resistors, so T1 takes 4/5 of the tail and the swing is (4/5)·5·I0·R_L. RM divides a V_BE mismatch in the split by (V_T + 0.1 V)/V_T, about 4 at 27 °C. RM is drawn once per instance and per emitter finger, so a device of Nx = n has n resistors in parallel and the split follows the drawn Nx. The four instances of T1 share one emitter net, because ten emitter nets between the resistors and the mirrors do not fit in the low channel. Extraction then renames them, and followerclock.latch takes the current of each from the probed D1 on the same base, scaled by the difference of their V_BE.
+* **Steering.** The pull-downs keep the off follower conducting, so the off node lies a follower V_BE below its clock input and the off mirror carries well under 0.1% of the tail. Without them the off node floats up under D2 and the off mirror carries up to 0.9% at 125 °C, which in the hold state runs through the data pair against the held output and lowers its swing (design review record, finding M1). The pull-downs also empty the node of the mirror that is turning off. Once x has risen with the other node, D1 and T1 are cut off and their base charge leaves only through the pull-down, so the next edge cannot steer the tail back until that node has fallen. The pull-downs are therefore 9.8 kΩ, about 0.28 mA each, in place of the 24 kΩ of the first drawn latch.
+* **Clock edges.** While the clock crosses, the master and the slave of a divider are both partly transparent, and with a slow crossing the loop through them races. The clock inputs need edges from 20% to 80% of at most 100 ps at ss, or a sine clock of at least 2 GHz (design review record, finding P2). The latch's own output, with a time constant of 10 ps to 19 ps under a divider's load, gives such edges.
 * **Hold pair.** Its offset is judged by no row, so each side has the fewest instances that the current limit allows.
-* **Tail.** RLV keeps the tail's V_CE between about 0.44 V (wcs, −40 °C, 3.515 V) and 1.2 V (bcs, 125 °C, 3.885 V).
-* **Layout.** Q, Q_N, D and D_N are kept short. The data pair, the loads and the hold pair stand side by side with the data pins between them, and the mirrors, their emitter resistors and x stand apart from them, so that no output trunk runs beside x, which steps with every clock edge.
+* **Tail.** RLV drops 0.7 V and keeps the tail's V_CE between 0.473 V (wcs, −40 °C, 3.515 V) and 1.151 V (bcs, 125 °C, 3.885 V) over the grid (design review record, finding P4).
+* **Layout.** Q, Q_N, D and D_N are kept short. The data pair, the loads and the hold pair stand side by side at one end of the cell, and the mirrors, their emitter resistors and x stand apart from them, so that no output trunk runs beside x, which steps with every clock edge. Q and Q_N run on the outer tracks of their channel, which cuts their coupling from 9.2 fF to 1.8 fF in the extracted cell. The loads are 5 µm wide so that their upper heads reach VCC.
 
-A device counts as conducting when its collector current is above 1% of the cell's tail current. The tail is 5·I0 = 3.0 mA and the pull-downs add about 0.4 mA, so the cell draws about 3.4 mA. The cell keeps the name that the plan gives it.
+A device counts as conducting when its collector current is above 1% of the cell's tail current. The tail is 5·I0 = 3.0 mA and the pull-downs add about 0.55 mA, so the cell draws 3.54 mA at tt, 27 °C and 3.7 V, and its area is 2933 µm² (232.8 µm by 12.6 µm). The cell keeps the name that the plan gives it.
 
 Clock mux
 ~~~~~~~~~
@@ -464,7 +466,7 @@ Until the characteriser exists, the Liberty views carry the area from the LEF ab
 Blocks
 ------
 
-The LO-chain block (blocks/lo_chain) is the product. It chains the reference mux, the clock gate, the clock buffer, the divide-by-2 and the divide-by-4. The project's placer puts the cells on the fixed pitch in rows, and the channel router wires them in the channels between rows, with trunks on Metal3 and branches on Metal2, differential pairs on neighbouring tracks of equal length, and no channel on the VB track. It writes GDS and DEF. signoff/lo_chain.toml signs the block off as kind analog, with DRC, LVS against the hand-written blocks/lo_chain/lo_chain.spice, extraction with wire resistance, and spec rows that show correct division after extraction at tt, ss and ff. Those rows also measure the swing of every cell and judge the least and the greatest, so the rail and VB drops are judged on the real wiring.
+The LO-chain block (blocks/lo_chain) is the product. It chains the reference mux, the clock gate, the clock buffer, the divide-by-2 and the divide-by-4. The project's placer puts the cells on the fixed pitch in rows, and the channel router wires them in the channels between rows, with trunks on Metal3 and branches on Metal2, the two lines of a differential pair of equal length on tracks with one free track between them, and no channel on the VB track. By the kit's Magic extraction rules a Metal3 trunk has about 0.065 fF/µm to the substrate, and about 0.2 fF/µm to a neighbour on the next track but only 0.063 fF/µm with a free track between. The opposite swings of a pair double the coupling, so neighbouring tracks would load each line with about 0.47 fF/µm against 0.19 fF/µm. A divide-by-2 of the mirror latch whose output carries 50 µm of a pair on neighbouring tracks falls short of full swing at speed at 22 GHz at ss (design review record, finding P1). The clock buffer stands between the mux and the divide-by-2, because the mux cannot drive the divider's clock inputs and a channel wire at 22 GHz (finding P3). It writes GDS and DEF. signoff/lo_chain.toml signs the block off as kind analog, with DRC, LVS against the hand-written blocks/lo_chain/lo_chain.spice, extraction with wire resistance, and spec rows that show correct division after extraction at tt, ss and ff. Those rows also measure the swing of every cell and judge the least and the greatest, so the rail and VB drops are judged on the real wiring.
 
 The every-cell block (blocks/every_cell) is a Verilog netlist that uses every row cell. flow/openroad holds the OpenROAD scripts that place it on fc_site rows, build the VCC and VEE grid and route it, and a KLayout script streams it to GDS. Its DEF and GDS feed the ``routed`` check of signoff/cml.toml.
 
@@ -499,9 +501,18 @@ Bench decks are named after their cell, and the bench names in signoff stay as t
    * - benches/fc_latch_mirror_1_offset.sp
      - latch_mirror_offset
      - the transparent latch, offset of D by a DC sweep of D against D_N
+   * - benches/fc_latch_mirror_1_divider.sp
+     - none
+     - a divide-by-2 of two fc_latch_mirror_1 with the clock inputs of a second divider and a channel wire on its output, for the speed study; followerclock.divider judges division and swing at speed
+   * - benches/fc_latch_mirror_1_divider_mux.sp
+     - none
+     - the same divider clocked by fc_mux2_1 over a channel wire, for the speed study
+   * - benches/fc_latch_mirror_1_output.sp
+     - none
+     - the output time constant of a transparent fc_latch_mirror_1 with a divider slave's load, by its AC pole and by a small step, for the speed study
    * - benches/vbe.sp
      - none
-     - V_BE of npn13G2 at 0.3 mA and 0.6 mA per Nx, for the supply study
+     - V_BE of npn13G2 at 0.3 mA and 0.6 mA per Nx, and at 0.8 mA for the mirror latch's data pair, for the supply study
    * - benches/mismatch.sp
      - none
      - one npn13G2 and two rppd ratios under the mismatch sections, for the supply study
@@ -661,14 +672,14 @@ The seconds a run below are medians of seven runs (three for bias_start) on one 
    bias_start, tt, ss and ff at the four     12     13         156    78
    temperature and supply ends
    latch_mirror, corner grid                 18     1.30       23     12
-   latch_mirror, sampled at tt               200    1.35       270    135
-   latch_mirror, sampled at ss, −40 °C,      200    1.03       206    103
+   latch_mirror, sampled at tt               200    1.37       274    137
+   latch_mirror, sampled at ss, −40 °C,      200    1.05       210    105
    3.515 V
-   latch_mirror, sampled at ff, 125 °C,      200    1.20       240    120
+   latch_mirror, sampled at ff, 125 °C,      200    1.31       262    131
    3.885 V
    latch_mirror_offset, three corners        3      0.94       3      1
-   latch_mirror_offset, sampled at 27 °C     200    0.89       178    89
-   latch_mirror_offset, sampled at 125 °C    200    0.86       172    86
+   latch_mirror_offset, sampled at 27 °C     200    0.98       196    98
+   latch_mirror_offset, sampled at 125 °C    200    0.98       196    98
    latch_stack, corner grid                  18     0.74       13     7
    latch_stack, sampled at tt                200    0.96       192    96
    latch_stack, sampled at ss, −40 °C,       200    0.76       152    76
@@ -680,10 +691,10 @@ The seconds a run below are medians of seven runs (three for bias_start) on one 
    latch_stack_offset, sampled at 125 °C     200    0.66       132    66
    mux2, corner grid                         18     0.91       16     8
    mux2_select, three corners                3      8.3        25     12
-   total                                     2311              2227   1114
+   total                                     2311              2299   1150
    ========================================  =====  =========  =====  =======
 
-The rows of fc_latch_stack_1 and fc_mux2_1 were timed on commit c3a05eb in a later session than the others, with the run folders of ``signoff run signoff/cml.toml`` on that commit, while .ci/run ran on two other cores. In that session the tt sample of latch_mirror took 0.96 s against the 1.35 s above, so the machine ran about 30% faster then, and the two sets of rows compare only within that drift.
+The sampled rows of latch_mirror and latch_mirror_offset were timed again on the divider-speed latch, with the run folders of ``signoff run signoff/cml.toml`` on that design, on one core of a quiet machine. The rows of fc_latch_stack_1 and fc_mux2_1 were timed on commit c3a05eb in a later session than the first rows, with the run folders of ``signoff run signoff/cml.toml`` on that commit, while .ci/run ran on two other cores. In that session the tt sample of latch_mirror took 0.96 s against the 1.35 s above, so the machine ran about 30% faster then, and the two sets of rows compare only within that drift.
 
 .. table:: Runs of the supply study, inside the tests
 
@@ -704,7 +715,7 @@ The rows of fc_latch_stack_1 and fc_mux2_1 were timed on commit c3a05eb in a lat
    total                                     670               188    94
    ========================================  =====  =========  =====  =======
 
-The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s.
+The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. The speed study itself (supply study, section Divider speed) is not run in CI. It takes about 140 divider runs of 30 s to 60 s each, about 25 minutes on seven cores, and CI reads its committed figures.
 
 The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
 
@@ -739,9 +750,12 @@ The later pieces of the plan are projected from the same costs a run. A projecti
    piece                                            2 cores    basis
    ===============================================  =========  =======================================================
    today's CI, measured                             1495 s     the stages table, with fc_latch_stack_1 and fc_mux2_1
-   fc_div2_1 spec rows                              +183 s     three nominal runs, 200 sampled runs at the 1 s
+   fc_div2_1 spec rows                              +650 s     three nominal runs, 200 sampled runs at the 1 s
                                                                budget shared by both sampled rows, and a toggle
-                                                               search of at most 10 points a corner at about 5 s
+                                                               search of at most 10 points a corner at about 30 s;
+                                                               the speed study's divider deck took 47.6 s at 10 GHz
+                                                               on one quiet core, and a search runs shorter
+                                                               transients at 15 GHz to 36 GHz
    characteriser, sequential cells                  +900 s     10 CPU minutes a sequential cell at three corners,
                                                                for fc_latch_mirror_1, fc_latch_stack_1 and fc_div2_1
    characteriser, fc_mux2_1                         +150 s     its three data arcs and its select arc, about half a
@@ -751,7 +765,7 @@ The later pieces of the plan are projected from the same costs a run. A projecti
    lo_chain, build and sign-off                     +960 s     placer and router about 60 s, and six RC-extracted
                                                                transients (division at tt, ss and ff, select rows)
                                                                at an estimated 300 s each
-   total                                            3988 s     66 minutes, 6 minutes over the budget
+   total                                            4455 s     74 minutes, 14 minutes over the budget
    ===============================================  =========  =======================================================
 
-The stacked latch and the mux were projected at +581 s over the 1262 s of commit 8030a36 and came in at +233 s, because the stacked latch's sampled runs cost 0.6 s to 1.0 s rather than the mirror latch's 0.9 s to 1.35 s and the machine ran faster. The projection still does not fit. The largest costs are the characteriser and the block's transients, and together they would have to fall by about 400 s. Capping the characteriser at 7 CPU minutes a sequential cell saves 270 s, and running the block's division rows at 150 s each saves 450 s.
+The divider rows were projected at +183 s before the divider-speed latch, with a toggle point at about 5 s. The speed study's divider with its load costs far more, so the projection rises to 74 minutes, and the sampled division rows need a deck of their own that fits the 1 s a sample. The stacked latch and the mux were projected at +581 s over the 1262 s of commit 8030a36 and came in at +233 s, because the stacked latch's sampled runs cost 0.6 s to 1.0 s rather than the mirror latch's 0.9 s to 1.35 s and the machine ran faster. The projection still does not fit. The largest costs are the characteriser, the block's transients and the divider's runs, and together they would have to fall by about 850 s. Capping the characteriser at 7 CPU minutes a sequential cell saves 270 s, and running the block's division rows at 150 s each saves 450 s.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4) and the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
+The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4), the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it) and the mirror latch for the divider (P1 to P5) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - One supply set by the stacked latch leaves every shallower current source conducting at 1.5 V to 2.6 V, above the 1.4 V of NPN13G2_BVCEO.
      - critical
      - Each source with k V_BE above it gets 3 − k level diodes, so every source sits in the stacked tail's V_CE window.
-     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.280 V at ss, −40 °C, 3.885 V, least 0.310 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. fc_latch_stack_1 (tail three V_BE down, no diode) and fc_mux2_1 (tail under one level diode) hold their rows stack_vce_min and mux_vce_min with least tail V_CE of 0.446 V and 0.428 V, both at ss, −40 °C, 3.515 V, and their V_CE maxima at 1.342 V and 1.309 V. The V_CE rows of the later cells are pending.
+     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.323 V at ss, −40 °C, 3.885 V, least 0.338 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. fc_latch_stack_1 (tail three V_BE down, no diode) and fc_mux2_1 (tail under one level diode) hold their rows stack_vce_min and mux_vce_min with least tail V_CE of 0.446 V and 0.428 V, both at ss, −40 °C, 3.515 V, and their V_CE maxima at 1.342 V and 1.309 V. The V_CE rows of the later cells are pending.
    * - R2
      - The stacked latch's clock shifter and conducting upper device exceed 1.4 V, and its swing window is about 60 mV wide at 0.6 mA per Nx.
      - critical
@@ -82,7 +82,7 @@ Second review of the plan
      - With CK high, D1 and T1 share the tail without emitter resistors, so a 10% area spread moves T1's half by about 7% for one sigma, which alone leaves the swing window.
      - critical
      - D1, D2, T1 and T2 get matched rppd emitter resistors of about 0.15 V, and the tail's level diode becomes a resistor.
-     - The rows mirror_swing_sampled and mirror_offset_sampled. The mirror latch now splits its tail 3:1 with RM of 0.1 V (section Review of the mirror latch).
+     - The rows mirror_swing_sampled and mirror_offset_sampled. The mirror latch now splits its tail 4:1 with RM of 0.1 V (sections Review of the mirror latch and Review of the mirror latch for the divider).
    * - S3
      - The V_CE of a follower's source moves with the output, so with two level diodes an E-level follower's source has −0.15 V at −40 °C, −5% and output low, and with one diode 1.86 V at 125 °C, +5% and output high.
      - major
@@ -127,12 +127,12 @@ A reviewer who had no part in the changes worked cases against them with hand ca
      - T1 carries only half the tail, so the mirror latch's swing with the library R_L of 750 Ω would be 0.225 V, below the window, and the D1/T1 split was missing from its budget.
      - minor
      - Mirror-latch cells use R_L = 1.5 kΩ, and the split term (about 1.15% for one sigma) is in their swing budget.
-     - The rows mirror_swing and mirror_swing_sampled. The mirror latch now steers 3/4 of a tail of 2·I0 into R_L of about 472 Ω (section Review of the mirror latch).
+     - The rows mirror_swing and mirror_swing_sampled. The mirror latch now steers 4/5 of a tail of 5·I0 into R_L of about 185 Ω (section Review of the mirror latch for the divider).
    * - V5
      - With emitter resistors on D1 and T1, raising T1 to Nx = 2 moves the transparent-state current by only 4.5% to 6.7%, close to the mismatch spread, and the plan gave the balance row no limit.
      - minor
      - RM is drawn per emitter finger, so the fault halves T1's emitter resistance as well, and the swing balance row has a 4% limit.
-     - The row mirror_swing_balance and the fault tail_nx_unbalanced. With the 3:1 split the fault moves the transparent swing by about 14%.
+     - The row mirror_swing_balance and the fault tail_nx_unbalanced. With the 4:1 split the fault takes T1's share from 4/5 to 8/9 of the tail and moves the transparent swing by about 11%.
 
 Review of the specification
 ---------------------------
@@ -157,7 +157,7 @@ Before the specification was locked, a reviewer who had no part in it read the d
      - The offset was sampled at 27 °C only. V_BE mismatch grows with V_T, and the stand-in's offset, mean ± 3 sigma, went from ±13 mV at 27 °C to ±17.3 mV at 125 °C, past the ±15 mV limit. A larger Nx does not help, because the kit draws one area factor per instance.
      - major
      - The sampled offset rows run at 27 °C and 125 °C. The offset is signed, with symmetric limits.
-     - The row mirror_offset_sampled, met with mean ± 3σ from −10.56 mV to +10.50 mV at 125 °C, the worse of its two temperatures, with three data-pair instances a side. stack_offset_sampled is met from −12.93 mV to +12.41 mV at 125 °C, with two data-pair instances a side.
+     - The row mirror_offset_sampled, met with mean ± 3σ from −12.87 mV to +12.71 mV at 125 °C, the worse of its two temperatures, with three data-pair instances a side at 0.8 mA. stack_offset_sampled is met from −12.93 mV to +12.41 mV at 125 °C, with two data-pair instances a side.
    * - L3
      - The off device of a conducting pair is forward-biased by V_BE − ΔV, so the largest reverse V_BE is negative (−22 mV to −42 mV in the stand-in at −40 °C), and a negative figure under a lone maximum fails signoff's unit check. The supply study printed that figure as +ΔV, the wrong sign.
      - minor
@@ -262,7 +262,7 @@ After the mirror latch landed, a separate bench on its extracted netlist gave a 
      - The divider's target assumed an ideal clock, which the block does not give. In the first block the mux drives the divider. The mux output node carries two upper-pair collectors, the bases of the divider's clock followers and a channel wire, at least about 19 fF on 750 Ω. Its time constant is at least 14 ps, so at 22 GHz its swing is about 0.30 V, 70% of the bench clock.
      - major
      - The latch-speed work runs its target point once with CK from the extracted fc_mux2_1 and a block-length wire, and states whether a clock buffer must be placed between the two.
-     - The drive run of the latch speed study, in which the target point is run once with CK from the extracted fc_mux2_1 and a block-length wire, pending until that study is made. The division rows of lo_chain, pending.
+     - The mux drive run of the speed study (supply study, section Divider speed), with CK from the extracted fc_mux2_1 over 20 µm and 200 µm of channel pair at ss and 22 GHz, and finding P3. The division rows of lo_chain, pending.
    * - D4
      - Division across a select change fails by construction when the references are in antiphase. With A and B at 20 GHz in antiphase, the mux output passes through zero amplitude during the change and the divider free-runs for a few periods (9.1 GHz at tt), so the output periods near the change are neither 2T nor 4T.
      - major
@@ -275,3 +275,45 @@ After the mirror latch landed, a separate bench on its extracted netlist gave a 
      - The open item plan:tool:leakage in signoff/pending, which records what the leakage try showed, and the CI time of the repair.
 
 F1 is a feasibility run on the schematic, made after the review, and it changed the fix of D2. It placed sixteen variants of the mirror latch in a divider with 15 fF of wiring on each of Q, Q_N, D and D_N and a 10 fF load. The variants had tails of 1.2 to 3.0 mA with R_L scaled for a static swing of 0.448 V, one to three data-pair instances a side, and two pull-down lengths. Judged at 0.405 V, as D2 first proposed, none divided above 7.8 GHz at ss. At ss that criterion is only 30 to 43 mV below the static swing, and the mirror switches softly, so at speed the swing sits on a plateau close to it. With 3.0 mA tails the best swing at 22 GHz was 0.339 V. A criterion that no divider near its toggle limit can meet would make the locked row unreachable by any design, so the toggle criterion is 80% of the least static swing, while the static swing rows keep the full value. With that criterion two data-pair instances a side at 3.0 mA (about 2.9 mA a latch) reach 22 GHz at ss. One instance a side breaks the limit of 1.5 mA per Nx there, and the hold-pair devices come within a few tens of millivolts of the 0.3 V V_CE floor at ss as they switch off.
+
+Review of the mirror latch for the divider
+------------------------------------------
+
+The mirror latch was changed for the divide-by-2: five unit sources, mirrors of four instances on one diode, three data-pair and two hold-pair instances a side and R_L of 186 Ω (architecture, section Mirror latch). The changed plan and the schematic at that point, the requirements, the locked specification and the scratch decks of its divider exploration were given to a helper that had no part in them, to break them with worked cases. It ran divider transients of the schematic with the extracted fc_bias_1 and a sine clock at 0.405 V peak-to-peak, at tt, ss and ff, with a second divider's clock inputs and lumped channel wire on the output, with slow clocks, and with the extracted fc_mux2_1 as the clock source, and worked the tail headroom by hand. It found the five faults below. The layout was drafted while the review ran, and every fix below was made in the schematic and the layout before the sign-off and speed runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The divider's output in a block carries the next divider's clock inputs and a channel wire. With a Metal3 pair on neighbouring tracks (0.065 fF/µm to the substrate and 0.2 fF/µm to the partner, by the kit's Magic extraction rules) the schematic divider at ss and 22 GHz gave half a differential peak-to-peak of 0.326 V with 25 µm of wire, 0.303 V with 50 µm and 0.259 V with 100 µm, against 0.324 V. The coupling counts twice, because the two lines swing in opposite directions.
+     - critical
+     - The block routes the two lines of a pair with one free track between them, 0.063 fF/µm to the partner (architecture, section Blocks), and the study's load is the next divider's clock inputs and 50 µm of such a pair. Inside the cell Q and Q_N run on the outer tracks of their channel, which took their coupling from 9.2 fF to 1.8 fF in the extracted cell, and the pull-downs are 9.8 kΩ in place of 14.6 kΩ.
+     - The speed study of the supply study (section Divider speed), with the divider's figures at tt, ss and ff on the extracted cell: with that load the divider reaches 0.332 V at ss and 22 GHz and divides with full swing at speed up to 22.75 GHz there. The division rows of lo_chain, pending.
+   * - P2
+     - A divider clocked by a sine at 1 GHz races. At ss and tt the output showed 44 zero-crossing periods where 15 were due, with the held output swinging from −0.42 V to +0.03 V at every clock crossing, and the conducting hold device fell to V_CE = 0.2 V. Both latches are partly transparent while the clock crosses, and at 1 GHz that takes about 200 ps.
+     - major
+     - Smaller RM does not cure it: with RM of about 10 Ω the extracted divider still raced at 1 GHz. The divider needs clock edges (20% to 80%) of at most 100 ps at ss (150 ps fails), or a sine clock of at least 2 GHz at the least static swing. An output of the mirror latch with a divider's load has a time constant of 10 ps to 19 ps, so its edges lie well inside that limit. The plan states the limit for the clock inputs of the mirror latch and the dividers.
+     - The clock table of the speed study: 1 GHz with 100 ps and 150 ps edges and sines at 1 GHz and 2 GHz, at ss. The division rows of fc_div2_1, pending.
+   * - P3
+     - The mux cannot drive the divider at 22 GHz. With CK from the extracted fc_mux2_1 and the output loaded by 10 fF the divider gave 0.327 V at ss, and 0.286 V with 50 µm of Metal3 pair between them.
+     - major
+     - The clock buffer stands between the mux and the divide-by-2 in the block (architecture, section Blocks).
+     - The mux drive run of the speed study (finding D3): with CK from the extracted fc_mux2_1 over 20 µm and 200 µm of channel pair, the extracted divider reached 0.308 V and 0.261 V at ss and 22 GHz, short of 0.324 V.
+   * - P4
+     - The plan gave the tail's least V_CE as 0.44 V, but its operating point at wcs, −40 °C and 3.515 V gave 0.366 V, because the follower carries the diode's 0.55 mA as well as the pull-down current, and in the divider at 22 GHz the tail fell to 0.30 V.
+     - minor
+     - RLV drops 0.7 V (233 Ω) in place of 0.8 V, which raises every tail V_CE by about 0.1 V.
+     - The rows mirror_vce_min and mirror_vce_max of ``signoff run signoff/cml.toml``, and the device table of the supply study, whose least tail V_CE is now 0.473 V at wcs, −40 °C and 3.515 V.
+   * - P5
+     - The library values and the supply text still gave the mirror latch a swing of 0.42 V with its pairs at 0.3 mA per Nx.
+     - minor
+     - Both passages give the swing of 0.44 V and the pair currents of 0.8 mA and 1.2 mA.
+     - The architecture, sections Supplies, levels and bias and Library values.
+
+The helper found sound the start of the divider from either initial state, its division at 10 GHz at ss (0.381 V), the V_CE of the data and hold pairs at speed (at least 0.396 V and 0.406 V), the peak current density in the divider (1.467 mA per Nx at ff, −40 °C, 3.515 V and 22 GHz), the steadiness of VB under the divider, and the arithmetic of RLV, RM, the pull-downs and the pair headroom. It did not run signoff, mismatch samples of the divider, a supply ramp, a stopped clock, wire resistance or the extracted cell.

@@ -1,4 +1,5 @@
 import math
+from fractions import Fraction
 
 from followerclock import spice
 from followerclock.study import latches
@@ -8,9 +9,9 @@ from followerclock.study.npn import hand_vbe_sigma
 
 LATCH = latches.Latch(
     name="fc_latch_mirror_1", tag="latch_mirror",
-    # T1 takes three of the four equal emitter branches of the tail
-    split=0.75, collector="Q_N",
-    vbe=(("V_BE at 0.3 mA, V_CE = 0.3 V", "vbe_vce03_300u"),),
+    # T1 takes four of the five equal emitter branches of the tail
+    split=0.8, collector="Q_N",
+    vbe=(("V_BE at 0.8 mA, V_CE = 0.3 V", "vbe_vce03_800u"),),
     formula="vee_mirror")
 LATCH_BENCH = LATCH.bench()
 LATCH_OFFSET_BENCH = LATCH.bench("offset")
@@ -18,7 +19,7 @@ BENCHES = dict(latch=LATCH_BENCH, latch_offset=LATCH_OFFSET_BENCH, latch_mirror_
                latch_mirror_delay=LATCH.bench("delay"))
 LATCH_POINT = latches.HAND_POINT
 # data-pair instances a side, and the current of each
-LATCH_PAIR = dict(instances=3, current=0.3e-3)
+LATCH_PAIR = dict(instances=3, current=0.8e-3)
 
 
 def latch_runs(runner=spice.run, design=Design()):
@@ -66,4 +67,6 @@ def context(results):
         latch_offset_rows=offset_rows,
         latch_pair=LATCH_PAIR,
         latch_tolerances=dict(swing=latches.SWING_TOLERANCE, vce=latches.VCE_TOLERANCE, spread=SPREAD_TOLERANCE),
+        # an even split against the drawn one
+        latch_even_share=str(Fraction(0.5 / LATCH.split).limit_denominator(8)),
     )

@@ -53,8 +53,8 @@ def compose(cell, bench, folder=COMPOSED):
 
 
 def group(name):
-    # parallel instances carry a letter after the device name (QD1A to QD1C, QTA and QTB)
-    return name[:-1] if len(name) > 2 and name[-1] in "ABC" else name
+    # parallel instances carry a letter after the device name (QD1A to QD1C, QTA to QTE)
+    return name[:-1] if len(name) > 2 and name[-1] in "ABCDE" else name
 
 
 def figures_of(found, names, run):

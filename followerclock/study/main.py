@@ -2,14 +2,14 @@ import sys
 
 from followerclock import spice
 from followerclock.study import (fc_bias_1, fc_latch_mirror_1, fc_latch_stack_1, latches, mismatch, npn, page,
-                                 report, rppd, supply)
+                                 report, rppd, speed, supply)
 from followerclock.study.design import Design, StudyError
 
 DOC = spice.ROOT / "doc" / "supply.rst"
 COMMAND = "python3 -m followerclock.study"
 
 BENCHES = dict(**npn.BENCHES, **fc_bias_1.BENCHES, **mismatch.BENCHES, **fc_latch_mirror_1.BENCHES,
-               **fc_latch_stack_1.BENCHES)
+               **fc_latch_stack_1.BENCHES, divider=speed.BENCH, divider_mux=speed.MUX_BENCH, output=speed.OUTPUT_BENCH)
 LATCHES = (fc_latch_mirror_1.LATCH, fc_latch_stack_1.LATCH)
 
 
@@ -64,7 +64,8 @@ def page_context(results, statement):
                   check_rows=page.check_rows(results["checks"]))
     for part in (npn.context(results), supply.context(results), fc_bias_1.context(results),
                  mismatch.context(results, statement), fc_latch_mirror_1.context(results),
-                 fc_latch_stack_1.context(results), latches.context(results, LATCHES)):
+                 fc_latch_stack_1.context(results), latches.context(results, LATCHES),
+                 speed.context(results["speed"]) if results.get("speed") else dict(speed=None)):
         taken = values.keys() & part.keys()
         if taken:
             raise StudyError(f"page values given twice: {', '.join(sorted(taken))}")
@@ -101,6 +102,7 @@ def generate(runner=spice.run, signoff_run=report.RUN):
                     latches.peer_runs(LATCHES, npn.vbe_max(table, "600u"), runner, design))
 
     results["rppd"] = terms
+    results["speed"] = speed.load()
     results["sizes"] = fc_bias_1.device_sizes()
     results["unprinted"] = fc_bias_1.unprinted()
     return render(results, statement), results

@@ -14,7 +14,7 @@ HBT_CORNERS = ("typ", "bcs", "wcs")
 DENSITIES = {"300u": 0.3e-3, "600u": 0.6e-3}
 MODES = ("diode", "vce03", "vce14")
 FIGURES = tuple(f"vbe_{mode}_{tag}" for mode in MODES for tag in DENSITIES) + tuple(
-    f"beta_{mode}_{tag}" for mode in ("vce03", "vce14") for tag in DENSITIES)
+    f"beta_{mode}_{tag}" for mode in ("vce03", "vce14") for tag in DENSITIES) + ("vbe_vce03_800u",)
 
 # hand calculation
 HAND_POINT = dict(current=0.6e-3, nx=1, corner="typ", temp=27.0, figure="vbe_diode_600u")

@@ -2,20 +2,20 @@
 
 followerclock is a library of SiGe current-mode logic cells for the IHP SG13G2 kit, and the clock path of a radar LO chain built from them (reference mux, clock gate, divide-by-2 and divide-by-4). Every cell is drawn in Python with gdstk from the project's own npn13G2, rppd, rsil, ptap1 and ntap1 primitives on one row template, characterised in ngspice on its extracted netlist, and signed off with `signoff`.
 
-Two cells are built: fc_bias_1, the tail-bias driver that every other cell hangs its current sources on, and fc_latch_mirror_1, the current-mirror-controlled D-latch that the dividers are made of. The library's architecture is in doc/architecture.rst, the supply, swing and bias values in doc/supply.rst, and the review findings in doc/design_review.rst. `make study` renders doc/supply.rst from the template doc/templates/supply.rst and the figures of the study's runs, so its text is edited in the template.
+Four cells are built: fc_bias_1, the tail-bias driver that every other cell hangs its current sources on, fc_latch_mirror_1, the current-mirror-controlled D-latch that the dividers are made of, fc_latch_stack_1, the stacked ECL latch built beside it as its peer, and fc_mux2_1, the 2:1 clock mux. The library's architecture is in doc/architecture.rst, the supply, swing, bias and divider-speed figures in doc/supply.rst, and the review findings in doc/design_review.rst. `make study` renders doc/supply.rst from the template doc/templates/supply.rst and the figures of the study's runs, so its text is edited in the template.
 
 ## Cells
 
-The files of each built cell are listed below. Testbench decks are named after their cell (benches/CELL.sp, and benches/CELL_PURPOSE.sp for each further bench), while benches/vbe.sp and benches/mismatch.sp are device benches of the supply study.
+Each built cell has a hand-written schematic cells/CELL/CELL.spice, a device table and layout generator followerclock/cells/CELL.py, a Verilog model cells/CELL/CELL.v (fc_bias_1 has none, because it has no logic), a LEF view lef/CELL.lef and a `[[cell]]` entry in signoff/cml.toml. Testbench decks are named after their cell (benches/CELL.sp, and benches/CELL_PURPOSE.sp for each further bench), while benches/vbe.sp and benches/mismatch.sp are device benches of the supply study.
 
-| view | fc_bias_1 | fc_latch_mirror_1 |
+| cell | testbenches | read by |
 |---|---|---|
-| schematic | cells/fc_bias_1/fc_bias_1.spice | cells/fc_latch_mirror_1/fc_latch_mirror_1.spice |
-| device table and layout generator | followerclock/cells/fc_bias_1.py | followerclock/cells/fc_latch_mirror_1.py |
-| Verilog model | none, the cell has no logic | cells/fc_latch_mirror_1/fc_latch_mirror_1.v |
-| LEF | lef/fc_bias_1.lef | lef/fc_latch_mirror_1.lef |
-| testbenches | benches/fc_bias_1.sp, benches/fc_bias_1_load.sp and benches/fc_bias_1_start.sp | benches/fc_latch_mirror_1.sp, read by followerclock/latch.py, and benches/fc_latch_mirror_1_offset.sp |
-| sign-off | the `[[cell]]` entry fc_bias_1 in signoff/cml.toml | the `[[cell]]` entry fc_latch_mirror_1 and its `[[fault]]` entries in signoff/cml.toml |
+| fc_bias_1 | benches/fc_bias_1.sp, benches/fc_bias_1_load.sp, benches/fc_bias_1_start.sp | ngspice's own measures |
+| fc_latch_mirror_1 | benches/fc_latch_mirror_1.sp, benches/fc_latch_mirror_1_offset.sp | followerclock/latch.py for the first |
+| fc_latch_stack_1 | benches/fc_latch_stack_1.sp, benches/fc_latch_stack_1_offset.sp | followerclock/latch.py for the first |
+| fc_mux2_1 | benches/fc_mux2_1.sp, benches/fc_mux2_1_select.sp | followerclock/mux.py for the first |
+
+The supply study also runs a delay and a supply-sweep bench of each latch, and the speed study runs a divide-by-2 of two mirror latches (benches/fc_latch_mirror_1_divider.sp, benches/fc_latch_mirror_1_divider_mux.sp and benches/fc_latch_mirror_1_output.sp, read by followerclock/divider.py). `python3 -m followerclock.study.speed` takes about twenty minutes on seven cores and writes doc/speed.json, from which `make study` draws the section Divider speed of doc/supply.rst.
 
 Every device table is drawn by followerclock/place.py and followerclock/route.py into build/gds/CELL.gds, which `make cells` builds and which is not committed. The Liberty views lib/followerclock_tt.lib, lib/followerclock_ss.lib and lib/followerclock_ff.lib hold every cell.
 
