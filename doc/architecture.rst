@@ -715,27 +715,27 @@ The sampled rows of latch_mirror and latch_mirror_offset were timed again on the
    total                                     670               188    94
    ========================================  =====  =========  =====  =======
 
-The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. The speed study itself (supply study, section Divider speed) is not run in CI. It takes about 140 divider runs of 30 s to 60 s each, about 25 minutes on seven cores, and CI reads its committed figures.
+The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. The speed study itself (supply study, section Divider speed) is not run in CI. It takes about 140 runs of 30 s to 60 s each, about 25 minutes on seven cores, and CI reads its committed figures.
 
 The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
 
 .. table:: Stages of .ci/run
 
-   ==========================  ===========================================  =======  =======  =======
-   stage                       contents                                     8030a36  8030a36  c3a05eb
-                                                                            2 cores  8 cores  2 cores
-   ==========================  ===========================================  =======  =======  =======
-   install                     apt and pip                                  23       13       12
-   build                       cells, LEF, extraction, Liberty              10       7        10
-   route                       every-cell block with OpenROAD               15       10       10
-   signoff                     every check of signoff/cml.toml              1096     410      1330
-   of it, spec                 the runs in the first table                  936      260      1190
-   of it, faults               six planted faults                           157      147      138
-   test                        the tests, the supply study among them       118      118      133
-   total                                                                    1262     558      1495
-   ==========================  ===========================================  =======  =======  =======
+   ==========================  ===========================================  =======  =======  =======  =======
+   stage                       contents                                     8030a36  8030a36  c3a05eb  539cbc1
+                                                                            2 cores  8 cores  2 cores  2 cores
+   ==========================  ===========================================  =======  =======  =======  =======
+   install                     apt and pip                                  23       13       12       13
+   build                       cells, LEF, extraction, Liberty              10       7        10       11
+   route                       every-cell block with OpenROAD               15       10       10       11
+   signoff                     every check of signoff/cml.toml              1096     410      1330     1450
+   of it, spec                 the runs in the first table                  936      260      1190     1319
+   of it, faults               six planted faults                           157      147      138      130
+   test                        the tests, the supply study among them       118      118      133      185
+   total                                                                    1262     558      1495     1670
+   ==========================  ===========================================  =======  =======  =======  =======
 
-Each 2-core column is .ci/run on a clean clone of its commit with an empty HOME, pinned to two cores with taskset. The 8-core column is commit 8030a36 without the pin. Commit 8030a36 had fc_bias_1 and fc_latch_mirror_1 (313 tests), and commit c3a05eb adds fc_latch_stack_1 and fc_mux2_1 (383 tests). signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 1114 s because signoff's other checks share the two cores with it and the machine's speed drifts. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
+Each 2-core column is .ci/run on a clean clone of its commit with an empty HOME, pinned to two cores with taskset. The 8-core column is commit 8030a36 without the pin. Commit 8030a36 had fc_bias_1 and fc_latch_mirror_1 (313 tests), commit c3a05eb adds fc_latch_stack_1 and fc_mux2_1 (383 tests), and commit 539cbc1 has the divider-speed mirror latch and the speed study (413 tests, among them one divider run of about 50 s). signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 1150 s because signoff's other checks share the two cores with it and the machine's speed drifts. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
 
 The every-cell route took about 5 s with the bias cells alone and 105 s to 216 s once fc_latch_mirror_1 brought signal pins. Nearly all of it was the detailed router's pin access, which put an access point on every 0.48 µm track of the latch's full-width VB strip (367 of them) and tried each against every access point of the signal pins beside it, with a DRC run for each pair. The route script now gives the router only the bias cell's VB pin in each row and checks that the other VB strips meet it by abutment (blocks/every_cell/README.md), and the route takes about 10 s.
 
@@ -749,7 +749,7 @@ The later pieces of the plan are projected from the same costs a run. A projecti
    ===============================================  =========  =======================================================
    piece                                            2 cores    basis
    ===============================================  =========  =======================================================
-   today's CI, measured                             1495 s     the stages table, with fc_latch_stack_1 and fc_mux2_1
+   today's CI, measured                             1670 s     the stages table, commit 539cbc1
    fc_div2_1 spec rows                              +650 s     three nominal runs, 200 sampled runs at the 1 s
                                                                budget shared by both sampled rows, and a toggle
                                                                search of at most 10 points a corner at about 30 s;
@@ -765,7 +765,7 @@ The later pieces of the plan are projected from the same costs a run. A projecti
    lo_chain, build and sign-off                     +960 s     placer and router about 60 s, and six RC-extracted
                                                                transients (division at tt, ss and ff, select rows)
                                                                at an estimated 300 s each
-   total                                            4455 s     74 minutes, 14 minutes over the budget
+   total                                            4630 s     77 minutes, 17 minutes over the budget
    ===============================================  =========  =======================================================
 
-The divider rows were projected at +183 s before the divider-speed latch, with a toggle point at about 5 s. The speed study's divider with its load costs far more, so the projection rises to 74 minutes, and the sampled division rows need a deck of their own that fits the 1 s a sample. The stacked latch and the mux were projected at +581 s over the 1262 s of commit 8030a36 and came in at +233 s, because the stacked latch's sampled runs cost 0.6 s to 1.0 s rather than the mirror latch's 0.9 s to 1.35 s and the machine ran faster. The projection still does not fit. The largest costs are the characteriser, the block's transients and the divider's runs, and together they would have to fall by about 850 s. Capping the characteriser at 7 CPU minutes a sequential cell saves 270 s, and running the block's division rows at 150 s each saves 450 s.
+The divider rows were projected at +183 s before the divider-speed latch, with a toggle point at about 5 s. The speed study's divider with its load costs far more, so the projection rises to 77 minutes, and the sampled division rows need a deck of their own that fits the 1 s a sample. The stacked latch and the mux were projected at +581 s over the 1262 s of commit 8030a36 and came in at +233 s, because the stacked latch's sampled runs cost 0.6 s to 1.0 s rather than the mirror latch's 0.9 s to 1.35 s and the machine ran faster. The projection still does not fit. The largest costs are the characteriser, the block's transients and the divider's runs, and together they would have to fall by about 1030 s. Capping the characteriser at 7 CPU minutes a sequential cell saves 270 s, and running the block's division rows at 150 s each saves 450 s.

@@ -15,7 +15,7 @@ Each built cell has a hand-written schematic cells/CELL/CELL.spice, a device tab
 | fc_latch_stack_1 | benches/fc_latch_stack_1.sp, benches/fc_latch_stack_1_offset.sp | followerclock/latch.py for the first |
 | fc_mux2_1 | benches/fc_mux2_1.sp, benches/fc_mux2_1_select.sp | followerclock/mux.py for the first |
 
-The supply study also runs a delay and a supply-sweep bench of each latch, and the speed study runs a divide-by-2 of two mirror latches (benches/fc_latch_mirror_1_divider.sp, benches/fc_latch_mirror_1_divider_mux.sp and benches/fc_latch_mirror_1_output.sp, read by followerclock/divider.py). `python3 -m followerclock.study.speed` takes about twenty minutes on seven cores and writes doc/speed.json, from which `make study` draws the section Divider speed of doc/supply.rst.
+The supply study also runs a delay and a supply-sweep bench of each latch, and the speed study runs a divide-by-2 of two mirror latches (benches/fc_latch_mirror_1_divider.sp, benches/fc_latch_mirror_1_divider_mux.sp and benches/fc_latch_mirror_1_output.sp, read by followerclock/divider.py). `python3 -m followerclock.study.speed` takes about 25 minutes on seven cores and writes doc/speed.json, from which `make study` draws the section Divider speed of doc/supply.rst.
 
 Every device table is drawn by followerclock/place.py and followerclock/route.py into build/gds/CELL.gds, which `make cells` builds and which is not committed. The Liberty views lib/followerclock_tt.lib, lib/followerclock_ss.lib and lib/followerclock_ff.lib hold every cell.
 
