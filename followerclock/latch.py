@@ -130,23 +130,26 @@ def stresses(sampled, cell, temp, states=STATES):
                 return found[device.name]
             _, base, emitter = device.nets
             current = probed(device)
+            if current is None:
+                current = _estimate(device, base, emitter)
+            found[device.name] = current
+            return current
+
+        def _estimate(device, base, emitter):
             feeders = [other for other in devices if other.nets[0] == emitter and other is not device]
-            references = [other for other in devices if other.nets[1] == base and other.size == device.size
-                          and other is not device and probed(other) is not None]
-            if current is None and feeders:
+            if feeders:
                 stage = sum(current_of(other) for other in feeders)
                 siblings = [other for other in devices if other.nets[2] == emitter]
                 weights = [math.exp((volts(other.nets[1]) - volts(base)) / thermal) for other in siblings]
-                current = stage / sum(weights)
-            elif current is None and references:
-                reference = references[0]
-                offset = (volts(base) - volts(emitter)) - (volts(base) - volts(reference.nets[2]))
-                current = probed(reference) * math.exp(offset / thermal)
-            elif current is None:
-                raise BenchError(f"point {point}: {device.name} has no current probe, no stage below it and no "
-                                 "probed device on its base net")
-            found[device.name] = current
-            return current
+                return stage / sum(weights)
+            references = [other for other in devices if other.nets[1] == base and other.size == device.size
+                          and other is not device and probed(other) is not None]
+            if references:
+                # same base, so the V_BE difference is that of the emitters
+                offset = volts(references[0].nets[2]) - volts(emitter)
+                return probed(references[0]) * math.exp(offset / thermal)
+            raise BenchError(f"point {point}: {device.name} has no current probe, no stage below it and no "
+                             "probed device on its base net")
 
         for device in devices:
             collector, base, emitter = device.nets

@@ -14,7 +14,7 @@ PORTS = {
     "Q_N": ("OUTPUT", "SIGNAL", "output complement, C-level"),
 }
 
-# rppd lengths; 2 um wide but the pull-downs and the level resistor
+# rppd: a length for the 2 um wide mirror and emitter resistors, width and length for the others
 LOAD = (5.0, 3.3)
 MIRROR = 1.03
 EMITTER = 4.88

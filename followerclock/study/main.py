@@ -9,7 +9,8 @@ DOC = spice.ROOT / "doc" / "supply.rst"
 COMMAND = "python3 -m followerclock.study"
 
 BENCHES = dict(**npn.BENCHES, **fc_bias_1.BENCHES, **mismatch.BENCHES, **fc_latch_mirror_1.BENCHES,
-               **fc_latch_stack_1.BENCHES, divider=speed.BENCH, divider_mux=speed.MUX_BENCH, output=speed.OUTPUT_BENCH)
+               **fc_latch_stack_1.BENCHES, divider=speed.BENCH, divider_mux=speed.MUX_BENCH,
+               output=speed.OUTPUT_BENCH)
 LATCHES = (fc_latch_mirror_1.LATCH, fc_latch_stack_1.LATCH)
 
 

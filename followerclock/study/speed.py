@@ -9,6 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from followerclock import divider, spice
+from followerclock.cells import fc_latch_mirror_1
 from followerclock.study.design import COMPOSED, StudyError, with_netlists
 
 CELL = "fc_latch_mirror_1"
@@ -51,10 +52,11 @@ TAU_TOLERANCE = 0.1
 # tail units and load resistance of the sweep, R_L for the same static swing unless scaled
 UNITS = (3, 4, 5, 6)
 LOAD_SCALES = (0.85, 1.15)
-LOAD_WIDTH = 5.0
+LOAD_WIDTH, LOAD_LENGTH = fc_latch_mirror_1.LOAD
 # rppd 5 um wide: ohms = LOAD_ENDS + LOAD_SLOPE * length in um, from the kit model at res_typ
 LOAD_ENDS = 13.9
 LOAD_SLOPE = 51.9
+DRAWN_LOAD = LOAD_ENDS + LOAD_SLOPE * LOAD_LENGTH
 
 
 @dataclass(frozen=True)
@@ -136,7 +138,7 @@ def key(bench, corner):
 def reusing(runner):
     """The runner, but a run folder whose key matches the deck gives its printed figures without a new run.
 
-    The study takes about twenty minutes, and a run that breaks late would otherwise cost all of them again.
+    The study takes about 25 minutes, and a run that breaks late would otherwise cost all of them again.
     """
     def run_once(bench, corner, **options):
         folder = spice.run_folder(bench, corner, build=options.get("build", spice.BUILD))
@@ -228,11 +230,11 @@ def study(runner=spice.run, folder=COMPOSED / "speed", workers=7):
         jobs[("fine", "ss")] = pool.submit(run, Point("ss", TARGET_GHZ, points=400), runner, folder)
         for units in UNITS:
             if units != 5:
-                load = 5 * (LOAD_ENDS + LOAD_SLOPE * 3.3) / units
+                load = 5 * DRAWN_LOAD / units
                 jobs[("sweep", units, load)] = pool.submit(_fmaxes, Point("ss", TARGET_GHZ, units=units, load=load),
                                                            runner, folder)
         for scale in LOAD_SCALES:
-            load = scale * (LOAD_ENDS + LOAD_SLOPE * 3.3)
+            load = scale * DRAWN_LOAD
             jobs[("sweep", 5, load)] = pool.submit(_fmaxes, Point("ss", TARGET_GHZ, load=load), runner, folder)
         for edge in EDGES:
             jobs[("edge", edge)] = pool.submit(run, Point("ss", 1.0, edge=edge), runner, folder)
@@ -282,7 +284,7 @@ def figures(results):
         if key[0] == "sweep":
             sweep.append(dict(units=key[1], tail_ma=0.6 * key[1], load_ohm=key[2], fmax_full_ghz=value["full"],
                               fmax_static_ghz=value["static"]))
-    sweep.append(dict(units=5, tail_ma=3.0, load_ohm=LOAD_ENDS + LOAD_SLOPE * 3.3,
+    sweep.append(dict(units=5, tail_ma=3.0, load_ohm=DRAWN_LOAD,
                       fmax_full_ghz=corners["ss"]["fmax_full_ghz"], fmax_static_ghz=corners["ss"]["fmax_static_ghz"]))
     sweep.sort(key=lambda row: (row["units"], row["load_ohm"]))
 
@@ -303,10 +305,6 @@ def main():
         print(("met  " if check["met"] else "FAIL ") + f"{check['name']}: {check['value']:.4g} (at most {check['limit']:g})")
     print(f"wrote {REPORT.relative_to(spice.ROOT)}")
     return 0 if all(check["met"] for check in found["checks"]) else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # page
@@ -360,14 +358,18 @@ def context(found):
             "full" if row["divides"] and row["half_v"] >= divider.FULL_AT_SPEED else "short") for row in found["mux"]]
     checks = [(check["name"].replace("|", "\\|"), f"{check['value']:.3g}", f"≤ {check['limit']:g}",
                "pass" if check["met"] else "FAIL") for check in found["checks"]]
-    target = corners["ss"]["fmax_full_ghz"]
+    taus = [value for figures in corners.values() for value in (figures["tau_ac_ps"], figures["tau_step_ps"])]
     return dict(speed=found, speed_rows=rows, speed_sweep=sweep, speed_clock=clock, speed_mux=mux,
-                speed_checks=checks, speed_command=COMMAND, speed_met=target >= found["target_ghz"],
+                speed_checks=checks, speed_command=COMMAND,
+                speed_met=corners["ss"]["fmax_full_ghz"] >= found["target_ghz"],
                 speed_levels=dict(full=divider.FULL_AT_SPEED, static=divider.LEAST_STATIC),
-                speed_search=SEARCH, speed_high_end=HIGH_END, speed_edges=[edge * 1e12 for edge in EDGES], speed_slow=SLOW_GHZ,
-                speed_cml_edge=CML_EDGE * 1e12,
-                speed_tau_range=(min(min(figures["tau_ac_ps"], figures["tau_step_ps"]) for figures in corners.values()),
-                                 max(max(figures["tau_ac_ps"], figures["tau_step_ps"]) for figures in corners.values())), speed_period_tolerance=divider.PERIOD_TOLERANCE,
+                speed_search=SEARCH, speed_high_end=HIGH_END, speed_edges=[edge * 1e12 for edge in EDGES],
+                speed_slow=SLOW_GHZ, speed_cml_edge=CML_EDGE * 1e12, speed_tau_range=(min(taus), max(taus)),
+                speed_period_tolerance=divider.PERIOD_TOLERANCE,
                 speed_mux_passes=all(row[3] == "full" for row in mux),
                 speed_tolerances=dict(ckq=CKQ_TOLERANCE * 1e12, energy=ENERGY_TOLERANCE, tau=TAU_TOLERANCE,
                                       half=HALF_TOLERANCE * 1e3))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
