@@ -86,6 +86,5 @@ echo "start_fast_mv = $&start_fast_mv"
 echo "start_slow_mv = $&start_slow_mv"
 echo "step_mv = $&step_mv"
 echo "overshoot_pct = $&overshoot_pct"
-echo "vbs_early = $&vbs_early"
 .endc
 .end

@@ -1,4 +1,7 @@
+import re
+
 import pytest
+from liberty.parser import parse_liberty
 
 from followerclock import liberty, spice
 from followerclock.cells import fc_bias_1
@@ -139,3 +142,75 @@ def test_mux_output_functions():
     text = liberty.library("tt", {"fc_mux2_1": (1167.264, 3.0e6)})
     assert 'function : "(A&!S)|(B&S)" ;' in text and 'function : "!((A&!S)|(B&S))" ;' in text
     assert "latch" not in text
+
+
+# the units of the library, and the unit that each attribute the writer uses is counted in
+UNITS = dict(time_unit="1ps", voltage_unit="1V", current_unit="1mA", pulling_resistance_unit="1kohm",
+             leakage_power_unit="1nW", capacitive_load_unit=[1, "ff"])
+QUANTITIES = [
+    (re.compile(r"leakage_power|^value$"), "leakage_power_unit"),
+    (re.compile(r"voltage"), "voltage_unit"),
+    (re.compile(r"_cap$|capacitance|^index_2$"), "capacitive_load_unit"),
+    (re.compile(r"^(cell|rise|fall)_(rise|fall|transition)$|^index_1$|setup|hold|pulse_width"), "time_unit"),
+    (re.compile(r"current"), "current_unit"),
+    (re.compile(r"resistance"), "pulling_resistance_unit"),
+]
+UNITLESS = re.compile(r"^(\w+_unit|delay_model|nom_process|nom_temperature|process|temperature|area|direction|function"
+                      r"|enable|data_in|pg_type|voltage_name|related_\w+_pin|default_operating_conditions"
+                      r"|default_fanout_load|slew_derate_from_library|\w+_threshold_pct_\w+)$")
+
+
+def unit_faults(text):
+    """Units the library lacks or gives otherwise than the project, and attributes of no known quantity."""
+    library = parse_liberty(text)
+    declared = {attribute.name: attribute.value for attribute in library.attributes if attribute.name.endswith("_unit")}
+    faults = [f"{name} is {_unit(declared.get(name))!r}, want {want!r}" for name, want in UNITS.items()
+              if _unit(declared.get(name)) != want]
+
+    def walk(group):
+        for attribute in group.attributes:
+            yield attribute.name
+        for child in group.groups:
+            yield child.group_name
+            yield from walk(child)
+
+    for name in sorted(set(walk(library))):
+        if UNITLESS.match(name) or name in ("library", "cell", "pin", "pg_pin", "latch", "operating_conditions"):
+            continue
+        units = [unit for pattern, unit in QUANTITIES if pattern.search(name)]
+        if not units:
+            faults.append(f"{name} has no known unit")
+        faults += [f"{name} needs {unit}, which is not declared" for unit in units if unit not in declared]
+    return faults
+
+
+def _unit(value):
+    if isinstance(value, list):
+        return [int(item) if isinstance(item, (int, float)) and float(item).is_integer() else str(item)
+                for item in value]
+    return None if value is None else str(value).strip('"')
+
+
+@pytest.mark.parametrize("corner", sorted(liberty.CORNERS))
+def test_written_library_reads_back_with_every_unit_it_uses(corner):
+    cells = {name: (100.0, 1000.0) for name in liberty.CELLS}
+    assert unit_faults(liberty.library(corner, cells)) == []
+    assert unit_faults((spice.ROOT / "lib" / f"followerclock_{corner}.lib").read_text()) == []
+
+
+def test_library_without_a_unit_or_with_another_fails():
+    text = liberty.library("tt", {"fc_mux2_1": (100.0, 1000.0)})
+    assert unit_faults(text.replace('  current_unit : "1mA" ;\n', "")) == ["current_unit is None, want '1mA'"]
+    assert unit_faults(text.replace('leakage_power_unit : "1nW"', 'leakage_power_unit : "1uW"')) == [
+        "leakage_power_unit is '1uW', want '1nW'"]
+    assert unit_faults(text.replace("capacitive_load_unit (1, ff)", "capacitive_load_unit (1, pf)")) == [
+        "capacitive_load_unit is [1, 'pf'], want [1, 'ff']"]
+    dropped = text.replace('  voltage_unit : "1V" ;\n', "")
+    assert "nom_voltage needs voltage_unit, which is not declared" in unit_faults(dropped)
+    assert unit_faults(text.replace("area :", "drive_strength :")) == ["drive_strength has no known unit"]
+
+
+def test_garbled_library_fails():
+    text = liberty.library("tt", {"fc_mux2_1": (100.0, 1000.0)})
+    with pytest.raises(Exception):
+        unit_faults(text.replace("cell (fc_mux2_1) {", "cell (fc_mux2_1) {{"))
