@@ -265,7 +265,7 @@ fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21 (current mirro
 
 The values follow from the rows of the specification, from the kit's mismatch model and from the toggle rate of the divide-by-2 built from two of these latches.
 
-* **Speed.** A divide-by-2 toggles only as fast as each latch's output node settles within half an input period, 22.7 ps at 22 GHz. With a tail of 2·I0 and R_L of 471 Ω on 35 fF the first drawn latch divided up to 12.4 GHz at ss (design review record, section Review of the divider, block and characteriser plan). The tail is therefore five unit sources and R_L 185 Ω, for about the same swing. The data pair keeps three instances a side for the offset, and the hold pair is two instances a side, because one instance would carry 2.4 mA, past the limit of 1.5 mA per Nx. A divider of two drawn cells, loaded by a second divider's clock inputs and 50 µm of channel pair, divides with full swing at speed up to 22.75 GHz at ss, 30.25 GHz at tt and 36.6 GHz at ff (supply study, section Divider speed, which also gives the toggle rate against tail current and R_L).
+* **Speed.** A divide-by-2 toggles only as fast as each latch's output node settles within half an input period, 22.7 ps at 22 GHz. With a tail of 2·I0 and R_L of 471 Ω on 35 fF the first drawn latch divided up to 12.4 GHz at ss (design review record, section Review of the divider, block and characteriser plan). The tail is therefore five unit sources and R_L 185 Ω, for about the same swing. The data pair keeps three instances a side for the offset, and the hold pair is two instances a side, because one instance would carry 2.4 mA, past the limit of 1.5 mA per Nx. A divider of two drawn cells, loaded by a second divider's clock inputs and 50 µm of channel pair, divides with full swing at speed up to 22.75 GHz at ss, 30.25 GHz at tt and 36.75 GHz at ff (supply study, section Divider speed, which also gives the toggle rate against tail current and R_L, and the least half peak-to-peak at every point of the search list).
 * **Pair headroom.** A C-level input is high at VCC, so the conducting device of a pair has V_CE = V_BE − ΔV, with ΔV the cell's own swing. The data-pair devices run at 0.8 mA and the hold-pair devices at 1.2 mA, where V_BE is about 35 mV to 50 mV higher than at 0.3 mA, so the swing can rise to 0.44 V and keep V_CE above 0.3 V at the best HBT corner and 125 °C.
 * **Offset.** The kit draws one area factor per npn13G2 instance, so only parallel instances average the V_BE spread, and the ohmic part of the spread grows with the current of each instance. On the schematic at tt and 125 °C, two instances a side at 1.2 mA had a sampled offset of −15.5 mV to +16.0 mV (mean ± 3σ, σ 5.25 mV), past the ±15 mV rows, and three instances a side at 0.8 mA had ±12.8 mV (σ 4.21 mV). The data pair is therefore three instances a side.
 * **Split.** T1 is four instances and D1 one, with matched emitter resistors, so T1 takes 4/5 of the tail and the swing is (4/5)·5·I0·R_L. RM divides a V_BE mismatch in the split by (V_T + 0.1 V)/V_T, about 4 at 27 °C. RM is drawn once per instance and per emitter finger, so a device of Nx = n has n resistors in parallel and the split follows the drawn Nx. The four instances of T1 share one emitter net, because ten emitter nets between the resistors and the mirrors do not fit in the low channel. Extraction then renames them, and followerclock.latch takes the current of each from the probed D1 on the same base, scaled by the difference of their V_BE.
@@ -715,7 +715,7 @@ The sampled rows of latch_mirror and latch_mirror_offset were timed again on the
    total                                     670               188    94
    ========================================  =====  =========  =====  =======
 
-The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. The speed study itself (supply study, section Divider speed) is not run in CI. It takes about 140 runs of 30 s to 60 s each, about 25 minutes on seven cores, and CI reads its committed figures.
+The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. The speed study itself (supply study, section Divider speed) is not run in CI. It makes 203 divider runs of 30 s to 60 s each and three AC and step runs, about 30 minutes on seven cores, and CI reads its committed figures and checks that their recorded parameters and points are the study's own.
 
 The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
 

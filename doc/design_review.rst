@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4), the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it) and the mirror latch for the divider (P1 to P5) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists.
+The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4), the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it) and the mirror latch for the divider (P1 to P5) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists. The sign-off figures under "covered by" are those of ``signoff run signoff/cml.toml`` on commit ae74ea6, whose cells and benches are those of the divider-speed latch, and the study figures are those of doc/supply.rst and doc/speed.json as committed with this record. A figure from another run names that run.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - One supply set by the stacked latch leaves every shallower current source conducting at 1.5 V to 2.6 V, above the 1.4 V of NPN13G2_BVCEO.
      - critical
      - Each source with k V_BE above it gets 3 − k level diodes, so every source sits in the stacked tail's V_CE window.
-     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.323 V at ss, −40 °C, 3.885 V, least 0.338 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. fc_latch_stack_1 (tail three V_BE down, no diode) and fc_mux2_1 (tail under one level diode) hold their rows stack_vce_min and mux_vce_min with least tail V_CE of 0.446 V and 0.428 V, both at ss, −40 °C, 3.515 V, and their V_CE maxima at 1.342 V and 1.309 V. The V_CE rows of the later cells are pending.
+     - The source V_CE table of the supply study, and the rows bias_vce_max and bias_vce_min of ``signoff run signoff/cml.toml``. The mirror latch's tail sits under RLV in place of level diodes, and its rows mirror_vce_max and mirror_vce_min hold over the whole grid (greatest 1.323 V at ss, −40 °C, 3.885 V, least 0.338 V at ff, 125 °C, 3.885 V), as does its device table in the supply study. fc_latch_stack_1 (tail three V_BE down, no diode) holds stack_vce_min with its least V_CE, 0.446 V on the tail QT at ss, −40 °C, 3.515 V. fc_mux2_1 (tail under one level diode) holds mux_vce_min at 0.328 V, on the upper-pair device QA1 at ff, 125 °C, 3.885 V. Their V_CE maxima are 1.342 V and 1.309 V, both at ss, −40 °C, 3.885 V. The V_CE rows of the later cells are pending.
    * - R2
      - The stacked latch's clock shifter and conducting upper device exceed 1.4 V, and its swing window is about 60 mV wide at 0.6 mA per Nx.
      - critical
@@ -34,7 +34,7 @@ First review
      - Raising mirror T1 from Nx = 1 to Nx = 2 raised the transparent-state current by 33% and no row caught it.
      - critical
      - Swing rows have a maximum, a swing balance row compares the transparent and hold states, and the fault is planted in schematic and layout together.
-     - The fault tail_nx_unbalanced of ``signoff run signoff/cml.toml``, caught by mirror_swing_balance, and the rows mirror_swing (0.414 V to 0.429 V against 0.405 V to 0.495 V) and mirror_swing_balance (at most 0.75% against 4%).
+     - The fault tail_nx_unbalanced of ``signoff run signoff/cml.toml``, caught by mirror_swing_balance, where the balance reached 10.92% against 4%, and the rows mirror_swing (0.434 V to 0.453 V against 0.405 V to 0.495 V) and mirror_swing_balance (at most 0.74% against 4%) on the divider-speed latch.
    * - R5
      - A row with one supply and one temperature missed either the cold, low-supply headroom or the hot, high-supply V_CE maximum.
      - major
@@ -44,7 +44,7 @@ First review
      - A 10 mV VEE rise moved a far tail by 5% at V_RE = 0.2 V, and the base currents of 24 sources loaded a mirror-type reference by about 8%.
      - major
      - The tail error is budgeted in the supply study. V_B is now set as a voltage (S1), so the base-current term is a shift of the helper's V_BE, and V_RE is 0.4 V.
-     - The tail-error table of the supply study, the row bias_load_shift, and the lo_chain swing rows (pending).
+     - The tail-error table of the supply study, the row bias_load_shift (0.048% to 0.839% over the grid against 1.5%), and the lo_chain swing rows (pending).
    * - R7
      - The kit's 1.2 V cells could not run on the CML benches.
      - major
@@ -54,12 +54,12 @@ First review
      - Kit-size grids and 1 ps sampled decks took about 98 minutes on two workers.
      - major
      - 5 by 5 and 3 by 3 grids, at most 10 search steps, 5 ps sampled decks, division sampled on fc_div2_1 only, and stage times printed.
-     - The stage times that .ci/run prints.
+     - The stage times that .ci/run prints, and the Budgets table of the architecture, which names its last 2-core run of CI.
    * - R9
      - 3 mA per Nx overstated the collector current limit for sources near 0.3 V to 1.1 V.
      - minor
      - The limit is 1.5 mA per Nx below V_CE = 2 V.
-     - The row bias_current_density and the current-density check of the supply study.
+     - The row bias_current_density (at most 0.919 mA per Nx, at ff, 125 °C, 3.885 V) and the current-density check of the supply study. The cells' rows mirror_current_density, stack_current_density and mux_current_density reach 1.326 mA, 0.660 mA and 0.659 mA per Nx.
 
 Second review of the plan
 -------------------------
@@ -77,17 +77,17 @@ Second review of the plan
      - A bias branch fed from VCC through a resistor makes V_RE follow V_S − 2 V_BE. At −40 °C the supply tolerance alone moves a 0.46 V swing from 0.41 V to 0.51 V, outside its window, and the tail-error budget did not count it.
      - critical
      - fc_bias_1 sets V_B from a fractional band-gap voltage (V_BE multiplier with a PTAT current), with a supply-compensation resistor, and has no self-biased branch. Its own spread is measured and added to the tail-error budget, and a power-up bench checks start-up.
-     - tests/test_review_cases.py runs the resistor-fed bias of the first plan with 24 sources at tt: V_RE moves from 0.348 V at −40 °C and 3.515 V to 0.473 V at 125 °C and 3.885 V. The fix is covered by the rows bias_vre, bias_start_fast, bias_start_slow and bias_step_overshoot, and by the bias share of the supply study's tail-error table.
+     - tests/test_review_cases.py runs the resistor-fed bias of the first plan with 24 sources at tt: V_RE moves from 0.348 V at −40 °C and 3.515 V to 0.473 V at 125 °C and 3.885 V. The fix is covered by the rows bias_vre (0.391 V to 0.409 V over the grid of the three corners), bias_start_fast and bias_start_slow (start errors of at most 0.0017 mV and 0.0020 mV) and bias_step_overshoot (at most 5.9%), and by the bias share of the supply study's tail-error table.
    * - S2
      - With CK high, D1 and T1 share the tail without emitter resistors, so a 10% area spread moves T1's half by about 7% for one sigma, which alone leaves the swing window.
      - critical
      - D1, D2, T1 and T2 get matched rppd emitter resistors of about 0.15 V, and the tail's level diode becomes a resistor.
-     - The rows mirror_swing_sampled and mirror_offset_sampled. The mirror latch now splits its tail 4:1 with RM of 0.1 V (sections Review of the mirror latch and Review of the mirror latch for the divider).
+     - The rows mirror_swing_sampled (mean ± 3σ from 0.415 V to 0.462 V at tt) and mirror_offset_sampled (−12.87 mV to +12.71 mV at 125 °C). The mirror latch now splits its tail 4:1 with RM of 0.1 V (sections Review of the mirror latch and Review of the mirror latch for the divider).
    * - S3
      - The V_CE of a follower's source moves with the output, so with two level diodes an E-level follower's source has −0.15 V at −40 °C, −5% and output low, and with one diode 1.86 V at 125 °C, +5% and output high.
      - major
      - Every follower with a swinging output uses an rppd pull-down, sized at both ends of the range, and the headroom formula includes ΔV.
-     - The follower rows of the source V_CE table of the supply study, and the V_CE rows of fc_latch_stack_1, whose four followers have pull-downs (stack_vce_max and stack_vce_min in ``signoff run signoff/cml.toml``). The level shifter's rows are pending.
+     - The follower rows of the source V_CE table of the supply study, and the V_CE rows of fc_latch_stack_1, whose four followers have pull-downs (stack_vce_max at most 1.342 V, on the output follower FQ2, and stack_vce_min at least 0.446 V). The level shifter's rows are pending.
    * - S4
      - Two bias cells on one VB track fight: the one with the highest V_B sets the line and the other turns off, so a VEE difference of 8 mV still moves the far tails by 4%.
      - major
@@ -112,27 +112,27 @@ A reviewer who had no part in the changes worked cases against them with hand ca
      - With RA/RB ≈ 1.25, as the changes first stated, nulling the temperature term leaves V_RE near (RA/RB − 1)·V_G0′ − IC·RC, about 0.17 V, not 0.4 V. The draft's own 1.365 gave 0.36 V.
      - major
      - The plan states the zero-TC condition and RA/RB ≈ 1.44, which the tuned fc_bias_1 uses.
-     - The row bias_vre over the R5 grid at tt and ss, and the bias share of the supply study over typ, wcs and bcs.
+     - The row bias_vre over the R5 grid at tt, ss and ff (0.391 V to 0.409 V against 0.384 V to 0.416 V), and the bias share of the supply study over typ, wcs and bcs.
    * - V2
      - The plan said that sampled rows see only the npn13G2 area spread. rppd 1 µm wide gives R_L/R_E a sigma of 1.5% (±4.5% of swing at 3σ), more than twice the HBT term, and 500 Ω emitter resistors add 0.73% to the mirror split.
      - major
      - signoff's sampled runs load the mismatch section of every model file, so the rppd term is sampled. The plan and the supply study name it, and latch load and emitter resistors are drawn at least 2 µm wide.
-     - The sampled swing and offset rows of the mirror latch, whose R_L, R_E and RM are 2 µm wide, and of the stacked latch, whose R_L and R_E are 2 µm wide.
+     - The sampled swing and offset rows of the mirror latch, whose R_L is 5 µm and RM 2 µm wide (mean ± 3σ of swing 0.408 V to 0.462 V over its three sampled points, offset −12.87 mV to +12.71 mV), and of the stacked latch, whose R_L and R_E are 2 µm wide (swing 0.413 V to 0.478 V, offset −12.93 mV to +12.41 mV).
    * - V3
      - With Nx = 1 level diodes carrying 1.24 mA, the helper QH fell to V_CE = 0.264 V at wcs, −40 °C and 3.515 V, and the diodes ran within 3% of 1.5 mA per Nx at bcs.
      - minor
      - DL1 and DL2 are Nx = 2 and RPD draws about 0.6 mA, so the diodes run below 0.35 mA per Nx.
-     - The rows bias_vce_min (0.40 V at its worst point) and bias_current_density.
+     - The rows bias_vce_min (0.418 V at its worst point, ss, −40 °C, 3.515 V) and bias_current_density (at most 0.919 mA per Nx).
    * - V4
      - T1 carries only half the tail, so the mirror latch's swing with the library R_L of 750 Ω would be 0.225 V, below the window, and the D1/T1 split was missing from its budget.
      - minor
      - Mirror-latch cells use R_L = 1.5 kΩ, and the split term (about 1.15% for one sigma) is in their swing budget.
-     - The rows mirror_swing and mirror_swing_sampled. The mirror latch now steers 4/5 of a tail of 5·I0 into R_L of about 185 Ω (section Review of the mirror latch for the divider).
+     - The rows mirror_swing (0.434 V to 0.453 V) and mirror_swing_sampled (0.415 V to 0.462 V at tt). The mirror latch now steers 4/5 of a tail of 5·I0 into R_L of about 185 Ω (section Review of the mirror latch for the divider).
    * - V5
      - With emitter resistors on D1 and T1, raising T1 to Nx = 2 moves the transparent-state current by only 4.5% to 6.7%, close to the mismatch spread, and the plan gave the balance row no limit.
      - minor
      - RM is drawn per emitter finger, so the fault halves T1's emitter resistance as well, and the swing balance row has a 4% limit.
-     - The row mirror_swing_balance and the fault tail_nx_unbalanced. With the 4:1 split the fault takes T1's share from 4/5 to 8/9 of the tail and moves the transparent swing by about 11%.
+     - The row mirror_swing_balance (at most 0.74%) and the fault tail_nx_unbalanced. With the 4:1 split the fault takes T1's share from 4/5 to 8/9 of the tail, and the balance row caught it at 10.18% to 10.92%.
 
 Review of the specification
 ---------------------------
@@ -152,7 +152,7 @@ Before the specification was locked, a reviewer who had no part in it read the d
      - The swing was sampled at tt only, and without the bias cell's own mismatch. fc_bias_1 alone gave V_B a sigma of 15.2 mV over 200 seeds, 3.8% of V_RE and more than its whole corner spread. At wcs, −40 °C and 3.515 V the greatest swing of the study, 0.470 V, plus 3 sigma came to 0.517 V, past the 0.508 V window edge, while the tt row passed.
      - critical
      - A sampled row on V_RE of fc_bias_1 (0.372 V to 0.428 V at 3 sigma), and sampled swing rows of every latch at tt, at ss with −40 °C and 3.515 V, and at ff with 125 °C and 3.885 V, each with VB from fc_bias_1. fc_bias_1 is redrawn with parallel instances of its ratio devices and wider, longer ratio resistors (see the plan changes).
-     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4164 V (σ 6.3 mV) on the cell as drawn from its device table, and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low are met, mean ± 3σ from 0.398 V to 0.438 V and from 0.388 V to 0.439 V. stack_swing_sampled_high and _low are met, from 0.423 V to 0.477 V and from 0.413 V to 0.476 V.
+     - The row bias_vre_sampled of ``signoff run signoff/cml.toml``, met at 0.3785 V to 0.4164 V (σ 6.3 mV) on the cell as drawn from its device table, and the section on bias under mismatch in the supply study, which runs the same seeds. The rows mirror_swing_sampled_high and _low are met on the divider-speed latch, mean ± 3σ from 0.418 V to 0.459 V and from 0.408 V to 0.460 V. stack_swing_sampled_high and _low are met, from 0.423 V to 0.477 V and from 0.413 V to 0.476 V.
    * - L2
      - The offset was sampled at 27 °C only. V_BE mismatch grows with V_T, and the stand-in's offset, mean ± 3 sigma, went from ±13 mV at 27 °C to ±17.3 mV at 125 °C, past the ±15 mV limit. A larger Nx does not help, because the kit draws one area factor per instance.
      - major
@@ -162,7 +162,7 @@ Before the specification was locked, a reviewer who had no part in it read the d
      - The off device of a conducting pair is forward-biased by V_BE − ΔV, so the largest reverse V_BE is negative (−22 mV to −42 mV in the stand-in at −40 °C), and a negative figure under a lone maximum fails signoff's unit check. The supply study printed that figure as +ΔV, the wrong sign.
      - minor
      - The rows keep their lone maximum of 1.0 V, and the latch and mux benches list vbe_rev_max in as_printed. The study now prints ΔV − V_BE.
-     - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The row mirror_vbe_reverse is met (greatest −0.043 V) with vbe_rev_max in as_printed. stack_vbe_reverse and mux_vbe_reverse are met with vbe_rev_max in as_printed (greatest 0.151 V and 0.132 V, both on a device of a pair that carries no current, at ff, 125 °C, 3.885 V).
+     - The check "reverse V_BE of an off pair device" of the supply study and its tests in tests/test_study.py. The row mirror_vbe_reverse is met (greatest −0.050 V) with vbe_rev_max in as_printed. stack_vbe_reverse and mux_vbe_reverse are met with vbe_rev_max in as_printed (greatest 0.151 V and 0.132 V, both on a device of a pair that carries no current, at ff, 125 °C, 3.885 V).
 
 Review of the bias redesign
 ---------------------------
@@ -182,7 +182,7 @@ The redesign of fc_bias_1 for L1 (parallel ratio devices, a Widlar area ratio of
      - The unit sources of benches/fc_bias_1_start.sp had their collectors on a floating node, so the 24 loads were saturated base-emitter diodes. At tt, −40 °C and 3.515 V the helper carried 7.28 mA and V_RE was 0.155 V, so the start-up and load-step rows judged another circuit.
      - major
      - The collector is on the held collector node. With it, the reviewer measured a start error of at most 0.0005 mV and an overshoot of 2.1% to 6.0% at the 12 points.
-     - The rows bias_start_fast, bias_start_slow and bias_step_overshoot of ``signoff run signoff/cml.toml``.
+     - The rows bias_start_fast, bias_start_slow and bias_step_overshoot of ``signoff run signoff/cml.toml``: start errors of at most 0.0017 mV and 0.0020 mV and an overshoot of 2.1% to 5.9% at the 12 points.
    * - B2
      - The locked rows that sample the latch swing at the corner ends lie at wcs, −40 °C, 3.515 V and bcs, 125 °C, 3.885 V, but V_RE of fc_bias_1 is greatest at wcs, 125 °C, 3.885 V and least at bcs, 125 °C, 3.515 V, where its sampled spread is also larger (7.8 mV against 5.9 mV at the high row's point). At the greatest point the bias alone reaches 0.431 V at mean + 3σ.
      - major
@@ -217,7 +217,7 @@ The plan's mirror latch failed two locked rows in runs made while drafting, whos
      - At ff, 125 °C and 3.885 V, holding Q with D opposing, the sampled swing had mean − 3σ = 0.381 V against 0.385 V. The followers had no pull-down, so the off node floated up under D2 and the off mirror still carried 0.85% of the current, which ran through the data pair against the held output.
      - major
      - Each follower has an rppd pull-down of about 24 kΩ (RPD1, RPD2), so the off node lies a follower V_BE under its clock input and the off mirror carries well under 0.1%. RM rises to 0.1 V, which the stronger steering allows, and divides the split spread by about 4.
-     - The row mirror_swing_sampled_low of ``signoff run signoff/cml.toml`` over the six bench states, hold with D opposing among them.
+     - The row mirror_swing_sampled_low of ``signoff run signoff/cml.toml`` over the six bench states, hold with D opposing among them: mean − 3σ of 0.408 V on the divider-speed latch at ff, 125 °C, 3.885 V.
    * - M2
      - A divide-by-2 of two draft latches at tt and 10 GHz had a sampled swing of mean − 3σ = 0.363 V, and at 20 GHz its nominal swing was 0.297 V. After CK fell, n1 emptied only through D1, so T1 kept tens of µA for 100 ps, and the three-instance hold pair loaded Q.
      - critical
@@ -262,7 +262,7 @@ After the mirror latch landed, a separate bench on its extracted netlist gave a 
      - The divider's target assumed an ideal clock, which the block does not give. In the first block the mux drives the divider. The mux output node carries two upper-pair collectors, the bases of the divider's clock followers and a channel wire, at least about 19 fF on 750 Ω. Its time constant is at least 14 ps, so at 22 GHz its swing is about 0.30 V, 70% of the bench clock.
      - major
      - The latch-speed work runs its target point once with CK from the extracted fc_mux2_1 and a block-length wire, and states whether a clock buffer must be placed between the two.
-     - The mux drive run of the speed study (supply study, section Divider speed), with CK from the extracted fc_mux2_1 over 20 µm and 200 µm of channel pair at ss and 22 GHz, and finding P3. The division rows of lo_chain, pending.
+     - The mux drive run of the speed study (supply study, section Divider speed), with CK from the extracted fc_mux2_1 over 20 µm and 200 µm of channel pair at ss and 22 GHz, which left the divider 0.308 V and 0.261 V, and finding P3. The division rows of lo_chain, pending.
    * - D4
      - Division across a select change fails by construction when the references are in antiphase. With A and B at 20 GHz in antiphase, the mux output passes through zero amplitude during the change and the divider free-runs for a few periods (9.1 GHz at tt), so the output periods near the change are neither 2T nor 4T.
      - major
@@ -299,7 +299,7 @@ The mirror latch was changed for the divide-by-2: five unit sources, mirrors of 
      - A divider clocked by a sine at 1 GHz races. At ss and tt the output showed 44 zero-crossing periods where 15 were due, with the held output swinging from −0.42 V to +0.03 V at every clock crossing, and the conducting hold device fell to V_CE = 0.2 V. Both latches are partly transparent while the clock crosses, and at 1 GHz that takes about 200 ps.
      - major
      - Smaller RM does not cure it: with RM of about 10 Ω the extracted divider still raced at 1 GHz. The divider needs clock edges (20% to 80%) of at most 100 ps at ss (150 ps fails), or a sine clock of at least 2 GHz at the least static swing. An output of the mirror latch with a divider's load has a time constant of 10 ps to 19 ps, so its edges lie well inside that limit. The plan states the limit for the clock inputs of the mirror latch and the dividers.
-     - The clock table of the speed study: 1 GHz with 100 ps and 150 ps edges and sines at 1 GHz and 2 GHz, at ss. The division rows of fc_div2_1, pending.
+     - The clock table of the speed study at ss: at 1 GHz the divider divides with 100 ps edges and not with 150 ps, and with a sine it divides at 2 GHz and not at 1 GHz. The division rows of fc_div2_1, pending.
    * - P3
      - The mux cannot drive the divider at 22 GHz. With CK from the extracted fc_mux2_1 and the output loaded by 10 fF the divider gave 0.327 V at ss, and 0.286 V with 50 µm of Metal3 pair between them.
      - major
@@ -309,7 +309,7 @@ The mirror latch was changed for the divide-by-2: five unit sources, mirrors of 
      - The plan gave the tail's least V_CE as 0.44 V, but its operating point at wcs, −40 °C and 3.515 V gave 0.366 V, because the follower carries the diode's 0.55 mA as well as the pull-down current, and in the divider at 22 GHz the tail fell to 0.30 V.
      - minor
      - RLV drops 0.7 V (233 Ω) in place of 0.8 V, which raises every tail V_CE by about 0.1 V.
-     - The rows mirror_vce_min and mirror_vce_max of ``signoff run signoff/cml.toml``, and the device table of the supply study, whose least tail V_CE is now 0.473 V at wcs, −40 °C and 3.515 V.
+     - The rows mirror_vce_min and mirror_vce_max of ``signoff run signoff/cml.toml`` (0.338 V to 1.323 V over the grid), and the device table of the supply study, whose least tail V_CE is now 0.473 V at wcs, −40 °C and 3.515 V.
    * - P5
      - The library values and the supply text still gave the mirror latch a swing of 0.42 V with its pairs at 0.3 mA per Nx.
      - minor

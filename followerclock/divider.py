@@ -33,6 +33,8 @@ class Waveform:
     outputs: list
     clock: list | None = None
     current: list | None = None
+    # S and S_N themselves
+    sides: tuple | None = None
 
 
 def read(path):
@@ -68,7 +70,8 @@ def read(path):
     outputs = [values[0] - values[1] for _, values in rows]
     clock = [values[2] - values[3] for _, values in rows] if len(rows[0][1]) >= 4 else None
     current = [values[4] for _, values in rows] if len(rows[0][1]) == 5 else None
-    return Waveform(times, outputs, clock, current)
+    sides = ([values[0] for _, values in rows], [values[1] for _, values in rows])
+    return Waveform(times, outputs, clock, current, sides)
 
 
 def crossings(times, values, rising=True):
@@ -105,25 +108,66 @@ def judge(times, outputs, period, start, judged):
     return Judged(periods=len(halves), divides=divides, least_half_v=min(halves) if halves else 0.0)
 
 
-def fmax(passes, low, high, steps):
-    """Highest passing frequency by bisection between a passing low end and a failing high end.
+@dataclass(frozen=True)
+class Toggle:
+    ghz: float
+    # list points under the highest passing one that fail, in GHz
+    failing_below: tuple
 
-    passes(frequency) runs one point. A low end that fails or a high end that passes is an error,
-    because the bisection would then report a bound and not the toggle limit.
+
+def toggle_rate(passes, frequencies, steps):
+    """Highest passing frequency: every point of a fixed list, then a bisection above the highest passing one.
+
+    passes(frequency) runs one point. A divider that passes at one frequency need not pass at every
+    lower one, so no list point is skipped, and those that fail under the figure are returned with it.
+    A list whose top point passes, or that has no passing point, is an error, because the figure would
+    then be a bound and not the toggle limit.
     """
-    if not low < high or steps < 1:
-        raise DividerError("the search needs low < high and at least one step")
-    if not passes(low):
-        raise DividerError(f"the divider fails at the low end of the search, {low:g} GHz")
-    if passes(high):
-        raise DividerError(f"the divider passes at the high end of the search, {high:g} GHz")
+    frequencies = list(frequencies)
+    if len(frequencies) < 2 or any(low >= high for low, high in zip(frequencies, frequencies[1:])):
+        raise DividerError("the search needs at least two frequencies in rising order")
+    if steps < 1:
+        raise DividerError("the search needs at least one bisection step")
+    verdicts = [passes(frequency) for frequency in frequencies]
+    if not any(verdicts):
+        raise DividerError(f"the divider fails at every list point, {frequencies[0]:g} to {frequencies[-1]:g} GHz")
+    highest = max(index for index, verdict in enumerate(verdicts) if verdict)
+    if highest == len(frequencies) - 1:
+        raise DividerError(f"the divider passes at the top of the list, {frequencies[-1]:g} GHz")
+    low, high = frequencies[highest], frequencies[highest + 1]
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle):
             low = middle
         else:
             high = middle
-    return low
+    failing = tuple(frequency for frequency, verdict in zip(frequencies[:highest], verdicts) if not verdict)
+    return Toggle(low, failing)
+
+
+@dataclass(frozen=True)
+class Sides:
+    swing_v: float
+    swing_n_v: float
+    # peak-to-peak of (S + S_N) / 2
+    common_v: float
+
+
+def sides(wave, start):
+    """Single-ended swing of S and of S_N and the ripple of their mean, over the samples from start.
+
+    Half the differential peak-to-peak reaches a single-ended swing only when S and S_N reach their
+    extremes together, so a common-mode ripple with the clock lowers it.
+    """
+    if wave.sides is None:
+        raise DividerError("the waveform has no single-ended outputs")
+    inside = [index for index, time in enumerate(wave.times) if time >= start]
+    if len(inside) < 2:
+        raise DividerError("no samples after the start of the window")
+    high = [wave.sides[0][index] for index in inside]
+    low = [wave.sides[1][index] for index in inside]
+    common = [(first + second) / 2 for first, second in zip(high, low)]
+    return Sides(max(high) - min(high), max(low) - min(low), max(common) - min(common))
 
 
 def clock_to_output(wave, start):

@@ -102,18 +102,48 @@ def test_read_takes_the_differences_and_the_current(tmp_path):
     assert found.current == pytest.approx([0.007, 0.006])
 
 
-def test_fmax_bisects_between_its_ends():
-    assert divider.fmax(lambda freq: freq <= 23.3, 2.0, 34.0, 7) == pytest.approx(23.0, abs=0.25 + 1e-9)
-    assert divider.fmax(lambda freq: freq <= 23.3, 2.0, 34.0, 7) <= 23.3
+LIST = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0)
 
 
-def test_fmax_refuses_ends_that_do_not_bracket():
-    with pytest.raises(divider.DividerError, match="fails at the low end"):
-        divider.fmax(lambda freq: False, 2.0, 34.0, 7)
-    with pytest.raises(divider.DividerError, match="passes at the high end"):
-        divider.fmax(lambda freq: True, 2.0, 34.0, 7)
-    with pytest.raises(divider.DividerError, match="low < high"):
-        divider.fmax(lambda freq: True, 34.0, 2.0, 7)
+def test_toggle_rate_bisects_above_the_highest_passing_list_point():
+    found = divider.toggle_rate(lambda freq: freq <= 23.3, LIST, 4)
+    assert found.ghz == pytest.approx(23.0, abs=0.25 + 1e-9) and found.ghz <= 23.3
+    assert found.failing_below == ()
+
+
+def test_toggle_rate_finds_a_pass_band_above_a_failing_point():
+    # passes at 4 GHz and from 18 to 23.3 GHz: a bisection from 4 GHz meets 16 GHz first and stays under 6
+    asked = []
+
+    def passes(freq):
+        asked.append(freq)
+        return freq < 6.0 or 18.0 <= freq <= 23.3
+
+    found = divider.toggle_rate(passes, LIST, 4)
+    assert 23.0 <= found.ghz <= 23.3
+    assert found.failing_below == (8.0, 12.0, 16.0)
+    assert set(LIST) <= set(asked)
+
+
+def test_toggle_rate_counts_only_failures_under_the_figure():
+    found = divider.toggle_rate(lambda freq: freq in (4.0, 12.0, 16.0), LIST, 2)
+    assert found.ghz == 16.0 and found.failing_below == (8.0,)
+    # the same band with the failures in the other order
+    found = divider.toggle_rate(lambda freq: freq in (8.0, 12.0, 20.0), LIST, 2)
+    assert found.ghz == 20.0 and found.failing_below == (4.0, 16.0)
+
+
+def test_toggle_rate_refuses_a_list_that_does_not_bracket():
+    with pytest.raises(divider.DividerError, match="fails at every list point"):
+        divider.toggle_rate(lambda freq: False, LIST, 3)
+    with pytest.raises(divider.DividerError, match="passes at the top of the list"):
+        divider.toggle_rate(lambda freq: freq != 12.0, LIST, 3)
+    with pytest.raises(divider.DividerError, match="rising order"):
+        divider.toggle_rate(lambda freq: True, (4.0, 12.0, 8.0), 3)
+    with pytest.raises(divider.DividerError, match="rising order"):
+        divider.toggle_rate(lambda freq: True, (4.0,), 3)
+    with pytest.raises(divider.DividerError, match="one bisection step"):
+        divider.toggle_rate(lambda freq: freq < 10, LIST, 0)
 
 
 def test_clock_to_output_is_the_delay_after_the_falling_clock():
@@ -138,3 +168,26 @@ def test_mean_current_weights_time_in_both_orders():
     assert divider.mean_current(high_first, START) == pytest.approx(0.008 * share + 0.004 * (1 - share), rel=1e-2)
     with pytest.raises(divider.DividerError, match="no current column"):
         divider.mean_current(wave([0.4] * 20), START)
+
+
+def test_sides_find_a_common_mode_ripple_that_the_difference_hides():
+    # S and S_N each swing 0.4 V, and a common-mode ripple of 0.06 V moves both with the clock
+    times = [index * 1e-12 for index in range(400)]
+    differential = [0.2 * math.sin(2 * math.pi * time / 100e-12) for time in times]
+    common = [3.5 + 0.03 * math.cos(2 * math.pi * time / 25e-12) for time in times]
+    found = divider.Waveform(times, [2 * value for value in differential],
+                             sides=([c + d for c, d in zip(common, differential)],
+                                    [c - d for c, d in zip(common, differential)]))
+    result = divider.sides(found, 0.0)
+    assert result.common_v == pytest.approx(0.06, abs=1e-3)
+    assert result.swing_v == pytest.approx(result.swing_n_v, abs=1e-3)
+    assert result.swing_v > 0.4
+    # the two sides apart, in both orders
+    lopsided = divider.Waveform(times, found.outputs, sides=(found.sides[0], [3.5] * len(times)))
+    assert divider.sides(lopsided, 0.0).swing_n_v == 0.0 and divider.sides(lopsided, 0.0).swing_v > 0.4
+    lopsided = divider.Waveform(times, found.outputs, sides=([3.5] * len(times), found.sides[1]))
+    assert divider.sides(lopsided, 0.0).swing_v == 0.0 and divider.sides(lopsided, 0.0).swing_n_v > 0.4
+    with pytest.raises(divider.DividerError, match="no single-ended outputs"):
+        divider.sides(divider.Waveform(times, found.outputs), 0.0)
+    with pytest.raises(divider.DividerError, match="no samples after"):
+        divider.sides(found, 1.0)

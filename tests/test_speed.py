@@ -117,3 +117,28 @@ def test_target_point_at_tt_agrees_with_the_committed_report(tmp_path):
     committed = speed.load()["corners"]["tt"]
     assert result["judged"].divides is committed["target_divides"]
     assert result["judged"].least_half_v == pytest.approx(committed["target_half_v"], abs=1e-3)
+
+
+def test_committed_report_was_made_by_the_study_as_it_stands():
+    assert speed.stale(speed.load()) == []
+
+
+def test_report_of_another_study_is_stale():
+    found = speed.load()
+    moved = json.loads(json.dumps(found))
+    for run in moved["runs"]:
+        run["wire"] = 49.0
+    lines = speed.stale(moved)
+    assert any(line.endswith("is missing") for line in lines)
+    assert any(line.endswith("is not one of the study's") for line in lines)
+    fewer = json.loads(json.dumps(found))
+    dropped = fewer["runs"].pop()
+    assert speed.stale(fewer) == [f"run {speed.Point(**dropped).tag} is missing"]
+    other = json.loads(json.dumps(found))
+    other["parameters"]["steps"] += 1
+    assert speed.stale(other) == ["parameter steps differs"]
+    other["parameters"]["benches"]["fc_latch_mirror_1_divider.sp"] = "0" * 64
+    assert "parameter benches differs" in speed.stale(other)
+    garbled = json.loads(json.dumps(found))
+    garbled["runs"][0]["length"] = 50.0
+    assert speed.stale(garbled)[-1].startswith("a run of the report is garbled")

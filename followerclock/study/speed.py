@@ -5,7 +5,7 @@ import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from followerclock import divider, spice
@@ -28,10 +28,11 @@ CORNERS = {
 TARGET_GHZ = 22.0
 # only stops a hung ngspice: the runs at four times the points a cycle take a few minutes on a loaded machine
 GUARD = 900.0
-# bisection of the toggle rate: a passing low end, a failing high end and a fixed number of halvings;
-# ff, at -40 C, still divides at 36 GHz
-SEARCH = dict(low=4.0, high=36.0, steps=7)
-HIGH_END = dict(ff=52.0)
+# toggle rate: every point of a list, then halvings above the highest passing one; ff, at -40 C, still
+# divides at 36 GHz
+LIST = tuple(float(freq) for freq in range(4, 37, 2))
+LISTS = dict(ff=tuple(float(freq) for freq in range(4, 53, 2)))
+STEPS = 3
 # the clock of the CK-to-Q and energy runs: CML edges at a frequency well below the toggle limit
 SLOW_GHZ = 5.0
 CML_EDGE = 20e-12
@@ -138,7 +139,7 @@ def key(bench, corner):
 def reusing(runner):
     """The runner, but a run folder whose key matches the deck gives its printed figures without a new run.
 
-    The study takes about 25 minutes, and a run that breaks late would otherwise cost all of them again.
+    The study takes about 30 minutes, and a run that breaks late would otherwise cost all of them again.
     """
     def run_once(bench, corner, **options):
         folder = spice.run_folder(bench, corner, build=options.get("build", spice.BUILD))
@@ -183,19 +184,30 @@ def run(point, runner=spice.run, folder=COMPOSED / "speed"):
 
 
 class Search:
-    """Bisections of the toggle rate at two levels that share the runs of equal frequency."""
+    """Toggle-rate searches at two levels that share the runs of equal frequency."""
 
     def __init__(self, base, runner=spice.run, folder=COMPOSED / "speed"):
         self.base, self.runner, self.folder, self.done = base, runner, folder, {}
+        self.frequencies = LISTS.get(base.corner, LIST)
 
-    def judged(self, freq):
+    def result(self, freq):
         if freq not in self.done:
-            self.done[freq] = run(replace(self.base, freq=freq), self.runner, self.folder)["judged"]
+            self.done[freq] = run(replace(self.base, freq=freq), self.runner, self.folder)
         return self.done[freq]
 
-    def fmax(self, level):
-        high = HIGH_END.get(self.base.corner, SEARCH["high"])
-        return divider.fmax(lambda freq: self.judged(freq).passes(level), SEARCH["low"], high, SEARCH["steps"])
+    def toggle(self, level):
+        return divider.toggle_rate(lambda freq: self.result(freq)["judged"].passes(level), self.frequencies, STEPS)
+
+    def figures(self):
+        full, static = self.toggle(divider.FULL_AT_SPEED), self.toggle(divider.LEAST_STATIC)
+        points = []
+        for freq in self.frequencies:
+            result = self.done[freq]
+            sides = divider.sides(result["wave"], result["start"])
+            points.append(dict(freq_ghz=freq, divides=result["judged"].divides, half_v=result["judged"].least_half_v,
+                               swing_v=sides.swing_v, swing_n_v=sides.swing_n_v, common_v=sides.common_v))
+        return dict(full=full.ghz, full_failing=list(full.failing_below), static=static.ghz,
+                    static_failing=list(static.failing_below), points=points)
 
 
 def output_run(corner, runner=spice.run, folder=COMPOSED / "speed"):
@@ -205,46 +217,64 @@ def output_run(corner, runner=spice.run, folder=COMPOSED / "speed"):
                   build=Path(folder) / f"output-{corner}", timeout=GUARD)
 
 
-def _fmaxes(base, runner, folder):
-    search = Search(base, runner, folder)
-    return dict(full=search.fmax(divider.FULL_AT_SPEED), static=search.fmax(divider.LEAST_STATIC))
+def search_bases():
+    """The base point of every toggle-rate search: one a corner, and the tail and R_L variants at ss."""
+    bases = [Point(corner, TARGET_GHZ) for corner in CORNERS]
+    bases += [Point("ss", TARGET_GHZ, units=units, load=5 * DRAWN_LOAD / units) for units in UNITS if units != 5]
+    bases += [Point("ss", TARGET_GHZ, load=scale * DRAWN_LOAD) for scale in LOAD_SCALES]
+    return bases
 
 
-def _after(first, then, *args):
-    # a point run twice at once would share its run folder
-    first.result()
-    return then(*args)
+def fixed_points():
+    """Every divider run of the study that is not a search point, by its key in the results."""
+    points = {}
+    for corner in CORNERS:
+        points[("slow", corner)] = Point(corner, SLOW_GHZ, edge=CML_EDGE)
+    points[("fine", "tt")] = Point("tt", SLOW_GHZ, edge=CML_EDGE, points=400)
+    points[("fine", "ss")] = Point("ss", TARGET_GHZ, points=400)
+    for edge in EDGES:
+        points[("edge", edge)] = Point("ss", 1.0, edge=edge)
+    for freq in SINE_LOW_GHZ:
+        points[("sine", freq)] = Point("ss", freq)
+    for length in CLOCK_WIRES:
+        points[("mux", length)] = Point("ss", TARGET_GHZ, mux=True, clock_wire=length)
+    return points
+
+
+def parameters():
+    """What sets the study's runs besides the points themselves, recorded in its report."""
+    benches = {}
+    for bench in (BENCH, MUX_BENCH, OUTPUT_BENCH):
+        text = "\n".join(line for line in bench.read_text().splitlines() if line.strip() and not line.startswith("*"))
+        benches[bench.name] = hashlib.sha256(text.encode()).hexdigest()
+    lists = {corner: list(freqs) for corner, freqs in LISTS.items()}
+    return dict(target_ghz=TARGET_GHZ, list_ghz=list(LIST), lists_ghz=lists, steps=STEPS,
+                levels_v=[divider.FULL_AT_SPEED, divider.LEAST_STATIC], period_tolerance=divider.PERIOD_TOLERANCE,
+                load_ohm=[LOAD_ENDS, LOAD_SLOPE], benches=benches)
 
 
 def study(runner=spice.run, folder=COMPOSED / "speed", workers=7):
+    searches = {base: Search(base, runner, folder) for base in search_bases()}
     jobs = {}
     with ThreadPoolExecutor(workers) as pool:
+        # the list points of every search first, so that the bisections, which run one point at a time,
+        # start together at the end
+        for base, search in searches.items():
+            for freq in search.frequencies:
+                jobs[("list", base, freq)] = pool.submit(search.result, freq)
+        for name, point in fixed_points().items():
+            jobs[name] = pool.submit(run, point, runner, folder)
         for corner in CORNERS:
-            # the search's bisection runs the target point too, so it starts from there
-            jobs[("target", corner)] = pool.submit(run, Point(corner, TARGET_GHZ), runner, folder)
-            jobs[("fmax", corner)] = pool.submit(_after, jobs[("target", corner)], _fmaxes, Point(corner, TARGET_GHZ),
-                                                 runner, folder)
-            jobs[("slow", corner)] = pool.submit(run, Point(corner, SLOW_GHZ, edge=CML_EDGE), runner, folder)
             jobs[("output", corner)] = pool.submit(output_run, corner, runner, folder)
-        jobs[("fine", "tt")] = pool.submit(run, Point("tt", SLOW_GHZ, edge=CML_EDGE, points=400), runner, folder)
-        jobs[("fine", "ss")] = pool.submit(run, Point("ss", TARGET_GHZ, points=400), runner, folder)
-        for units in UNITS:
-            if units != 5:
-                load = 5 * DRAWN_LOAD / units
-                jobs[("sweep", units, load)] = pool.submit(_fmaxes, Point("ss", TARGET_GHZ, units=units, load=load),
-                                                           runner, folder)
-        for scale in LOAD_SCALES:
-            load = scale * DRAWN_LOAD
-            jobs[("sweep", 5, load)] = pool.submit(_fmaxes, Point("ss", TARGET_GHZ, load=load), runner, folder)
-        for edge in EDGES:
-            jobs[("edge", edge)] = pool.submit(run, Point("ss", 1.0, edge=edge), runner, folder)
-        for freq in SINE_LOW_GHZ:
-            jobs[("sine", freq)] = pool.submit(run, Point("ss", freq), runner, folder)
-        for length in CLOCK_WIRES:
-            jobs[("mux", length)] = pool.submit(run, Point("ss", TARGET_GHZ, mux=True, clock_wire=length), runner,
-                                                folder)
-        results = {key: job.result() for key, job in jobs.items()}
-    return figures(results)
+        results = {name: job.result() for name, job in jobs.items()}
+        toggles = {base: pool.submit(search.figures) for base, search in searches.items()}
+        for base, job in toggles.items():
+            results[("search", base)] = job.result()
+    for corner in CORNERS:
+        results[("target", corner)] = searches[Point(corner, TARGET_GHZ)].result(TARGET_GHZ)
+    runs = [result["point"] for name, result in results.items() if name[0] in ("slow", "fine", "edge", "sine", "mux")]
+    runs += [result["point"] for search in searches.values() for result in search.done.values()]
+    return figures(results, runs)
 
 
 # figures
@@ -254,15 +284,17 @@ def _energy_fj(result, vdd):
     return 1e15 * vdd * divider.mean_current(result["wave"], result["start"]) * result["period"]
 
 
-def figures(results):
+def figures(results, runs):
     corners, checks = {}, []
     for corner, point in CORNERS.items():
         target, slow, output = results[("target", corner)], results[("slow", corner)], results[("output", corner)]
-        fmax = results[("fmax", corner)]
+        fmax = results[("search", Point(corner, TARGET_GHZ))]
         current_target = divider.mean_current(target["wave"], target["start"])
         current_slow = divider.mean_current(slow["wave"], slow["start"])
         corners[corner] = dict(
             fmax_full_ghz=fmax["full"], fmax_static_ghz=fmax["static"],
+            fmax_full_failing_ghz=fmax["full_failing"], fmax_static_failing_ghz=fmax["static_failing"],
+            list=fmax["points"],
             target_half_v=target["judged"].least_half_v, target_divides=target["judged"].divides,
             ck_to_q_ps=1e12 * divider.clock_to_output(slow["wave"], slow["start"]),
             current_ma=1e3 * current_target, energy_fj=_energy_fj(target, point.vdd),
@@ -281,11 +313,12 @@ def figures(results):
 
     sweep = []
     for key, value in results.items():
-        if key[0] == "sweep":
-            sweep.append(dict(units=key[1], tail_ma=0.6 * key[1], load_ohm=key[2], fmax_full_ghz=value["full"],
-                              fmax_static_ghz=value["static"]))
-    sweep.append(dict(units=5, tail_ma=3.0, load_ohm=DRAWN_LOAD,
-                      fmax_full_ghz=corners["ss"]["fmax_full_ghz"], fmax_static_ghz=corners["ss"]["fmax_static_ghz"]))
+        if key[0] == "search" and key[1].corner == "ss":
+            base = key[1]
+            sweep.append(dict(units=base.units, tail_ma=0.6 * base.units,
+                              load_ohm=DRAWN_LOAD if base.load is None else base.load, fmax_full_ghz=value["full"],
+                              fmax_static_ghz=value["static"], fmax_full_failing_ghz=value["full_failing"],
+                              fmax_static_failing_ghz=value["static_failing"]))
     sweep.sort(key=lambda row: (row["units"], row["load_ohm"]))
 
     clock = [dict(shape="edges", edge_ps=edge * 1e12, freq_ghz=1.0, divides=results[("edge", edge)]["judged"].divides)
@@ -294,15 +327,18 @@ def figures(results):
               for freq in SINE_LOW_GHZ]
     mux = [dict(clock_wire_um=length, half_v=results[("mux", length)]["judged"].least_half_v,
                 divides=results[("mux", length)]["judged"].divides) for length in CLOCK_WIRES]
+    recorded = sorted(set(runs), key=lambda point: point.tag)
     return dict(command=COMMAND, target_ghz=TARGET_GHZ, corners=corners, sweep=sweep, clock=clock, mux=mux,
-                checks=[dict(name=name, value=value, limit=limit, met=value <= limit) for name, value, limit in checks])
+                checks=[dict(name=name, value=value, limit=limit, met=value <= limit) for name, value, limit in checks],
+                parameters=parameters(), runs=[asdict(point) for point in recorded])
 
 
 def main():
     found = study(reusing(spice.run))
     REPORT.write_text(json.dumps(found, indent=1, sort_keys=True) + "\n")
     for check in found["checks"]:
-        print(("met  " if check["met"] else "FAIL ") + f"{check['name']}: {check['value']:.4g} (at most {check['limit']:g})")
+        verdict = "met  " if check["met"] else "FAIL "
+        print(verdict + f"{check['name']}: {check['value']:.4g} (at most {check['limit']:g})")
     print(f"wrote {REPORT.relative_to(spice.ROOT)}")
     return 0 if all(check["met"] for check in found["checks"]) else 1
 
@@ -317,7 +353,7 @@ def load(path=REPORT):
         found = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise StudyError(f"speed study report garbled: {error}") from None
-    for key in ("corners", "sweep", "clock", "mux", "checks"):
+    for key in ("corners", "sweep", "clock", "mux", "checks", "parameters", "runs"):
         if key not in found:
             raise StudyError(f"speed study report has no {key}")
     missing = [corner for corner in CORNERS if corner not in found["corners"]]
@@ -326,9 +362,44 @@ def load(path=REPORT):
     return found
 
 
+def stale(found):
+    """Where a report differs from what the study would run today: its parameters, or a run it lacks or that
+    the study would not make."""
+    lines = []
+    now = json.loads(json.dumps(parameters()))
+    for name in sorted(set(now) | set(found["parameters"])):
+        if found["parameters"].get(name) != now.get(name):
+            lines.append(f"parameter {name} differs")
+    try:
+        recorded = {Point(**run) for run in found["runs"]}
+    except TypeError as error:
+        return lines + [f"a run of the report is garbled: {error}"]
+    wanted = set(fixed_points().values())
+    bases = search_bases()
+    for base in bases:
+        wanted |= {replace(base, freq=freq) for freq in LISTS.get(base.corner, LIST)}
+    lines += [f"run {point.tag} is missing" for point in sorted(wanted - recorded, key=lambda point: point.tag)]
+    extra = sorted(recorded - wanted, key=lambda point: point.tag)
+    lines += [f"run {point.tag} is not one of the study's" for point in extra
+              if replace(point, freq=TARGET_GHZ) not in bases]
+    return lines
+
+
 def _run(corner):
     point = CORNERS[corner]
     return f"{corner}, hbt/res_{point.hbt}, {point.temp:g} °C, {point.vdd:g} V"
+
+
+def _toggle(ghz, failing):
+    if not failing:
+        return f"{ghz:.2f} GHz"
+    return f"{ghz:.2f} GHz, fails at {', '.join(f'{freq:g}' for freq in failing)} GHz"
+
+
+def _level(point):
+    if point is None:
+        return "not run"
+    return f"{point['half_v']:.3f} V" + ("" if point["divides"] else ", no division")
 
 
 def context(found):
@@ -337,8 +408,10 @@ def context(found):
     for corner in CORNERS:
         figures, run = corners[corner], _run(corner)
         rows += [
-            (f"toggle rate at {divider.FULL_AT_SPEED:g} V", f"{figures['fmax_full_ghz']:.2f} GHz", f"divider, {run}"),
-            (f"toggle rate at {divider.LEAST_STATIC:g} V", f"{figures['fmax_static_ghz']:.2f} GHz", f"divider, {run}"),
+            (f"toggle rate at {divider.FULL_AT_SPEED:g} V",
+             _toggle(figures["fmax_full_ghz"], figures["fmax_full_failing_ghz"]), f"divider, {run}"),
+            (f"toggle rate at {divider.LEAST_STATIC:g} V",
+             _toggle(figures["fmax_static_ghz"], figures["fmax_static_failing_ghz"]), f"divider, {run}"),
             (f"least half peak-to-peak at {found['target_ghz']:g} GHz", f"{figures['target_half_v']:.3f} V",
              f"divider, {run}"),
             ("supply current of the two latches", f"{figures['current_ma']:.2f} mA", f"divider, {run}"),
@@ -350,8 +423,29 @@ def context(found):
             ("output time constant, small step", f"{figures['tau_step_ps']:.1f} ps", f"output, {run}"),
         ]
     sweep = [(str(row["units"]), f"{row['tail_ma']:.1f} mA", f"{row['load_ohm']:.0f} Ω",
-              f"{0.8 * row['tail_ma'] * row['load_ohm'] / 1e3:.3f} V", f"{row['fmax_full_ghz']:.2f} GHz",
-              f"{row['fmax_static_ghz']:.2f} GHz") for row in found["sweep"]]
+              f"{0.8 * row['tail_ma'] * row['load_ohm'] / 1e3:.3f} V",
+              _toggle(row["fmax_full_ghz"], row["fmax_full_failing_ghz"]),
+              _toggle(row["fmax_static_ghz"], row["fmax_static_failing_ghz"])) for row in found["sweep"]]
+    frequencies = sorted({point["freq_ghz"] for figures in corners.values() for point in figures["list"]})
+    by_corner = {corner: {point["freq_ghz"]: point for point in corners[corner]["list"]} for corner in CORNERS}
+    levels = []
+    for freq in frequencies:
+        typical = by_corner["tt"].get(freq)
+        sides = ("not run", "not run") if typical is None else (
+            f"{typical['swing_v']:.3f} V", f"{typical['common_v']:.3f} V")
+        levels.append((f"{freq:g} GHz", _level(typical), *sides, _level(by_corner["ss"].get(freq)),
+                       _level(by_corner["ff"].get(freq))))
+    # the lowest list point at tt that fails the static level under the figure
+    failing = corners["tt"]["fmax_static_failing_ghz"]
+    dip = by_corner["tt"][failing[0]] if failing else None
+    loss = None
+    if dip:
+        lower = [freq for freq in by_corner["tt"] if freq < dip["freq_ghz"]]
+        highest = max(freq for freq in by_corner["tt"] if freq <= corners["tt"]["fmax_static_ghz"])
+        below = by_corner["tt"][max(lower)] if lower else dip
+        loss = dict(dip=dip["swing_v"] - dip["half_v"], below=below["swing_v"] - below["half_v"],
+                    below_ghz=below["freq_ghz"], high_ghz=highest,
+                    high=by_corner["tt"][highest]["swing_v"] - by_corner["tt"][highest]["half_v"])
     clock = [(f"{row['edge_ps']:g} ps edges" if row["shape"] == "edges" else "sine", f"{row['freq_ghz']:g} GHz",
               "divides" if row["divides"] else "does not divide") for row in found["clock"]]
     mux = [(f"{row['clock_wire_um']:g} µm", f"{row['half_v']:.3f} V", "divides" if row["divides"] else "does not divide",
@@ -363,7 +457,10 @@ def context(found):
                 speed_checks=checks, speed_command=COMMAND,
                 speed_met=corners["ss"]["fmax_full_ghz"] >= found["target_ghz"],
                 speed_levels=dict(full=divider.FULL_AT_SPEED, static=divider.LEAST_STATIC),
-                speed_search=SEARCH, speed_high_end=HIGH_END, speed_edges=[edge * 1e12 for edge in EDGES],
+                speed_levels_list=levels, speed_dip=dip, speed_loss=loss,
+                speed_list=dict(low=LIST[0], high=LIST[-1], spacing=LIST[1] - LIST[0],
+                                                          ff=LISTS["ff"][-1], steps=STEPS),
+                speed_edges=[edge * 1e12 for edge in EDGES],
                 speed_slow=SLOW_GHZ, speed_cml_edge=CML_EDGE * 1e12, speed_tau_range=(min(taus), max(taus)),
                 speed_period_tolerance=divider.PERIOD_TOLERANCE,
                 speed_mux_passes=all(row[3] == "full" for row in mux),

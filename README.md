@@ -15,7 +15,9 @@ Each built cell has a hand-written schematic cells/CELL/CELL.spice, a device tab
 | fc_latch_stack_1 | benches/fc_latch_stack_1.sp, benches/fc_latch_stack_1_offset.sp | followerclock/latch.py for the first |
 | fc_mux2_1 | benches/fc_mux2_1.sp, benches/fc_mux2_1_select.sp | followerclock/mux.py for the first |
 
-The supply study also runs a delay and a supply-sweep bench of each latch, and the speed study runs a divide-by-2 of two mirror latches (benches/fc_latch_mirror_1_divider.sp, benches/fc_latch_mirror_1_divider_mux.sp and benches/fc_latch_mirror_1_output.sp, read by followerclock/divider.py). `python3 -m followerclock.study.speed` takes about 25 minutes on seven cores and writes doc/speed.json, from which `make study` draws the section Divider speed of doc/supply.rst.
+The supply study also runs a delay and a supply-sweep bench of each latch, and the speed study runs a divide-by-2 of two mirror latches (benches/fc_latch_mirror_1_divider.sp, benches/fc_latch_mirror_1_divider_mux.sp and benches/fc_latch_mirror_1_output.sp, read by followerclock/divider.py). `python3 -m followerclock.study.speed` takes about 30 minutes on seven cores and writes doc/speed.json, from which `make study` draws the section Divider speed of doc/supply.rst. The report records the parameters and points of its runs, and a test fails when the study no longer matches it.
+
+The tests run every bench of the table above once at tt on the extracted cells and compare each printed figure with tests/cases/bench_figures_tt.json to four significant digits. After a deliberate change to a bench or a cell, `python3 tests/bench_figures.py --write` writes that file again.
 
 Every device table is drawn by followerclock/place.py and followerclock/route.py into build/gds/CELL.gds, which `make cells` builds and which is not committed. The Liberty views lib/followerclock_tt.lib, lib/followerclock_ss.lib and lib/followerclock_ff.lib hold every cell.
 
@@ -42,4 +44,4 @@ A machine of the project's kind has the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, 
 
 `signoff` is a tool that the project needs and does not ship. It is installed on the machine, and the project never edits it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, which is the state of work in progress and never of a release.
 
-Every Python package that the plan names (gdstk, KLayout's Python module, numpy, pytest) and Jinja2, which renders doc/supply.rst, are served by PyPI, and pyproject.toml pins each one.
+Every Python package that the plan names (gdstk, KLayout's Python module, numpy, pytest), Jinja2, which renders doc/supply.rst, and liberty-parser, with which the tests read the written Liberty back, are served by PyPI, and pyproject.toml pins each one.
