@@ -25,7 +25,7 @@ Every device table is drawn by followerclock/place.py and followerclock/route.py
 
 A machine of the project's kind has the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice, KLayout, Magic, Netgen and the `signoff` command on its path. Two commands set up a fresh machine and run everything:
 
-    apt-get install -y poppler-utils && python3 -m pip install -e ".[test]"
+    apt-get install -y poppler-utils patch && python3 -m pip install -e ".[test]"
     make check && make test
 
 `make check` builds every cell, its LEF and Liberty views, the extracted netlists and the every-cell block, then runs `signoff run signoff/cml.toml`. `make test` runs the project's own tests with pytest. The supply study reads the specification's sampled rows from that sign-off run (build/signoff/cml), so its document test needs `make check` first and fails on a report that is older than the benches or cells. CI runs the same steps in that order through `.ci/run`, which also prints the open items in signoff/pending and the time of each stage.
