@@ -247,21 +247,21 @@ fc_latch_mirror_1 follows Digital Integrated Circuits, lecture 21 (current mirro
 
 .. table:: fc_latch_mirror_1 devices
 
-   ==========  ===================================================  ==========================================
-   device      size                                                 role
-   ==========  ===================================================  ==========================================
-   QTA to QTE  npn13G2 Nx = 1, each with R_E (rppd 2 µm × 4.88 µm)  tail, five unit sources, 5·I0 = 3.0 mA
-   RLV         rppd 4 µm × 3.32 µm, about 233 Ω                     0.7 V at 3.0 mA, in place of a level diode
-   F1, F2      npn13G2 Nx = 1                                       clock followers
-   RPD1, RPD2  rppd 0.75 µm × 9.3 µm, three in series, about 9.8 kΩ  follower pull-downs
-   D1, D2      npn13G2 Nx = 1, each with one RM                     mirror diodes
-   T1, T2      four npn13G2 Nx = 1 each on one emitter net, one RM  mirrors, 4:1 to the diode
+   ==========  =====================================================  ==========================================
+   device      size                                                   role
+   ==========  =====================================================  ==========================================
+   QTA to QTE  npn13G2 Nx = 1, each with R_E (rppd 2 µm × 4.88 µm)    tail, five unit sources, 5·I0 = 3.0 mA
+   RLV         rppd 4 µm × 3.32 µm, about 233 Ω                       0.7 V at 3.0 mA, in place of a level diode
+   F1, F2      npn13G2 Nx = 1                                         clock followers
+   RPD1, RPD2  rppd 0.75 µm × 9.3 µm, three in series, about 9.8 kΩ   follower pull-downs
+   D1, D2      npn13G2 Nx = 1, each with one RM                       mirror diodes
+   T1, T2      four npn13G2 Nx = 1 each on one emitter net, one RM    mirrors, 4:1 to the diode
                per instance
-   RM          rppd 2 µm × 1.03 µm, about 168 Ω                     0.1 V at 0.6 mA
-   QD1, QD2    three npn13G2 Nx = 1 each                            data pair, 0.8 mA an instance
-   QH1, QH2    two npn13G2 Nx = 1 each                              hold pair, 1.2 mA an instance
-   RL1, RL2    rppd 5 µm × 3.3 µm, about 185 Ω                      loads, long enough to reach VCC
-   ==========  ===================================================  ==========================================
+   RM          rppd 2 µm × 1.03 µm, about 168 Ω                       0.1 V at 0.6 mA
+   QD1, QD2    three npn13G2 Nx = 1 each                              data pair, 0.8 mA an instance
+   QH1, QH2    two npn13G2 Nx = 1 each                                hold pair, 1.2 mA an instance
+   RL1, RL2    rppd 5 µm × 3.3 µm, about 185 Ω                        loads, long enough to reach VCC
+   ==========  =====================================================  ==========================================
 
 The values follow from the rows of the specification, from the kit's mismatch model and from the toggle rate of the divide-by-2 built from two of these latches.
 
@@ -323,20 +323,20 @@ fc_latch_stack_1 follows Digital Integrated Circuits, lecture 20 (stacked ECL D 
 
 .. table:: fc_latch_stack_1 devices
 
-   ==========  ================================================  ==========================================
-   device      size                                              role
-   ==========  ================================================  ==========================================
-   QT, RE      npn13G2 Nx = 1, rppd 2 µm × 4.88 µm               tail, one unit source, I0 = 0.6 mA
-   QC1, QC2    npn13G2 Nx = 1                                    clock pair
-   QD1, QD2    two npn13G2 Nx = 1 each                           data pair
-   QH1, QH2    two npn13G2 Nx = 1 each                           hold pair
-   RL1, RL2    rppd 2 µm × 5.65 µm, about 767 Ω                  loads
-   FQ1, FQ2    npn13G2 Nx = 1                                    output followers
+   ==========  =================================================  ====================================
+   device      size                                               role
+   ==========  =================================================  ====================================
+   QT, RE      npn13G2 Nx = 1, rppd 2 µm × 4.88 µm                tail, one unit source, I0 = 0.6 mA
+   QC1, QC2    npn13G2 Nx = 1                                     clock pair
+   QD1, QD2    two npn13G2 Nx = 1 each                            data pair
+   QH1, QH2    two npn13G2 Nx = 1 each                            hold pair
+   RL1, RL2    rppd 2 µm × 5.65 µm, about 767 Ω                   loads
+   FQ1, FQ2    npn13G2 Nx = 1                                     output followers
    RPQ1, RPQ2  rppd 0.5 µm × 9.3 µm, two in series, about 9.6 kΩ  output follower pull-downs
-   FC1, FC2    npn13G2 Nx = 1                                    clock followers
+   FC1, FC2    npn13G2 Nx = 1                                     clock followers
    RPC1, RPC2  rppd 0.5 µm × 9.3 µm, two in series, about 9.6 kΩ  clock follower pull-downs
-   DC          npn13G2 Nx = 1, diode-connected                   level diode over the clock followers
-   ==========  ================================================  ==========================================
+   DC          npn13G2 Nx = 1, diode-connected                    level diode over the clock followers
+   ==========  =================================================  ====================================
 
 The values follow from the swing window and from the rows of the specification.
 
@@ -715,27 +715,27 @@ The sampled rows of latch_mirror and latch_mirror_offset were timed again on the
    total                                     670               188    94
    ========================================  =====  =========  =====  =======
 
-The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. The speed study itself (supply study, section Divider speed) is not run in CI. It makes 203 divider runs of 30 s to 60 s each and three AC and step runs, about 30 minutes on seven cores, and CI reads its committed figures and checks that their recorded parameters and points are the study's own.
+The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. tests/test_benches.py runs every cell bench once at tt and two benches again from three changed copies, 12.9 CPU-s and 9.1 s on two cores (farm-bench, median of three runs pinned to two cores on d006a6c's code). The speed study itself (supply study, section Divider speed) is not run in CI. It makes 203 divider runs of 30 s to 60 s each and three AC and step runs, about 30 minutes on seven cores, and CI reads its committed figures and checks that their recorded parameters and points are the study's own.
 
 The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
 
 .. table:: Stages of .ci/run
 
-   ==========================  ===========================================  =======  =======  =======  =======
-   stage                       contents                                     8030a36  8030a36  c3a05eb  539cbc1
-                                                                            2 cores  8 cores  2 cores  2 cores
-   ==========================  ===========================================  =======  =======  =======  =======
-   install                     apt and pip                                  23       13       12       13
-   build                       cells, LEF, extraction, Liberty              10       7        10       11
-   route                       every-cell block with OpenROAD               15       10       10       11
-   signoff                     every check of signoff/cml.toml              1096     410      1330     1450
-   of it, spec                 the runs in the first table                  936      260      1190     1319
-   of it, faults               six planted faults                           157      147      138      130
-   test                        the tests, the supply study among them       118      118      133      185
-   total                                                                    1262     558      1495     1670
-   ==========================  ===========================================  =======  =======  =======  =======
+   ==========================  ===========================================  =======  =======  =======  =======  =======
+   stage                       contents                                     8030a36  8030a36  c3a05eb  539cbc1  d006a6c
+                                                                            2 cores  8 cores  2 cores  2 cores  2 cores
+   ==========================  ===========================================  =======  =======  =======  =======  =======
+   install                     apt and pip                                  23       13       12       13       11
+   build                       cells, LEF, extraction, Liberty              10       7        10       11       7
+   route                       every-cell block with OpenROAD               15       10       10       11       6
+   signoff                     every check of signoff/cml.toml              1096     410      1330     1450     938
+   of it, spec                 the runs in the first table                  936      260      1190     1319     829
+   of it, faults               six planted faults                           157      147      138      130      108
+   test                        the tests, the supply study among them       118      118      133      185      125
+   total                                                                    1262     558      1495     1670     1087
+   ==========================  ===========================================  =======  =======  =======  =======  =======
 
-Each 2-core column is .ci/run on a clean clone of its commit with an empty HOME, pinned to two cores with taskset. The 8-core column is commit 8030a36 without the pin. Commit 8030a36 had fc_bias_1 and fc_latch_mirror_1 (313 tests), commit c3a05eb adds fc_latch_stack_1 and fc_mux2_1 (383 tests), and commit 539cbc1 has the divider-speed mirror latch and the speed study (413 tests, among them one divider run of about 50 s). signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 1150 s because signoff's other checks share the two cores with it and the machine's speed drifts. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
+Each 2-core column is .ci/run on a clean clone of its commit with an empty HOME, pinned to two cores with taskset. The 8-core column is commit 8030a36 without the pin. Commit 8030a36 had fc_bias_1 and fc_latch_mirror_1 (313 tests), commit c3a05eb adds fc_latch_stack_1 and fc_mux2_1 (383 tests), and commit 539cbc1 has the divider-speed mirror latch and the speed study (413 tests, among them one divider run of about 50 s). Commit d006a6c runs the same benches and rows and adds the run of every cell bench at tt against its case (430 tests). Its 1087 s against 1670 s is the machine's drift, not a saving: the spec runs took 829 s against 1319 s, so the machine ran about a third faster on that day, and the tables of seconds a run and the projection below keep the earlier speed. signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 1150 s because signoff's other checks share the two cores with it and the machine's speed drifts. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
 
 The every-cell route took about 5 s with the bias cells alone and 105 s to 216 s once fc_latch_mirror_1 brought signal pins. Nearly all of it was the detailed router's pin access, which put an access point on every 0.48 µm track of the latch's full-width VB strip (367 of them) and tried each against every access point of the signal pins beside it, with a DRC run for each pair. The route script now gives the router only the bias cell's VB pin in each row and checks that the other VB strips meet it by abutment (blocks/every_cell/README.md), and the route takes about 10 s.
 
@@ -749,7 +749,8 @@ The later pieces of the plan are projected from the same costs a run. A projecti
    ===============================================  =========  =======================================================
    piece                                            2 cores    basis
    ===============================================  =========  =======================================================
-   today's CI, measured                             1670 s     the stages table, commit 539cbc1
+   today's CI, measured                             1670 s     the stages table, commit 539cbc1; d006a6c took
+                                                               1087 s on a faster day
    fc_div2_1 spec rows                              +650 s     three nominal runs, 200 sampled runs at the 1 s
                                                                budget shared by both sampled rows, and a toggle
                                                                search of at most 10 points a corner at about 30 s;
