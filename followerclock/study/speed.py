@@ -183,12 +183,16 @@ def run(point, runner=spice.run, folder=COMPOSED / "speed"):
     return dict(point=point, judged=judged, wave=wave, start=figures["from_s"], period=figures["period_s"])
 
 
+def frequencies(corner):
+    return LISTS.get(corner, LIST)
+
+
 class Search:
     """Toggle-rate searches at two levels that share the runs of equal frequency."""
 
     def __init__(self, base, runner=spice.run, folder=COMPOSED / "speed"):
         self.base, self.runner, self.folder, self.done = base, runner, folder, {}
-        self.frequencies = LISTS.get(base.corner, LIST)
+        self.frequencies = frequencies(base.corner)
 
     def result(self, freq):
         if freq not in self.done:
@@ -377,7 +381,7 @@ def stale(found):
     wanted = set(fixed_points().values())
     bases = search_bases()
     for base in bases:
-        wanted |= {replace(base, freq=freq) for freq in LISTS.get(base.corner, LIST)}
+        wanted |= {replace(base, freq=freq) for freq in frequencies(base.corner)}
     lines += [f"run {point.tag} is missing" for point in sorted(wanted - recorded, key=lambda point: point.tag)]
     extra = sorted(recorded - wanted, key=lambda point: point.tag)
     lines += [f"run {point.tag} is not one of the study's" for point in extra
@@ -458,8 +462,8 @@ def context(found):
                 speed_met=corners["ss"]["fmax_full_ghz"] >= found["target_ghz"],
                 speed_levels=dict(full=divider.FULL_AT_SPEED, static=divider.LEAST_STATIC),
                 speed_levels_list=levels, speed_dip=dip, speed_loss=loss,
-                speed_list=dict(low=LIST[0], high=LIST[-1], spacing=LIST[1] - LIST[0],
-                                                          ff=LISTS["ff"][-1], steps=STEPS),
+                speed_list=dict(low=LIST[0], high=LIST[-1], spacing=LIST[1] - LIST[0], ff=LISTS["ff"][-1],
+                                steps=STEPS),
                 speed_edges=[edge * 1e12 for edge in EDGES],
                 speed_slow=SLOW_GHZ, speed_cml_edge=CML_EDGE * 1e12, speed_tau_range=(min(taus), max(taus)),
                 speed_period_tolerance=divider.PERIOD_TOLERANCE,
