@@ -625,10 +625,10 @@ Each fault is a ``[[fault]]`` entry whose patch starts with a line saying that i
      - the placer leaves out the base-collector strap of D1 (mirror_diode_strap_dropped)
      - lvs
    * - mirror diode connection cut
-     - the collector of D1 on a net of its own, in the schematic and the device table together (mirror_diode_cut). T1 then takes more of the tail and the transparent swing rises to about 0.54 V
+     - the collector of D1 on a net of its own, in the schematic and the device table together (mirror_diode_cut). T1 then takes more of the tail and the swing rose to 0.526 V to 0.544 V in ``signoff run signoff/cml.toml`` on ae74ea6
      - the row mirror_swing
    * - one tail device's Nx changed so that its pair is unbalanced
-     - every T1 instance from Nx = 1 to Nx = 2, each with a second RM for its second finger, device table and schematic together (tail_nx_unbalanced). T1's share goes from 3/4 to 6/7 of the tail, and the transparent swing rises by about 14%
+     - every T1 instance from Nx = 1 to Nx = 2, each with a second RM for its second finger, device table and schematic together (tail_nx_unbalanced). T1's share goes from 4/5 to 8/9 of the tail, and the swing balance reached 10.92% in the same run
      - the row mirror_swing_balance
    * - router short between the bias track and a clock line
      - patch to the channel router
