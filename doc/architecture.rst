@@ -277,6 +277,41 @@ The values follow from the rows of the specification, from the kit's mismatch mo
 
 A device counts as conducting when its collector current is above 1% of the cell's tail current. The tail is 5·I0 = 3.0 mA and the pull-downs add about 0.55 mA, so the cell draws 3.54 mA at tt, 27 °C and 3.7 V, and its area is 2933 µm² (232.8 µm by 12.6 µm). The cell keeps the name that the plan gives it.
 
+Divider
+~~~~~~~
+
+fc_div2_1 is two mirror latches in one device table, each with the devices and values of fc_latch_mirror_1. The master is transparent while CK is low and the slave while CK is high, so Q takes its new value on the rising edge of CK. The slave's Q_N is the master's D and its Q the master's D_N, and the master's outputs M and M_N are the slave's data. The cell has no reset. It powers up in either state, and its Verilog model and Liberty view start with Q low.
+
+.. table:: fc_div2_1 ports
+
+   ======  =========  =====================================================
+   port    direction  use
+   ======  =========  =====================================================
+   CK      input      clock, C-level, Q toggles on its rising edge
+   CK_N    input      clock complement
+   Q       output     half the clock frequency, C-level, the slave's output
+   Q_N     output     complement of Q
+   VB      input      tail bias from fc_bias_1
+   ======  =========  =====================================================
+
+The clock lines set the layout. Each femtofarad on CK or CK_N costs the divider about 2 mV of its swing at speed at ss (design review record, finding G1), so the four clock followers stand together in the middle of the cell, each master follower beside the slave follower on the same clock line: the master's F2 beside the slave's F1 on CK, and the master's F1 beside the slave's F2 on CK_N. The two data pairs face them, the loads and hold pairs lie beyond, and the mirrors, emitter resistors and tail of each latch fill its end of the cell, the slave as the master's mirror image. The length goes onto n1 and n2 of each latch, which run from the middle to the mirrors across the latch's data section, and onto the links between the two data sections. The cell is 460.32 µm by 12.6 µm.
+
+Trunks that swing against each other on neighbouring tracks couple twice their capacitance. With the router's own tracks the extraction put 40 fF on M, 52 fF on the slave's n1 and about half of each on such neighbours (M with M_N 18 fF, n1 with n2 19 fF, n1 with the mirror collector cd 22 fF), and the divider reached 0.290 V at ss and 22 GHz. The hand tracks keep a free track between n1 and n2 and between the mirror collectors and n1, and in the low band they alternate master and slave outputs (M, Q_N, M_N and Q from the bottom), which switch on different clock edges. The links then carry 19 fF to 23 fF and each n1 and n2 18 fF to 22 fF, and the divider reaches 0.314 V at ss and 22 GHz and 0.332 V at 20 GHz. These are runs of benches/fc_div2_1_toggle.sp at 60 cycles of 100 points on the extracted cell of each layout. CK carries 3.46 fF of wiring and CK_N 3.37 fF, beyond the follower bases, against the limit of 4 fF that tests/test_wiring.py holds on the extracted netlist. The speed study's divider joined master and slave with no wire and divided with full swing at speed up to 22.75 GHz at ss. The drawn links and n1, n2 take that to 20.9 GHz, which keeps the locked 20 GHz by 0.9 GHz.
+
+The toggle rate is the highest input frequency at which the divider divides with half its differential peak-to-peak at least 0.324 V in every judged output period, the criterion of the speed study. followerclock/toggle.py runs benches/fc_div2_1_toggle.sp for signoff as the command of the bench div2_toggle, once for each corner. The divider is loaded by the clock inputs of a second extracted fc_div2_1 and 50 µm of Metal3 pair with a free track between its lines, and clocked by a sine at the least static swing of 0.405 V. The search runs every point of a fixed list (4 GHz to 36 GHz in steps of 4 GHz, to 48 GHz at ff), then six halvings above the highest passing point, at 0.324 V and again at 0.405 V on the same runs, and prints both figures with the list points that fail under each. A run has 20 input cycles, of which the last 10 are judged, at 32 points a cycle and at most 5 ps a step. tests/test_toggle.py holds it to a run of 60 cycles at 100 points at ss and 20 GHz within 2 mV. At ss the search runs fmax again at four times the points a cycle with reltol 1e-4, which must agree within 2 mV, and at 0.9 and 1.1 times fmax, where the divider must pass and fail. With both clock inputs held at their mid level the two latches are half open and the loop oscillates, and the frequency of that output is printed as the self-oscillation frequency.
+
+.. table:: Toggle rate of the extracted fc_div2_1
+
+   ======  ==============  ==============  ==========================
+   corner  fmax at 0.324   fmax at 0.405   self-oscillation
+   ======  ==============  ==============  ==========================
+   tt      27.88 GHz       8.31 GHz        16.12 GHz
+   ss      20.88 GHz       6.56 GHz        11.80 GHz
+   ff      34.06 GHz       19.75 GHz       21.41 GHz
+   ======  ==============  ==============  ==========================
+
+These are ``signoff sim signoff/cml.toml div2_toggle`` at each corner on commit a86f2fe. At ss the fine run at fmax gave 0.3245 V against 0.3241 V, and the divider gave 0.3413 V at 0.9 fmax and 0.3049 V at 1.1 fmax. No list point under fmax failed at either level at tt or ss.
+
 Clock mux
 ~~~~~~~~~
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4), the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it) and the mirror latch for the divider (P1 to P5) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists. The sign-off figures under "covered by" are those of ``signoff run signoff/cml.toml`` on commit ae74ea6, whose cells and benches are those of the divider-speed latch, and the study figures are those of doc/supply.rst and doc/speed.json as committed with this record. A figure from another run names that run.
+The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4), the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it), the mirror latch for the divider (P1 to P5) and the plan of the divider cell, the clock buffer and the block (G1 to G5) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists. The sign-off figures under "covered by" are those of ``signoff run signoff/cml.toml`` on commit ae74ea6, whose cells and benches are those of the divider-speed latch, and the study figures are those of doc/supply.rst and doc/speed.json as committed with this record. A figure from another run names that run.
 
 First review
 ------------
@@ -317,3 +317,45 @@ The mirror latch was changed for the divide-by-2: five unit sources, mirrors of 
      - The architecture, sections Supplies, levels and bias and Library values.
 
 The helper found sound the start of the divider from either initial state, its division at 10 GHz at ss (0.381 V), the V_CE of the data and hold pairs at speed (at least 0.396 V and 0.406 V), the peak current density in the divider (1.467 mA per Nx at ff, −40 °C, 3.515 V and 22 GHz), the steadiness of VB under the divider, and the arithmetic of RLV, RM, the pull-downs and the pair headroom. It did not run signoff, mismatch samples of the divider, a supply ramp, a stopped clock, wire resistance or the extracted cell.
+
+Review of the divider cell, clock buffer and block plan
+-------------------------------------------------------
+
+After the divider-speed latch landed, the plans of the next pieces (the review repairs, fc_div2_1, the clock buffer, the drawn block, the block's division and the characteriser) were given with the requirements, the plan, this record and the measured figures to a review that had no part in them. It ran 24 ngspice runs on the extracted cells, with the speed study's divider deck as its baseline (0.3323 V at ss and 22 GHz, as the study gives), and found the five faults below. Each was checked against its runs, and the texts of the pieces were changed as the fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The divider's own clock wiring takes its toggle rate below 20 GHz at ss. The speed study joined the clock pins of master, slave and the next divider with no wire. In the drawn latch F1 and F2 sit 54 µm apart, and two latches placed for short feedback would give each clock line about 214 µm at 0.25 fF/µm to 0.38 fF/µm. On the study's deck at ss each femtofarad on the clock lines costs about 2 mV: 5 fF more gives 0.3215 V at 22 GHz and 15 fF more gives 0.3213 V at 20 GHz, against 0.324 V. 20 fF on the master–slave links left 0.3355 V.
+     - critical
+     - Each master clock follower sits beside the slave follower on the same clock line, and each clock line of fc_div2_1 carries at most 4 fF of wiring beyond the follower bases, tested on the extracted netlist. The toggle bench's load is a second extracted fc_div2_1.
+     - tests/test_wiring.py on the extracted fc_div2_1 (CK 3.46 fF, CK_N 3.37 fF), and div2_toggle_rate at tt, ss and ff (27.88 GHz, 20.88 GHz and 34.06 GHz in ``signoff sim``, architecture, section Divider). The links cost more than the review's 20 fF case: on neighbouring tracks they coupled to each other, and the router's own tracks left 0.290 V at ss and 22 GHz. With the hand tracks of the section Divider the cell reaches 20.9 GHz at ss, not the study's 22.75 GHz.
+   * - G2
+     - A clock buffer without input followers cannot pass its drive row, and a large one starves the mux. With stand-in buffers at ss and 22 GHz, the extracted mux over 20 µm of pair and the divider over 50 µm, a bare pair with a unit tail and 733 Ω left the mux 0.217 V at its input and the divider 0.298 V. Five unit sources, 147 Ω and three devices a side pulled the mux output to 0.103 V, under the 0.158 V that steers 99% of a pair's current at 125 °C, and left the divider 0.314 V.
+     - major
+     - fc_clkbuf_1 and fc_clkbuf_2 have emitter-follower inputs, and the pair behind them meets the R2 window at low current per Nx. The tail is sized by such a stand-in run against an extracted fc_div2_1 before the buffer's own review. With four or more unit sources in the buffer, the first block holds 25 or more sources and needs two VB sections.
+     - The drive rows of fc_clkbuf_1 and fc_clkbuf_2 and the section count of lo_chain, pending with those cells and the block.
+   * - G3
+     - The divider's and the block's runs as written could not fit 60 minutes on 2 cores. On one core a divider transient at 22 GHz took 45 s to 57 s, the chain of mux, buffer and divider 50 s to 58 s, and a sampled divider run at 10 GHz with 30 cycles about 9 s. As written, the toggle search would add about 975 s on 2 cores, the sampled divider rows 930 s, the block's division and select rows over the temperature and supply grid 2430 s and the block's frequency search 1053 s: about 118 minutes with the 1648 s of CI at that point, before the characteriser.
+     - major
+     - Shares of the 2-core budget: the divider's runs at most 600 s, the buffers' rows 150 s, the block's rows 600 s. Each shortened run is checked once against the long run. The block's transient rows run at the three corner points only, and its frequency search runs outside CI with its parameters recorded and tested. The characteriser's share is set before it starts.
+     - The Budgets table of the architecture with the divider's runs, tests/test_toggle.py and tests/test_div2.py, which hold the shortened runs to long ones, and the 2-core time of .ci/run.
+   * - G4
+     - div2_swing_sampled could fail by construction at its 10 GHz point. 13 mismatch samples of the study's deck at tt and 10 GHz gave a least half differential peak-to-peak of mean 0.3977 V and sigma 7.95 mV, so mean − 3σ is 0.374 V against the row's 0.385 V, and the worst seed gave 0.3807 V. 10 GHz is where the sine-clocked divider's differential swing dips.
+     - major
+     - div2.swing_v is the library's swing, each output's settled high level less its settled low level, as every swing row defines it. The least half differential peak-to-peak of the same run is printed beside it, and its spread is stated in the supply study.
+     - div2_swing_sampled and div2_divides_sampled from the bench div2, and the supply study, section Divider speed.
+   * - G5
+     - A VB section's own VB drop exceeds its share of the tail error. At hbt_wcs and 125 °C β is about 224. With fc_bias_1 at one end of a section of 22 sources, the farthest source sees about 5.9 mV on a 0.5 µm Metal3 VB track, 1.5% of V_RE against the 1% that VEE and VB share. With fc_bias_1 between the dividers it sees about 2.3 mV.
+     - minor
+     - The block placer computes each section's VB and VEE drop from the drawn wiring and refuses a section past its share, with a test, and fc_bias_1 sits between the dividers.
+     - The block placer's tests and the V_RE rows of lo_chain, pending with the block.
+
+The review found sound that a sine clock of 0.324 V still lets the divider reach 0.327 V at ss and 22 GHz, so a buffer output at that level is enough, and that the master–slave links tolerate added capacitance when they do not couple to each other. The select row was not run.

@@ -154,7 +154,7 @@ def report(search, corner, out=sys.stdout):
             continue
         failing = " ".join(f"{freq:g} GHz" for freq in found.failing_below) or "none"
         print(f"list points failing under fmax at {level:g} V: {failing}", file=out)
-    print(f"free_running_ghz = {search.free_running():.4f}", file=out)
+    print(f"self_oscillation_ghz = {search.free_running():.4f}", file=out)
     return speed
 
 

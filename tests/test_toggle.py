@@ -37,7 +37,7 @@ def test_report_prints_both_levels_and_the_free_running_output():
     figures = spice.parse(out.getvalue())
     assert speed.ghz == figures["fmax_ghz"]
     assert 24.9 < figures["fmax_ghz"] <= 25.0 and 11.4 < figures["fmax_full_ghz"] <= 11.5
-    assert figures["free_running_ghz"] == 11.0
+    assert figures["self_oscillation_ghz"] == 11.0
     assert "list point 4 GHz: half differential peak-to-peak 0.4500 V, divides" in out.getvalue()
 
 
