@@ -74,6 +74,19 @@ def read(path):
     return Waveform(times, outputs, clock, current, sides)
 
 
+def window(wave, begin, end):
+    """The samples of a waveform from begin to end, both included."""
+    keep = [index for index, time in enumerate(wave.times) if begin <= time <= end]
+    if len(keep) < 2:
+        raise DividerError(f"fewer than two samples from {begin:.4g} s to {end:.4g} s")
+
+    def pick(column):
+        return None if column is None else [column[index] for index in keep]
+
+    sides = None if wave.sides is None else (pick(wave.sides[0]), pick(wave.sides[1]))
+    return Waveform(pick(wave.times), pick(wave.outputs), pick(wave.clock), pick(wave.current), sides)
+
+
 def crossings(times, values, rising=True):
     found = []
     for index in range(len(times) - 1):

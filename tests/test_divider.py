@@ -61,6 +61,16 @@ def test_period_just_past_the_tolerance_fails():
     assert judged(wave([0.4] * 20, period=inside)).divides
 
 
+def test_window_keeps_the_samples_between_its_ends_in_every_column():
+    found = divider.Waveform([0.0, 1.0, 2.0, 3.0], [0.1, 0.2, 0.3, 0.4], [1.0, 2.0, 3.0, 4.0], None,
+                             ([3.6, 3.7, 3.8, 3.9], [3.5, 3.5, 3.5, 3.5]))
+    part = divider.window(found, 1.0, 2.5)
+    assert part.times == [1.0, 2.0] and part.outputs == [0.2, 0.3] and part.clock == [2.0, 3.0]
+    assert part.current is None and part.sides == ([3.7, 3.8], [3.5, 3.5])
+    with pytest.raises(divider.DividerError, match="fewer than two samples"):
+        divider.window(found, 1.5, 2.5)
+
+
 def test_run_that_ends_before_the_window_fails():
     found = wave([0.4] * 20)
     cut = len(found.times) // 2
