@@ -104,6 +104,13 @@ def cell_group(name, cell_area, leakage_nw):
     if latch:
         lines += ["    latch (IQ, IQN) {", f"      enable : \"{latch['enable']}\" ;",
                   f"      data_in : \"{latch['data_in']}\" ;", "    }"]
+    flip_flop = getattr(module, "FLIP_FLOP", None)
+    if flip_flop:
+        missing = [key for key in ("clocked_on", "next_state") if not flip_flop.get(key)]
+        if missing:
+            raise CharacteriseError(f"{name}: FLIP_FLOP has no {' and no '.join(missing)}")
+        lines += ["    ff (IQ, IQN) {", f"      clocked_on : \"{flip_flop['clocked_on']}\" ;",
+                  f"      next_state : \"{flip_flop['next_state']}\" ;", "    }"]
     functions = getattr(module, "FUNCTION", {})
     for port, (direction, use, comment) in module.PORTS.items():
         if use not in ("POWER", "GROUND"):

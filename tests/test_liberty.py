@@ -106,6 +106,95 @@ def test_static_current_of_the_latch_against_a_hand_figure(tmp_path, monkeypatch
     assert abs(current / (hand - (n1 + n2) / pull_down) - 1) > 0.05
 
 
+def test_static_bench_of_the_divider_holds_the_clock(tmp_path):
+    for name in ("fc_bias_1", "fc_div2_1"):
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
+    text = liberty.static_bench("fc_div2_1", netlist_folder=tmp_path)
+    assert "x1 VCC VEE VB CK CK_N Q Q_N fc_div2_1" in text
+    assert "eck CK 0 POWER 0 {vdd}" in text and "eck_n CK_N 0 POWER 0 {vdd - 0.44}" in text
+    assert "xbias bias_vcc VEE VB fc_bias_1" in text
+
+
+def test_static_current_of_the_divider_against_a_hand_figure(tmp_path, monkeypatch):
+    # two mirror latches, each figured as in the latch's test: in either clock state one follower of
+    # each latch is on the high clock line and the other a swing lower, so both latches draw the same
+    monkeypatch.chdir(tmp_path)
+    netlists = liberty.Path(__file__).resolve().parent.parent / "build" / "extracted"
+    vbe = 0.8253
+    pull_down = 3 * (260 * 9.3 / 0.756 + 2 * 35 / 0.75)
+    followers = (3.7 - vbe + 3.7 - 0.44 - (vbe - 0.0258 * 1.0986)) / pull_down
+    latch = 5 * 0.4 / 667 + followers
+    current = liberty.static_current("fc_div2_1", "tt", netlist_folder=netlists)
+    assert current == pytest.approx(2 * latch, rel=0.05)
+    assert abs(current / (2 * latch - 2 * followers) - 1) > 0.05
+    assert abs(current / latch - 1) > 0.05
+
+
+def test_static_current_of_the_divider_is_that_of_two_latches(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    netlists = liberty.Path(__file__).resolve().parent.parent / "build" / "extracted"
+    divider = liberty.static_current("fc_div2_1", "tt", netlist_folder=netlists)
+    latch = liberty.static_current("fc_latch_mirror_1", "tt", netlist_folder=netlists)
+    assert divider == pytest.approx(2 * latch, rel=0.01)
+
+
+def find_group(group, kind, *names):
+    for child in group.groups:
+        if child.group_name == kind and [str(argument) for argument in child.args] == list(names):
+            return child
+    return None
+
+
+def flip_flop_of(text, cell):
+    """The ff group of a cell and the functions of its pins, as liberty-parser reads them."""
+    group = find_group(parse_liberty(text), "cell", cell)
+    assert group is not None, f"the library has no cell {cell}"
+    ff = find_group(group, "ff", "IQ", "IQN")
+    values = {} if ff is None else {attribute.name: str(attribute.value).strip('"') for attribute in ff.attributes}
+    functions = {str(pin.args[0]): str(pin["function"]).strip('"') for pin in group.get_groups("pin")
+                 if pin["function"] is not None}
+    return values, functions, find_group(group, "latch", "IQ", "IQN") is not None
+
+
+def test_divider_flip_flop_group_reads_back():
+    values, functions, latch = flip_flop_of(liberty.library("tt", {"fc_div2_1": (5800.032, 2.62e7)}), "fc_div2_1")
+    assert values == {"clocked_on": "CK", "next_state": "IQN"}
+    assert functions == {"Q": "IQ", "Q_N": "IQN"}
+    assert not latch
+
+
+@pytest.mark.parametrize("corner", sorted(liberty.CORNERS))
+def test_committed_library_holds_the_divider_flip_flop(corner):
+    text = (spice.ROOT / "lib" / f"followerclock_{corner}.lib").read_text()
+    values, functions, _ = flip_flop_of(text, "fc_div2_1")
+    assert values == {"clocked_on": "CK", "next_state": "IQN"}
+    assert functions == {"Q": "IQ", "Q_N": "IQN"}
+
+
+def test_latch_has_no_flip_flop_group():
+    values, functions, latch = flip_flop_of(liberty.library("tt", {"fc_latch_mirror_1": (2213.568, 5.2e6)}),
+                                            "fc_latch_mirror_1")
+    assert values == {} and latch and functions == {"Q": "IQ", "Q_N": "IQN"}
+
+
+@pytest.mark.parametrize("flip_flop, says", [
+    ({"clocked_on": "CK"}, "FLIP_FLOP has no next_state"),
+    ({"next_state": "IQN"}, "FLIP_FLOP has no clocked_on"),
+    ({"clocked_on": "", "next_state": ""}, "FLIP_FLOP has no clocked_on and no next_state"),
+])
+def test_flip_flop_without_a_clock_or_next_state_fails(monkeypatch, flip_flop, says):
+    from followerclock.cells import fc_div2_1
+    monkeypatch.setattr(fc_div2_1, "FLIP_FLOP", flip_flop)
+    with pytest.raises(liberty.CharacteriseError, match=says):
+        liberty.library("tt", {"fc_div2_1": (5800.032, 2.62e7)})
+
+
+def test_garbled_flip_flop_group_fails():
+    text = liberty.library("tt", {"fc_div2_1": (5800.032, 2.62e7)})
+    with pytest.raises(Exception):
+        parse_liberty(text.replace("ff (IQ, IQN) {", "ff (IQ, IQN {"))
+
+
 def test_static_bench_drives_an_e_level_cell_one_vbe_under_vcc(tmp_path):
     for name in ("fc_bias_1", "fc_latch_stack_1"):
         (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
@@ -156,7 +245,7 @@ QUANTITIES = [
     (re.compile(r"resistance"), "pulling_resistance_unit"),
 ]
 UNITLESS = re.compile(r"^(\w+_unit|delay_model|nom_process|nom_temperature|process|temperature|area|direction|function"
-                      r"|enable|data_in|pg_type|voltage_name|related_\w+_pin|default_operating_conditions"
+                      r"|enable|data_in|clocked_on|next_state|pg_type|voltage_name|related_\w+_pin|default_operating_conditions"
                       r"|default_fanout_load|slew_derate_from_library|\w+_threshold_pct_\w+)$")
 
 
@@ -175,7 +264,7 @@ def unit_faults(text):
             yield from walk(child)
 
     for name in sorted(set(walk(library))):
-        if UNITLESS.match(name) or name in ("library", "cell", "pin", "pg_pin", "latch", "operating_conditions"):
+        if UNITLESS.match(name) or name in ("library", "cell", "pin", "pg_pin", "latch", "ff", "operating_conditions"):
             continue
         units = [unit for pattern, unit in QUANTITIES if pattern.search(name)]
         if not units:
