@@ -2,7 +2,7 @@
 
 followerclock is a library of SiGe current-mode logic cells for the IHP SG13G2 kit, and the clock path of a radar LO chain built from them (reference mux, clock gate, divide-by-2 and divide-by-4). Every cell is drawn in Python with gdstk from the project's own npn13G2, rppd, rsil, ptap1 and ntap1 primitives on one row template, characterised in ngspice on its extracted netlist, and signed off with `signoff`.
 
-Four cells are built: fc_bias_1, the tail-bias driver that every other cell hangs its current sources on, fc_latch_mirror_1, the current-mirror-controlled D-latch that the dividers are made of, fc_latch_stack_1, the stacked ECL latch built beside it as its peer, and fc_mux2_1, the 2:1 clock mux. The library's architecture is in doc/architecture.rst, the supply, swing, bias and divider-speed figures in doc/supply.rst, and the review findings in doc/design_review.rst. `make study` renders doc/supply.rst from the template doc/templates/supply.rst and the figures of the study's runs, so its text is edited in the template.
+Five cells are built: fc_bias_1, the tail-bias driver that every other cell hangs its current sources on, fc_latch_mirror_1, the current-mirror-controlled D-latch that the dividers are made of, fc_latch_stack_1, the stacked ECL latch built beside it as its peer, fc_mux2_1, the 2:1 clock mux, and fc_div2_1, the master-slave divide-by-2 of two mirror latches. The library's architecture is in doc/architecture.rst, the supply, swing, bias and divider-speed figures in doc/supply.rst, and the review findings in doc/design_review.rst. `make study` renders doc/supply.rst from the template doc/templates/supply.rst and the figures of the study's runs, so its text is edited in the template.
 
 ## Cells
 
@@ -14,6 +14,7 @@ Each built cell has a hand-written schematic cells/CELL/CELL.spice, a device tab
 | fc_latch_mirror_1 | benches/fc_latch_mirror_1.sp, benches/fc_latch_mirror_1_offset.sp | followerclock/latch.py for the first |
 | fc_latch_stack_1 | benches/fc_latch_stack_1.sp, benches/fc_latch_stack_1_offset.sp | followerclock/latch.py for the first |
 | fc_mux2_1 | benches/fc_mux2_1.sp, benches/fc_mux2_1_select.sp | followerclock/mux.py for the first |
+| fc_div2_1 | benches/fc_div2_1.sp, benches/fc_div2_1_toggle.sp | followerclock/div2.py for the first, followerclock/toggle.py for the second |
 
 The supply study also runs a delay and a supply-sweep bench of each latch, and the speed study runs a divide-by-2 of two mirror latches (benches/fc_latch_mirror_1_divider.sp, benches/fc_latch_mirror_1_divider_mux.sp and benches/fc_latch_mirror_1_output.sp, read by followerclock/divider.py). `python3 -m followerclock.study.speed` takes about 30 minutes on seven cores and writes doc/speed.json, from which `make study` draws the section Divider speed of doc/supply.rst. The report records the parameters and points of its runs, and a test fails when the study no longer matches it.
 
