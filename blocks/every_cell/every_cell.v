@@ -1,4 +1,4 @@
-module every_cell (VB0, VB1, D, D_N, CK, CK_N, Q, Q_N, SD, SD_N, SCK, SCK_N, SQ, SQ_N, A, A_N, B, B_N, S, S_N, Y, Y_N);
+module every_cell (VB0, VB1, D, D_N, CK, CK_N, Q, Q_N, SD, SD_N, SCK, SCK_N, SQ, SQ_N, A, A_N, B, B_N, S, S_N, Y, Y_N, DCK, DCK_N, DQ, DQ_N);
   output VB0;
   output VB1;
   input D;
@@ -21,10 +21,15 @@ module every_cell (VB0, VB1, D, D_N, CK, CK_N, Q, Q_N, SD, SD_N, SCK, SCK_N, SQ,
   input S_N;
   output Y;
   output Y_N;
+  input DCK;
+  input DCK_N;
+  output DQ;
+  output DQ_N;
 
   fc_bias_1 bias0 (.VB(VB0));
   fc_latch_mirror_1 latch0 (.VB(VB0), .D(D), .D_N(D_N), .CK(CK), .CK_N(CK_N), .Q(Q), .Q_N(Q_N));
   fc_latch_stack_1 latch1 (.VB(VB0), .D(SD), .D_N(SD_N), .CK(SCK), .CK_N(SCK_N), .Q(SQ), .Q_N(SQ_N));
   fc_mux2_1 mux0 (.VB(VB0), .A(A), .A_N(A_N), .B(B), .B_N(B_N), .S(S), .S_N(S_N), .Y(Y), .Y_N(Y_N));
+  fc_div2_1 div0 (.VB(VB0), .CK(DCK), .CK_N(DCK_N), .Q(DQ), .Q_N(DQ_N));
   fc_bias_1 bias1 (.VB(VB1));
 endmodule

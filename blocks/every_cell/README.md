@@ -1,6 +1,6 @@
 # every_cell
 
-every_cell is a small placed and routed block that holds every row cell of the library as it is drawn today. It exists for the `routed` sign-off check, which merges the cells' GDS into the routed block and runs the kit's KLayout DRC and a Magic LVS against the cells' schematics. The netlist is every_cell.v, and today it contains two fc_bias_1 instances, with one fc_latch_mirror_1, one fc_latch_stack_1 and one fc_mux2_1 on the VB net of the first.
+every_cell is a small placed and routed block that holds every row cell of the library as it is drawn today. It exists for the `routed` sign-off check, which merges the cells' GDS into the routed block and runs the kit's KLayout DRC and a Magic LVS against the cells' schematics. The netlist is every_cell.v, and today it contains two fc_bias_1 instances, with one fc_latch_mirror_1, one fc_latch_stack_1, one fc_mux2_1 and one fc_div2_1 on the VB net of the first.
 
 ## Ports
 
@@ -14,6 +14,8 @@ every_cell is a small placed and routed block that holds every row cell of the l
 | SQ, SQ_N | Metal3, side edge | outputs of latch1 |
 | A, A_N, B, B_N, S, S_N | Metal3, side edge | inputs of mux0 |
 | Y, Y_N | Metal3, side edge | outputs of mux0 |
+| DCK, DCK_N | Metal3, side edge | clock inputs of div0 |
+| DQ, DQ_N | Metal3, side edge | outputs of div0 |
 | VCC | TopMetal1 straps | positive supply |
 | VEE | TopMetal1 straps | negative supply and substrate |
 
