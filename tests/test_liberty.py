@@ -127,7 +127,6 @@ def test_static_current_of_the_divider_against_a_hand_figure(tmp_path, monkeypat
     current = liberty.static_current("fc_div2_1", "tt", netlist_folder=netlists)
     assert current == pytest.approx(2 * latch, rel=0.05)
     assert abs(current / (2 * latch - 2 * followers) - 1) > 0.05
-    assert abs(current / latch - 1) > 0.05
 
 
 def test_static_current_of_the_divider_is_that_of_two_latches(tmp_path, monkeypatch):
