@@ -3,13 +3,15 @@ fc_div2_1 at 10 GHz from each of its two states, loaded by a second fc_div2_1 ov
 
 * The trapezoidal rule needs 10 or more time steps a cycle here: at 8 and 9 the transient stopped on a
 * time step too small in the mirror diode of the next divider. Gear at 8 steps ran, but its damping
-* took 12 mV off the swing. At 12 steps the swing and the least half peak-to-peak are within 1 mV of a
-* run at 100 steps (tests/test_div2.py).
+* took 12 mV off the swing. At 12 steps the swing of Q read 2 mV under a run at 100 steps, and at 20
+* steps the swings and the least half peak-to-peak are within 1 mV of it (tests/test_div2.py).
 
 * input frequency in GHz and time steps a cycle; for each start the cycles before the judged window,
 * the cycles judged, and the cycles the clock holds after the first start
-.param freq=10 points=12 settle=1 judged=6 pause=0.5
-.param swing=0.405 period={1n / freq}
+.param freq=10 points=20 settle=1 judged=6 pause=0.5
+* The clock swings as far as the cell's own outputs, 0.44 V, as the inputs of every swing bench of the
+* library do. div2_toggle judges division at the least static swing of 0.405 V over its list.
+.param swing=0.44 period={1n / freq}
 * supply rise, start of the first clock, and the current that tips the master while the supply rises
 .param ramp=0.3n first=0.9n force=50u
 .param second={first + (settle + judged + pause) * period}

@@ -6,7 +6,7 @@ MACRO fc_div2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fc_div2_1 0 0 ;
-  SIZE 460.320 BY 12.600 ;
+  SIZE 467.040 BY 12.600 ;
   SYMMETRY X Y ;
   SITE fc_site ;
   PIN VCC
@@ -16,7 +16,7 @@ MACRO fc_div2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 11.760 460.320 13.440 ;
+        RECT 0.000 11.760 467.040 13.440 ;
     END
   END VCC
   PIN VEE
@@ -26,7 +26,7 @@ MACRO fc_div2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.840 460.320 0.840 ;
+        RECT 0.000 -0.840 467.040 0.840 ;
     END
   END VEE
   PIN VB
@@ -36,7 +36,7 @@ MACRO fc_div2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 1.430 460.320 1.930 ;
+        RECT 0.000 1.430 467.040 1.930 ;
     END
   END VB
   PIN CK
@@ -45,7 +45,7 @@ MACRO fc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 225.960 11.145 226.200 11.745 ;
+        RECT 229.320 11.145 229.560 11.745 ;
     END
   END CK
   PIN CK_N
@@ -54,7 +54,7 @@ MACRO fc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 236.040 11.145 236.280 11.745 ;
+        RECT 239.400 11.145 239.640 11.745 ;
     END
   END CK_N
   PIN Q
@@ -63,7 +63,7 @@ MACRO fc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 259.080 1.745 259.320 4.765 ;
+        RECT 262.440 1.745 262.680 4.765 ;
     END
   END Q
   PIN Q_N
@@ -72,7 +72,7 @@ MACRO fc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 259.560 1.745 259.800 3.085 ;
+        RECT 262.920 1.745 263.160 3.085 ;
     END
   END Q_N
   OBS
@@ -131,234 +131,234 @@ MACRO fc_div2_1
       RECT 47.375 4.515 84.145 4.725 ;
       RECT 82.540 1.320 84.500 1.620 ;
       RECT 82.540 2.910 84.500 3.210 ;
-      RECT 86.045 0.840 86.755 1.620 ;
-      RECT 86.045 11.180 89.155 11.480 ;
-      RECT 88.445 1.320 91.555 1.620 ;
-      RECT 90.845 11.180 91.555 11.480 ;
-      RECT 52.655 4.095 96.145 4.305 ;
-      RECT 96.375 5.615 97.075 7.170 ;
-      POLYGON 97.700 5.380 97.595 5.380 97.595 7.410 97.650 7.410 97.650 7.650 95.800 7.650 95.800 7.410 97.295 7.410 97.295 5.380 95.750 5.380 95.750 5.140 97.700 5.140 ;
-      RECT 101.275 5.615 101.975 7.170 ;
-      RECT 100.700 7.410 102.550 7.650 ;
-      RECT 100.650 5.140 103.345 5.380 ;
-      RECT 106.175 5.615 106.875 7.170 ;
-      RECT 105.600 7.410 107.450 7.650 ;
-      RECT 105.550 5.140 108.145 5.380 ;
-      RECT 111.075 5.615 111.775 7.170 ;
-      RECT 110.500 7.410 112.350 7.650 ;
-      RECT 110.450 5.140 112.945 5.380 ;
-      RECT 56.015 3.675 115.825 3.885 ;
-      RECT 115.975 5.615 116.675 7.170 ;
-      RECT 115.400 7.410 117.250 7.650 ;
-      RECT 115.350 5.140 118.225 5.380 ;
-      RECT 120.875 5.615 121.575 7.170 ;
-      RECT 120.300 7.410 122.150 7.650 ;
-      RECT 120.250 5.140 123.025 5.380 ;
-      RECT 125.775 5.615 126.475 7.170 ;
-      RECT 125.200 7.410 127.050 7.650 ;
-      RECT 125.150 5.140 127.825 5.380 ;
-      RECT 130.675 5.615 131.375 7.170 ;
-      RECT 130.100 7.410 131.950 7.650 ;
-      RECT 130.050 5.140 132.625 5.380 ;
-      RECT 69.455 2.415 135.505 2.625 ;
-      RECT 135.575 5.615 136.275 7.170 ;
-      RECT 135.000 7.410 136.850 7.650 ;
-      RECT 134.950 5.140 137.425 5.380 ;
-      RECT 82.895 1.995 140.305 2.205 ;
-      RECT 140.475 5.615 141.175 7.170 ;
-      POLYGON 141.800 5.380 141.695 5.380 141.695 7.410 141.750 7.410 141.750 7.650 139.900 7.650 139.900 7.410 141.395 7.410 141.395 5.380 139.850 5.380 139.850 5.140 141.800 5.140 ;
-      RECT 146.045 0.840 146.755 1.620 ;
-      RECT 146.045 11.180 149.155 11.480 ;
-      RECT 148.445 1.320 151.555 1.620 ;
-      RECT 150.845 11.180 151.555 11.480 ;
-      RECT 156.375 5.615 157.075 7.170 ;
-      RECT 155.750 5.140 157.700 5.380 ;
-      RECT 155.800 7.410 158.545 7.650 ;
-      RECT 161.275 5.615 161.975 7.170 ;
-      RECT 160.650 5.140 162.600 5.380 ;
-      RECT 160.700 7.410 163.345 7.650 ;
-      RECT 166.175 5.615 166.875 7.170 ;
-      RECT 165.550 5.140 167.500 5.380 ;
-      RECT 165.600 7.410 168.145 7.650 ;
-      RECT 121.775 8.715 171.025 8.925 ;
-      RECT 171.075 5.615 171.775 7.170 ;
-      RECT 170.450 5.140 172.400 5.380 ;
-      RECT 170.500 7.410 172.945 7.650 ;
-      RECT 177.040 1.320 182.000 1.620 ;
-      RECT 177.040 5.180 182.000 5.480 ;
-      RECT 183.280 1.320 188.240 1.620 ;
-      RECT 183.280 5.180 188.240 5.480 ;
-      RECT 193.060 5.615 193.760 7.170 ;
-      RECT 192.435 5.140 194.385 5.380 ;
-      RECT 192.485 7.410 195.025 7.650 ;
-      RECT 197.960 5.615 198.660 7.170 ;
-      RECT 197.335 5.140 199.285 5.380 ;
-      RECT 197.385 7.410 199.825 7.650 ;
-      RECT 202.860 5.615 203.560 7.170 ;
-      RECT 202.235 5.140 204.185 5.380 ;
-      RECT 202.285 7.410 205.105 7.650 ;
-      RECT 207.760 5.615 208.460 7.170 ;
-      RECT 207.135 5.140 209.085 5.380 ;
-      RECT 207.185 7.410 209.905 7.650 ;
-      RECT 212.660 5.615 213.360 7.170 ;
-      RECT 212.035 5.140 213.985 5.380 ;
-      RECT 212.085 7.410 214.705 7.650 ;
-      RECT 102.095 8.295 217.585 8.505 ;
-      RECT 217.560 5.615 218.260 7.170 ;
-      RECT 216.935 5.140 218.885 5.380 ;
-      RECT 216.985 7.410 219.505 7.650 ;
-      RECT 122.735 10.395 222.385 10.605 ;
-      RECT 222.460 5.615 223.160 7.170 ;
-      RECT 221.885 7.410 223.735 7.650 ;
-      RECT 221.835 5.140 224.305 5.380 ;
-      RECT 227.360 5.615 228.060 7.170 ;
-      RECT 226.785 7.410 228.635 7.650 ;
-      RECT 226.735 5.140 229.585 5.380 ;
-      RECT 224.015 11.235 229.585 11.445 ;
-      RECT 91.055 9.555 231.985 9.765 ;
-      RECT 232.260 5.615 232.960 7.170 ;
-      RECT 231.685 7.410 233.535 7.650 ;
-      RECT 231.635 5.140 234.385 5.380 ;
-      RECT 237.160 5.615 237.860 7.170 ;
-      RECT 236.585 7.410 238.435 7.650 ;
-      RECT 236.535 5.140 239.185 5.380 ;
-      RECT 234.095 11.235 239.185 11.445 ;
-      RECT 242.060 5.615 242.760 7.170 ;
-      RECT 241.435 5.140 243.385 5.380 ;
-      RECT 241.485 7.410 243.985 7.650 ;
-      RECT 246.960 5.615 247.660 7.170 ;
-      RECT 246.335 5.140 248.285 5.380 ;
-      RECT 246.385 7.410 248.785 7.650 ;
-      RECT 251.860 5.615 252.560 7.170 ;
-      RECT 158.255 3.675 253.105 3.885 ;
-      RECT 251.235 5.140 253.185 5.380 ;
-      RECT 251.285 7.410 254.065 7.650 ;
-      RECT 256.760 5.615 257.460 7.170 ;
-      RECT 256.135 5.140 258.085 5.380 ;
-      RECT 256.185 7.410 258.865 7.650 ;
-      RECT 261.660 5.615 262.360 7.170 ;
-      RECT 261.035 5.140 262.985 5.380 ;
-      RECT 261.085 7.410 263.665 7.650 ;
-      RECT 266.560 5.615 267.260 7.170 ;
-      RECT 157.295 1.995 267.505 2.205 ;
-      RECT 265.935 5.140 267.885 5.380 ;
-      RECT 265.985 7.410 268.465 7.650 ;
-      RECT 272.080 1.320 277.040 1.620 ;
-      RECT 272.080 5.180 277.040 5.480 ;
-      RECT 278.320 1.320 283.280 1.620 ;
-      RECT 278.320 5.180 283.280 5.480 ;
-      RECT 288.100 5.615 288.800 7.170 ;
-      RECT 287.475 5.140 289.425 5.380 ;
-      RECT 287.525 7.410 290.065 7.650 ;
-      RECT 293.000 5.615 293.700 7.170 ;
-      RECT 292.375 5.140 294.325 5.380 ;
-      RECT 292.425 7.410 294.865 7.650 ;
-      RECT 297.900 5.615 298.600 7.170 ;
-      RECT 297.275 5.140 299.225 5.380 ;
-      RECT 297.325 7.410 300.145 7.650 ;
-      RECT 302.800 5.615 303.500 7.170 ;
-      RECT 208.655 4.515 303.985 4.725 ;
-      RECT 302.175 5.140 304.125 5.380 ;
-      RECT 193.775 2.835 304.945 3.045 ;
-      RECT 302.225 7.410 304.945 7.650 ;
-      RECT 308.765 11.180 309.475 11.480 ;
-      RECT 308.765 1.320 311.875 1.620 ;
-      RECT 313.565 0.840 314.275 1.620 ;
-      RECT 311.165 11.180 314.275 11.480 ;
-      RECT 319.095 5.615 319.795 7.170 ;
-      POLYGON 320.420 5.380 320.315 5.380 320.315 7.410 320.370 7.410 320.370 7.650 318.520 7.650 318.520 7.410 320.015 7.410 320.015 5.380 318.470 5.380 318.470 5.140 320.420 5.140 ;
-      RECT 323.995 5.615 324.695 7.170 ;
-      RECT 323.420 7.410 325.270 7.650 ;
-      RECT 323.370 5.140 326.065 5.380 ;
-      RECT 328.895 5.615 329.595 7.170 ;
-      RECT 328.320 7.410 330.170 7.650 ;
-      RECT 328.270 5.140 330.865 5.380 ;
-      RECT 333.795 5.615 334.495 7.170 ;
-      RECT 333.220 7.410 335.070 7.650 ;
-      RECT 333.170 5.140 335.665 5.380 ;
-      RECT 338.695 5.615 339.395 7.170 ;
-      RECT 287.855 8.715 339.505 8.925 ;
-      RECT 338.120 7.410 339.970 7.650 ;
-      RECT 338.070 5.140 340.945 5.380 ;
-      RECT 236.975 9.555 340.945 9.765 ;
-      RECT 343.595 5.615 344.295 7.170 ;
-      RECT 343.020 7.410 344.870 7.650 ;
-      RECT 342.970 5.140 345.745 5.380 ;
-      RECT 348.495 5.615 349.195 7.170 ;
-      RECT 347.920 7.410 349.770 7.650 ;
-      RECT 347.870 5.140 350.545 5.380 ;
-      RECT 353.395 5.615 354.095 7.170 ;
-      RECT 352.820 7.410 354.670 7.650 ;
-      RECT 352.770 5.140 355.345 5.380 ;
-      RECT 358.295 5.615 358.995 7.170 ;
-      RECT 241.775 8.295 359.185 8.505 ;
-      RECT 357.720 7.410 359.570 7.650 ;
-      RECT 357.670 5.140 360.145 5.380 ;
-      RECT 363.195 5.615 363.895 7.170 ;
-      POLYGON 364.520 5.380 364.415 5.380 364.415 7.410 364.470 7.410 364.470 7.650 362.620 7.650 362.620 7.410 364.115 7.410 364.115 5.380 362.570 5.380 362.570 5.140 364.520 5.140 ;
-      RECT 226.895 10.395 369.265 10.605 ;
-      RECT 368.765 11.180 369.475 11.480 ;
-      RECT 368.765 1.320 371.875 1.620 ;
-      RECT 373.565 0.840 374.275 1.620 ;
-      RECT 371.165 11.180 374.275 11.480 ;
-      RECT 318.575 4.515 376.465 4.725 ;
-      RECT 375.820 1.320 377.780 1.620 ;
-      RECT 375.820 2.910 377.780 3.210 ;
-      RECT 379.180 1.320 381.140 1.620 ;
-      RECT 379.180 2.910 381.140 3.210 ;
+      RECT 86.150 0.840 87.610 1.620 ;
+      RECT 86.150 11.180 90.490 11.480 ;
+      RECT 89.030 1.320 93.370 1.620 ;
+      RECT 91.910 11.180 93.370 11.480 ;
+      RECT 52.655 4.095 98.065 4.305 ;
+      RECT 98.190 5.615 98.890 7.170 ;
+      POLYGON 99.515 5.380 99.410 5.380 99.410 7.410 99.465 7.410 99.465 7.650 97.615 7.650 97.615 7.410 99.110 7.410 99.110 5.380 97.565 5.380 97.565 5.140 99.515 5.140 ;
+      RECT 103.090 5.615 103.790 7.170 ;
+      RECT 102.515 7.410 104.365 7.650 ;
+      RECT 102.465 5.140 105.265 5.380 ;
+      RECT 107.990 5.615 108.690 7.170 ;
+      RECT 107.415 7.410 109.265 7.650 ;
+      RECT 107.365 5.140 110.065 5.380 ;
+      RECT 112.890 5.615 113.590 7.170 ;
+      RECT 112.315 7.410 114.165 7.650 ;
+      RECT 112.265 5.140 114.865 5.380 ;
+      RECT 56.015 3.675 117.745 3.885 ;
+      RECT 117.790 5.615 118.490 7.170 ;
+      RECT 117.215 7.410 119.065 7.650 ;
+      RECT 117.165 5.140 119.665 5.380 ;
+      RECT 122.690 5.615 123.390 7.170 ;
+      RECT 122.115 7.410 123.965 7.650 ;
+      RECT 122.065 5.140 124.945 5.380 ;
+      RECT 127.590 5.615 128.290 7.170 ;
+      RECT 127.015 7.410 128.865 7.650 ;
+      RECT 126.965 5.140 129.745 5.380 ;
+      RECT 132.490 5.615 133.190 7.170 ;
+      RECT 131.915 7.410 133.765 7.650 ;
+      RECT 131.865 5.140 134.545 5.380 ;
+      RECT 69.455 2.415 137.425 2.625 ;
+      RECT 137.390 5.615 138.090 7.170 ;
+      RECT 136.815 7.410 138.665 7.650 ;
+      RECT 136.765 5.140 139.345 5.380 ;
+      RECT 82.895 1.995 142.225 2.205 ;
+      RECT 142.290 5.615 142.990 7.170 ;
+      POLYGON 143.615 5.380 143.510 5.380 143.510 7.410 143.565 7.410 143.565 7.650 141.715 7.650 141.715 7.410 143.210 7.410 143.210 5.380 141.665 5.380 141.665 5.140 143.615 5.140 ;
+      RECT 148.070 0.840 149.530 1.620 ;
+      RECT 148.070 11.180 152.410 11.480 ;
+      RECT 150.950 1.320 155.290 1.620 ;
+      RECT 153.830 11.180 155.290 11.480 ;
+      RECT 160.110 5.615 160.810 7.170 ;
+      RECT 159.485 5.140 161.435 5.380 ;
+      RECT 159.535 7.410 161.905 7.650 ;
+      RECT 165.010 5.615 165.710 7.170 ;
+      RECT 164.385 5.140 166.335 5.380 ;
+      RECT 164.435 7.410 167.185 7.650 ;
+      RECT 169.910 5.615 170.610 7.170 ;
+      RECT 169.285 5.140 171.235 5.380 ;
+      RECT 169.335 7.410 171.985 7.650 ;
+      RECT 123.215 8.715 174.865 8.925 ;
+      RECT 174.810 5.615 175.510 7.170 ;
+      RECT 174.185 5.140 176.135 5.380 ;
+      RECT 174.235 7.410 176.785 7.650 ;
+      RECT 180.400 1.320 185.360 1.620 ;
+      RECT 180.400 5.345 185.360 5.645 ;
+      RECT 186.640 1.320 191.600 1.620 ;
+      RECT 186.640 5.345 191.600 5.645 ;
+      RECT 196.420 5.615 197.120 7.170 ;
+      RECT 195.795 5.140 197.745 5.380 ;
+      RECT 195.845 7.410 198.385 7.650 ;
+      RECT 201.320 5.615 202.020 7.170 ;
+      RECT 200.695 5.140 202.645 5.380 ;
+      RECT 200.745 7.410 203.185 7.650 ;
+      RECT 206.220 5.615 206.920 7.170 ;
+      RECT 205.595 5.140 207.545 5.380 ;
+      RECT 205.645 7.410 208.465 7.650 ;
+      RECT 211.120 5.615 211.820 7.170 ;
+      RECT 210.495 5.140 212.445 5.380 ;
+      RECT 210.545 7.410 213.265 7.650 ;
+      RECT 216.020 5.615 216.720 7.170 ;
+      RECT 215.395 5.140 217.345 5.380 ;
+      RECT 215.445 7.410 218.065 7.650 ;
+      RECT 104.015 8.295 220.945 8.505 ;
+      RECT 220.920 5.615 221.620 7.170 ;
+      RECT 220.295 5.140 222.245 5.380 ;
+      RECT 220.345 7.410 222.865 7.650 ;
+      RECT 124.655 10.395 225.745 10.605 ;
+      RECT 225.820 5.615 226.520 7.170 ;
+      RECT 225.245 7.410 227.095 7.650 ;
+      RECT 225.195 5.140 227.665 5.380 ;
+      RECT 230.720 5.615 231.420 7.170 ;
+      RECT 230.145 7.410 231.995 7.650 ;
+      RECT 230.095 5.140 232.945 5.380 ;
+      RECT 227.375 11.235 232.945 11.445 ;
+      RECT 92.495 9.555 235.345 9.765 ;
+      RECT 235.620 5.615 236.320 7.170 ;
+      RECT 235.045 7.410 236.895 7.650 ;
+      RECT 234.995 5.140 237.745 5.380 ;
+      RECT 240.520 5.615 241.220 7.170 ;
+      RECT 239.945 7.410 241.795 7.650 ;
+      RECT 239.895 5.140 242.545 5.380 ;
+      RECT 237.455 11.235 242.545 11.445 ;
+      RECT 245.420 5.615 246.120 7.170 ;
+      RECT 244.795 5.140 246.745 5.380 ;
+      RECT 244.845 7.410 247.345 7.650 ;
+      RECT 250.320 5.615 251.020 7.170 ;
+      RECT 249.695 5.140 251.645 5.380 ;
+      RECT 249.745 7.410 252.145 7.650 ;
+      RECT 255.220 5.615 255.920 7.170 ;
+      RECT 161.615 3.675 256.465 3.885 ;
+      RECT 254.595 5.140 256.545 5.380 ;
+      RECT 254.645 7.410 257.425 7.650 ;
+      RECT 260.120 5.615 260.820 7.170 ;
+      RECT 259.495 5.140 261.445 5.380 ;
+      RECT 259.545 7.410 262.225 7.650 ;
+      RECT 265.020 5.615 265.720 7.170 ;
+      RECT 264.395 5.140 266.345 5.380 ;
+      RECT 264.445 7.410 267.025 7.650 ;
+      RECT 269.920 5.615 270.620 7.170 ;
+      RECT 160.655 1.995 270.865 2.205 ;
+      RECT 269.295 5.140 271.245 5.380 ;
+      RECT 269.345 7.410 271.825 7.650 ;
+      RECT 275.440 1.320 280.400 1.620 ;
+      RECT 275.440 5.345 280.400 5.645 ;
+      RECT 281.680 1.320 286.640 1.620 ;
+      RECT 281.680 5.345 286.640 5.645 ;
+      RECT 291.460 5.615 292.160 7.170 ;
+      RECT 290.835 5.140 292.785 5.380 ;
+      RECT 290.885 7.410 293.425 7.650 ;
+      RECT 296.360 5.615 297.060 7.170 ;
+      RECT 295.735 5.140 297.685 5.380 ;
+      RECT 295.785 7.410 298.225 7.650 ;
+      RECT 301.260 5.615 301.960 7.170 ;
+      RECT 300.635 5.140 302.585 5.380 ;
+      RECT 300.685 7.410 303.505 7.650 ;
+      RECT 306.160 5.615 306.860 7.170 ;
+      RECT 212.015 4.515 307.345 4.725 ;
+      RECT 305.535 5.140 307.485 5.380 ;
+      RECT 197.135 2.835 308.305 3.045 ;
+      RECT 305.585 7.410 308.305 7.650 ;
+      RECT 311.750 11.180 313.210 11.480 ;
+      RECT 311.750 1.320 316.090 1.620 ;
+      RECT 317.510 0.840 318.970 1.620 ;
+      RECT 314.630 11.180 318.970 11.480 ;
+      RECT 323.790 5.615 324.490 7.170 ;
+      POLYGON 325.115 5.380 325.010 5.380 325.010 7.410 325.065 7.410 325.065 7.650 323.215 7.650 323.215 7.410 324.710 7.410 324.710 5.380 323.165 5.380 323.165 5.140 325.115 5.140 ;
+      RECT 328.690 5.615 329.390 7.170 ;
+      RECT 328.115 7.410 329.965 7.650 ;
+      RECT 328.065 5.140 330.865 5.380 ;
+      RECT 333.590 5.615 334.290 7.170 ;
+      RECT 333.015 7.410 334.865 7.650 ;
+      RECT 332.965 5.140 335.665 5.380 ;
+      RECT 338.490 5.615 339.190 7.170 ;
+      RECT 337.915 7.410 339.765 7.650 ;
+      RECT 337.865 5.140 340.465 5.380 ;
+      RECT 343.390 5.615 344.090 7.170 ;
+      RECT 291.215 8.715 344.305 8.925 ;
+      RECT 342.815 7.410 344.665 7.650 ;
+      RECT 342.765 5.140 345.265 5.380 ;
+      RECT 240.335 9.555 345.265 9.765 ;
+      RECT 348.290 5.615 348.990 7.170 ;
+      RECT 347.715 7.410 349.565 7.650 ;
+      RECT 347.665 5.140 350.545 5.380 ;
+      RECT 353.190 5.615 353.890 7.170 ;
+      RECT 352.615 7.410 354.465 7.650 ;
+      RECT 352.565 5.140 355.345 5.380 ;
+      RECT 358.090 5.615 358.790 7.170 ;
+      RECT 357.515 7.410 359.365 7.650 ;
+      RECT 357.465 5.140 360.145 5.380 ;
+      RECT 362.990 5.615 363.690 7.170 ;
+      RECT 245.135 8.295 363.985 8.505 ;
+      RECT 362.415 7.410 364.265 7.650 ;
+      RECT 362.365 5.140 364.945 5.380 ;
+      RECT 367.890 5.615 368.590 7.170 ;
+      POLYGON 369.215 5.380 369.110 5.380 369.110 7.410 369.165 7.410 369.165 7.650 367.315 7.650 367.315 7.410 368.810 7.410 368.810 5.380 367.265 5.380 367.265 5.140 369.215 5.140 ;
+      RECT 230.255 10.395 374.545 10.605 ;
+      RECT 373.670 11.180 375.130 11.480 ;
+      RECT 373.670 1.320 378.010 1.620 ;
+      RECT 379.430 0.840 380.890 1.620 ;
+      RECT 376.550 11.180 380.890 11.480 ;
+      RECT 323.375 4.515 383.185 4.725 ;
       RECT 382.540 1.320 384.500 1.620 ;
       RECT 382.540 2.910 384.500 3.210 ;
       RECT 385.900 1.320 387.860 1.620 ;
       RECT 385.900 2.910 387.860 3.210 ;
-      RECT 323.855 4.095 389.905 4.305 ;
       RECT 389.260 1.320 391.220 1.620 ;
       RECT 389.260 2.910 391.220 3.210 ;
       RECT 392.620 1.320 394.580 1.620 ;
       RECT 392.620 2.910 394.580 3.210 ;
+      RECT 328.175 4.095 396.625 4.305 ;
       RECT 395.980 1.320 397.940 1.620 ;
       RECT 395.980 2.910 397.940 3.210 ;
       RECT 399.340 1.320 401.300 1.620 ;
       RECT 399.340 2.910 401.300 3.210 ;
-      RECT 343.055 3.675 403.345 3.885 ;
       RECT 402.700 1.320 404.660 1.620 ;
       RECT 402.700 2.910 404.660 3.210 ;
-      RECT 362.735 2.415 406.705 2.625 ;
       RECT 406.060 1.320 408.020 1.620 ;
       RECT 406.060 2.910 408.020 3.210 ;
-      RECT 377.135 4.515 410.065 4.725 ;
-      RECT 409.380 1.320 413.340 1.620 ;
-      RECT 409.380 5.200 413.340 5.500 ;
-      RECT 418.160 5.615 418.860 7.170 ;
-      RECT 417.585 7.410 419.435 7.650 ;
-      RECT 417.535 5.140 419.485 5.380 ;
-      RECT 423.060 5.615 423.760 7.170 ;
-      RECT 422.485 7.410 424.335 7.650 ;
-      RECT 422.435 5.140 424.385 5.380 ;
-      RECT 427.960 5.615 428.660 7.170 ;
-      RECT 427.385 7.410 429.235 7.650 ;
-      RECT 427.335 5.140 429.285 5.380 ;
-      RECT 432.860 5.615 433.560 7.170 ;
-      RECT 432.285 7.410 434.135 7.650 ;
-      RECT 432.235 5.140 434.185 5.380 ;
-      RECT 437.760 5.615 438.460 7.170 ;
-      RECT 412.655 11.235 438.865 11.445 ;
-      RECT 437.185 7.410 439.035 7.650 ;
-      RECT 437.135 5.140 439.085 5.380 ;
-      RECT 417.935 10.815 444.625 11.025 ;
-      RECT 443.500 0.840 445.460 1.620 ;
-      RECT 443.500 6.760 445.460 7.060 ;
-      RECT 422.735 10.395 447.985 10.605 ;
-      RECT 446.860 0.840 448.820 1.620 ;
-      RECT 446.860 6.760 448.820 7.060 ;
-      RECT 427.535 9.975 451.345 10.185 ;
+      RECT 347.855 3.675 410.065 3.885 ;
+      RECT 409.420 1.320 411.380 1.620 ;
+      RECT 409.420 2.910 411.380 3.210 ;
+      RECT 367.535 2.415 413.425 2.625 ;
+      RECT 412.780 1.320 414.740 1.620 ;
+      RECT 412.780 2.910 414.740 3.210 ;
+      RECT 383.855 4.515 416.785 4.725 ;
+      RECT 416.100 1.320 420.060 1.620 ;
+      RECT 416.100 5.200 420.060 5.500 ;
+      RECT 424.880 5.615 425.580 7.170 ;
+      RECT 424.305 7.410 426.155 7.650 ;
+      RECT 424.255 5.140 426.205 5.380 ;
+      RECT 429.780 5.615 430.480 7.170 ;
+      RECT 429.205 7.410 431.055 7.650 ;
+      RECT 429.155 5.140 431.105 5.380 ;
+      RECT 434.680 5.615 435.380 7.170 ;
+      RECT 434.105 7.410 435.955 7.650 ;
+      RECT 434.055 5.140 436.005 5.380 ;
+      RECT 439.580 5.615 440.280 7.170 ;
+      RECT 439.005 7.410 440.855 7.650 ;
+      RECT 438.955 5.140 440.905 5.380 ;
+      RECT 444.480 5.615 445.180 7.170 ;
+      RECT 419.375 11.235 445.585 11.445 ;
+      RECT 443.905 7.410 445.755 7.650 ;
+      RECT 443.855 5.140 445.805 5.380 ;
+      RECT 424.655 10.815 451.345 11.025 ;
       RECT 450.220 0.840 452.180 1.620 ;
       RECT 450.220 6.760 452.180 7.060 ;
-      RECT 432.335 9.555 454.705 9.765 ;
+      RECT 429.455 10.395 454.705 10.605 ;
       RECT 453.580 0.840 455.540 1.620 ;
       RECT 453.580 6.760 455.540 7.060 ;
-      RECT 437.615 9.135 458.065 9.345 ;
+      RECT 434.255 9.975 458.065 10.185 ;
       RECT 456.940 0.840 458.900 1.620 ;
       RECT 456.940 6.760 458.900 7.060 ;
+      RECT 439.055 9.555 461.425 9.765 ;
+      RECT 460.300 0.840 462.260 1.620 ;
+      RECT 460.300 6.760 462.260 7.060 ;
+      RECT 444.335 9.135 464.785 9.345 ;
+      RECT 463.660 0.840 465.620 1.620 ;
+      RECT 463.660 6.760 465.620 7.060 ;
     LAYER Metal2 ;
       RECT 2.280 6.765 2.520 11.485 ;
       RECT 5.640 6.765 5.880 11.065 ;
@@ -402,188 +402,188 @@ MACRO fc_div2_1
       RECT 80.520 2.915 80.760 4.765 ;
       RECT 82.920 1.325 83.160 2.245 ;
       RECT 83.880 2.915 84.120 4.765 ;
-      RECT 91.080 9.515 91.320 11.475 ;
-      POLYGON 96.120 5.615 97.650 5.615 97.650 7.170 95.800 7.170 95.800 5.615 95.880 5.615 95.880 4.055 96.120 4.055 ;
-      RECT 97.320 7.385 97.560 9.805 ;
-      POLYGON 101.400 5.615 102.550 5.615 102.550 7.170 100.700 7.170 100.700 5.615 101.160 5.615 101.160 3.635 101.400 3.635 ;
-      RECT 102.120 7.385 102.360 8.545 ;
-      RECT 103.080 5.115 103.320 9.805 ;
-      POLYGON 106.200 5.615 107.450 5.615 107.450 7.170 105.600 7.170 105.600 5.615 105.960 5.615 105.960 3.635 106.200 3.635 ;
-      RECT 106.920 7.385 107.160 8.545 ;
-      RECT 107.880 5.115 108.120 9.805 ;
-      POLYGON 111.000 5.615 112.350 5.615 112.350 7.170 110.500 7.170 110.500 5.615 110.760 5.615 110.760 3.635 111.000 3.635 ;
-      RECT 111.720 7.385 111.960 8.545 ;
-      RECT 112.680 5.115 112.920 9.805 ;
-      POLYGON 115.800 5.615 117.250 5.615 117.250 7.170 115.400 7.170 115.400 5.615 115.560 5.615 115.560 3.635 115.800 3.635 ;
-      RECT 116.520 7.385 116.760 8.545 ;
-      RECT 117.960 5.115 118.200 9.805 ;
-      POLYGON 120.600 5.615 122.150 5.615 122.150 7.170 120.300 7.170 120.300 5.615 120.360 5.615 120.360 2.375 120.600 2.375 ;
-      RECT 121.800 7.385 122.040 8.965 ;
-      RECT 122.760 5.115 123.000 10.645 ;
-      POLYGON 125.880 5.615 127.050 5.615 127.050 7.170 125.200 7.170 125.200 5.615 125.640 5.615 125.640 2.375 125.880 2.375 ;
-      RECT 126.600 7.385 126.840 8.965 ;
-      RECT 127.560 5.115 127.800 10.645 ;
-      POLYGON 130.680 5.615 131.950 5.615 131.950 7.170 130.100 7.170 130.100 5.615 130.440 5.615 130.440 2.375 130.680 2.375 ;
-      RECT 131.400 7.385 131.640 8.965 ;
-      RECT 132.360 5.115 132.600 10.645 ;
-      POLYGON 135.480 5.615 136.850 5.615 136.850 7.170 135.000 7.170 135.000 5.615 135.240 5.615 135.240 2.375 135.480 2.375 ;
-      RECT 136.200 7.385 136.440 8.965 ;
-      RECT 137.160 5.115 137.400 10.645 ;
-      POLYGON 140.280 5.615 141.750 5.615 141.750 7.170 139.900 7.170 139.900 5.615 140.040 5.615 140.040 1.955 140.280 1.955 ;
-      RECT 141.480 7.385 141.720 10.645 ;
-      RECT 151.080 10.355 151.320 11.475 ;
-      RECT 157.320 1.955 157.560 5.405 ;
-      POLYGON 157.650 7.170 156.120 7.170 156.120 8.965 155.880 8.965 155.880 7.170 155.800 7.170 155.800 5.615 157.650 5.615 ;
-      RECT 158.280 3.635 158.520 7.675 ;
-      RECT 162.120 1.955 162.360 5.405 ;
-      POLYGON 162.550 7.170 161.400 7.170 161.400 8.965 161.160 8.965 161.160 7.170 160.700 7.170 160.700 5.615 162.550 5.615 ;
-      RECT 163.080 3.635 163.320 7.675 ;
-      RECT 166.920 3.635 167.160 5.405 ;
-      POLYGON 167.450 7.170 166.200 7.170 166.200 8.965 165.960 8.965 165.960 7.170 165.600 7.170 165.600 5.615 167.450 5.615 ;
-      RECT 167.880 1.955 168.120 7.675 ;
-      RECT 171.720 3.635 171.960 5.405 ;
-      POLYGON 172.350 7.170 171.000 7.170 171.000 8.965 170.760 8.965 170.760 7.170 170.500 7.170 170.500 5.615 172.350 5.615 ;
-      RECT 172.680 1.955 172.920 7.675 ;
-      RECT 177.480 1.325 177.720 2.245 ;
-      RECT 181.320 5.185 181.560 12.325 ;
-      RECT 183.720 1.325 183.960 3.925 ;
-      RECT 187.560 5.185 187.800 12.325 ;
-      RECT 193.800 2.795 194.040 5.405 ;
-      POLYGON 194.335 7.170 193.080 7.170 193.080 8.545 192.840 8.545 192.840 7.170 192.485 7.170 192.485 5.615 194.335 5.615 ;
-      RECT 194.760 3.635 195.000 7.675 ;
-      RECT 198.600 2.795 198.840 5.405 ;
-      POLYGON 199.235 7.170 197.880 7.170 197.880 8.545 197.640 8.545 197.640 7.170 197.385 7.170 197.385 5.615 199.235 5.615 ;
-      RECT 199.560 3.635 199.800 7.675 ;
-      RECT 203.400 2.795 203.640 5.405 ;
-      POLYGON 204.135 7.170 202.680 7.170 202.680 8.545 202.440 8.545 202.440 7.170 202.285 7.170 202.285 5.615 204.135 5.615 ;
-      RECT 204.840 3.635 205.080 7.675 ;
-      RECT 208.680 4.475 208.920 5.405 ;
-      POLYGON 209.035 7.170 207.480 7.170 207.480 8.545 207.240 8.545 207.240 7.170 207.185 7.170 207.185 5.615 209.035 5.615 ;
-      RECT 209.640 1.955 209.880 7.675 ;
-      RECT 213.480 4.475 213.720 5.405 ;
-      POLYGON 213.935 7.170 212.760 7.170 212.760 8.545 212.520 8.545 212.520 7.170 212.085 7.170 212.085 5.615 213.935 5.615 ;
-      RECT 214.440 1.955 214.680 7.675 ;
-      RECT 218.280 4.475 218.520 5.405 ;
-      POLYGON 218.835 7.170 217.560 7.170 217.560 8.545 217.320 8.545 217.320 7.170 216.985 7.170 216.985 5.615 218.835 5.615 ;
-      RECT 219.240 1.955 219.480 7.675 ;
-      RECT 223.080 7.385 223.320 12.325 ;
-      POLYGON 223.735 7.170 222.360 7.170 222.360 10.645 222.120 10.645 222.120 7.170 221.885 7.170 221.885 5.615 223.735 5.615 ;
-      RECT 224.040 5.115 224.280 11.485 ;
-      RECT 228.360 7.385 228.600 12.325 ;
-      POLYGON 228.635 7.170 227.160 7.170 227.160 10.645 226.920 10.645 226.920 7.170 226.785 7.170 226.785 5.615 228.635 5.615 ;
-      RECT 229.320 5.115 229.560 11.485 ;
-      RECT 233.160 7.385 233.400 12.325 ;
-      POLYGON 233.535 7.170 231.960 7.170 231.960 9.805 231.720 9.805 231.720 7.170 231.685 7.170 231.685 5.615 233.535 5.615 ;
-      RECT 234.120 5.115 234.360 11.485 ;
-      RECT 237.960 7.385 238.200 12.325 ;
-      POLYGON 238.435 7.170 237.240 7.170 237.240 9.805 237.000 9.805 237.000 7.170 236.585 7.170 236.585 5.615 238.435 5.615 ;
-      RECT 238.920 5.115 239.160 11.485 ;
-      RECT 242.760 3.635 243.000 5.405 ;
-      POLYGON 243.335 7.170 242.040 7.170 242.040 8.545 241.800 8.545 241.800 7.170 241.485 7.170 241.485 5.615 243.335 5.615 ;
-      RECT 243.720 4.475 243.960 7.675 ;
-      RECT 247.560 3.635 247.800 5.405 ;
-      POLYGON 248.235 7.170 246.840 7.170 246.840 8.545 246.600 8.545 246.600 7.170 246.385 7.170 246.385 5.615 248.235 5.615 ;
-      RECT 248.520 4.475 248.760 7.675 ;
-      RECT 252.840 3.635 253.080 5.405 ;
-      POLYGON 253.135 7.170 251.640 7.170 251.640 8.545 251.400 8.545 251.400 7.170 251.285 7.170 251.285 5.615 253.135 5.615 ;
-      RECT 253.800 4.475 254.040 7.675 ;
-      RECT 257.640 1.955 257.880 5.405 ;
-      POLYGON 258.035 7.170 256.920 7.170 256.920 8.545 256.680 8.545 256.680 7.170 256.185 7.170 256.185 5.615 258.035 5.615 ;
-      RECT 258.600 2.795 258.840 7.675 ;
-      RECT 262.440 1.955 262.680 5.405 ;
-      POLYGON 262.935 7.170 261.720 7.170 261.720 8.545 261.480 8.545 261.480 7.170 261.085 7.170 261.085 5.615 262.935 5.615 ;
-      RECT 263.400 2.795 263.640 7.675 ;
-      RECT 267.240 1.955 267.480 5.405 ;
-      POLYGON 267.835 7.170 266.520 7.170 266.520 8.545 266.280 8.545 266.280 7.170 265.985 7.170 265.985 5.615 267.835 5.615 ;
-      RECT 268.200 2.795 268.440 7.675 ;
-      RECT 272.520 1.325 272.760 3.085 ;
-      RECT 276.360 5.185 276.600 12.325 ;
-      RECT 278.760 1.325 279.000 4.765 ;
-      RECT 282.600 5.185 282.840 12.325 ;
-      RECT 288.840 2.795 289.080 5.405 ;
-      POLYGON 289.375 7.170 288.120 7.170 288.120 8.965 287.880 8.965 287.880 7.170 287.525 7.170 287.525 5.615 289.375 5.615 ;
-      RECT 289.800 4.475 290.040 7.675 ;
-      RECT 293.640 2.795 293.880 5.405 ;
-      POLYGON 294.275 7.170 292.920 7.170 292.920 8.965 292.680 8.965 292.680 7.170 292.425 7.170 292.425 5.615 294.275 5.615 ;
-      RECT 294.600 4.475 294.840 7.675 ;
-      RECT 298.440 4.475 298.680 5.405 ;
-      POLYGON 299.175 7.170 297.720 7.170 297.720 8.965 297.480 8.965 297.480 7.170 297.325 7.170 297.325 5.615 299.175 5.615 ;
-      RECT 299.880 2.795 300.120 7.675 ;
-      RECT 303.720 4.475 303.960 5.405 ;
-      POLYGON 304.075 7.170 302.520 7.170 302.520 8.965 302.280 8.965 302.280 7.170 302.225 7.170 302.225 5.615 304.075 5.615 ;
-      RECT 304.680 2.795 304.920 7.675 ;
-      RECT 309.000 9.515 309.240 11.475 ;
-      POLYGON 318.840 5.615 320.370 5.615 320.370 7.170 318.520 7.170 318.520 5.615 318.600 5.615 318.600 4.475 318.840 4.475 ;
-      RECT 320.040 7.385 320.280 9.805 ;
-      POLYGON 324.120 5.615 325.270 5.615 325.270 7.170 323.420 7.170 323.420 5.615 323.880 5.615 323.880 4.055 324.120 4.055 ;
-      RECT 324.840 7.385 325.080 8.965 ;
-      RECT 325.800 5.115 326.040 9.805 ;
-      POLYGON 328.920 5.615 330.170 5.615 330.170 7.170 328.320 7.170 328.320 5.615 328.680 5.615 328.680 4.055 328.920 4.055 ;
+      RECT 92.520 9.515 92.760 11.475 ;
+      POLYGON 98.040 5.615 99.465 5.615 99.465 7.170 97.615 7.170 97.615 5.615 97.800 5.615 97.800 4.055 98.040 4.055 ;
+      RECT 98.760 7.385 99.000 9.805 ;
+      POLYGON 102.840 5.615 104.365 5.615 104.365 7.170 102.515 7.170 102.515 5.615 102.600 5.615 102.600 3.635 102.840 3.635 ;
+      RECT 104.040 7.385 104.280 8.545 ;
+      RECT 105.000 5.115 105.240 9.805 ;
+      POLYGON 108.120 5.615 109.265 5.615 109.265 7.170 107.415 7.170 107.415 5.615 107.880 5.615 107.880 3.635 108.120 3.635 ;
+      RECT 108.840 7.385 109.080 8.545 ;
+      RECT 109.800 5.115 110.040 9.805 ;
+      POLYGON 112.920 5.615 114.165 5.615 114.165 7.170 112.315 7.170 112.315 5.615 112.680 5.615 112.680 3.635 112.920 3.635 ;
+      RECT 113.640 7.385 113.880 8.545 ;
+      RECT 114.600 5.115 114.840 9.805 ;
+      POLYGON 117.720 5.615 119.065 5.615 119.065 7.170 117.215 7.170 117.215 5.615 117.480 5.615 117.480 3.635 117.720 3.635 ;
+      RECT 118.440 7.385 118.680 8.545 ;
+      RECT 119.400 5.115 119.640 9.805 ;
+      POLYGON 122.520 5.615 123.965 5.615 123.965 7.170 122.115 7.170 122.115 5.615 122.280 5.615 122.280 2.375 122.520 2.375 ;
+      RECT 123.240 7.385 123.480 8.965 ;
+      RECT 124.680 5.115 124.920 10.645 ;
+      POLYGON 127.320 5.615 128.865 5.615 128.865 7.170 127.015 7.170 127.015 5.615 127.080 5.615 127.080 2.375 127.320 2.375 ;
+      RECT 128.520 7.385 128.760 8.965 ;
+      RECT 129.480 5.115 129.720 10.645 ;
+      POLYGON 132.600 5.615 133.765 5.615 133.765 7.170 131.915 7.170 131.915 5.615 132.360 5.615 132.360 2.375 132.600 2.375 ;
+      RECT 133.320 7.385 133.560 8.965 ;
+      RECT 134.280 5.115 134.520 10.645 ;
+      POLYGON 137.400 5.615 138.665 5.615 138.665 7.170 136.815 7.170 136.815 5.615 137.160 5.615 137.160 2.375 137.400 2.375 ;
+      RECT 138.120 7.385 138.360 8.965 ;
+      RECT 139.080 5.115 139.320 10.645 ;
+      POLYGON 142.200 5.615 143.565 5.615 143.565 7.170 141.715 7.170 141.715 5.615 141.960 5.615 141.960 1.955 142.200 1.955 ;
+      RECT 142.920 7.385 143.160 10.645 ;
+      RECT 154.440 10.355 154.680 11.475 ;
+      RECT 160.680 1.955 160.920 5.405 ;
+      POLYGON 161.385 7.170 159.960 7.170 159.960 8.965 159.720 8.965 159.720 7.170 159.535 7.170 159.535 5.615 161.385 5.615 ;
+      RECT 161.640 3.635 161.880 7.675 ;
+      RECT 165.960 1.955 166.200 5.405 ;
+      POLYGON 166.285 7.170 164.760 7.170 164.760 8.965 164.520 8.965 164.520 7.170 164.435 7.170 164.435 5.615 166.285 5.615 ;
+      RECT 166.920 3.635 167.160 7.675 ;
+      RECT 170.760 3.635 171.000 5.405 ;
+      POLYGON 171.185 7.170 170.040 7.170 170.040 8.965 169.800 8.965 169.800 7.170 169.335 7.170 169.335 5.615 171.185 5.615 ;
+      RECT 171.720 1.955 171.960 7.675 ;
+      RECT 175.560 3.635 175.800 5.405 ;
+      POLYGON 176.085 7.170 174.840 7.170 174.840 8.965 174.600 8.965 174.600 7.170 174.235 7.170 174.235 5.615 176.085 5.615 ;
+      RECT 176.520 1.955 176.760 7.675 ;
+      RECT 180.840 1.325 181.080 2.245 ;
+      RECT 184.680 5.350 184.920 12.325 ;
+      RECT 187.080 1.325 187.320 3.925 ;
+      RECT 190.920 5.350 191.160 12.325 ;
+      RECT 197.160 2.795 197.400 5.405 ;
+      POLYGON 197.695 7.170 196.440 7.170 196.440 8.545 196.200 8.545 196.200 7.170 195.845 7.170 195.845 5.615 197.695 5.615 ;
+      RECT 198.120 3.635 198.360 7.675 ;
+      RECT 201.960 2.795 202.200 5.405 ;
+      POLYGON 202.595 7.170 201.240 7.170 201.240 8.545 201.000 8.545 201.000 7.170 200.745 7.170 200.745 5.615 202.595 5.615 ;
+      RECT 202.920 3.635 203.160 7.675 ;
+      RECT 206.760 2.795 207.000 5.405 ;
+      POLYGON 207.495 7.170 206.040 7.170 206.040 8.545 205.800 8.545 205.800 7.170 205.645 7.170 205.645 5.615 207.495 5.615 ;
+      RECT 208.200 3.635 208.440 7.675 ;
+      RECT 212.040 4.475 212.280 5.405 ;
+      POLYGON 212.395 7.170 210.840 7.170 210.840 8.545 210.600 8.545 210.600 7.170 210.545 7.170 210.545 5.615 212.395 5.615 ;
+      RECT 213.000 1.955 213.240 7.675 ;
+      RECT 216.840 4.475 217.080 5.405 ;
+      POLYGON 217.295 7.170 216.120 7.170 216.120 8.545 215.880 8.545 215.880 7.170 215.445 7.170 215.445 5.615 217.295 5.615 ;
+      RECT 217.800 1.955 218.040 7.675 ;
+      RECT 221.640 4.475 221.880 5.405 ;
+      POLYGON 222.195 7.170 220.920 7.170 220.920 8.545 220.680 8.545 220.680 7.170 220.345 7.170 220.345 5.615 222.195 5.615 ;
+      RECT 222.600 1.955 222.840 7.675 ;
+      RECT 226.440 7.385 226.680 12.325 ;
+      POLYGON 227.095 7.170 225.720 7.170 225.720 10.645 225.480 10.645 225.480 7.170 225.245 7.170 225.245 5.615 227.095 5.615 ;
+      RECT 227.400 5.115 227.640 11.485 ;
+      RECT 231.720 7.385 231.960 12.325 ;
+      POLYGON 231.995 7.170 230.520 7.170 230.520 10.645 230.280 10.645 230.280 7.170 230.145 7.170 230.145 5.615 231.995 5.615 ;
+      RECT 232.680 5.115 232.920 11.485 ;
+      RECT 236.520 7.385 236.760 12.325 ;
+      POLYGON 236.895 7.170 235.320 7.170 235.320 9.805 235.080 9.805 235.080 7.170 235.045 7.170 235.045 5.615 236.895 5.615 ;
+      RECT 237.480 5.115 237.720 11.485 ;
+      RECT 241.320 7.385 241.560 12.325 ;
+      POLYGON 241.795 7.170 240.600 7.170 240.600 9.805 240.360 9.805 240.360 7.170 239.945 7.170 239.945 5.615 241.795 5.615 ;
+      RECT 242.280 5.115 242.520 11.485 ;
+      RECT 246.120 3.635 246.360 5.405 ;
+      POLYGON 246.695 7.170 245.400 7.170 245.400 8.545 245.160 8.545 245.160 7.170 244.845 7.170 244.845 5.615 246.695 5.615 ;
+      RECT 247.080 4.475 247.320 7.675 ;
+      RECT 250.920 3.635 251.160 5.405 ;
+      POLYGON 251.595 7.170 250.200 7.170 250.200 8.545 249.960 8.545 249.960 7.170 249.745 7.170 249.745 5.615 251.595 5.615 ;
+      RECT 251.880 4.475 252.120 7.675 ;
+      RECT 256.200 3.635 256.440 5.405 ;
+      POLYGON 256.495 7.170 255.000 7.170 255.000 8.545 254.760 8.545 254.760 7.170 254.645 7.170 254.645 5.615 256.495 5.615 ;
+      RECT 257.160 4.475 257.400 7.675 ;
+      RECT 261.000 1.955 261.240 5.405 ;
+      POLYGON 261.395 7.170 260.280 7.170 260.280 8.545 260.040 8.545 260.040 7.170 259.545 7.170 259.545 5.615 261.395 5.615 ;
+      RECT 261.960 2.795 262.200 7.675 ;
+      RECT 265.800 1.955 266.040 5.405 ;
+      POLYGON 266.295 7.170 265.080 7.170 265.080 8.545 264.840 8.545 264.840 7.170 264.445 7.170 264.445 5.615 266.295 5.615 ;
+      RECT 266.760 2.795 267.000 7.675 ;
+      RECT 270.600 1.955 270.840 5.405 ;
+      POLYGON 271.195 7.170 269.880 7.170 269.880 8.545 269.640 8.545 269.640 7.170 269.345 7.170 269.345 5.615 271.195 5.615 ;
+      RECT 271.560 2.795 271.800 7.675 ;
+      RECT 275.880 1.325 276.120 3.085 ;
+      RECT 279.720 5.350 279.960 12.325 ;
+      RECT 282.120 1.325 282.360 4.765 ;
+      RECT 285.960 5.350 286.200 12.325 ;
+      RECT 292.200 2.795 292.440 5.405 ;
+      POLYGON 292.735 7.170 291.480 7.170 291.480 8.965 291.240 8.965 291.240 7.170 290.885 7.170 290.885 5.615 292.735 5.615 ;
+      RECT 293.160 4.475 293.400 7.675 ;
+      RECT 297.000 2.795 297.240 5.405 ;
+      POLYGON 297.635 7.170 296.280 7.170 296.280 8.965 296.040 8.965 296.040 7.170 295.785 7.170 295.785 5.615 297.635 5.615 ;
+      RECT 297.960 4.475 298.200 7.675 ;
+      RECT 301.800 4.475 302.040 5.405 ;
+      POLYGON 302.535 7.170 301.080 7.170 301.080 8.965 300.840 8.965 300.840 7.170 300.685 7.170 300.685 5.615 302.535 5.615 ;
+      RECT 303.240 2.795 303.480 7.675 ;
+      RECT 307.080 4.475 307.320 5.405 ;
+      POLYGON 307.435 7.170 305.880 7.170 305.880 8.965 305.640 8.965 305.640 7.170 305.585 7.170 305.585 5.615 307.435 5.615 ;
+      RECT 308.040 2.795 308.280 7.675 ;
+      RECT 312.360 9.515 312.600 11.475 ;
+      POLYGON 323.640 5.615 325.065 5.615 325.065 7.170 323.215 7.170 323.215 5.615 323.400 5.615 323.400 4.475 323.640 4.475 ;
+      RECT 324.360 7.385 324.600 9.805 ;
+      POLYGON 328.440 5.615 329.965 5.615 329.965 7.170 328.115 7.170 328.115 5.615 328.200 5.615 328.200 4.055 328.440 4.055 ;
       RECT 329.640 7.385 329.880 8.965 ;
       RECT 330.600 5.115 330.840 9.805 ;
-      POLYGON 333.720 5.615 335.070 5.615 335.070 7.170 333.220 7.170 333.220 5.615 333.480 5.615 333.480 4.055 333.720 4.055 ;
+      POLYGON 333.720 5.615 334.865 5.615 334.865 7.170 333.015 7.170 333.015 5.615 333.480 5.615 333.480 4.055 333.720 4.055 ;
       RECT 334.440 7.385 334.680 8.965 ;
       RECT 335.400 5.115 335.640 9.805 ;
-      POLYGON 338.520 5.615 339.970 5.615 339.970 7.170 338.120 7.170 338.120 5.615 338.280 5.615 338.280 4.055 338.520 4.055 ;
+      POLYGON 338.520 5.615 339.765 5.615 339.765 7.170 337.915 7.170 337.915 5.615 338.280 5.615 338.280 4.055 338.520 4.055 ;
       RECT 339.240 7.385 339.480 8.965 ;
-      RECT 340.680 5.115 340.920 9.805 ;
-      POLYGON 343.320 5.615 344.870 5.615 344.870 7.170 343.020 7.170 343.020 5.615 343.080 5.615 343.080 3.635 343.320 3.635 ;
-      RECT 344.520 7.385 344.760 8.545 ;
-      RECT 345.480 5.115 345.720 10.645 ;
-      POLYGON 348.600 5.615 349.770 5.615 349.770 7.170 347.920 7.170 347.920 5.615 348.360 5.615 348.360 3.635 348.600 3.635 ;
-      RECT 349.320 7.385 349.560 8.545 ;
+      RECT 340.200 5.115 340.440 9.805 ;
+      POLYGON 343.320 5.615 344.665 5.615 344.665 7.170 342.815 7.170 342.815 5.615 343.080 5.615 343.080 4.055 343.320 4.055 ;
+      RECT 344.040 7.385 344.280 8.965 ;
+      RECT 345.000 5.115 345.240 9.805 ;
+      POLYGON 348.120 5.615 349.565 5.615 349.565 7.170 347.715 7.170 347.715 5.615 347.880 5.615 347.880 3.635 348.120 3.635 ;
+      RECT 348.840 7.385 349.080 8.545 ;
       RECT 350.280 5.115 350.520 10.645 ;
-      POLYGON 353.400 5.615 354.670 5.615 354.670 7.170 352.820 7.170 352.820 5.615 353.160 5.615 353.160 3.635 353.400 3.635 ;
+      POLYGON 352.920 5.615 354.465 5.615 354.465 7.170 352.615 7.170 352.615 5.615 352.680 5.615 352.680 3.635 352.920 3.635 ;
       RECT 354.120 7.385 354.360 8.545 ;
       RECT 355.080 5.115 355.320 10.645 ;
-      POLYGON 358.200 5.615 359.570 5.615 359.570 7.170 357.720 7.170 357.720 5.615 357.960 5.615 357.960 3.635 358.200 3.635 ;
+      POLYGON 358.200 5.615 359.365 5.615 359.365 7.170 357.515 7.170 357.515 5.615 357.960 5.615 357.960 3.635 358.200 3.635 ;
       RECT 358.920 7.385 359.160 8.545 ;
       RECT 359.880 5.115 360.120 10.645 ;
-      POLYGON 363.000 5.615 364.470 5.615 364.470 7.170 362.620 7.170 362.620 5.615 362.760 5.615 362.760 2.375 363.000 2.375 ;
-      RECT 364.200 7.385 364.440 10.645 ;
-      RECT 369.000 10.355 369.240 11.475 ;
-      RECT 376.200 1.325 376.440 4.765 ;
-      RECT 377.160 2.915 377.400 4.765 ;
-      RECT 379.560 1.325 379.800 4.345 ;
-      RECT 380.520 2.915 380.760 4.765 ;
-      RECT 382.920 1.325 383.160 4.345 ;
+      POLYGON 363.000 5.615 364.265 5.615 364.265 7.170 362.415 7.170 362.415 5.615 362.760 5.615 362.760 3.635 363.000 3.635 ;
+      RECT 363.720 7.385 363.960 8.545 ;
+      RECT 364.680 5.115 364.920 10.645 ;
+      POLYGON 367.800 5.615 369.165 5.615 369.165 7.170 367.315 7.170 367.315 5.615 367.560 5.615 367.560 2.375 367.800 2.375 ;
+      RECT 368.520 7.385 368.760 10.645 ;
+      RECT 374.280 10.355 374.520 11.475 ;
+      RECT 382.920 1.325 383.160 4.765 ;
       RECT 383.880 2.915 384.120 4.765 ;
       RECT 386.280 1.325 386.520 4.345 ;
       RECT 387.240 2.915 387.480 4.765 ;
       RECT 389.640 1.325 389.880 4.345 ;
       RECT 390.600 2.915 390.840 4.765 ;
-      RECT 393.000 1.325 393.240 3.925 ;
+      RECT 393.000 1.325 393.240 4.345 ;
       RECT 393.960 2.915 394.200 4.765 ;
-      RECT 396.360 1.325 396.600 3.925 ;
+      RECT 396.360 1.325 396.600 4.345 ;
       RECT 397.320 2.915 397.560 4.765 ;
       RECT 399.720 1.325 399.960 3.925 ;
       RECT 400.680 2.915 400.920 4.765 ;
       RECT 403.080 1.325 403.320 3.925 ;
       RECT 404.040 2.915 404.280 4.765 ;
-      RECT 406.440 1.325 406.680 2.665 ;
+      RECT 406.440 1.325 406.680 3.925 ;
       RECT 407.400 2.915 407.640 4.765 ;
-      RECT 409.800 1.325 410.040 4.765 ;
-      RECT 412.680 5.205 412.920 11.485 ;
-      RECT 418.920 1.535 419.160 5.405 ;
-      RECT 418.920 7.385 419.160 11.485 ;
-      POLYGON 419.435 7.170 418.200 7.170 418.200 11.065 417.960 11.065 417.960 7.170 417.585 7.170 417.585 5.615 419.435 5.615 ;
-      RECT 423.720 1.535 423.960 5.405 ;
-      RECT 423.720 7.385 423.960 11.485 ;
-      POLYGON 424.335 7.170 423.000 7.170 423.000 10.645 422.760 10.645 422.760 7.170 422.485 7.170 422.485 5.615 424.335 5.615 ;
-      RECT 428.520 1.535 428.760 5.405 ;
-      RECT 428.520 7.385 428.760 11.485 ;
-      POLYGON 429.235 7.170 427.800 7.170 427.800 10.225 427.560 10.225 427.560 7.170 427.385 7.170 427.385 5.615 429.235 5.615 ;
-      RECT 433.800 1.535 434.040 5.405 ;
-      RECT 433.800 7.385 434.040 11.485 ;
-      POLYGON 434.135 7.170 432.600 7.170 432.600 9.805 432.360 9.805 432.360 7.170 432.285 7.170 432.285 5.615 434.135 5.615 ;
-      RECT 438.600 1.535 438.840 5.405 ;
-      RECT 438.600 7.385 438.840 11.485 ;
-      POLYGON 439.035 7.170 437.880 7.170 437.880 9.385 437.640 9.385 437.640 7.170 437.185 7.170 437.185 5.615 439.035 5.615 ;
-      RECT 444.360 6.765 444.600 11.065 ;
-      RECT 447.720 6.765 447.960 10.645 ;
-      RECT 451.080 6.765 451.320 10.225 ;
-      RECT 454.440 6.765 454.680 9.805 ;
-      RECT 457.800 6.765 458.040 9.385 ;
+      RECT 409.800 1.325 410.040 3.925 ;
+      RECT 410.760 2.915 411.000 4.765 ;
+      RECT 413.160 1.325 413.400 2.665 ;
+      RECT 414.120 2.915 414.360 4.765 ;
+      RECT 416.520 1.325 416.760 4.765 ;
+      RECT 419.400 5.205 419.640 11.485 ;
+      RECT 425.640 1.535 425.880 5.405 ;
+      RECT 425.640 7.385 425.880 11.485 ;
+      POLYGON 426.155 7.170 424.920 7.170 424.920 11.065 424.680 11.065 424.680 7.170 424.305 7.170 424.305 5.615 426.155 5.615 ;
+      RECT 430.440 1.535 430.680 5.405 ;
+      RECT 430.440 7.385 430.680 11.485 ;
+      POLYGON 431.055 7.170 429.720 7.170 429.720 10.645 429.480 10.645 429.480 7.170 429.205 7.170 429.205 5.615 431.055 5.615 ;
+      RECT 435.240 1.535 435.480 5.405 ;
+      RECT 435.240 7.385 435.480 11.485 ;
+      POLYGON 435.955 7.170 434.520 7.170 434.520 10.225 434.280 10.225 434.280 7.170 434.105 7.170 434.105 5.615 435.955 5.615 ;
+      RECT 440.520 1.535 440.760 5.405 ;
+      RECT 440.520 7.385 440.760 11.485 ;
+      POLYGON 440.855 7.170 439.320 7.170 439.320 9.805 439.080 9.805 439.080 7.170 439.005 7.170 439.005 5.615 440.855 5.615 ;
+      RECT 445.320 1.535 445.560 5.405 ;
+      RECT 445.320 7.385 445.560 11.485 ;
+      POLYGON 445.755 7.170 444.600 7.170 444.600 9.385 444.360 9.385 444.360 7.170 443.905 7.170 443.905 5.615 445.755 5.615 ;
+      RECT 451.080 6.765 451.320 11.065 ;
+      RECT 454.440 6.765 454.680 10.645 ;
+      RECT 457.800 6.765 458.040 10.225 ;
+      RECT 461.160 6.765 461.400 9.805 ;
+      RECT 464.520 6.765 464.760 9.385 ;
   END
 END fc_div2_1
 

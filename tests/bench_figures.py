@@ -55,7 +55,8 @@ def run_all(names, folder, workers=2):
 
 
 def built(config=CONFIG):
-    return [name for name, entry in benches(config).items() if (spice.ROOT / entry["deck"]).is_file()]
+    # a command bench, such as the toggle search, is a search of many runs that only signoff makes
+    return [name for name, entry in benches(config).items() if "deck" in entry and (spice.ROOT / entry["deck"]).is_file()]
 
 
 def differences(found, case):

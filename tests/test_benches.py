@@ -29,7 +29,7 @@ def test_a_bench_without_a_deck_belongs_to_a_cell_not_built_yet():
     unbuilt = [line.split()[0].removeprefix("plan:cell:") for line in pending.splitlines()
                if line.startswith("plan:cell:")]
     for name, entry in bench_figures.benches().items():
-        if name not in bench_figures.built():
+        if name not in bench_figures.built() and "command" not in entry:
             assert any(Path(entry["deck"]).stem.startswith(cell) for cell in unbuilt), name
 
 

@@ -116,25 +116,19 @@ def test_static_bench_of_the_divider_holds_the_clock(tmp_path):
 
 
 def test_static_current_of_the_divider_against_a_hand_figure(tmp_path, monkeypatch):
-    # two mirror latches, each figured as in the latch's test: in either clock state one follower of
-    # each latch is on the high clock line and the other a swing lower, so both latches draw the same
+    # two mirror latches figured as in the latch's test, with the divider's pull-downs of twice the width
+    # and its swing of 0.462 V; the followers then run at about 0.55 mA, a V_T ln 2 higher V_BE. In either
+    # clock state one follower of each latch is on the high clock line and the other a swing lower
     monkeypatch.chdir(tmp_path)
     netlists = liberty.Path(__file__).resolve().parent.parent / "build" / "extracted"
-    vbe = 0.8253
-    pull_down = 3 * (260 * 9.3 / 0.756 + 2 * 35 / 0.75)
-    followers = (3.7 - vbe + 3.7 - 0.44 - (vbe - 0.0258 * 1.0986)) / pull_down
+    vbe = 0.8253 + 0.0258 * 0.6931
+    pull_down = 3 * (260 * 9.3 / 1.506 + 2 * 35 / 1.5)
+    followers = (3.7 - vbe + 3.7 - 0.462 - (vbe - 0.0258 * 1.0986)) / pull_down
     latch = 5 * 0.4 / 667 + followers
     current = liberty.static_current("fc_div2_1", "tt", netlist_folder=netlists)
     assert current == pytest.approx(2 * latch, rel=0.05)
     assert abs(current / (2 * latch - 2 * followers) - 1) > 0.05
-
-
-def test_static_current_of_the_divider_is_that_of_two_latches(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    netlists = liberty.Path(__file__).resolve().parent.parent / "build" / "extracted"
-    divider = liberty.static_current("fc_div2_1", "tt", netlist_folder=netlists)
-    latch = liberty.static_current("fc_latch_mirror_1", "tt", netlist_folder=netlists)
-    assert divider == pytest.approx(2 * latch, rel=0.01)
+    assert abs(current / (2 * latch - followers) - 1) > 0.05
 
 
 def find_group(group, kind, *names):

@@ -5,8 +5,8 @@
 *.PININFO VCC:B VEE:B VB:I CK:I CK_N:I Q:O Q_N:O
 
 * master loads
-XMRL1 M VCC VEE rppd w=5u l=3.3u
-XMRL2 M_N VCC VEE rppd w=5u l=3.3u
+XMRL1 M VCC VEE rppd w=5u l=3.465u
+XMRL2 M_N VCC VEE rppd w=5u l=3.465u
 
 * master data pair on its T1, D = Q_N and D_N = Q
 XMQD1A M_N Q_N mcd VEE npn13G2 Nx=1
@@ -23,14 +23,15 @@ XMQH2A M M_N mch VEE npn13G2 Nx=1
 XMQH2B M M_N mch VEE npn13G2 Nx=1
 
 * master clock followers: CK_N steers the data pair, so the master is transparent while CK is low
+* pull-downs of half the latch's resistance, which empty the node of a mirror that turns off sooner
 XMF1 VCC CK_N mn1 VEE npn13G2 Nx=1
 XMF2 VCC CK mn2 VEE npn13G2 Nx=1
-XMRPD11 VEE MRPD11 VEE rppd w=0.75u l=9.3u
-XMRPD12 MRPD12 MRPD11 VEE rppd w=0.75u l=9.3u
-XMRPD13 MRPD12 mn1 VEE rppd w=0.75u l=9.3u
-XMRPD21 VEE MRPD21 VEE rppd w=0.75u l=9.3u
-XMRPD22 MRPD22 MRPD21 VEE rppd w=0.75u l=9.3u
-XMRPD23 MRPD22 mn2 VEE rppd w=0.75u l=9.3u
+XMRPD11 VEE MRPD11 VEE rppd w=1.5u l=9.3u
+XMRPD12 MRPD12 MRPD11 VEE rppd w=1.5u l=9.3u
+XMRPD13 MRPD12 mn1 VEE rppd w=1.5u l=9.3u
+XMRPD21 VEE MRPD21 VEE rppd w=1.5u l=9.3u
+XMRPD22 MRPD22 MRPD21 VEE rppd w=1.5u l=9.3u
+XMRPD23 MRPD22 mn2 VEE rppd w=1.5u l=9.3u
 
 * master mirrors, 4:1 to the diode, each instance with its own emitter resistor
 XMD1 mn1 mn1 med1 VEE npn13G2 Nx=1
@@ -68,8 +69,8 @@ XMRED metd VEE VEE rppd w=2u l=4.88u
 XMREE mete VEE VEE rppd w=2u l=4.88u
 
 * slave loads
-XSRL1 Q VCC VEE rppd w=5u l=3.3u
-XSRL2 Q_N VCC VEE rppd w=5u l=3.3u
+XSRL1 Q VCC VEE rppd w=5u l=3.465u
+XSRL2 Q_N VCC VEE rppd w=5u l=3.465u
 
 * slave data pair on its T1, D = M and D_N = M_N
 XSQD1A Q_N M scd VEE npn13G2 Nx=1
@@ -88,12 +89,12 @@ XSQH2B Q Q_N sch VEE npn13G2 Nx=1
 * slave clock followers: CK steers the data pair, so the slave is transparent while CK is high
 XSF1 VCC CK sn1 VEE npn13G2 Nx=1
 XSF2 VCC CK_N sn2 VEE npn13G2 Nx=1
-XSRPD11 VEE SRPD11 VEE rppd w=0.75u l=9.3u
-XSRPD12 SRPD12 SRPD11 VEE rppd w=0.75u l=9.3u
-XSRPD13 SRPD12 sn1 VEE rppd w=0.75u l=9.3u
-XSRPD21 VEE SRPD21 VEE rppd w=0.75u l=9.3u
-XSRPD22 SRPD22 SRPD21 VEE rppd w=0.75u l=9.3u
-XSRPD23 SRPD22 sn2 VEE rppd w=0.75u l=9.3u
+XSRPD11 VEE SRPD11 VEE rppd w=1.5u l=9.3u
+XSRPD12 SRPD12 SRPD11 VEE rppd w=1.5u l=9.3u
+XSRPD13 SRPD12 sn1 VEE rppd w=1.5u l=9.3u
+XSRPD21 VEE SRPD21 VEE rppd w=1.5u l=9.3u
+XSRPD22 SRPD22 SRPD21 VEE rppd w=1.5u l=9.3u
+XSRPD23 SRPD22 sn2 VEE rppd w=1.5u l=9.3u
 
 * slave mirrors
 XSD1 sn1 sn1 sed1 VEE npn13G2 Nx=1

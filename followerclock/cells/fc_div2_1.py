@@ -1,4 +1,4 @@
-from followerclock.cells.fc_latch_mirror_1 import EMITTER, LEVEL, LOAD, MIRROR, PULL_DOWN
+from followerclock.cells.fc_latch_mirror_1 import EMITTER, LEVEL, MIRROR
 from followerclock.place import Cell, npn, resistor, series
 
 NAME = "fc_div2_1"
@@ -12,6 +12,14 @@ PORTS = {
     "Q": ("OUTPUT", "SIGNAL", "output at half the clock frequency, C-level"),
     "Q_N": ("OUTPUT", "SIGNAL", "output complement, C-level"),
 }
+
+
+# At 10 GHz a holding latch's data-pair mirror still carries part of the tail, because its node is
+# emptied only through the pull-down, and the data pair, whose input has already changed, steers that
+# current against the held output. Pull-downs of half the latch's resistance empty the node sooner, and
+# loads 5% longer than the latch's bring the settled swing back inside the library's window
+LOAD = (5.0, 3.465)
+PULL_DOWN = (1.5, 9.3)
 
 
 class Latch:
