@@ -13,6 +13,8 @@ mirror_offset_sampled,"tt temp=27, 3sigma of 200 samples",-8.1,mV,layout
 mirror_offset_sampled,"tt temp=27, 3sigma of 200 samples",7.9,mV,layout
 mirror_offset_sampled,"tt temp=125, 3sigma of 200 samples",-10.6,mV,layout
 mirror_offset_sampled,"tt temp=125, 3sigma of 200 samples",10.4,mV,layout
+div2_half_sampled,"tt, 3sigma of 200 samples",0.405,V,layout
+div2_half_sampled,"tt, 3sigma of 200 samples",0.466,V,layout
 """
 
 
@@ -25,8 +27,9 @@ def signoff_run(tmp_path, values=VALUES, verdict="OPEN", bench_text="bias deck\n
     (folder / "spec").mkdir(parents=True)
     items = [dict(name="bias_vre_sampled", status="pass", text=""), dict(name="mirror_offset_sampled", status="pass",
                                                                          text="")]
+    notes = ["stretch row div2_half_sampled, met: 0.405 V (at least 0.324) at tt, 3sigma of 200 samples"]
     (folder / "report.json").write_text(json.dumps(dict(
-        verdict=verdict, checks=dict(spec=dict(items=items)),
+        verdict=verdict, checks=dict(spec=dict(items=items, notes=notes)),
         inputs={"benches/fc_bias_1.sp": hashlib.sha256(b"bias deck\n").hexdigest()})))
     (folder / "spec" / "values.csv").write_text(values)
     return folder, root
@@ -39,6 +42,13 @@ def test_spread_from_the_two_bounds_of_a_row(tmp_path):
     assert row["sigma"] == pytest.approx(0.038 / 6)
     assert (row["low"], row["high"], row["count"]) == (0.3785, 0.4165, 200)
     assert "row bias_vre_sampled, tt, 200 samples" in row["run"]
+
+
+def test_a_stretch_row_is_read_from_its_note(tmp_path):
+    row = report.sampled_row(report.load(*signoff_run(tmp_path)), "div2_half_sampled", "tt")
+    assert (row["low"], row["high"]) == (0.405, 0.466)
+    with pytest.raises(StudyError, match="has no row div2_swing_sampled"):
+        report.sampled_row(report.load(*signoff_run(tmp_path / "again")), "div2_swing_sampled", "tt")
 
 
 def test_bounds_in_either_order_give_the_same_spread(tmp_path):

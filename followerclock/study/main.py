@@ -66,7 +66,8 @@ def page_context(results, statement):
     for part in (npn.context(results), supply.context(results), fc_bias_1.context(results),
                  mismatch.context(results, statement), fc_latch_mirror_1.context(results),
                  fc_latch_stack_1.context(results), latches.context(results, LATCHES),
-                 speed.context(results["speed"]) if results.get("speed") else dict(speed=None)):
+                 speed.context(results["speed"]) if results.get("speed") else dict(speed=None),
+                 dict(divider_sampled=results.get("divider_sampled"))):
         taken = values.keys() & part.keys()
         if taken:
             raise StudyError(f"page values given twice: {', '.join(sorted(taken))}")
@@ -104,6 +105,8 @@ def generate(runner=spice.run, signoff_run=report.RUN):
 
     results["rppd"] = terms
     results["speed"] = speed.load()
+    results["divider_sampled"] = dict(swing=report.sampled_row(signed, "div2_swing_sampled", "tt"),
+                                      half=report.sampled_row(signed, "div2_half_sampled", "tt"))
     results["sizes"] = fc_bias_1.device_sizes()
     results["unprinted"] = fc_bias_1.unprinted()
     return render(results, statement), results

@@ -10,6 +10,7 @@ from followerclock.study.design import StudyError
 RUN = spice.BUILD / "signoff" / "cml"
 COMMAND = "signoff run signoff/cml.toml"
 SAMPLED = re.compile(r"^(?P<point>.+), 3sigma of (?P<count>\d+) samples$")
+STRETCH = re.compile(r"^stretch row (?P<row>\w+), ")
 
 
 def load(folder=RUN, root=spice.ROOT):
@@ -22,6 +23,11 @@ def load(folder=RUN, root=spice.ROOT):
     try:
         report = json.loads(report_path.read_text())
         items = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+        # a stretch row gates nothing, so signoff gives it a note and no item
+        for note in report["checks"]["spec"].get("notes", []):
+            stretch = STRETCH.match(note)
+            if stretch:
+                items[stretch["row"]] = "stretch"
         inputs = report["inputs"]
     except (ValueError, KeyError, TypeError) as error:
         raise StudyError(f"garbled sign-off report {report_path}: {error}") from None

@@ -18,7 +18,7 @@ Each built cell has a hand-written schematic cells/CELL/CELL.spice, a device tab
 
 The supply study also runs a delay and a supply-sweep bench of each latch, and the speed study runs a divide-by-2 of two mirror latches (benches/fc_latch_mirror_1_divider.sp, benches/fc_latch_mirror_1_divider_mux.sp and benches/fc_latch_mirror_1_output.sp, read by followerclock/divider.py). `python3 -m followerclock.study.speed` takes about 30 minutes on seven cores and writes doc/speed.json, from which `make study` draws the section Divider speed of doc/supply.rst. The report records the parameters and points of its runs, and a test fails when the study no longer matches it.
 
-The tests run every bench of the table above once at tt on the extracted cells and compare each printed figure with tests/cases/bench_figures_tt.json to four significant digits. After a deliberate change to a bench or a cell, `python3 tests/bench_figures.py --write` writes that file again.
+The toggle search of fc_div2_1 is a command bench: signoff runs `python3 -m followerclock.toggle` once for each corner, and it runs benches/fc_div2_1_toggle.sp over its frequency list and bisection. The tests run every other bench of the table above once at tt on the extracted cells and compare each printed figure with tests/cases/bench_figures_tt.json to four significant digits. After a deliberate change to a bench or a cell, `python3 tests/bench_figures.py --write` writes that file again.
 
 Every device table is drawn by followerclock/place.py and followerclock/route.py into build/gds/CELL.gds, which `make cells` builds and which is not committed. The Liberty views lib/followerclock_tt.lib, lib/followerclock_ss.lib and lib/followerclock_ff.lib hold every cell.
 
