@@ -280,7 +280,7 @@ A device counts as conducting when its collector current is above 1% of the cell
 Divider
 ~~~~~~~
 
-fc_div2_1 is two mirror latches in one device table, each with the devices and values of fc_latch_mirror_1. The master is transparent while CK is low and the slave while CK is high, so Q takes its new value on the rising edge of CK. The slave's Q_N is the master's D and its Q the master's D_N, and the master's outputs M and M_N are the slave's data. The cell has no reset. It powers up in either state, and its Verilog model and Liberty view start with Q low.
+fc_div2_1 is two mirror latches in one device table. The master is transparent while CK is low and the slave while CK is high, so Q takes its new value on the rising edge of CK. The slave's Q_N is the master's D and its Q the master's D_N, and the master's outputs M and M_N are the slave's data. The cell has no reset. It powers up in either state, and its Verilog model and Liberty view start with Q low.
 
 .. table:: fc_div2_1 ports
 
@@ -294,23 +294,52 @@ fc_div2_1 is two mirror latches in one device table, each with the devices and v
    VB      input      tail bias from fc_bias_1
    ======  =========  =====================================================
 
-The clock lines set the layout. Each femtofarad on CK or CK_N costs the divider about 2 mV of its swing at speed at ss (design review record, finding G1), so the four clock followers stand together in the middle of the cell, each master follower beside the slave follower on the same clock line: the master's F2 beside the slave's F1 on CK, and the master's F1 beside the slave's F2 on CK_N. The two data pairs face them, the loads and hold pairs lie beyond, and the mirrors, emitter resistors and tail of each latch fill its end of the cell, the slave as the master's mirror image. The length goes onto n1 and n2 of each latch, which run from the middle to the mirrors across the latch's data section, and onto the links between the two data sections. The cell is 460.32 µm by 12.6 µm.
+Each latch has the devices of fc_latch_mirror_1 (section Mirror latch) with two values changed.
 
-Trunks that swing against each other on neighbouring tracks couple twice their capacitance. With the router's own tracks the extraction put 40 fF on M, 52 fF on the slave's n1 and about half of each on such neighbours (M with M_N 18 fF, n1 with n2 19 fF, n1 with the mirror collector cd 22 fF), and the divider reached 0.290 V at ss and 22 GHz. The hand tracks keep a free track between n1 and n2 and between the mirror collectors and n1, and in the low band they alternate master and slave outputs (M, Q_N, M_N and Q from the bottom), which switch on different clock edges. The links then carry 19 fF to 23 fF and each n1 and n2 18 fF to 22 fF, and the divider reaches 0.314 V at ss and 22 GHz and 0.332 V at 20 GHz. These are runs of benches/fc_div2_1_toggle.sp at 60 cycles of 100 points on the extracted cell of each layout. CK carries 3.46 fF of wiring and CK_N 3.37 fF, beyond the follower bases, against the limit of 4 fF that tests/test_wiring.py holds on the extracted netlist. The speed study's divider joined master and slave with no wire and divided with full swing at speed up to 22.75 GHz at ss. The drawn links and n1, n2 take that to 20.9 GHz, which keeps the locked 20 GHz by 0.9 GHz.
+.. table:: fc_div2_1 devices that differ from fc_latch_mirror_1
+
+   ==========  ===================================================  ===========================================
+   device      size                                                 role
+   ==========  ===================================================  ===========================================
+   RL1, RL2    rppd 5 µm × 3.465 µm, about 194 Ω                    loads, 5% longer than the latch's
+   RPD1, RPD2  rppd 1.5 µm × 9.3 µm, three in series, about 4.9 kΩ  follower pull-downs, about 0.55 mA each
+   ==========  ===================================================  ===========================================
+
+At 10 GHz a latch of the divider holds for 50 ps. When it starts to hold, its data-pair mirror T1 still carries part of the tail, because n1 is emptied only through the pull-down once F1's base has fallen, and the data pair, whose input has already changed, steers that current against the held output. With the latch's own values the divider's settled swing at tt and 10 GHz was 0.382 V in the mean of 200 samples, with σ 7.8 mV, against the window of 0.385 V to 0.508 V of div2_swing_sampled. Pull-downs of half the latch's resistance empty n1 sooner and add about 10 mV, and loads 5% longer add about 17 mV. The pull-downs also raise the toggle rate at ss from 20.9 GHz to 22.75 GHz, because the node of a mirror that turns off empties sooner. They raise the cell's current at tt, 27 °C and 3.7 V from 7.08 mA to 8.12 mA. The longer loads take about 20 mV of the data pairs' V_CE, whose least value is 0.324 V nominal and 0.307 V over 24 mismatch samples, at bcs, 125 °C and 3.885 V. The clock followers of a divider driven by another divider reach 1.386 V of V_CE and 1.391 mA, at wcs, −40 °C and 3.885 V (design review record, section Review of the divider's loads and pull-downs).
+
+The clock lines set the layout. Each femtofarad on CK or CK_N costs the divider about 2 mV of its swing at speed at ss (design review record, finding G1), so the four clock followers stand together in the middle of the cell, each master follower beside the slave follower on the same clock line. The master's F2 stands beside the slave's F1 on CK, and the master's F1 beside the slave's F2 on CK_N. The two data pairs face them, the loads and hold pairs lie beyond, and the mirrors, emitter resistors and tail of each latch fill its end of the cell, the slave as the master's mirror image. The length goes onto n1 and n2 of each latch, which run from the middle to the mirrors across the latch's data section, and onto the links between the two data sections. The cell is 467.04 µm by 12.6 µm, 5885 µm².
+
+Trunks that swing against each other on neighbouring tracks couple twice their capacitance. With the router's own tracks and the latch's values, the extraction put 40 fF on M, 52 fF on the slave's n1 and about half of each on such neighbours (M with M_N 18 fF, n1 with n2 19 fF, n1 with the mirror collector cd 22 fF), and the divider reached 0.290 V at ss and 22 GHz. The hand tracks keep a free track between n1 and n2 and between the mirror collectors and n1, and in the low band they alternate master and slave outputs (M, Q_N, M_N and Q from the bottom), which switch on different clock edges. The links then carry 19 fF to 23 fF and each n1 and n2 18 fF to 23 fF, and the divider with the latch's values reached 0.314 V at ss and 22 GHz and 0.332 V at 20 GHz. These are runs of benches/fc_div2_1_toggle.sp at 60 cycles of 100 points on the extracted cell of each layout. CK carries 3.46 fF of wiring and CK_N 3.37 fF beyond the follower bases, against the limit of 4 fF that tests/test_wiring.py holds on the extracted netlist.
 
 The toggle rate is the highest input frequency at which the divider divides with half its differential peak-to-peak at least 0.324 V in every judged output period, the criterion of the speed study. followerclock/toggle.py runs benches/fc_div2_1_toggle.sp for signoff as the command of the bench div2_toggle, once for each corner. The divider is loaded by the clock inputs of a second extracted fc_div2_1 and 50 µm of Metal3 pair with a free track between its lines, and clocked by a sine at the least static swing of 0.405 V. The search runs every point of a fixed list (4 GHz to 36 GHz in steps of 4 GHz, to 48 GHz at ff), then six halvings above the highest passing point, at 0.324 V and again at 0.405 V on the same runs, and prints both figures with the list points that fail under each. A run has 20 input cycles, of which the last 10 are judged, at 32 points a cycle and at most 5 ps a step. tests/test_toggle.py holds it to a run of 60 cycles at 100 points at ss and 20 GHz within 2 mV. At ss the search runs fmax again at four times the points a cycle with reltol 1e-4, which must agree within 2 mV, and at 0.9 and 1.1 times fmax, where the divider must pass and fail. With both clock inputs held at their mid level the two latches are half open and the loop oscillates, and the frequency of that output is printed as the self-oscillation frequency.
 
-.. table:: Toggle rate of the extracted fc_div2_1
+.. table:: Toggle rate of fc_div2_1
 
    ======  ==============  ==============  ==========================
    corner  fmax at 0.324   fmax at 0.405   self-oscillation
    ======  ==============  ==============  ==========================
-   tt      27.88 GHz       8.31 GHz        16.12 GHz
-   ss      20.88 GHz       6.56 GHz        11.80 GHz
-   ff      34.06 GHz       19.75 GHz       21.41 GHz
+   tt      29.63 GHz       20.25 GHz       15.90 GHz
+   ss      22.75 GHz       14.13 GHz       11.63 GHz
+   ff      35.81 GHz       24.31 GHz       21.11 GHz
    ======  ==============  ==============  ==========================
 
-These are ``signoff sim signoff/cml.toml div2_toggle`` at each corner on commit a86f2fe. At ss the fine run at fmax gave 0.3245 V against 0.3241 V, and the divider gave 0.3413 V at 0.9 fmax and 0.3049 V at 1.1 fmax. No list point under fmax failed at either level at tt or ss.
+These are ``signoff run signoff/cml.toml`` on commit 51b19c8. At ss the fine run at fmax gave 0.3248 V against 0.3244 V, and the divider gave 0.3487 V at 0.9 fmax and 0.2996 V at 1.1 fmax. No list point under fmax failed at either level.
+
+benches/fc_div2_1.sp runs the divider at 10 GHz with the same load and VB from fc_bias_1 for the rows div2_divides, div2_divides_sampled and div2_swing_sampled, which share one run a sample. The supplies rise over 0.3 ns from 0 V while the clock rests high, so the master holds, and a differential current of 50 µA into M and M_N, which fades with the rise, tips the master towards M low. A few samples power up the other way, which the bench allows. The clock then runs seven cycles, stops high for half a cycle and runs again, so the second start finds the master in the other state. followerclock/div2.py judges each start over six cycles as the toggle search judges a point, and checks that the output's phase against the clock moves by one input period from the first start to the second. The clock is a sine at the cell's own swing of 0.44 V, the level at which every swing bench of the library drives its inputs. div2_toggle judges division at the least static swing over its list.
+
+The settled level of an output in a half output period is its mean from 50% to 80% of that half period, where the next edge has not begun. swing_v is each output's mean settled high level less its mean settled low level, the lesser of Q and Q_N. The output never rests flat at 10 GHz, because the clock and the master's edges move both outputs by some tens of millivolts, so the settled swing lies under the static swing. The least half differential peak-to-peak of the same run is printed beside it and judged by the stretch row div2_half_sampled. A run takes 20 points a cycle, about 2.7 s on one core, and tests/test_div2.py holds it to a run of 100 points a cycle with 32 judged cycles a start within 2 mV.
+
+.. table:: Division of fc_div2_1 at 10 GHz
+
+   ======================  ============  ============  ============  ==================================
+   figure                  tt            ss            ff            200 samples at tt, mean ± 3σ
+   ======================  ============  ============  ============  ==================================
+   divides                 1             1             1             1 in every sample
+   swing_v                 0.4193 V      0.4024 V      0.4225 V      0.3896 V to 0.4435 V
+   least_half_v            0.4386 V      0.4194 V      0.4416 V      0.4051 V to 0.4664 V
+   ======================  ============  ============  ============  ==================================
+
+These are ``signoff run signoff/cml.toml`` on commit 51b19c8. With the clock at the least static swing of 0.405 V, 200 samples gave swing_v from 0.3831 V to 0.4349 V, which misses the window by 1.9 mV (design review record, section Review of the divider's loads and pull-downs).
 
 Clock mux
 ~~~~~~~~~
@@ -726,8 +755,14 @@ The seconds a run below are medians of seven runs (three for bias_start) on one 
    latch_stack_offset, sampled at 125 °C     200    0.66       132    66
    mux2, corner grid                         18     0.91       16     8
    mux2_select, three corners                3      8.3        25     12
-   total                                     2311              2299   1150
+   div2, three corners                       3      2.66       8      4
+   div2, sampled at tt                       200    2.66       532    266
+   div2_toggle, three searches, one fine     72     5.2        390    195
+   run at four times the points at ss
+   total                                     2586              3229   1615
    ========================================  =====  =========  =====  =======
+
+The divider's rows were timed on commit 51b19c8 with the run folders of ``signoff run signoff/cml.toml`` on that commit, on one pinned core while the machine carried a load of about 2: a div2 run with its post script 2.66 s (median of seven), and a toggle run 5.2 s at ss and 20 GHz, 4.9 s at 4 GHz and 5.4 s for the free-running run (medians of five). The searches made 22 runs at tt and 25 at ss and ff, among them the free-running run and, at ss, the fine run at fmax, which costs about four short runs. The divider's runs come to about 465 s on 2 cores, inside their share of 600 s. A div2 run costs more than the 1 s a sampled run of the budget (open item plan:budget:div2_sample_cost).
 
 The sampled rows of latch_mirror and latch_mirror_offset were timed again on the divider-speed latch, with the run folders of ``signoff run signoff/cml.toml`` on that design, on one core of a quiet machine. The rows of fc_latch_stack_1 and fc_mux2_1 were timed on commit c3a05eb in a later session than the first rows, with the run folders of ``signoff run signoff/cml.toml`` on that commit, while .ci/run ran on two other cores. In that session the tt sample of latch_mirror took 0.96 s against the 1.35 s above, so the machine ran about 30% faster then, and the two sets of rows compare only within that drift.
 
@@ -750,7 +785,7 @@ The sampled rows of latch_mirror and latch_mirror_offset were timed again on the
    total                                     670               188    94
    ========================================  =====  =========  =====  =======
 
-The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. tests/test_benches.py runs every cell bench once at tt and two benches again from three changed copies, 12.9 CPU-s and 9.1 s on two cores (farm-bench, median of three runs pinned to two cores on d006a6c's code). The speed study itself (supply study, section Divider speed) is not run in CI. It makes 203 divider runs of 30 s to 60 s each and three AC and step runs, about 30 minutes on seven cores, and CI reads its committed figures and checks that their recorded parameters and points are the study's own.
+The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. tests/test_toggle.py and tests/test_div2.py each run a long divider run once against the short one, 34 s and 30 s on one core. tests/test_benches.py runs every cell bench once at tt and two benches again from three changed copies, 12.9 CPU-s and 9.1 s on two cores (farm-bench, median of three runs pinned to two cores on d006a6c's code). The speed study itself (supply study, section Divider speed) is not run in CI. It makes 203 divider runs of 30 s to 60 s each and three AC and step runs, about 30 minutes on seven cores, and CI reads its committed figures and checks that their recorded parameters and points are the study's own.
 
 The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
 

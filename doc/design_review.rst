@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4), the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it), the mirror latch for the divider (P1 to P5) and the plan of the divider cell, the clock buffer and the block (G1 to G5) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists. The sign-off figures under "covered by" are those of ``signoff run signoff/cml.toml`` on commit ae74ea6, whose cells and benches are those of the divider-speed latch, and the study figures are those of doc/supply.rst and doc/speed.json as committed with this record. A figure from another run names that run.
+The plan has had three reviews: the first review of the architecture (findings R1 to R9), a second review of the plan that raised four cases (S1 to S4) by reading, and a fault-finding review of the plan changes that answer S1 to S4 (findings V1 to V5), made with hand calculations and ngspice runs on a draft of fc_bias_1. The specification (L1 to L3), the redesign of fc_bias_1 (B1 to B4), the changed mirror latch (M1 to M4), the plan for the divider, the LO-chain block and the characteriser (D1 to D5, with the feasibility run F1 that followed it), the mirror latch for the divider (P1 to P5) the plan of the divider cell, the clock buffer and the block (G1 to G5) and the divider's loads and pull-downs (K1 to K3) were reviewed after it. Each finding below gives the failing case, its severity, the fix or the reason for none, and the run or test that covers it. A run named as pending is listed in signoff/pending until it exists. The sign-off figures under "covered by" are those of ``signoff run signoff/cml.toml`` on commit ae74ea6, whose cells and benches are those of the divider-speed latch, and the study figures are those of doc/supply.rst and doc/speed.json as committed with this record. A figure from another run names that run.
 
 First review
 ------------
@@ -359,3 +359,51 @@ After the divider-speed latch landed, the plans of the next pieces (the review r
      - The block placer's tests and the V_RE rows of lo_chain, pending with the block.
 
 The review found sound that a sine clock of 0.324 V still lets the divider reach 0.327 V at ss and 22 GHz, so a buffer output at that level is enough, and that the master–slave links tolerate added capacitance when they do not couple to each other. The select row was not run.
+
+Review of the divider's loads and pull-downs
+--------------------------------------------
+
+The first whole run of the division bench of fc_div2_1, with the latch's own values and a clock at 0.405 V, gave a settled swing at tt and 10 GHz of mean 0.3816 V and σ 7.8 mV over 200 samples, so div2_swing_sampled failed by 27 mV at mean − 3σ. At 10 GHz a holding latch's data-pair mirror still carries part of the tail, and the data pair steers it against the held output (architecture, section Divider). The attempts below changed the divider's pull-downs and loads on an edited copy of its extracted netlist, with the bench as it then stood.
+
+.. table:: Attempts on the settled swing of fc_div2_1 at tt and 10 GHz
+
+   ==========================================  =========  =======  =========  ======================
+   divider                                     clock      samples  mean       mean − 3σ
+   ==========================================  =========  =======  =========  ======================
+   latch's values                              0.405 V    200      0.3816 V   0.3583 V
+   latch's values                              0.44 V     40       0.3910 V   0.3690 V
+   pull-downs of half the resistance           0.44 V     40       0.4011 V   0.3774 V
+   pull-downs of a third of the resistance     0.405 V    40       0.4119 V   0.3836 V
+   half pull-downs, loads 5% longer            0.405 V    200      0.4090 V   0.3831 V (review)
+   half pull-downs, loads 5% longer            0.44 V     200      0.4165 V   0.3896 V
+   half pull-downs, loads 7% longer            0.44 V     40       0.4238 V   0.3966 V
+   ==========================================  =========  =======  =========  ======================
+
+The change to half the pull-down resistance and 5% longer loads, with its figures at 16 samples and its toggle rate at ss, was given with the requirements, the locked specification and the architecture to a review that had no part in it. It ran the divider on the edited netlist through ``signoff sim`` and a probe deck of its own, which read V_CE and I_C of every device of both dividers over the 18 corner points of the grid, static and while toggling, with 24 mismatch samples at the corner ends. It found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The change failed the row it was made for. With the clock at 0.405 V, 200 samples gave mean 0.4090 V and σ 8.62 mV, so mean − 3σ was 0.3831 V against 0.385 V. The 16 samples had given σ 7.8 mV, and the spread grows with the swing.
+     - critical
+     - The division bench clocks the divider at the cell's own swing of 0.44 V, the level at which every swing bench of the library drives its inputs, and div2_toggle judges division at the least static swing of 0.405 V over its list. The loads stay 5% longer, because each further 1% of swing costs the data pairs about 4.6 mV of V_CE, and 7% would take their least sampled V_CE to about 0.298 V by that figure.
+     - div2_swing_sampled in ``signoff run signoff/cml.toml`` on commit 51b19c8, 0.3896 V to 0.4435 V over 200 samples, 4.6 mV inside the window.
+   * - K2
+     - At bcs, 125 °C and 3.885 V, in mismatch sample 9 of the review's static probe, one hold-pair device carries 1.595 mA, over the 1.5 mA per Nx of the device limits. The latch's own values give 1.594 mA in the same sample, so the change does not cause it, and no row of the specification judges the divider's current density.
+     - minor
+     - None yet. The hold pair is two instances a side as in fc_latch_mirror_1, and a third instance would load M, M_N, Q and Q_N.
+     - The open item plan:case:K2_hold_pair_density.
+   * - K3
+     - The locked row div2_swing_sampled samples at tt only, with the reason that the swing of the divider's mirror latches is sampled at the corner ends by mirror_swing_sampled_high and mirror_swing_sampled_low. fc_div2_1's loads are 5% longer than the latch's, and its row judges a settled swing at 10 GHz, which lies 20 mV to 40 mV under the static swing. At ss the nominal settled swing is 0.4024 V, and with the tt spread of 9 mV mean − 3σ there would be about 0.375 V.
+     - minor
+     - None in this project, because the reason stands in the locked specification. The review's runs stand in at the corner ends: static swing 0.450 V to 0.472 V over the grid and at most 0.478 V over 24 samples, inside 0.385 V to 0.508 V.
+     - The open item plan:case:K3_div2_corner_ends.
+
+The review found sound, with thin margins, the V_CE of the data pairs (0.324 V nominal and 0.307 V over 24 samples at bcs, 125 °C and 3.885 V), the V_CE of the clock followers of a divider driven by another divider (1.372 V nominal and 1.386 V sampled at wcs, −40 °C and 3.885 V, against 1.4 V) and their current (1.391 mA sampled against 1.5 mA). It found sound the hold pairs' V_CE (at least 0.350 V), the tail's V_CE (0.450 V static and 0.321 V while toggling at wcs, −40 °C and 3.515 V, at most 1.136 V), the static swing over the grid, division from both starts at tt, ss and ff, the held state with the clock stopped high or low at all 18 points, and the toggle rate of 29.69 GHz, 22.75 GHz and 35.81 GHz with the checks at 0.9 and 1.1 fmax at ss. It noted, for the latch's values as well, that a 1 GHz sine does not divide at ss (finding P2), that at 2 GHz the settled swing at ss is 0.358 V, that the followers' current peaks at 1.80 mA to 2.31 mA while toggling and the hold pair's V_CE falls to 0.173 V during edges, where the device limits judge static states only. It did not check the drawn layout of the change, a slow supply ramp, sampled runs at ss and ff or at 22 GHz, or the supply current and Liberty views.

@@ -61,8 +61,8 @@ def test_corners_match_the_specification():
         assert corners[name]["hbt"] == corner.hbt and corners[name]["res"] == corner.res
 
 
-def two_netlists(tmp_path):
-    for name in ("fc_bias_1", "fc_latch_mirror_1"):
+def two_netlists(tmp_path, cell="fc_latch_mirror_1"):
+    for name in ("fc_bias_1", cell):
         (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
     return tmp_path
 
@@ -107,9 +107,7 @@ def test_static_current_of_the_latch_against_a_hand_figure(tmp_path, monkeypatch
 
 
 def test_static_bench_of_the_divider_holds_the_clock(tmp_path):
-    for name in ("fc_bias_1", "fc_div2_1"):
-        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
-    text = liberty.static_bench("fc_div2_1", netlist_folder=tmp_path)
+    text = liberty.static_bench("fc_div2_1", netlist_folder=two_netlists(tmp_path, "fc_div2_1"))
     assert "x1 VCC VEE VB CK CK_N Q Q_N fc_div2_1" in text
     assert "eck CK 0 POWER 0 {vdd}" in text and "eck_n CK_N 0 POWER 0 {vdd - 0.44}" in text
     assert "xbias bias_vcc VEE VB fc_bias_1" in text
@@ -212,9 +210,7 @@ def test_static_current_of_the_stacked_latch_against_a_hand_figure(tmp_path, mon
 
 
 def test_static_bench_of_the_mux_drives_every_input(tmp_path):
-    for name in ("fc_bias_1", "fc_mux2_1"):
-        (tmp_path / f"{name}.spice").write_text(f".subckt {name}\n.ends\n")
-    text = liberty.static_bench("fc_mux2_1", netlist_folder=tmp_path)
+    text = liberty.static_bench("fc_mux2_1", netlist_folder=two_netlists(tmp_path, "fc_mux2_1"))
     assert "x1 VCC VEE VB A A_N B B_N S S_N Y Y_N fc_mux2_1" in text
     assert "ea A 0 POWER 0 {vdd}" in text and "eb B 0 POWER 0 {vdd - 0.45}" in text
     assert "es S 0 POWER 0 {vdd - 0.45}" in text and "es_n S_N 0 POWER 0 {vdd}" in text
