@@ -525,7 +525,7 @@ The characteriser runs ngspice on build/extracted/CELL.spice from ``signoff extr
 
 The datasheet lists swing, supply current, delay, maximum toggle rate, area and power per cell at each corner. The maximum toggle rate is the highest input frequency at which the divide-by-2 still divides with full swing, found by a bounded sweep. The nearest kit cells stand in the same table, measured by CMOS variants of the same benches. A kit cell runs on its own 1.2 V with rail-to-rail drive and 50% thresholds, with the same input edge, load and measurement definitions, from its own extracted netlist. The kit latch is sg13g2_dlhq_1, the kit mux is sg13g2_mux2_1, and the kit divide-by-2 is two sg13g2_dlhq_1 and an sg13g2_inv_1.
 
-Until the characteriser exists, the Liberty views carry the area from the LEF abstract, the static power of each cell as its leakage, and the latch function of fc_latch_mirror_1. The static power is the supply current at a legal state, with VB from a bias cell on a supply of its own, so that the bias cell's power stays in its own view.
+Until the characteriser exists, the Liberty views carry the area from the LEF abstract, the static power of each cell as its leakage, the latch function of fc_latch_mirror_1 and fc_latch_stack_1, the mux function of fc_mux2_1, and the flip-flop function of fc_div2_1 (clocked on CK, next state Q_N). The static power is the supply current at a legal state, with VB from a bias cell on a supply of its own, so that the bias cell's power stays in its own view.
 
 Blocks
 ------
@@ -694,6 +694,9 @@ Each fault is a ``[[fault]]`` entry whose patch starts with a line saying that i
    * - one tail device's Nx changed so that its pair is unbalanced
      - every T1 instance from Nx = 1 to Nx = 2, each with a second RM for its second finger, device table and schematic together (tail_nx_unbalanced). T1's share goes from 4/5 to 8/9 of the tail, and the swing balance reached 10.92% in the same run
      - the row mirror_swing_balance
+   * - divider feedback from the wrong output
+     - the master of fc_div2_1 takes its D from the slave's Q and its D_N from Q_N, in the schematic and the device table together (div2_feedback_from_q). The divider then holds its state, and in ``signoff run signoff/cml.toml`` on 51b19c8 12 of 24 logic steps differed at tt, with Q at 3.236 V where the model says 1
+     - logic
    * - router short between the bias track and a clock line
      - patch to the channel router
      - lvs of lo_chain
