@@ -8,7 +8,6 @@ from pathlib import Path
 from followerclock import divider, spice
 
 DECK = spice.ROOT / "benches" / "fc_div2_1_toggle.sp"
-CELL = "fc_div2_1"
 BIAS = "fc_bias_1"
 
 
@@ -40,8 +39,8 @@ LIST = tuple(float(freq) for freq in range(4, 37, 4))
 LISTS = dict(ff=tuple(float(freq) for freq in range(4, 49, 4)))
 STEPS = 6
 
-# with the clock inputs held together at their mid level both latches are half open and the loop
-# oscillates; cycles of the output after the rise, of which the later half are timed
+# With the clock inputs held together at their mid level both latches are half open and the loop
+# oscillates. The free-running run lasts this long after the rise, and its later half is timed
 FREE_NS = 3.0
 GUARD = 600.0
 
