@@ -311,7 +311,7 @@ The clock lines set the layout. Each femtofarad on CK or CK_N costs the divider 
 
 Trunks that swing against each other on neighbouring tracks couple twice their capacitance. With the router's own tracks and the latch's values, the extraction put 40 fF on M, 52 fF on the slave's n1 and about half of each on such neighbours (M with M_N 18 fF, n1 with n2 19 fF, n1 with the mirror collector cd 22 fF), and the divider reached 0.290 V at ss and 22 GHz. The hand tracks keep a free track between n1 and n2 and between the mirror collectors and n1, and in the low band they alternate master and slave outputs (M, Q_N, M_N and Q from the bottom), which switch on different clock edges. The links then carry 19 fF to 23 fF and each n1 and n2 18 fF to 23 fF, and the divider with the latch's values reached 0.314 V at ss and 22 GHz and 0.332 V at 20 GHz. These are runs of benches/fc_div2_1_toggle.sp at 60 cycles of 100 points on the extracted cell of each layout. CK carries 3.46 fF of wiring and CK_N 3.37 fF beyond the follower bases, against the limit of 4 fF that tests/test_wiring.py holds on the extracted netlist.
 
-The toggle rate is the highest input frequency at which the divider divides with half its differential peak-to-peak at least 0.324 V in every judged output period, the criterion of the speed study. followerclock/toggle.py runs benches/fc_div2_1_toggle.sp for signoff as the command of the bench div2_toggle, once for each corner. The divider is loaded by the clock inputs of a second extracted fc_div2_1 and 50 µm of Metal3 pair with a free track between its lines, and clocked by a sine at the least static swing of 0.405 V. The search runs every point of a fixed list (4 GHz to 36 GHz in steps of 4 GHz, to 48 GHz at ff), then six halvings above the highest passing point, at 0.324 V and again at 0.405 V on the same runs, and prints both figures with the list points that fail under each. A run has 20 input cycles, of which the last 10 are judged, at 32 points a cycle and at most 5 ps a step. tests/test_toggle.py holds it to a run of 60 cycles at 100 points at ss and 20 GHz within 2 mV. At ss the search runs fmax again at four times the points a cycle with reltol 1e-4, which must agree within 2 mV, and at 0.9 and 1.1 times fmax, where the divider must pass and fail. With both clock inputs held at their mid level the two latches are half open and the loop oscillates, and the frequency of that output is printed as the self-oscillation frequency.
+The toggle rate is the highest input frequency at which the divider divides with half its differential peak-to-peak at least 0.324 V in every judged output period, the criterion of the speed study. followerclock/toggle.py runs benches/fc_div2_1_toggle.sp for signoff as the command of the bench div2_toggle, once for each corner. The divider is loaded by the clock inputs of a second extracted fc_div2_1 and 50 µm of Metal3 pair with a free track between its lines, and clocked by a sine at the least static swing of 0.405 V. The search runs every point of a fixed list (4 GHz to 36 GHz in steps of 4 GHz, to 48 GHz at ff), then six halvings above the highest passing point, at 0.324 V and again at 0.405 V on the same runs, and prints both figures with the list points that fail under each. A run has 20 input cycles, of which the last 10 are judged, at 32 points a cycle and at most 5 ps a step. tests/test_toggle.py holds it to a run of 60 cycles at 100 points at ss and 20 GHz within 2 mV. At ss the search runs fmax again at four times the points a cycle with reltol 1e-4, which must agree within 2 mV, and at 0.9 and 1.1 times fmax, where the divider must pass and fail. With both clock inputs held at their mid level the two latches are half open and the loop oscillates, and the frequency of that output is printed as the self-oscillation frequency. tests/test_toggle.py holds it at tt to a run at four times the points a cycle with reltol 1e-4 within 2%.
 
 .. table:: Toggle rate of fc_div2_1
 
@@ -788,7 +788,7 @@ The sampled rows of latch_mirror and latch_mirror_offset were timed again on the
    total                                     670               188    94
    ========================================  =====  =========  =====  =======
 
-The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. tests/test_toggle.py and tests/test_div2.py each run a long divider run once against the short one, 34 s and 30 s on one core. tests/test_benches.py runs every cell bench once at tt and two benches again from three changed copies, 12.9 CPU-s and 9.1 s on two cores (farm-bench, median of three runs pinned to two cores on d006a6c's code). The speed study itself (supply study, section Divider speed) is not run in CI. It makes 203 divider runs of 30 s to 60 s each and three AC and step runs, about 30 minutes on seven cores, and CI reads its committed figures and checks that their recorded parameters and points are the study's own.
+The rows from fc_latch_stack_1 down were timed on one pinned core while the machine carried a load of about 9 on its 8 cores, so they read high. tests/test_latches.py also runs the stacked latch's delay deck once at a quarter of its step, about 5 s, and tests/test_speed.py runs the speed study's divider at tt and 22 GHz once, about 50 s. tests/test_toggle.py runs a long divider run and a fine free-running run once against the short ones, 34 s and 26 s on one core, and tests/test_div2.py a long division run, 30 s. tests/test_benches.py runs every cell bench once at tt and two benches again from three changed copies, 12.9 CPU-s and 9.1 s on two cores (farm-bench, median of three runs pinned to two cores on d006a6c's code). The speed study itself (supply study, section Divider speed) is not run in CI. It makes 203 divider runs of 30 s to 60 s each and three AC and step runs, about 30 minutes on seven cores, and CI reads its committed figures and checks that their recorded parameters and points are the study's own.
 
 The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from the sign-off run's report instead of running them again (400 runs), so .ci/run signs off before it tests. Its runs load no MOS models, which took about 0.2 s of the 0.3 s that ngspice needs to start a run of the latch.
 

@@ -123,3 +123,14 @@ def test_short_run_agrees_with_the_long_one_near_the_ss_limit(tmp_path):
     short, long = search.point(20.0), search.point(20.0, toggle.LONG)
     assert short.divides and long.divides
     assert short.half_v == pytest.approx(long.half_v, abs=toggle.HALF_TOLERANCE)
+
+
+def test_self_oscillation_agrees_with_a_fine_run_at_tt(tmp_path):
+    # the free-running loop again at four times the points a cycle and reltol 1e-4, within 2%
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header(Corner(temp=27.0, vdd=3.7)))
+    netlists = [header, EXTRACTED / "fc_div2_1.spice", EXTRACTED / "fc_bias_1.spice"]
+    short = toggle.Search(tmp_path / "short", netlists).free_running()
+    fine = toggle.Search(tmp_path / "fine", netlists).free_running(toggle.FINE)
+    assert 10.0 < short < 25.0
+    assert short == pytest.approx(fine, rel=0.02)
