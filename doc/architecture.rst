@@ -794,21 +794,21 @@ The study reads bias_vre_sampled at tt and mirror_offset_sampled at 27 °C from 
 
 .. table:: Stages of .ci/run
 
-   ==========================  ===========================================  =======  =======  =======  =======  =======
-   stage                       contents                                     8030a36  8030a36  c3a05eb  539cbc1  d006a6c
-                                                                            2 cores  8 cores  2 cores  2 cores  2 cores
-   ==========================  ===========================================  =======  =======  =======  =======  =======
-   install                     apt and pip                                  23       13       12       13       11
-   build                       cells, LEF, extraction, Liberty              10       7        10       11       7
-   route                       every-cell block with OpenROAD               15       10       10       11       6
-   signoff                     every check of signoff/cml.toml              1096     410      1330     1450     938
-   of it, spec                 the runs in the first table                  936      260      1190     1319     829
-   of it, faults               six planted faults                           157      147      138      130      108
-   test                        the tests, the supply study among them       118      118      133      185      125
-   total                                                                    1262     558      1495     1670     1087
-   ==========================  ===========================================  =======  =======  =======  =======  =======
+   ==========================  ===========================================  =======  =======  =======  =======  =======  =======
+   stage                       contents                                     8030a36  8030a36  c3a05eb  539cbc1  d006a6c  fde6ab7
+                                                                            2 cores  8 cores  2 cores  2 cores  2 cores  2 cores
+   ==========================  ===========================================  =======  =======  =======  =======  =======  =======
+   install                     apt and pip                                  23       13       12       13       11       9
+   build                       cells, LEF, extraction, Liberty              10       7        10       11       7        9
+   route                       every-cell block with OpenROAD               15       10       10       11       6        10
+   signoff                     every check of signoff/cml.toml              1096     410      1330     1450     938      1656
+   of it, spec                 the runs in the first table                  936      260      1190     1319     829      1446
+   of it, faults               the planted faults                           157      147      138      130      108      207
+   test                        the tests, the supply study among them       118      118      133      185      125      196
+   total                                                                    1262     558      1495     1670     1087     1880
+   ==========================  ===========================================  =======  =======  =======  =======  =======  =======
 
-Each 2-core column is .ci/run on a clean clone of its commit with an empty HOME, pinned to two cores with taskset. The 8-core column is commit 8030a36 without the pin. Commit 8030a36 had fc_bias_1 and fc_latch_mirror_1 (313 tests), commit c3a05eb adds fc_latch_stack_1 and fc_mux2_1 (383 tests), and commit 539cbc1 has the divider-speed mirror latch and the speed study (413 tests, among them one divider run of about 50 s). Commit d006a6c runs the same benches and rows and adds the run of every cell bench at tt against its case (430 tests). Its 1087 s against 1670 s is the machine's drift, not a saving: the spec runs took 829 s against 1319 s, so the machine ran about a third faster on that day, and the tables of seconds a run and the projection below keep the earlier speed. signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 1150 s because signoff's other checks share the two cores with it and the machine's speed drifts. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
+Each 2-core column is .ci/run on a clean clone of its commit with an empty HOME, pinned to two cores with taskset. The 8-core column is commit 8030a36 without the pin. Commit 8030a36 had fc_bias_1 and fc_latch_mirror_1 (313 tests), commit c3a05eb adds fc_latch_stack_1 and fc_mux2_1 (383 tests), and commit 539cbc1 has the divider-speed mirror latch and the speed study (413 tests, among them one divider run of about 50 s). Commit d006a6c runs the same benches and rows and adds the run of every cell bench at tt against its case (430 tests). Commit fde6ab7 adds fc_div2_1 with its division bench, its toggle search and its fault (486 tests, and seven faults against six). Its spec stage took 1446 s, against the 1615 s that the first table gives on 2 cores, while signoff's other checks shared the cores with it. By the table, the divider's runs take about 465 s of it. Its 1087 s against 1670 s is the machine's drift, not a saving: the spec runs took 829 s against 1319 s, so the machine ran about a third faster on that day, and the tables of seconds a run and the projection below keep the earlier speed. signoff runs its checks side by side, so the spec and fault times overlap the others and do not add up to the stage. The spec stage takes more than the first table's 1150 s because signoff's other checks share the two cores with it and the machine's speed drifts. On commit 3ed6be7, with the supply study running the sampled rows again, bias_start on a 10 ns step, the latch benches on steps of 0.05 and the every-cell route at 105 s, .ci/run took 1897 s pinned to two cores on a quiet machine.
 
 The every-cell route took about 5 s with the bias cells alone and 105 s to 216 s once fc_latch_mirror_1 brought signal pins. Nearly all of it was the detailed router's pin access, which put an access point on every 0.48 µm track of the latch's full-width VB strip (367 of them) and tried each against every access point of the signal pins beside it, with a DRC run for each pair. The route script now gives the router only the bias cell's VB pin in each row and checks that the other VB strips meet it by abutment (blocks/every_cell/README.md), and the route takes about 10 s.
 
@@ -822,24 +822,18 @@ The later pieces of the plan are projected from the same costs a run. A projecti
    ===============================================  =========  =======================================================
    piece                                            2 cores    basis
    ===============================================  =========  =======================================================
-   today's CI, measured                             1670 s     the stages table, commit 539cbc1; d006a6c took
-                                                               1087 s on a faster day
-   fc_div2_1 spec rows                              +650 s     three nominal runs, 200 sampled runs at the 1 s
-                                                               budget shared by both sampled rows, and a toggle
-                                                               search of at most 10 points a corner at about 30 s;
-                                                               the speed study's divider deck took 47.6 s at 10 GHz
-                                                               on one quiet core, and a search runs shorter
-                                                               transients at 15 GHz to 36 GHz
+   today's CI, measured                             1880 s     the stages table, commit fde6ab7, with fc_div2_1
+                                                               and its runs
    characteriser, sequential cells                  +900 s     10 CPU minutes a sequential cell at three corners,
                                                                for fc_latch_mirror_1, fc_latch_stack_1 and fc_div2_1
    characteriser, fc_mux2_1                         +150 s     its three data arcs and its select arc, about half a
                                                                latch's runs
    signoff arcs on the characterised cells          +200 s     about 100 CPU-s a cell for four cells, not measured
-   faults of the new cells                          +100 s     today's six take 138 s
+   faults of the new cells                          +100 s     today's seven take 207 s
    lo_chain, build and sign-off                     +960 s     placer and router about 60 s, and six RC-extracted
                                                                transients (division at tt, ss and ff, select rows)
                                                                at an estimated 300 s each
-   total                                            4630 s     77 minutes, 17 minutes over the budget
+   total                                            4190 s     70 minutes, 10 minutes over the budget
    ===============================================  =========  =======================================================
 
-The divider rows were projected at +183 s before the divider-speed latch, with a toggle point at about 5 s. The speed study's divider with its load costs far more, so the projection rises to 77 minutes, and the sampled division rows need a deck of their own that fits the 1 s a sample. The stacked latch and the mux were projected at +581 s over the 1262 s of commit 8030a36 and came in at +233 s, because the stacked latch's sampled runs cost 0.6 s to 1.0 s rather than the mirror latch's 0.9 s to 1.35 s and the machine ran faster. The projection still does not fit. The largest costs are the characteriser, the block's transients and the divider's runs, and together they would have to fall by about 1030 s. Capping the characteriser at 7 CPU minutes a sequential cell saves 270 s, and running the block's division rows at 150 s each saves 450 s.
+The divider rows were projected at +183 s before the divider-speed latch, with a toggle point at about 5 s, and at +650 s after it. They came in at about 465 s by the first table: a toggle search of 22 to 25 runs of about 5 s a corner, and 200 sampled runs of 2.66 s. The stacked latch and the mux were projected at +581 s over the 1262 s of commit 8030a36 and came in at +233 s, because the stacked latch's sampled runs cost 0.6 s to 1.0 s rather than the mirror latch's 0.9 s to 1.35 s and the machine ran faster. The projection still does not fit. The largest costs left are the characteriser and the block's transients, and together they would have to fall by about 590 s. Capping the characteriser at 7 CPU minutes a sequential cell saves 270 s, and running the block's division rows at 150 s each saves 450 s.
