@@ -629,12 +629,12 @@ Sampled rows run 200 fixed-seed samples, with decks on a 5 ps step. The specific
      - tt
      - 27 °C and 125 °C
      - latch offset
-   * - div2_divides_sampled, div2_swing_sampled
+   * - div2_divides_sampled, div2_swing_sampled, div2_half_sampled
      - tt
      - 27 °C, 3.7 V
-     - every sample divides, and the divider's swing
+     - every sample divides, the divider's settled swing, and its least half differential peak-to-peak (a stretch row)
 
-Division under mismatch is sampled on fc_div2_1 only, and lo_chain is simulated unsampled at its three corners.
+Division under mismatch is sampled on fc_div2_1 only, and lo_chain is simulated unsampled at its three corners. The three divider rows share one run a sample. div2_half_sampled is the library's own row, in signoff/cml.added.limits.toml beside the locked file, and gates nothing.
 
 The _high and _low rows were placed where the swing was taken to be greatest and least. The bias runs of the supply study put the greatest V_RE at wcs, 125 °C and 3.885 V and the least at bcs, 125 °C and 3.515 V, so the true corner ends of the swing lie at those two points. The supply study judges the swing there with the sampled spread of fc_bias_1. The locked specification has no latch rows at those points, which stands as an open item in signoff/pending.
 
