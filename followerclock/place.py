@@ -120,6 +120,11 @@ class Cell:
         for net, choice in self.channels.items():
             if choice not in BANDS:
                 raise PlaceError(f"channel of net {net} is {choice!r}, not low or high")
+        # a hand choice for a misspelt net would otherwise be dropped without a word
+        for what, choices in (("channel", self.channels), ("track", self.tracks)):
+            for net in choices:
+                if net not in self.members:
+                    raise PlaceError(f"hand {what} of net {net}, which is on no device")
         for port in self.ports:
             if port in FIXED:
                 raise PlaceError(f"port {port} is a rail or the VB track, not a signal pin")

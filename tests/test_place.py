@@ -46,6 +46,13 @@ def test_hand_channel_must_be_low_or_high():
         Cell("probe", PAIR, channels={"IN": ("middle", "a reason")})
 
 
+def test_hand_choice_for_a_net_on_no_device_fails():
+    with pytest.raises(PlaceError, match="hand track of net INX, which is on no device"):
+        Cell("probe", PAIR, tracks={"INX": (CHANNEL_LOW[0], "probe")})
+    with pytest.raises(PlaceError, match="hand channel of net INX, which is on no device"):
+        Cell("probe", PAIR, channels={"INX": ("low", "probe")})
+
+
 def test_hand_track_is_kept():
     canvas = Cell("probe", PAIR, tracks={"IN": (CHANNEL_LOW[0], "probe")}).draw()
     assert any(abs((y0 + y1) / 2 - CHANNEL_LOW[0]) < 1e-6 for (x0, y0), (x1, y1) in metal(canvas, "Metal1"))
