@@ -189,7 +189,13 @@ def run(bench, corner=Corner(), *, expect=(), tag=None, iterations=None, timeout
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root, kit))
     (folder / "run.sp").write_text(compose(bench.read_text(), corner, pdk_root, kit, iterations))
+    figures, output = execute(folder, expect, timeout, ngspice=ngspice, name=bench.name)
+    # a bench whose lines are read by a script of its own also hands back what ngspice printed
+    return (figures, output) if with_output else figures
 
+
+def execute(folder, expect=(), timeout=GUARD, ngspice="ngspice", name="run.sp"):
+    """Run the run.sp that a folder holds, one thread, and give its printed figures and its output."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(
@@ -197,14 +203,12 @@ def run(bench, corner=Corner(), *, expect=(), tag=None, iterations=None, timeout
             capture_output=True, text=True, errors="replace", timeout=timeout,
         )
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish {folder.name} within {timeout:g} s") from None
+        raise SpiceError(f"ngspice did not finish {Path(folder).name} within {timeout:g} s") from None
 
-    (folder / "run.out").write_text(result.stdout)
-    (folder / "run.err").write_text(result.stderr)
+    (Path(folder) / "run.out").write_text(result.stdout)
+    (Path(folder) / "run.err").write_text(result.stderr)
     if result.returncode != 0:
         tail = (result.stderr or result.stdout).strip().splitlines()[-3:]
-        raise SpiceError(f"ngspice exited with {result.returncode} on {bench.name}: " + " | ".join(tail))
+        raise SpiceError(f"ngspice exited with {result.returncode} on {name}: " + " | ".join(tail))
     check_log(result.stdout + "\n" + result.stderr)
-    figures = parse(result.stdout, expect)
-    # a bench whose lines are read by a script of its own also hands back what ngspice printed
-    return (figures, result.stdout) if with_output else figures
+    return parse(result.stdout, expect), result.stdout

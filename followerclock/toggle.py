@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -79,28 +78,8 @@ def deck(folder, freq, run, includes, free=False):
 
 
 def simulate(folder):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, errors="replace", timeout=GUARD)
-    except subprocess.TimeoutExpired:
-        raise ToggleError(f"ngspice did not finish {folder.name} within {GUARD:g} s") from None
-    (folder / "run.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ToggleError(f"ngspice exited with {result.returncode} in {folder}")
-    spice.check_log(result.stdout + "\n" + result.stderr)
-    figures = spice.parse(result.stdout, ("period_s", "from_s"))
+    figures, _ = spice.execute(folder, ("period_s", "from_s"), GUARD)
     return figures, divider.read(folder / "divider.txt")
-
-
-@dataclass(frozen=True)
-class Point:
-    freq: float
-    divides: bool
-    half_v: float
-
-    def passes(self, level):
-        return self.divides and self.half_v >= level
 
 
 class Search:
@@ -115,7 +94,7 @@ class Search:
             folder = deck(self.folder / f"{freq:.6g}g-{run.tag}", freq, run, self.includes).parent
             figures, wave = simulate(folder)
             judged = divider.judge(wave.times, wave.outputs, figures["period_s"], figures["from_s"], run.judged)
-            self.done[key] = Point(freq, judged.divides, judged.least_half_v)
+            self.done[key] = judged
         return self.done[key]
 
     def toggle(self, frequencies, level):
@@ -143,7 +122,7 @@ def report(search, corner, out=sys.stdout):
         print(f"no toggle rate at {divider.LEAST_STATIC:g} V: {error}", file=out)
     for freq in listed:
         point = search.point(freq)
-        print(f"list point {freq:g} GHz: half differential peak-to-peak {point.half_v:.4f} V, "
+        print(f"list point {freq:g} GHz: half differential peak-to-peak {point.least_half_v:.4f} V, "
               f"{'divides' if point.divides else 'does not divide'}", file=out)
     print(f"fmax_ghz = {speed.ghz:.4f}", file=out)
     if full:
@@ -161,13 +140,14 @@ def check_point(search, fmax, out=sys.stdout):
     """The search's run at fmax against a fine one, and the verdicts at 0.9 and 1.1 times fmax."""
     short, fine = search.point(fmax), search.point(fmax, FINE)
     below, above = search.point(0.9 * fmax), search.point(1.1 * fmax)
-    print(f"fine_half_v = {fine.half_v:.4f}", file=out)
-    print(f"short_half_v = {short.half_v:.4f}", file=out)
-    print(f"below_half_v = {below.half_v:.4f}", file=out)
-    print(f"above_half_v = {above.half_v:.4f}", file=out)
+    print(f"fine_half_v = {fine.least_half_v:.4f}", file=out)
+    print(f"short_half_v = {short.least_half_v:.4f}", file=out)
+    print(f"below_half_v = {below.least_half_v:.4f}", file=out)
+    print(f"above_half_v = {above.least_half_v:.4f}", file=out)
     faults = []
-    if not fine.divides or abs(fine.half_v - short.half_v) > HALF_TOLERANCE:
-        faults.append(f"at {fmax:g} GHz the fine run gives {fine.half_v:.4f} V against {short.half_v:.4f} V")
+    if not fine.divides or abs(fine.least_half_v - short.least_half_v) > HALF_TOLERANCE:
+        faults.append(f"at {fmax:g} GHz the fine run gives {fine.least_half_v:.4f} V against "
+                      f"{short.least_half_v:.4f} V")
     if not below.passes(divider.FULL_AT_SPEED):
         faults.append(f"the divider fails at 0.9 fmax, {0.9 * fmax:.4g} GHz")
     if above.passes(divider.FULL_AT_SPEED):

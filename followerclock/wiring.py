@@ -21,16 +21,16 @@ def capacitance(path, net):
     if not path.is_file():
         raise WiringError(f"no extracted netlist {path}")
     total, found = 0.0, False
-    for number_, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields or not re.match(r"^c", fields[0], re.IGNORECASE):
             continue
         if len(fields) < 4:
-            raise WiringError(f"{path.name} line {number_}: a capacitor needs two nets and a value")
+            raise WiringError(f"{path.name} line {line_number}: a capacitor needs two nets and a value")
         try:
             value = number(fields[3])
         except SchematicError:
-            raise WiringError(f"{path.name} line {number_}: {fields[3]!r} is no capacitance") from None
+            raise WiringError(f"{path.name} line {line_number}: {fields[3]!r} is no capacitance") from None
         if net in fields[1:3]:
             total += value
             found = True

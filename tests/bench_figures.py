@@ -7,13 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from followerclock import spice
+from followerclock.cells import CELLS
 from followerclock.study.design import with_netlists
 
 CONFIG = spice.ROOT / "signoff" / "cml.toml"
 CASE = Path(__file__).parent / "cases" / "bench_figures_tt.json"
 COMMAND = "python3 tests/bench_figures.py"
 TT = spice.Corner(hbt="typ", res="typ", cap="typ", temp=27.0, vdd=3.7)
-CELLS = ("fc_bias_1", "fc_latch_mirror_1", "fc_latch_stack_1", "fc_mux2_1", "fc_div2_1")
 # the bias cell's cold start takes about 13 s
 TIMEOUT = 120.0
 

@@ -18,9 +18,9 @@ class Fixed(toggle.Search):
     def point(self, freq, run=toggle.SHORT):
         self.asked.append((freq, run))
         if run == toggle.FINE:
-            return toggle.Point(freq, True, self.fine)
+            return divider.Judged(periods=4, divides=True, least_half_v=self.fine)
         half = self.halves(freq)
-        return toggle.Point(freq, half > 0.2, half)
+        return divider.Judged(periods=4, divides=half > 0.2, least_half_v=half)
 
     def free_running(self, run=toggle.SHORT):
         return 11.0
@@ -122,7 +122,7 @@ def test_short_run_agrees_with_the_long_one_near_the_ss_limit(tmp_path):
     search = toggle.Search(tmp_path / "runs", netlists)
     short, long = search.point(20.0), search.point(20.0, toggle.LONG)
     assert short.divides and long.divides
-    assert short.half_v == pytest.approx(long.half_v, abs=toggle.HALF_TOLERANCE)
+    assert short.least_half_v == pytest.approx(long.least_half_v, abs=toggle.HALF_TOLERANCE)
 
 
 def test_self_oscillation_agrees_with_a_fine_run_at_tt(tmp_path):
