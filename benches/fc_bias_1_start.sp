@@ -55,7 +55,8 @@ xs21 vb vee vc unit_source
 xs22 vb vee vc unit_source
 xs23 vb vee vc unit_source
 xs24 vb vee vc unit_source
-* metal3 track over a full section
+* added capacitance, far more than the drawn wiring of the row cells puts on vb. Without it and
+* with a 10 ps edge in place of the 1 ns edge of istep, V_B overshoots by more than 20% at -40 C
 cline vb vee 2p
 .ends section
 

@@ -368,7 +368,7 @@ The figures below are those of benches/fc_mux2_1.sp on the extracted cell, with 
 * **Off devices.** The emitters of the pair that is not selected float one small V_BE below its high input, so its device with the low input has a reverse V_BE of up to 0.13 V at 125 °C. In the selected pair the off device is forward biased, as in the latches. The greatest off V_CB is 0.835 V, on the lower device that is off.
 * **Output node.** Each output carries two upper collectors and one load. The devices on Y_N are placed left of the loads and those on Y right of them, so that the two output trunks never run side by side. Extraction gives about 4.3 fF of wiring on each output, where a placement with the loads between the A and B pairs gave about 8 fF, almost half of it between Y and Y_N.
 
-benches/fc_mux2_1_select.sp switches S once while A and B toggle at 1 GHz in antiphase, with the clock inputs of a mirror latch and 15 fF of channel wire on each output. The settling time is taken from the differential crossing of S to the moment Y − Y_N reaches the library's full swing at speed, 0.324 V, with the sign of the newly selected input. A settled output swings Y − Y_N between plus and minus ΔV, so this is the half differential peak-to-peak of the toggle-rate criterion. The time to 0.405 V is printed beside it for the datasheet.
+benches/fc_mux2_1_select.sp switches S once, from low to high, while A and B toggle at 1 GHz in antiphase, with the clock inputs of a mirror latch and 15 fF of channel wire on each output. The settling time is taken from the differential crossing of S to the moment Y − Y_N reaches the library's full swing at speed, 0.324 V, with the sign of the newly selected input. A settled output swings Y − Y_N between plus and minus ΔV, so this is the half differential peak-to-peak of the toggle-rate criterion. The time to 0.405 V is printed beside it for the datasheet. The table's figures are for a change from A to B. A change from B to A, with S falling, settles more slowly.
 
 .. table:: Select settling on the extracted cell
 
@@ -558,7 +558,7 @@ Bench decks are named after their cell, and the bench names in signoff stay as t
      - one fc_bias_1 with one unit source and one with 24
    * - benches/fc_bias_1_start.sp
      - bias_start
-     - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step on VB. The supplies' DC values are 0 V, because ngspice starts a transient from the DC values and not from the ``pwl`` at time 0. Until the repair of operating points they were the full supply, so the transient began from a settled cell whose supply fell to 0 V in its first step
+     - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step with a 1 ns edge on VB. Each VB line carries 24 unit sources and 2 pF of added capacitance, far more than the drawn wiring, which puts 85.5 fF on VB for one of each extracted row cell. A faster step fails bias_step_overshoot, because the helper QH answers through its high-impedance base node CP and the output impedance of VB rises with frequency. With a 10 ps edge and only the 85.5 fF of wiring, V_B overshoots by 22.3% to 26.6% at −40 °C at tt, ss and ff (ngspice on the extracted fc_bias_1 with 24 unit sources, not kept as a bench). The supplies' DC values are 0 V, because ngspice starts a transient from the DC values and not from the ``pwl`` at time 0
    * - benches/fc_latch_mirror_1.sp
      - latch_mirror
      - fc_latch_mirror_1 with VB from fc_bias_1, walked through six logic states by a DC sweep; followerclock.latch reads the node voltages and currents and prints the swing, balance and device figures
