@@ -558,7 +558,7 @@ Bench decks are named after their cell, and the bench names in signoff stay as t
      - one fc_bias_1 with one unit source and one with 24
    * - benches/fc_bias_1_start.sp
      - bias_start
-     - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step with a 1 ns edge on VB. Each VB line carries 24 unit sources and 2 pF of added capacitance, far more than the drawn wiring, which puts 85.5 fF on VB for one of each extracted row cell. A faster step fails bias_step_overshoot, because the helper QH answers through its high-impedance base node CP and the output impedance of VB rises with frequency. With a 10 ps edge and only the 85.5 fF of wiring, V_B overshoots by 22.3% to 26.6% at −40 °C at tt, ss and ff (ngspice on the extracted fc_bias_1 with 24 unit sources, not kept as a bench). The supplies' DC values are 0 V, because ngspice starts a transient from the DC values and not from the ``pwl`` at time 0
+     - power-up from 0 V with a 1 µs and a 100 µs ramp, then a 50 µA load step with a 1 ns edge on VB. Each VB line carries 24 unit sources and 2 pF of added capacitance, far more than the drawn wiring, which puts 85.5 fF on VB for one of each extracted row cell. On the drawn wiring alone, a much faster step fails bias_step_overshoot, because the helper QH answers through its high-impedance base node CP and the output impedance of VB rises with frequency. With a 10 ps edge and only the 85.5 fF of wiring, V_B overshoots by 22.3% to 26.6% at −40 °C at tt, ss and ff (ngspice on the extracted fc_bias_1 with 24 unit sources, not kept as a bench). The supplies' DC values are 0 V, because ngspice starts a transient from the DC values and not from the ``pwl`` at time 0
    * - benches/fc_latch_mirror_1.sp
      - latch_mirror
      - fc_latch_mirror_1 with VB from fc_bias_1, walked through six logic states by a DC sweep; followerclock.latch reads the node voltages and currents and prints the swing, balance and device figures
